@@ -3,6 +3,7 @@ core_tran: doubler_core with ideal quadrature drive at 5 GHz
 .param fin = 5e9
 .param period = '1/fin'
 .param settle_periods = 20
+.param ramp_periods = 4
 .param window_periods = 16
 .param points_per_period = 64
 .param tstep = 'period/points_per_period'
@@ -29,11 +30,14 @@ core_tran: doubler_core with ideal quadrature drive at 5 GHz
 VCC vcc_sw 0 {vdd}
 VB vbias 0 {vdd}
 
-* quadrature drive: the LO leads the IF by 90 degrees
-VLOP lop 0 dc {lo_level} sin({lo_level} {amp_diff/2} {fin} 0 0 90)
-VLON lon 0 dc {lo_level} sin({lo_level} {-amp_diff/2} {fin} 0 0 90)
-VIFP ifp 0 dc {if_level} sin({if_level} {amp_diff/2} {fin} 0 0 0)
-VIFN ifn 0 dc {if_level} sin({if_level} {-amp_diff/2} {fin} 0 0 0)
+* quadrature drive, the LO leading the IF by 90 degrees
+* The drive swells over ramp_periods from a balanced operating point. A sine that
+* starts at its peak heats one side of the quad first, and the self-heating of the
+* npn13G2 (about 5 ns) then leaks a slow differential drift into the fin bin.
+BLOP lop 0 V = 'lo_level + amp_diff/2*min(1, time/(ramp_periods*period))*cos(2*pi*fin*time)'
+BLON lon 0 V = 'lo_level - amp_diff/2*min(1, time/(ramp_periods*period))*cos(2*pi*fin*time)'
+BIFP ifp 0 V = 'if_level + amp_diff/2*min(1, time/(ramp_periods*period))*sin(2*pi*fin*time)'
+BIFN ifn 0 V = 'if_level - amp_diff/2*min(1, time/(ramp_periods*period))*sin(2*pi*fin*time)'
 
 * tail bias as the tail mirror will give it: a diode-connected device fed with 2 mA
 IREF vbias vtail 2m
