@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from tuttle.layout import ACTIV, PSD, ROLE_PROPERTY
+from tuttle.layout.checks import CONT, METAL1
 from tuttle.layout.checks import LayoutCheckError, main, run_checks
 
 ROLES = {"A": "quad_a", "B": "quad_b", "P": "pair", "D": "dummy", "T": "tail"}
@@ -72,6 +73,13 @@ def build(path, placements, ring="full", outside=(), untagged=(), unit_cells=Non
         top.shapes(activ).insert(shape)
         if ring != "activ":
             top.shapes(psd).insert(shape)
+        if ring in ("full", "gap"):
+            top.shapes(layout.layer(*METAL1)).insert(shape)
+            middle = inner.enlarged(0.15, 0.15)
+            centre = inner.center()
+            for x, y in ((middle.left, centre.y + 0.4), (middle.right, centre.y + 0.4),
+                         (centre.x, middle.bottom), (centre.x, middle.top)):
+                top.shapes(layout.layer(*CONT)).insert(db.DBox(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
 
     layout.write(str(path))
     return path
@@ -148,7 +156,7 @@ def test_unequal_quad_counts_fail(tmp_path):
 def test_missing_dummy_at_row_end_fails(tmp_path, rows):
     check = results(build(tmp_path / "core.gds", quad(rows=rows) + pair()))["centroid"]
     assert not check.passed
-    assert "not a dummy" in check.reason
+    assert "has no dummy next to" in check.reason
 
 
 def test_no_dummies_fail(tmp_path):
@@ -275,13 +283,11 @@ def test_cli_missing_cell_exits_2(tmp_path, capsys):
 
 # known weaknesses
 
-@pytest.mark.xfail(strict=True, reason="instances without a role property are not checked against the ring")
 def test_untagged_device_outside_ring(tmp_path):
     path = build(tmp_path / "core.gds", base(), untagged=[(5.0, 1.2)])
     assert not results(path)["guard_ring"].passed
 
 
-@pytest.mark.xfail(strict=True, reason="a row is grouped by y centre only, so a distant dummy at the same y closes it")
 def test_distant_dummy_closes_row(tmp_path):
     # the lower quad row has no right dummy, and the dummy that ends the pair row at the same y stands in
     placements = quad(rows=("DABBA", "DBAABD")) + [("P", 2.4, 0.0), ("P", 2.8, 0.0), ("D", 3.2, 0.0)]
@@ -289,13 +295,12 @@ def test_distant_dummy_closes_row(tmp_path):
     assert not check.passed
 
 
-@pytest.mark.xfail(strict=True, reason="unit size is not compared, only box centres")
 def test_quad_units_of_different_size(tmp_path):
     path = build(tmp_path / "core.gds", base(), unit_cells={"B": 0.3})
     assert not results(path)["centroid"].passed
 
 
-@pytest.mark.xfail(strict=True, reason="the ring is recognised by Activ and pSD alone, contacts are not required")
 def test_ring_without_contacts(tmp_path):
-    path = build(tmp_path / "core.gds", base())
-    assert not results(path)["guard_ring"].passed
+    check = results(build(tmp_path / "core.gds", base(), ring="bare"))["guard_ring"]
+    assert not check.passed
+    assert "without contacts" in check.reason

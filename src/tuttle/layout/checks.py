@@ -18,6 +18,9 @@ from tuttle.layout import (
 
 NAME_PROPERTY = 2
 ROLES = {QUAD_A, QUAD_B, PAIR, DUMMY, "tail", "resistor", "capacitor"}
+UNTAGGED = "untagged"
+CONT = (6, 0)
+METAL1 = (8, 0)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -80,6 +83,9 @@ def collect_devices(layout, cell):
     for inst in cell.each_inst():
         role = inst.property(ROLE_PROPERTY)
         if role is None:
+            # an untagged instance could be a quad or pair device outside the ring
+            for trans in inst.cell_inst.each_cplx_trans():
+                devices.append(Device(f"{inst.cell.name}@{trans.disp}", UNTAGGED, inst.cell.bbox().transformed(trans)))
             continue
         role = str(role)
         name = inst.property(NAME_PROPERTY)
@@ -110,6 +116,20 @@ def ring_holes(polygon):
     return (hull - db.Region(polygon)).merged()
 
 
+def ring_sides_without_contacts(polygon, holes, contacts, metal1):
+    """Name the sides of a ring that hold no contact covered by Metal1."""
+    tied = (contacts & db.Region(polygon)) - (contacts - metal1)
+    inner = holes.bbox()
+    sides = {
+        "left": lambda box: box.right <= inner.left,
+        "right": lambda box: box.left >= inner.right,
+        "bottom": lambda box: box.top <= inner.bottom,
+        "top": lambda box: box.bottom >= inner.top,
+    }
+    boxes = [contact.bbox() for contact in tied.each()]
+    return [side for side, test in sides.items() if not any(test(box) for box in boxes)]
+
+
 def check_guard_ring(layout, cell, devices):
     activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
     psd = db.Region(cell.begin_shapes_rec(layout.layer(*PSD)))
@@ -117,8 +137,15 @@ def check_guard_ring(layout, cell, devices):
     if ptap.is_empty():
         return CheckResult("guard_ring", False, "no ptap (Activ and pSD) in the cell")
 
+    untagged = [device.name for device in devices if device.role == UNTAGGED]
+    if untagged:
+        return CheckResult("guard_ring", False, f"instances without a role: {', '.join(untagged)}")
+
+    contacts = db.Region(cell.begin_shapes_rec(layout.layer(*CONT)))
+    metal1 = db.Region(cell.begin_shapes_rec(layout.layer(*METAL1)))
     guarded = [device for device in devices if device.role in (QUAD_A, QUAD_B, PAIR)]
     best_outside = None
+    bare = None
     for polygon in ptap.each():
         if polygon.holes() == 0:
             continue
@@ -130,10 +157,16 @@ def check_guard_ring(layout, cell, devices):
             if not (db.Region(device.box.enlarged(1)) - holes).is_empty()
         ]
         if not outside:
-            return CheckResult("guard_ring", True)
+            missing = ring_sides_without_contacts(polygon, holes, contacts, metal1)
+            if not missing:
+                return CheckResult("guard_ring", True)
+            bare = missing
+            continue
         if best_outside is None or len(outside) < len(best_outside):
             best_outside = outside
 
+    if bare is not None:
+        return CheckResult("guard_ring", False, f"ring sides without contacts under Metal1: {', '.join(bare)}")
     if best_outside is None:
         return CheckResult("guard_ring", False, "no closed ptap ring (no Activ and pSD polygon with a hole)")
     names = ", ".join(f"{device.name} ({device.role})" for device in best_outside)
@@ -161,24 +194,32 @@ def check_centroid(devices, grid_dbu, dbu):
             f"({offset_x * scale:.4g}, {offset_y * scale:.4g}) um, limit {grid_dbu * dbu:g} um",
         )
 
+    sizes = {(device.box.width(), device.box.height()) for device in quad_a + quad_b}
+    if len(sizes) > 1:
+        listed = ", ".join(f"{w * dbu:g} x {h * dbu:g}" for w, h in sorted(sizes))
+        return CheckResult("centroid", False, f"quad units differ in size ({listed} um)")
+
     dummies = [device for device in devices if device.role == DUMMY]
     if not dummies:
         return CheckResult("centroid", False, "no dummy instances")
 
-    rows = {}
-    for device in quad_a + quad_b:
-        rows.setdefault(device.y2, []).append(device)
-    for device in dummies:
-        if device.y2 in rows:
-            rows[device.y2].append(device)
-
-    for y2, row in sorted(rows.items()):
-        row.sort(key=lambda device: device.x2)
-        for end in (row[0], row[-1]):
-            if end.role != DUMMY:
+    quad_rows = sorted({device.y2 for device in quad_a + quad_b})
+    for y2 in quad_rows:
+        # every device at this height, so that a dummy beyond some other device cannot end the row
+        row = sorted((device for device in devices if device.y2 == y2), key=lambda device: device.x2)
+        units = [index for index, device in enumerate(row) if device.role in (QUAD_A, QUAD_B)]
+        first, last = units[0], units[-1]
+        steps = [row[j].x2 - row[i].x2 for i, j in zip(units, units[1:])] or [2 * row[first].box.width()]
+        reach = 3 * max(steps) // 2
+        ends = (
+            (row[first - 1] if first > 0 else None, row[first], -1),
+            (row[last + 1] if last + 1 < len(row) else None, row[last], 1),
+        )
+        for neighbour, unit, sense in ends:
+            if neighbour is None or neighbour.role != DUMMY or sense * (neighbour.x2 - unit.x2) > reach:
                 return CheckResult(
                     "centroid", False,
-                    f"quad row at y = {y2 * dbu / 2:g} um ends in {end.name} ({end.role}), not a dummy",
+                    f"quad row at y = {y2 * dbu / 2:g} um has no dummy next to {unit.name} ({unit.role})",
                 )
     return CheckResult("centroid", True)
 
