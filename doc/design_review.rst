@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the X-band test source was reviewed before design work, and the findings are tracked here. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 come from the design review of the architecture. Row S1 comes from a second review of the plan and specification, in which nothing was simulated.
+This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated.
 
 Findings
 --------
@@ -34,7 +34,7 @@ Findings
      - high
      - The estimated sign-off work (startup transients at every corner and in the t_on fault, 40 mismatch runs, fault reruns and re-extraction) comes to 170 to 300 core-minutes against a CI limit of 60 minutes.
      - .ci/run must finish within 60 minutes on 2 cores, installs included. Each bench is bounded by stop time and step count, its run time is recorded, and the sum over runs must stay under 100 core-minutes.
-     - Partly covered. The core testbench is bounded by its stop time and step count, and its run time and the CI wall time are recorded in the run-time report. The full benches of release 2 are not built.
+     - Partly covered. The core testbench is bounded by its stop time, its step count and a 2 minute time-out, and its run times and the CI wall time on two cores are recorded in the run-time section of the core testbench report. The full benches of release 2 are not built.
    * - R5
      - high
      - A fault that signoff judges but does not catch, listed under a project key, is ignored by signoff, so the run ends SIGNOFF FAIL.

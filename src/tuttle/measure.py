@@ -1,5 +1,3 @@
-"""Post-step measurements of the sign-off benches."""
-
 import math
 import os
 import sys

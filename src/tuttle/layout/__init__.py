@@ -1,5 +1,3 @@
-"""Layout generation and the project's own layout checks."""
-
 # placement grid of every generated cell, in um
 PLACE_GRID_UM = 0.1
 

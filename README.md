@@ -31,7 +31,7 @@ The sign-off is `signoff run signoff/xband_source.toml`. Its last line gives the
 
 `make layout` writes `build/gds/doubler_core.gds`. The PCells are instantiated by `klayout -zz` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, placed with laygo2 and written through klayout.db. `doc/layout_report.md` states which tool performed each step. GDS files are not committed.
 
-The layout checks of the project (`python -m tuttle.layout.checks`) confirm that a closed ptap guard ring surrounds every quad and transconductor device, and that the centroids of the two quad groups coincide within one placement grid step with the dummies present.
+The layout checks of the project (`python -m tuttle.layout.checks`) confirm that every device instance carries its role, that a closed ptap guard ring with contacts under Metal1 on all four sides surrounds every quad and transconductor device, and that the two quad groups have units of one size whose centroids coincide within one placement grid step, with a dummy next to each end of every quad row.
 
 ## Repository
 

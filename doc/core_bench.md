@@ -69,4 +69,4 @@ Each corner run was timed on the sign-off run folders with `ngspice -b run.sp` o
 | fast_hot | 2.71 | 0.25 |
 | fast_cold | 2.36 | 0.28 |
 
-Each run is bounded by its stop time of 52 fin periods (10.4 ns) and its fixed step of 3.125 ps (3,329 points after `linearize`), and the bench has a time-out of 2 minutes. The five runs take about 16 core-seconds together. A whole `signoff run` took 13 s on 8 cores without the faults, and the three layout faults took 55 s.
+Each run is bounded by its stop time of 52 fin periods (10.4 ns) and its fixed step of 3.125 ps (3,329 points after `linearize`), and the bench has a time-out of 2 minutes. The five runs take about 16 core-seconds together. A whole `signoff run` without the faults took 13 s on 8 cores, and the three layout faults took 55 s on their own (`signoff run --only faults`). On a clean clone with an empty HOME, `.ci/run` took 116 s on 8 cores and 135 s when held to two cores with `taskset -c 0,1`, installs and faults included.

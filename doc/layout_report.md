@@ -87,6 +87,8 @@ The generator is run from the project root. It calls the PCell script as a subpr
 
 ## Results
 
+The results below come from `signoff run signoff/xband_source.toml --only drc,lvs,pex` at the commit that added this report.
+
 | Check | Result |
 | --- | --- |
 | size | 38.50 um x 47.63 um |
