@@ -5,8 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from tuttle.layout import ACTIV, PSD, ROLE_PROPERTY
-from tuttle.layout.checks import CONT, METAL1
+from tuttle.layout import ACTIV, CONT, METAL1, PSD, ROLE_PROPERTY
 from tuttle.layout.checks import LayoutCheckError, main, run_checks
 
 ROLES = {"A": "quad_a", "B": "quad_b", "P": "pair", "D": "dummy", "T": "tail"}

@@ -1,15 +1,22 @@
 # placement grid of every generated cell, in um
 PLACE_GRID_UM = 0.1
 
-# GDS property that tags each device instance in a top cell with its role
+# GDS properties that tag each device instance in a top cell
 ROLE_PROPERTY = 1
+NAME_PROPERTY = 2
 
 # roles of the doubler_core devices, as written in the role property
 QUAD_A = "quad_a"
 QUAD_B = "quad_b"
 PAIR = "pair"
 DUMMY = "dummy"
+TAIL = "tail"
+RESISTOR = "resistor"
+CAPACITOR = "capacitor"
+ROLES = {QUAD_A, QUAD_B, PAIR, DUMMY, TAIL, RESISTOR, CAPACITOR}
 
-# layers of the ptap guard ring (Activ and pSD)
+# layers of the ptap guard ring (Activ, pSD, contacts and Metal1)
 ACTIV = (1, 0)
 PSD = (14, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)

@@ -7,20 +7,20 @@ import klayout.db as db
 
 from tuttle.layout import (
     ACTIV,
+    CONT,
     DUMMY,
+    METAL1,
+    NAME_PROPERTY,
     PAIR,
     PLACE_GRID_UM,
     PSD,
     QUAD_A,
     QUAD_B,
     ROLE_PROPERTY,
+    ROLES,
 )
 
-NAME_PROPERTY = 2
-ROLES = {QUAD_A, QUAD_B, PAIR, DUMMY, "tail", "resistor", "capacitor"}
 UNTAGGED = "untagged"
-CONT = (6, 0)
-METAL1 = (8, 0)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 

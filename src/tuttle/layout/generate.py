@@ -15,7 +15,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text
 from laygo2.object.template import NativeInstanceTemplate
 
-from tuttle.layout import ACTIV, DUMMY, PAIR, PLACE_GRID_UM, PSD, QUAD_A, QUAD_B, ROLE_PROPERTY
+from tuttle.layout import (ACTIV, CAPACITOR, CONT, DUMMY, METAL1, NAME_PROPERTY, PAIR, PLACE_GRID_UM, PSD, QUAD_A, QUAD_B,
+                           RESISTOR, ROLE_PROPERTY, TAIL)
 
 ROOT = Path(__file__).resolve().parents[3]
 CELL = "doubler_core"
@@ -25,15 +26,8 @@ RECORDS = ROOT / "build" / "layout" / "devices.json"
 DEVICES_GDS = ROOT / "build" / "layout" / "devices.gds"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 
-TAIL = "tail"
-RESISTOR = "resistor"
-CAPACITOR = "capacitor"
-NAME_PROPERTY = 2
-
 NM = 1000
 LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
-CONT = (6, 0)
-METAL1 = (8, 0)
 
 # cut layer, size, space, space inside arrays of 3 x 3 or more, enclosure below, enclosure above
 CUTS = {
@@ -80,7 +74,9 @@ def snap_down(value, step=PLACE_GRID_UM):
 
 
 def run_pcells():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set; the PCells come from $PDK_ROOT/ihp-sg13g2")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
     environment = dict(os.environ, KLAYOUT_PATH=str(kit), TUTTLE_ROOT=str(ROOT), TUTTLE_DESIGN=DESIGN)
     script = Path(__file__).with_name("pcells.py")
     done = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment, capture_output=True, text=True, timeout=120)
