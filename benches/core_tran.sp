@@ -42,7 +42,7 @@ BIFN ifn 0 V = 'if_level - amp_diff/2*min(1, time/(ramp_periods*period))*sin(2*p
 * tail bias as the tail mirror will give it: a diode-connected device fed with 2 mA
 IREF vbias vtail 2m
 XQREF vtail vtail tref 0 npn13G2 Nx=2 le=0.9e-6 we=0.07e-6
-XRREF tref 0 0 rppd w=2e-6 l=0.89e-6
+XRREF tref 0 0 rppd w=4e-6 l=2.05e-6
 
 XDUT vcc_sw 0 ifp ifn lop lon outp outn vtail doubler_core
 

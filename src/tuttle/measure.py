@@ -13,11 +13,17 @@ POINTS_PER_PERIOD = 64
 LOAD_OHMS = 100.0
 WINDOW_LIMIT_DB = 0.05
 
+# A dead output in a simulation is numerical noise, which reached 0.7 uV in the
+# bins off the fin harmonics of the settled tt run. Against 1 mV of 2*fin that
+# moves the window comparison by up to 0.012 dB, a quarter of its limit.
+DEAD_AMPLITUDE = 1e-3
+
 CORE_TRAN_DATA = "core_tran.data"
 CORE_TRAN_VECTORS = ("v(outp)", "v(outn)", "i(vcc)")
 
-# wrdata keeps nine significant digits, so a time of 10 ns is known to 3e-5 of a
-# 3.125 ps step. A grid left unlinearized varies by far more than this tolerance.
+# wrdata writes eleven significant digits under numdgt = 10, so a time of 10 ns is
+# known to 1e-18 s, 3.2e-7 of the 3.125 ps step. Without linearize the steps of
+# the tt run depart from their mean by up to 0.99 of it.
 GRID_TOLERANCE = 1e-3
 PERIOD_TOLERANCE = 1e-6
 
@@ -145,11 +151,15 @@ def measure_core_tran(times, outp, outn, supply, fin=FIN, periods=WINDOW_PERIODS
     """Figures of core_tran from the last two windows of the run.
 
     The later window gives the figures. The earlier one is measured only to
-    check that the 2*fin power has settled to within WINDOW_LIMIT_DB.
+    check that the 2*fin power has settled to within WINDOW_LIMIT_DB. A 2*fin
+    amplitude under DEAD_AMPLITUDE in the later window is a dead output.
     """
     times = np.asarray(times, dtype=float)
-    differential = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
-    supply = np.asarray(supply, dtype=float)
+    outp, outn, supply = (np.asarray(vector, dtype=float) for vector in (outp, outn, supply))
+    for name, vector in zip(CORE_TRAN_VECTORS, (outp, outn, supply)):
+        if vector.shape != times.shape:
+            raise MeasureError(f"{len(vector)} values of {name} against {len(times)} time points")
+    differential = outp - outn
 
     # grid against the bench period
     step = uniform_step(times)
@@ -164,8 +174,16 @@ def measure_core_tran(times, outp, outn, supply, fin=FIN, periods=WINDOW_PERIODS
     early_second = tone(times[earlier], differential[earlier], fin, periods, 2)
     late_first = tone(times[later], differential[later], fin, periods, 1)
     late_second = tone(times[later], differential[later], fin, periods, 2)
-    if abs(early_second) == 0 or abs(late_second) == 0:
-        raise MeasureError("no 2*fin tone at the output")
+    if abs(late_second) < DEAD_AMPLITUDE:
+        raise MeasureError(
+            f"the output is dead: 2*fin amplitude of the last window is {abs(late_second):.3g} V, "
+            f"under the {DEAD_AMPLITUDE:g} V floor"
+        )
+    if abs(early_second) < DEAD_AMPLITUDE:
+        raise MeasureError(
+            f"2*fin amplitude of the window before the last is {abs(early_second):.3g} V, "
+            f"under the {DEAD_AMPLITUDE:g} V floor; the run has not settled"
+        )
     if abs(late_first) == 0:
         raise MeasureError("no fin tone at the output to compare with")
 

@@ -20,3 +20,8 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+
+# matched groups of doubler_core by schematic name, each device listed with the one it must match
+QUAD_DEVICES = ("XQ3", "XQ4", "XQ5", "XQ6")
+SWITCHING_PAIRS = (("XQ3", "XQ4"), ("XQ5", "XQ6"))
+TRANSCONDUCTOR_PAIR = ("XQ1", "XQ2")

@@ -25,6 +25,7 @@ SCHEMATIC = f"cells/{CELL}.spice"
 RECORDS = ROOT / "build" / "layout" / "devices.json"
 DEVICES_GDS = ROOT / "build" / "layout" / "devices.gds"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+CURRENT_TABLE = ROOT / "build" / "layout" / "current_density.md"
 
 NM = 1000
 LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
@@ -42,19 +43,28 @@ ORDER = list(LAYERS)
 # pSD ring width of an npn13G2; neighbours overlap by this much and share the ring
 NPN_RING = 0.9
 
-# wire widths in um, sized for the kit's 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5
-COLLECTOR_BUS = 1.0
-COLLECTOR_STUB = 0.8
+# DC current densities of the kit's technology LEF: mA/um for a metal, mA for one cut
+DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+CUT_CURRENT = {("Metal1", "Metal2"): 0.4, ("Metal2", "Metal3"): 0.4, ("Metal3", "Metal4"): 0.4,
+               ("Metal4", "Metal5"): 0.4, ("Metal5", "TopMetal1"): 1.4}
+MARGIN = 1.5
+
+# widths in um of wires that carry no DC current
 BASE_BUS = 0.4
 BASE_STUB = 0.6
-EMITTER_BUS = 0.8
-STRAP = 0.8
-PAIR_STUB = 1.0
-BRANCH_BUS = 1.0
-TAIL_STUB = 2.0
-RAIL = 2.0
+SHIELD = 0.4
 GAP = 0.3
 RING_CLEARANCE = 0.5
+
+# Metal2 to Metal2 space of the kit, kept between a bus and a device's emitter pin
+METAL2_SPACE = 0.21
+
+# LO risers either side of an output riser, and Metal3 shields outside them
+RISER_STEP = 1.5
+RISER_SHIELD = 3.0
+
+# length by which a bus of a differential pair runs on past its outermost tap
+BUS_OVERRUN = 2.0
 
 
 def nm(value):
@@ -187,12 +197,10 @@ class Vias:
         return NativeInstanceTemplate(libname="vias", cellname=name,
                                       bbox=np.array([[-width // 2, -height // 2], [width // 2, height // 2]]))
 
-    def draw(self, layout, cell, name, x, y):
-        lower, upper, width, height = self.specs[name]
+    @staticmethod
+    def array(lower, upper, width, height):
+        """Columns, rows and space of the cut array that a landing of width x height nm holds."""
         cut, size, space, dense, below, above = CUTS[lower, upper]
-        box = db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-        cell.shapes(layout.layer(LAYERS[lower], 0)).insert(box)
-        cell.shapes(layout.layer(LAYERS[upper], 0)).insert(box)
         enclosure = max(below, above)
 
         def count(length, gap):
@@ -202,6 +210,19 @@ class Vias:
         if columns > 2 and rows > 2:
             columns, rows = count(width, dense), count(height, dense)
             space = dense
+        return columns, rows, space
+
+    def cuts(self, lower, upper, width, height):
+        columns, rows, _ = self.array(lower, upper, width, height)
+        return columns * rows
+
+    def draw(self, layout, cell, name, x, y):
+        lower, upper, width, height = self.specs[name]
+        cut, size = CUTS[lower, upper][:2]
+        box = db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+        cell.shapes(layout.layer(LAYERS[lower], 0)).insert(box)
+        cell.shapes(layout.layer(LAYERS[upper], 0)).insert(box)
+        columns, rows, space = self.array(lower, upper, width, height)
         pitch = nm(size + space)
         x0 = x - ((columns - 1) * pitch) // 2
         y0 = y - ((rows - 1) * pitch) // 2
@@ -225,11 +246,81 @@ def templates(records):
     return result
 
 
+def rated(current, layer, least=0.0):
+    """Least width in um, on a 10 nm step, that carries `current` mA with MARGIN on the layer's DC rating."""
+    width = MARGIN * current / DENSITY[layer]
+    return max(least, math.ceil(round(width / 0.01, 6)) * 0.01)
+
+
+def stack(edge, entries, sense):
+    """Centres and widths of buses laid GAP apart from `edge`, upwards for sense +1 and downwards for -1."""
+    buses = {}
+    for name, width in entries:
+        buses[name] = (edge + sense * width / 2, width)
+        edge += sense * (width + GAP)
+    return buses, edge - sense * GAP
+
+
+class Currents:
+    """Branch currents of doubler_core at the strongest corner, in mA."""
+
+    def __init__(self, design):
+        core = design["doubler_core"]
+        self.total = float(core["tail_current_max_ma"])
+        if not self.total > 0:
+            raise ValueError(f"tail_current_max_ma = {self.total} is not a current")
+        self.tail = self.total / 2
+        self.output = self.total / 2
+        self.pair_unit = self.tail / int(core["pair"]["units"])
+
+        # a quad device conducts for half of each period, so it averages half of its tail
+        self.quad_unit = self.tail / 2 / int(core["quad"]["units"])
+
+
+class Ratings:
+    """Every wire and via array that carries DC current, against the kit's DC rating."""
+
+    def __init__(self):
+        self.rows = {}
+
+    def wire(self, path, layer, width, current):
+        self.rows[path] = {"path": path, "layer": layer, "size": f"{width:.2f} um", "current": current,
+                           "rating": width * DENSITY[layer]}
+
+    def cuts(self, path, layers, count, current):
+        name = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}[layers[0]]
+        row = {"path": path, "layer": name, "size": f"{count} cuts", "current": current,
+               "rating": count * CUT_CURRENT[layers]}
+        if path not in self.rows or row["rating"] < self.rows[path]["rating"]:
+            self.rows[path] = row
+
+    def check(self):
+        over = [row for row in self.rows.values() if row["current"] * MARGIN > row["rating"] + 1e-9]
+        if over:
+            listed = ", ".join(f"{row['path']} ({row['current']:.2f} mA on {row['rating']:.2f} mA)" for row in over)
+            raise ValueError(f"under {MARGIN} times margin on the DC rating: {listed}")
+
+    def markdown(self):
+        lines = ["| Path | Layer | Size | Current (mA) | Rating (mA) | Current over rating |",
+                 "| --- | --- | --- | --- | --- | --- |"]
+        for row in self.rows.values():
+            lines.append(f"| {row['path']} | {row['layer']} | {row['size']} | {row['current']:.2f} | "
+                         f"{row['rating']:.2f} | {row['current'] / row['rating']:.3f} |")
+        return "\n".join(lines) + "\n"
+
+
 class Floorplan:
-    """Device places and routing tracks of doubler_core, in um, with the quad's lower emitter row at y = 0."""
+    """Device places and routing channels of doubler_core, in um, with the quad's lower emitter row at y = 0.
+
+    The left-right mirror maps the layout onto itself with the IF side and the output swapped
+    (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, OUTP with
+    OUTN). The LO nets map onto themselves, so LOP and LON are given the same buses, stubs and
+    shields in mirror order about the middle channel.
+    """
 
     def __init__(self, records, netlist, design):
         self.records, self.netlist, self.design = records, netlist, design
+        self.currents = Currents(design)
         self.devices = {}
         self.g12 = Tracks("m1m2", "Metal1", "Metal2")
         self.g23 = Tracks("m3m2", "Metal3", "Metal2")
@@ -250,13 +341,21 @@ class Floorplan:
     def nets(self, name):
         return dict(zip("CBE", self.netlist[name][:3]))
 
+    def dummy(self, prefix):
+        names = sorted(name for name in self.netlist if name.startswith(prefix))
+        placed = [name for name in self.devices if name.startswith(prefix)]
+        if len(placed) >= len(names):
+            raise ValueError(f"the schematic has too few dummies {prefix}n for the rows")
+        return names[len(placed)]
+
     def place(self):
         core = self.design["doubler_core"]
         quad_units, pair_units = int(core["quad"]["units"]), int(core["pair"]["units"])
         if quad_units % 2 or pair_units % 2:
             raise ValueError("the common-centroid patterns need an even number of units a device")
         npn = self.records["npn_quad"]
-        bottom, top = npn["bbox"][1], npn["bbox"][3]
+        top = npn["bbox"][3]
+        emitter = npn["pins"]["E"]["box"]
         self.pitch_x = snap_up(npn["bbox"][2] - npn["bbox"][0] - NPN_RING)
         self.pitch_mid = snap_up(2 * top - NPN_RING)
 
@@ -264,13 +363,12 @@ class Floorplan:
         upper = ["XQ3", "XQ4", "XQ6", "XQ5"] * (quad_units // 2)
         lower = ["XQ4", "XQ3", "XQ5", "XQ6"] * (quad_units // 2)
         self.columns = len(upper)
-        dummies = iter(sorted(name for name in self.netlist if name.startswith("XQD")))
         self.quad = {"upper": [], "lower": []}
         for row, names, y, transform in (("lower", lower, 0.0, "R0"), ("upper", upper, self.pitch_mid, "MX")):
             for k, name in enumerate([None, *names, None]):
                 x = k * self.pitch_x
                 if name is None:
-                    dummy = next(dummies)
+                    dummy = self.dummy("XQD")
                     self.add(dummy, "npn_quad", x, y, transform, DUMMY)
                     self.quad[row].append(dummy)
                     continue
@@ -280,29 +378,51 @@ class Floorplan:
                 self.quad[row].append(f"{name}.{unit}")
         self.centre = (self.columns + 1) * self.pitch_x / 2
 
-        # lower channel: two base buses and two emitter buses between the quad and the pair
-        base_pad = self.devices[self.quad["lower"][1]].pin("B")
-        y = base_pad.y0 - GAP
-        self.lower_buses = {}
-        for net, width in (("LON", BASE_BUS), ("LOP", BASE_BUS), ("EX1", EMITTER_BUS), ("EX2", EMITTER_BUS)):
-            self.lower_buses[net] = (y - width / 2, width)
-            y -= width + GAP
-        collector_top = self.records["npn_pair"]["pins"]["C"]["box"][3]
-        pitch_pair = snap_up(collector_top - y)
-        height = top - bottom
-        pitch_pair = max(pitch_pair, snap_up(height - NPN_RING)) if pitch_pair <= height else max(pitch_pair, snap_up(height + 0.5))
-        self.y_pair = -pitch_pair
+        # middle channel: each row's two output buses, the far one of each row in the middle
+        width = rated(self.currents.output / 2, "Metal2")
+        low = emitter[3] + METAL2_SPACE
+        high = self.pitch_mid + emitter[1] - METAL2_SPACE
+        height = 4 * width + 3 * GAP
+        if height > high - low + 1e-9:
+            raise ValueError(f"the middle channel holds {high - low:.2f} um, the output buses need {height:.2f} um")
+        order = [("mid_lower_OUTP", width), ("mid_lower_OUTN", width), ("mid_upper_OUTP", width), ("mid_upper_OUTN", width)]
+        self.middle, _ = stack(snap_down((low + high - height) / 2, 0.01), order, 1)
+        self.middle_far = {"lower": "mid_lower_OUTN", "upper": "mid_upper_OUTP"}
 
-        pair_names = []
+        # LO channels: shield, near bus, far bus, shield; the near bus is LOP above the quad and LON below it
+        start = snap_up(self.pitch_mid - emitter[1] + METAL2_SPACE, 0.01)
+        self.top, _ = stack(start, [("shield_top_inner", SHIELD), ("top_LOP", BASE_BUS), ("top_LON", BASE_BUS),
+                                    ("shield_top_outer", SHIELD)], 1)
+        ex = rated(self.currents.tail, "Metal2")
+        start = snap_down(emitter[1] - METAL2_SPACE, 0.01)
+        self.lower, edge = stack(start, [("shield_quad", SHIELD), ("low_LON", BASE_BUS), ("low_LOP", BASE_BUS),
+                                         ("shield_lo", SHIELD), ("low_EX1", ex), ("low_EX2", ex), ("shield_ex", SHIELD)], -1)
+
+        # pair row below the channel, interdigitated with a dummy at each end
+        # the emitter buses must lie over field alone, so the pair outline starts below the channel
+        self.y_pair = snap_down(edge - self.records["npn_pair"]["bbox"][3])
         half = ["XQ1", "XQ2"] * (pair_units // 2)
-        for k, name in enumerate(half + half[::-1]):
+        first = (self.columns - 2 * pair_units) / 2
+        self.pair, self.pair_row = [], []
+        for k, name in enumerate([None, *half, *half[::-1], None]):
+            x = (k + first) * self.pitch_x
+            if name is None:
+                dummy = self.dummy("XPD")
+                self.add(dummy, "npn_pair", x, self.y_pair, "R0", DUMMY)
+                self.pair_row.append(dummy)
+                continue
             unit = sum(1 for other in self.devices if other.startswith(name + "."))
-            self.add(f"{name}.{unit}", "npn_pair", (k + 1 + (self.columns - 2 * pair_units) / 2) * self.pitch_x, self.y_pair, "R0", PAIR)
-            pair_names.append(f"{name}.{unit}")
-        self.pair = pair_names
+            self.add(f"{name}.{unit}", "npn_pair", x, self.y_pair, "R0", PAIR)
+            self.pair.append(f"{name}.{unit}")
+            self.pair_row.append(f"{name}.{unit}")
 
-        # guard ring around quad and pair
-        boxes = [self.devices[name].bbox for name in self.quad["lower"] + self.quad["upper"] + self.pair]
+        # IF channel below the pair
+        start = snap_down(self.y_pair + emitter[1] - METAL2_SPACE, 0.01)
+        self.below_pair, _ = stack(start, [("shield_pair", SHIELD), ("IFP", BASE_BUS), ("IFN", BASE_BUS),
+                                           ("shield_if", SHIELD)], -1)
+
+        # guard ring around quad and pair with their dummies
+        boxes = [self.devices[name].bbox for name in self.quad["lower"] + self.quad["upper"] + self.pair_row]
         inside = Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
         self.ring_inner = Box(inside.x0 - RING_CLEARANCE, inside.y0 - RING_CLEARANCE, inside.x1 + RING_CLEARANCE, inside.y1 + RING_CLEARANCE)
         self.ring_outer = Box(self.ring_inner.x0 - NPN_RING, self.ring_inner.y0 - NPN_RING,
@@ -313,14 +433,11 @@ class Floorplan:
 
     def place_tails(self):
         centre = self.centre
-        y = self.ring_outer.y0 - 0.4
-        self.branch_buses = {}
-        for net in ("E1", "E2"):
-            self.branch_buses[net] = (y - BRANCH_BUS / 2, BRANCH_BUS)
-            y -= BRANCH_BUS + GAP
+        branch = rated(self.currents.tail, "Metal2")
+        self.branch, edge = stack(self.ring_outer.y0 - GAP, [("shield_ring", SHIELD), ("E1", branch), ("E2", branch),
+                                                              ("shield_tail", SHIELD)], -1)
         tail = self.records["npn_tail"]
-        collector = tail["pins"]["C"]["box"]
-        self.y_tail = snap_down(y - 0.1 - collector[3])
+        self.y_tail = snap_down(edge - GAP - tail["bbox"][3])
         width = tail["pins"]["E"]["box"][2] + tail["pins"]["E"]["box"][0]
         offset = snap_down(centre - 6.5 - width / 2)
         self.add("XQ7", "npn_tail", offset, self.y_tail, "R0", TAIL)
@@ -330,53 +447,84 @@ class Floorplan:
         degeneration = self.records["rppd_degeneration"]
         span = degeneration["bbox"][2]
         x = snap_down(centre + (degeneration["pins"]["B"]["box"][3] + degeneration["pins"]["A"]["box"][1]) / 2)
-        y = snap_down(self.branch_buses["E2"][0] - BRANCH_BUS / 2 - GAP - span)
+        y = snap_down(edge - GAP - span)
         self.add("XRD", "rppd_degeneration", x, y, "R90", RESISTOR)
 
-        # tail resistors beside the tails, their upper end level with the tail emitter
+        # tail resistors beside the tails, the landing on their upper end level with the tail emitter
         resistor = self.records["rppd_tail"]
         end = resistor["pins"]["B"]["box"]
-        y = snap_down(self.y_tail - (end[1] + end[3]) / 2)
+        emitter = tail["pins"]["E"]["box"]
+        y = snap_down(self.y_tail + (emitter[1] + emitter[3]) / 2 - branch / 2 - end[1])
         x = snap_down(self.devices["XQ7"].bbox.x0 - 0.5 - resistor["bbox"][2])
         self.add("XRT1", "rppd_tail", x, y, "R0", RESISTOR)
         self.add("XRT2", "rppd_tail", 2 * centre - x - (resistor["bbox"][2] + resistor["bbox"][0]), y, "R0", RESISTOR)
 
     def place_loads(self):
         centre = self.centre
+        out = rated(self.currents.output, "Metal2")
         load = self.records["rppd_load"]
         end = load["pins"]["A"]["box"]
-        bus_bottom = self.ring_outer.y1 + 0.4
-        y = snap_up(bus_bottom + BRANCH_BUS / 2 - (end[1] + end[3]) / 2)
+
+        # output bus above the ring, its landing reaching up to the top of the lower load end
+        y = snap_up(self.ring_outer.y1 + GAP + out - end[3])
         gap = 1.4
-        body = load["pins"]["A"]["box"][2] + load["pins"]["A"]["box"][0]
+        body = end[2] + end[0]
         x = snap_down(centre - gap / 2 - body)
         self.add("XRL1", "rppd_load", x, y, "R0", RESISTOR)
         self.add("XRL2", "rppd_load", 2 * centre - x - body, y, "R0", RESISTOR)
+        self.out_y = self.devices["XRL1"].pin("A").y1 - out / 2
+
+        # supply rail from the lower edge of the upper load end upwards
+        rail = rated(self.currents.total, "Metal2")
+        self.vcc_rail = (self.devices["XRL1"].pin("B").y0 + rail / 2, rail)
 
         cap = self.records["cmim_load"]
         mim = cap["shapes"]["MIM"][0]
         plate = cap["pins"]["bottom"]["box"]
-        rail = self.devices["XRL1"].pin("B").yc + RAIL / 2 - 0.15
-        self.vcc_rail = (rail, RAIL)
-        y = snap_up(rail + RAIL / 2 - plate[1] + 0.6)
+        y = snap_up(self.vcc_rail[0] + rail / 2 - plate[1] + 0.6)
         x = snap_down(self.devices["XRL1"].bbox.x0 - 1.3 - plate[2])
         self.add("XCL1", "cmim_load", x, y, "R0", CAPACITOR)
         self.add("XCL2", "cmim_load", 2 * centre - x - (mim[2] + mim[0]), y, "R0", CAPACITOR)
 
 
-def route(plan, dsn, vias):
+def route(plan, dsn, vias, ratings):
     g12, g23, g34, g45, g56 = plan.g12, plan.g23, plan.g34, plan.g45, plan.g56
     dev = plan.devices
+    amps = plan.currents
     steps = []
+    reach = defaultdict(set)
+    spans = {}
 
     def wire(tracks, v, h0, h1):
         steps.append(("route", tracks, v, h0, h1))
 
-    def via(tracks, v, h):
+    def via(tracks, v, h, path=None, current=0.0):
         steps.append(("via", tracks, v, h))
+        if path:
+            layers = tuple(sorted((tracks.vlayer, tracks.hlayer), key=ORDER.index))
+            count = vias.cuts(*layers, tracks.vertical[v][1], tracks.horizontal[h][1])
+            ratings.cuts(path, layers, count, current)
 
     def hwire(tracks, h, v0, v1):
         steps.append(("hroute", tracks, h, v0, v1))
+
+    def tap(tracks, v, start, own, far, path=None, current=0.0):
+        """A stub from `start` across both buses of a pair to the far one, with a via on its own bus.
+
+        A stub that ends on the far bus without a via gets a landing of the same size in metal,
+        so that the stubs of both nets couple alike to the pair."""
+        wire(tracks, v, start, far)
+        via(tracks, v, own, path, current)
+        if own != far:
+            x, width = tracks.vertical[v]
+            y, height = tracks.horizontal[far]
+            dsn.append(Rect(xy=np.array([[x - width // 2, y - height // 2], [x + width // 2, y + height // 2]]),
+                            layer=[tracks.vlayer, "drawing"]))
+
+    def channel(buses, *grids):
+        for name, (y, width) in buses.items():
+            for tracks in grids:
+                tracks.h(name, y, width)
 
     def rect(layer, box):
         dsn.append(Rect(xy=np.array([[nm(box.x0), nm(box.y0)], [nm(box.x1), nm(box.y1)]]), layer=[layer, "drawing"]))
@@ -384,52 +532,44 @@ def route(plan, dsn, vias):
     def label(net, layer, x, y):
         dsn.append(Text(xy=np.array([on_grid(x), on_grid(y)]), layer=[layer, "text"], text=net, name=f"label_{net}"))
 
-    reach = defaultdict(set)
     quad_lower = [dev[name] for name in plan.quad["lower"]]
     quad_upper = [dev[name] for name in plan.quad["upper"]]
     columns = len(quad_lower)
     netname = lambda device: plan.nets(device.name.split(".")[0])
+    left, right = quad_lower[0].x, quad_lower[-1].x
+    ring_left = plan.ring_outer.x0 + NPN_RING / 2
+    ring_right = plan.ring_outer.x1 - NPN_RING / 2
+    g12.v("ring_left", ring_left, 0.7)
+    g12.v("ring_right", ring_right, 0.7)
 
-    # middle channel: collector buses
-    low_c = quad_lower[1].pin("C").y1
-    high_c = quad_upper[1].pin("C").y0
-    collector_buses = {"OUTP": low_c + 0.4 + COLLECTOR_BUS / 2, "OUTN": high_c - 0.4 - COLLECTOR_BUS / 2}
-    for net, y in collector_buses.items():
-        g12.h(net, y, COLLECTOR_BUS)
-        g23.h(net, y, COLLECTOR_BUS)
+    # middle channel: every collector stub reaches the far bus of its row so that all are alike
+    channel(plan.middle, g12, g23)
+    stub = rated(amps.quad_unit, "Metal1")
     g12.h("quad_lower_C", quad_lower[1].pin("C").yc, 0.24)
     g12.h("quad_upper_C", quad_upper[1].pin("C").yc, 0.24)
-    offset = 0.925 - COLLECTOR_STUB / 2
     for k in range(1, columns - 1):
-        x = quad_lower[k].x
-        for row, device, dx in (("lower", quad_lower[k], -offset), ("upper", quad_upper[k], offset)):
+        for row, device in (("lower", quad_lower[k]), ("upper", quad_upper[k])):
             name = f"c_{row}_{k}"
-            g12.v(name, x + dx, COLLECTOR_STUB)
-            net = netname(device)["C"]
-            wire(g12, name, f"quad_{row}_C", net)
-            via(g12, name, net)
+            g12.v(name, device.x, stub)
+            tap(g12, name, f"quad_{row}_C", f"mid_{row}_{netname(device)['C']}", plan.middle_far[row],
+                "quad collector to output bus", amps.quad_unit)
+    ratings.wire("quad collector stubs", "Metal1", stub, amps.quad_unit)
+    width = plan.middle["mid_lower_OUTP"][1]
+    ratings.wire("output buses between the quad rows", "Metal2", width, amps.output / 2)
 
-    # quad bases: upper row into the top channel, lower row into the lower channel
-    upper_b = quad_upper[1].pin("B")
-    y = upper_b.y1 + GAP
-    for net in ("LON", "LOP"):
-        g12.h(f"top_{net}", y + BASE_BUS / 2, BASE_BUS)
-        g23.h(f"top_{net}", y + BASE_BUS / 2, BASE_BUS)
-        y += BASE_BUS + GAP
-    g12.h("quad_upper_B", upper_b.yc, 0.24)
+    # LO channels, every base stub reaching the far LO bus
+    channel(plan.top, g12, g23)
+    channel(plan.lower, g12, g23)
+    g12.h("quad_upper_B", quad_upper[1].pin("B").yc, 0.24)
     g12.h("quad_lower_B", quad_lower[1].pin("B").yc, 0.24)
-    for net, (y, width) in plan.lower_buses.items():
-        g12.h(f"low_{net}", y, width)
-        g23.h(f"low_{net}", y, width)
     for k in range(1, columns - 1):
-        for row, device, prefix in (("upper", quad_upper[k], "top"), ("lower", quad_lower[k], "low")):
+        for row, device, prefix, far in (("upper", quad_upper[k], "top", "top_LON"), ("lower", quad_lower[k], "low", "low_LOP")):
             name = f"b_{row}_{k}"
             g12.v(name, device.x, BASE_STUB)
-            net = netname(device)["B"]
-            wire(g12, name, f"quad_{row}_B", f"{prefix}_{net}")
-            via(g12, name, f"{prefix}_{net}")
+            tap(g12, name, f"quad_{row}_B", f"{prefix}_{netname(device)['B']}", far)
 
-    # quad emitters: one Metal3 strap a column down to the emitter buses
+    # quad emitters: one Metal3 strap a column from the upper row to the far emitter bus
+    strap = rated(2 * amps.quad_unit, "Metal3")
     g23.h("quad_upper_E", quad_upper[1].y, 1.4)
     g23.h("quad_lower_E", quad_lower[1].y, 1.4)
     for k in range(1, columns - 1):
@@ -438,51 +578,96 @@ def route(plan, dsn, vias):
             raise ValueError(f"column {k} of the quad mixes emitter nets {nets}")
         net = nets.pop()
         name = f"e_{k}"
-        g23.v(name, quad_lower[k].x, STRAP)
-        wire(g23, name, "quad_upper_E", f"low_{net}")
-        for row in ("quad_upper_E", "quad_lower_E", f"low_{net}"):
-            via(g23, name, row)
+        g23.v(name, quad_lower[k].x, strap)
+        via(g23, name, "quad_upper_E", "quad emitter to strap", amps.quad_unit)
+        via(g23, name, "quad_lower_E", "quad emitter to strap", amps.quad_unit)
+        tap(g23, name, "quad_upper_E", f"low_{net}", "low_EX2", "quad emitter strap to EX bus", 2 * amps.quad_unit)
+    ratings.wire("quad emitter straps", "Metal3", strap, 2 * amps.quad_unit)
+    ratings.wire("EX1 and EX2 buses", "Metal2", plan.lower["low_EX1"][1], amps.tail)
 
-    # pair collectors up to the emitter buses, bases down to the input buses
+    # pair collectors up to the far emitter bus, bases down to the far IF bus
     pair = [dev[name] for name in plan.pair]
+    pair_stub = rated(amps.pair_unit, "Metal1")
     g12.h("pair_C", pair[0].pin("C").yc, 0.24)
     g12.h("pair_B", pair[0].pin("B").yc, 0.24)
-    y = pair[0].pin("B").y0 - GAP
-    input_buses = {}
-    for net in ("IFP", "IFN"):
-        input_buses[net] = y - BASE_BUS / 2
-        g12.h(net, y - BASE_BUS / 2, BASE_BUS)
-        y -= BASE_BUS + GAP
+    channel(plan.below_pair, g12, g23)
     for k, device in enumerate(pair):
         nets = netname(device)
-        g12.v(f"pc_{k}", device.x, PAIR_STUB)
-        wire(g12, f"pc_{k}", "pair_C", f"low_{nets['C']}")
-        via(g12, f"pc_{k}", f"low_{nets['C']}")
+        g12.v(f"pc_{k}", device.x, pair_stub)
+        tap(g12, f"pc_{k}", "pair_C", f"low_{nets['C']}", "low_EX1", "pair collector to EX bus", amps.pair_unit)
         g12.v(f"pb_{k}", device.x, BASE_STUB)
-        wire(g12, f"pb_{k}", "pair_B", nets["B"])
-        via(g12, f"pb_{k}", nets["B"])
+        tap(g12, f"pb_{k}", "pair_B", nets["B"], "IFN")
+    ratings.wire("pair collector stubs", "Metal1", pair_stub, amps.pair_unit)
 
-    # pair emitters down across the ring to the branch buses
+    # pair emitters down across the ring to the far branch bus
+    pair_strap = rated(amps.pair_unit, "Metal3")
     g23.h("pair_E", pair[0].y, 1.4)
-    for net, (y, width) in plan.branch_buses.items():
-        g12.h(net, y, width)
-        g23.h(net, y, width)
+    channel(plan.branch, g12, g23)
     for k, device in enumerate(pair):
         net = netname(device)["E"]
-        g23.v(f"pe_{k}", device.x, STRAP)
-        wire(g23, f"pe_{k}", "pair_E", net)
-        via(g23, f"pe_{k}", "pair_E")
-        via(g23, f"pe_{k}", net)
+        g23.v(f"pe_{k}", device.x, pair_strap)
+        via(g23, f"pe_{k}", "pair_E", "pair emitter to strap", amps.pair_unit)
+        tap(g23, f"pe_{k}", "pair_E", net, "E2", "pair emitter strap to E bus", amps.pair_unit)
+    ratings.wire("pair emitter straps", "Metal3", pair_strap, amps.pair_unit)
+    ratings.wire("E1 and E2 buses", "Metal2", plan.branch["E1"][1], amps.tail)
 
-    # horizontal buses, from the first to the last track that lands on them
-    left, right = quad_lower[0].x, quad_lower[-1].x
-    g23.v("OUTP", left - 0.8, COLLECTOR_BUS)
-    g23.v("OUTN", right + 0.8, COLLECTOR_BUS)
-    g23.v("LOP", left + 0.8, BASE_BUS)
-    g23.v("LON", right - 0.8, BASE_BUS)
+    # risers over the dummy columns: the output in the middle, LOP and LON either side of it
+    riser = rated(amps.output, "Metal3")
+    out_y = plan.out_y
+    out = rated(amps.output, "Metal2")
+    for net in ("OUTP", "OUTN"):
+        g12.h(f"top_{net}", out_y, out)
+        g23.h(f"top_{net}", out_y, out)
+    g23.v("OUTP", left, riser)
+    g23.v("OUTN", right, riser)
+    for net in ("OUTP", "OUTN"):
+        tap(g23, net, f"top_{net}", f"mid_lower_{net}", "mid_lower_OUTP", "output bus to riser", amps.output / 2)
+        via(g23, net, f"mid_upper_{net}", "output bus to riser", amps.output / 2)
+        via(g23, net, f"top_{net}", "riser to load bus", amps.output)
+    ratings.wire("output risers", "Metal3", riser, amps.output)
+    ratings.wire("output buses at the loads", "Metal2", out, amps.output)
+    lo_risers = {"LOP_left": left - RISER_STEP, "LON_left": left + RISER_STEP,
+                 "LON_right": right - RISER_STEP, "LOP_right": right + RISER_STEP}
+    for name, x in lo_risers.items():
+        net = name.split("_")[0]
+        g23.v(name, x, BASE_BUS)
+        tap(g23, name, "low_LOP", f"top_{net}", "top_LON")
+        if net == "LOP":
+            via(g23, name, "low_LOP")
+        else:
+            tap(g23, name, "top_LON", "low_LON", "low_LOP")
+
+    # Metal3 shields outside the LO risers, so that LOP and LON see alike surroundings
+    for side, x in (("left", left), ("right", right)):
+        for sense in (-1, 1):
+            name = f"shield_{side}_{sense:+d}"
+            g23.v(name, x + sense * RISER_SHIELD, SHIELD)
+            wire(g23, name, "shield_lo", "shield_top_outer")
+            for bus in ("shield_lo", "shield_quad", "shield_top_inner", "shield_top_outer"):
+                via(g23, name, bus)
+
+    # buses of one pair share their span
+    lo_span = (left - RISER_SHIELD - SHIELD / 2, right + RISER_SHIELD + SHIELD / 2)
+    for name in plan.middle:
+        spans[name] = lo_span
+    for name in ("top_LOP", "top_LON", "low_LOP", "low_LON"):
+        spans[name] = lo_span
+    first, last = pair[0].x, pair[-1].x
+    for name in ("low_EX1", "low_EX2"):
+        spans[name] = (first - pair_stub / 2 - BUS_OVERRUN, last + pair_stub / 2 + BUS_OVERRUN)
+    for name in ("IFP", "IFN"):
+        spans[name] = (first - BASE_STUB / 2 - BUS_OVERRUN, last + BASE_STUB / 2 + BUS_OVERRUN)
+
+    # shields tied to the ring sides
+    shields = [name for buses in (plan.top, plan.lower, plan.below_pair, plan.branch) for name in buses if name.startswith("shield")]
+    for name in shields:
+        spans[name] = (ring_left, ring_right)
+        via(g12, "ring_left", name)
+        via(g12, "ring_right", name)
 
     # tails
     q7, q8 = dev["XQ7"], dev["XQ8"]
+    tail_stub = rated(amps.tail, "Metal1")
     g12.h("tail_C", q7.pin("C").yc, 0.24)
     g12.h("tail_B", q7.pin("B").yc, 0.24)
     vtail = q7.pin("B").y0 - GAP - BASE_BUS / 2
@@ -490,82 +675,67 @@ def route(plan, dsn, vias):
     for device in (q7, q8):
         nets = netname(device)
         name = f"tc_{device.name}"
-        g12.v(name, device.pin("C").xc, TAIL_STUB)
-        wire(g12, name, "tail_C", nets["C"])
-        via(g12, name, nets["C"])
+        g12.v(name, device.pin("C").xc, tail_stub)
+        tap(g12, name, "tail_C", nets["C"], "E1", "tail collector to E bus", amps.tail)
         name = f"tb_{device.name}"
         g12.v(name, device.pin("B").xc, BASE_STUB)
         wire(g12, name, "tail_B", "VTAIL")
         via(g12, name, "VTAIL")
+    ratings.wire("tail collector stubs", "Metal1", tail_stub, amps.tail)
+    # the branch buses run on past their outer taps, so that no tap sees the end of one bus only
+    spans["E1"] = spans["E2"] = (min(q7.pin("C").xc - tail_stub / 2, first - pair_strap / 2) - BUS_OVERRUN,
+                                 max(q8.pin("C").xc + tail_stub / 2, last + pair_strap / 2) + BUS_OVERRUN)
 
-    # degeneration ends up to E1 and E2
+    # degeneration ends up to E1 and E2; the resistor carries signal current only
     rd = dev["XRD"]
     ends = {plan.netlist["XRD"][0]: rd.pin("B"), plan.netlist["XRD"][1]: rd.pin("A")}
     g12.h("rd_end", rd.pin("A").yc, 0.3)
     for net, end in ends.items():
         name = f"rd_{net}"
         g12.v(name, end.xc, end.x1 - end.x0)
-        wire(g12, name, "rd_end", net)
-        via(g12, name, net)
+        tap(g12, name, "rd_end", net, "E1")
 
-    # tail resistors: upper end to the tail emitter, lower end down to VSS
-    rail_y = dev["XQ7"].bbox.y0 - GAP - RAIL / 2
-    g12.h("VSS", rail_y, RAIL)
-    g23.h("VSS", rail_y, RAIL)
+    # tail resistors: upper end to the tail emitter, lower end on the VSS rail; landings reach outwards
+    rail = rated(amps.total, "Metal2")
+    rail_top = min(dev[name].pin("A").y1 for name in ("XRT1", "XRT2"))
+    if rail_top > vtail - BASE_BUS / 2 - GAP:
+        raise ValueError("the tail resistors end above the VTAIL bus, so the VSS rail cannot take their lower ends")
+    rail_y = rail_top - rail / 2
+    g12.h("VSS", rail_y, rail)
+    branch = rated(amps.tail, "Metal2")
     for resistor, tail in (("XRT1", q7), ("XRT2", q8)):
         body = dev[resistor]
-        upper_end, lower_end = body.pin("B"), body.pin("A")
+        upper_end = body.pin("B")
+        end_width = upper_end.x1 - upper_end.x0
         emitter_net = netname(tail)["E"]
-        g12.h(f"{resistor}_upper", upper_end.yc, 0.3)
-        g12.h(emitter_net, upper_end.yc, BRANCH_BUS)
-        g12.h(f"{resistor}_lower", lower_end.yc, 0.3)
-        g23.h(f"{resistor}_lower", lower_end.yc, 0.8)
-        g12.v(resistor, upper_end.xc, upper_end.x1 - upper_end.x0)
-        g23.v(resistor, upper_end.xc, upper_end.x1 - upper_end.x0)
+        g12.h(emitter_net, upper_end.y0 + branch / 2, branch)
+        g12.v(resistor, upper_end.xc, end_width)
         g12.v(f"{tail.name}_E", tail.pin("E").xc, 1.0)
-        via(g12, resistor, f"{resistor}_upper")
+        via(g12, resistor, emitter_net, "tail resistor upper end", amps.tail)
         hwire(g12, emitter_net, resistor, f"{tail.name}_E")
-        via(g12, resistor, f"{resistor}_lower")
-        via(g23, resistor, f"{resistor}_lower")
-        wire(g23, resistor, f"{resistor}_lower", "VSS")
-        via(g23, resistor, "VSS")
+        via(g12, resistor, "VSS", "tail resistor lower end to VSS rail", amps.tail)
+    ratings.wire("T1 and T2 from tail emitter to tail resistor", "Metal2", branch, amps.tail)
+    ratings.wire("VSS and VCC_SW rails", "Metal2", rail, amps.total)
 
     # ring corners down to the VSS rail on Metal1
-    for side, x in (("left", plan.ring_outer.x0 + NPN_RING / 2), ("right", plan.ring_outer.x1 - NPN_RING / 2)):
-        g12.v(f"ring_{side}", x, 0.7)
-        g12.h("ring_bottom", plan.ring_outer.y0 + NPN_RING / 2, 0.7)
-        wire(g12, f"ring_{side}", "ring_bottom", "VSS")
-        via(g12, f"ring_{side}", "VSS")
+    g12.h("ring_bottom", plan.ring_outer.y0 + NPN_RING / 2, 0.7)
+    for side in ("ring_left", "ring_right"):
+        wire(g12, side, "ring_bottom", "VSS")
+        via(g12, side, "VSS")
 
     # loads: resistor ends on the output buses and the supply rail
     rl1, rl2 = dev["XRL1"], dev["XRL2"]
-    out_y = rl1.pin("A").yc
-    g12.h("load_lower", out_y, 0.3)
-    g12.h("load_upper", rl1.pin("B").yc, 0.3)
-    g12.h("VCC_SW", plan.vcc_rail[0], RAIL)
-    g23.h("VCC_SW", plan.vcc_rail[0], RAIL)
-    for net in ("OUTP", "OUTN"):
-        g12.h(f"top_{net}", out_y, BRANCH_BUS)
-        g23.h(f"top_{net}", out_y, BRANCH_BUS)
+    g12.h("load_upper", rl1.pin("B").y0 + 0.4, 0.8)
+    g12.h("VCC_SW", plan.vcc_rail[0], plan.vcc_rail[1])
+    g23.h("VCC_SW", plan.vcc_rail[0], plan.vcc_rail[1])
     for resistor in ("XRL1", "XRL2"):
         body = dev[resistor]
         nodes = plan.netlist[resistor]
         lower_net = nodes[1] if body.pin("A").yc < body.pin("B").yc else nodes[0]
         g12.v(resistor, body.pin("A").xc, body.pin("A").x1 - body.pin("A").x0)
-        via(g12, resistor, "load_lower")
-        via(g12, resistor, "load_upper")
-        reach[f"top_{lower_net}"].add(on_grid(body.pin("A").xc))
+        via(g12, resistor, f"top_{lower_net}", "load lower end", amps.output)
+        via(g12, resistor, "load_upper", "load upper end", amps.output)
         reach["VCC_SW"].add(on_grid(body.pin("A").xc))
-
-    # collector buses up to the load buses
-    for net in ("OUTP", "OUTN"):
-        wire(g23, net, net, f"top_{net}")
-        via(g23, net, net)
-        via(g23, net, f"top_{net}")
-    for net, top in (("LOP", "top_LOP"), ("LON", "top_LON")):
-        wire(g23, net, f"low_{net}", top)
-        via(g23, net, f"low_{net}")
-        via(g23, net, top)
 
     # load capacitors: supply stack under the bottom plate, top plate down to the output bus
     for cap, net in (("XCL1", plan.netlist["XCL1"][0]), ("XCL2", plan.netlist["XCL2"][0])):
@@ -584,24 +754,29 @@ def route(plan, dsn, vias):
         via(g45, name, f"{cap}_out")
         via(g56, name, f"{cap}_out")
         rect("TopMetal1", Box(x - 1.05, out_y - 0.63, x + 1.05, top_plate.y0 + 1.0))
-        g34.h(f"{cap}_supply", plan.vcc_rail[0], RAIL)
-        g45.h(f"{cap}_supply", plan.vcc_rail[0], RAIL)
+        g34.h(f"{cap}_supply", plan.vcc_rail[0], plan.vcc_rail[1])
+        g45.h(f"{cap}_supply", plan.vcc_rail[0], plan.vcc_rail[1])
         g23.v(f"{cap}_supply", x, 1.6)
         g34.v(f"{cap}_supply", x, 1.6)
         g45.v(f"{cap}_supply", x, 1.6)
         via(g23, f"{cap}_supply", "VCC_SW")
         via(g34, f"{cap}_supply", f"{cap}_supply")
         via(g45, f"{cap}_supply", f"{cap}_supply")
-        rect("Metal5", Box(plate.x0, plan.vcc_rail[0] - RAIL / 2, plate.x1, plate.y0 + 0.1))
+        rect("Metal5", Box(plate.x0, plan.vcc_rail[0] - plan.vcc_rail[1] / 2, plate.x1, plate.y0 + 0.1))
 
-    # dummies: every terminal on Metal1, tied to the ring
-    for device in quad_lower + quad_upper:
+    # dummies: every terminal on Metal1, tied to the ring under both LO risers of their side
+    pair_row = [dev[name] for name in plan.pair_row]
+    for device in quad_lower + quad_upper + pair_row:
         if device.role != DUMMY:
             continue
         c, b = device.pin("C"), device.pin("B")
         rect("Metal1", Box(c.x0, min(c.y0, b.y0), c.x1, max(c.y1, b.y1)))
-        edge = plan.ring_inner.x0 - 0.3 if device.x < plan.centre else plan.ring_inner.x1 + 0.3
-        rect("Metal1", Box(min(edge, device.x), device.y - 0.5, max(edge, device.x), device.y + 0.5))
+        reach_inward = c.x1 - device.x if device in pair_row else RISER_STEP + BASE_BUS / 2 + 0.3
+        if device.x < plan.centre:
+            span = (plan.ring_inner.x0 - 0.3, device.x + reach_inward)
+        else:
+            span = (device.x - reach_inward, plan.ring_inner.x1 + 0.3)
+        rect("Metal1", Box(span[0], device.y - 0.5, span[1], device.y + 0.5))
 
     # taps of each bus, then the grids
     for step in steps:
@@ -612,11 +787,14 @@ def route(plan, dsn, vias):
     for tracks in (g12, g23, g34, g45, g56):
         tracks.build(vias)
 
-    # Metal2 buses from the first to the last track that lands on them
-    buses = ["OUTP", "OUTN", "top_LON", "top_LOP", "low_LON", "low_LOP", "low_EX1", "low_EX2", "IFP", "IFN",
-             "VTAIL", "E1", "E2", "VSS", "VCC_SW", "top_OUTP", "top_OUTN"]
+    # Metal2 buses over their span, or from the first to the last track that lands on them
+    buses = [*plan.middle, *plan.top, *plan.lower, *plan.below_pair, *plan.branch,
+             "VTAIL", "VSS", "VCC_SW", "top_OUTP", "top_OUTN"]
     for h in buses:
-        xs = sorted(reach[h])
+        if h in spans:
+            xs = [on_grid(spans[h][0]), on_grid(spans[h][1])]
+        else:
+            xs = sorted(reach[h])
         if len(xs) < 2:
             raise ValueError(f"the bus {h} has fewer than two taps")
         y, width = g12.horizontal.get(h) or g23.horizontal[h]
@@ -637,8 +815,8 @@ def route(plan, dsn, vias):
 
     label("LOP", "Metal2", dev[plan.quad["upper"][1]].x, g("top_LOP"))
     label("LON", "Metal2", dev[plan.quad["upper"][2]].x, g("top_LON"))
-    label("IFP", "Metal2", pair[0].x, input_buses["IFP"])
-    label("IFN", "Metal2", pair[1].x, input_buses["IFN"])
+    label("IFP", "Metal2", pair[0].x, g("IFP"))
+    label("IFN", "Metal2", pair[1].x, g("IFN"))
     label("VTAIL", "Metal2", plan.centre, vtail)
     label("VSS", "Metal2", plan.centre, rail_y)
     label("VCC_SW", "Metal2", plan.centre, plan.vcc_rail[0])
@@ -755,7 +933,11 @@ def main():
         dsn.place(inst=instance, grid=placement, mn=[round(device.x / PLACE_GRID_UM), round(device.y / PLACE_GRID_UM)])
 
     vias = Vias()
-    route(plan, dsn, vias)
+    ratings = Ratings()
+    route(plan, dsn, vias, ratings)
+    ratings.check()
+    CURRENT_TABLE.parent.mkdir(parents=True, exist_ok=True)
+    CURRENT_TABLE.write_text(ratings.markdown())
     box = export(plan, dsn, vias)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2, in {time.time() - started:.1f} s")
