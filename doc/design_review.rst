@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated.
+This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture, and rows R14 to R24 the findings of the first landing of doubler_core. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - high
      - A fault that signoff judges but does not catch, listed under a project key, is ignored by signoff, so the run ends SIGNOFF FAIL.
      - Items that signoff judges are listed under their signoff keys (``xband_source:faults:NAME``). Project keys are kept for items that signoff does not know yet.
-     - Partly covered. The pending list uses signoff keys for every spec row. No ``[[fault]]`` entry exists yet, so the faults are listed under project keys until they are planted.
+     - Partly covered. The pending list uses signoff keys for every spec row. Three ``[[fault]]`` entries are planted (guard_ring_removed, spacing_cut and rd_shorted_lvs) and each is caught in every sign-off run. The faults that need the tran and startup benches are listed under project keys until they are planted.
    * - R6
      - high
      - The output match and the transconductance used 1/gm with the thesis value n = 1.4. An npn13G2 at Nx = 2 adds re of about 14 Ω, so the matching loss is 7.2 dB instead of 6 dB (7.6 dB at slow_hot) and Gm is about 1.6 dB lower.
@@ -79,7 +79,62 @@ Findings
      - medium
      - A coherent window taken after 4 fin periods, while the AC-coupled bases are still settling, read hd1 as 33 dBc where the settled value was 63 dBc.
      - The tran bench settles for a fixed number of periods chosen from the bias time constants and compares two consecutive windows. If their 2·fin power differs by more than 0.05 dB, the run fails.
-     - Covered for the core testbench. The measure test with a decaying transient fails the window comparison, and the core testbench compares two consecutive windows on every run. The tran bench of release 2 is not built.
+     - Partly covered. The measure test with a decaying transient fails the window comparison, and the core testbench compares two consecutive windows on every run. The comparison reads only the 2·fin bin, so a fin residue that is still settling gets through, which is the same failure mode for hd1 (listed as ``tuttle:measure:fin_settling``, R20). The tran bench of release 2 is not built.
+   * - R14
+     - high
+     - With ideal quadrature drive, the extracted core alone reads hd1 from 20.6 to 45.3 dBc over 40 mismatch samples at tt. The kit draws one area factor for each npn13G2 instance whatever its size, and the extracted netlist merges the parallel units of a device.
+     - The sizer budgets the fin residue of every device from the mismatch figures of the kit and predicts the worst of 40 samples. The design holds that sample at 26 dBc or more at the core by topology (a fin high-pass inside the core, drive levels, device size, split tails).
+     - Not covered yet. The core mismatch bench and the mismatch budget of the sizer will cover it. The row is listed as ``xband_source:spec:hd1_mc``.
+   * - R15
+     - high
+     - The transconductor base level follows VDD while VTAIL is referred to VSS, so the tails take the supply span and two VBE drifts. Tail VBC reaches 0.44 V at slow_cold.
+     - The transconductor base level is derived from the tail reference so that it tracks VBE. The headroom table holds VBC at or below 0.3 V on every npn13G2 at both supplies and both temperatures.
+     - Not covered yet. The headroom-table test of the sizer (release 1) and vce_on at every corner (release 2) will cover it.
+   * - R16
+     - medium
+     - The OUTP and OUTN riser Via2 arrays carried 2 mA on 4 cuts (125 % of the kit rating), and several wires sat at 100 % while the fast corners draw 4.01 mA. The widths were constants that did not follow the design values.
+     - Every width and cut count is computed from the branch currents of the design file at the strongest corner, with at least 1.5 times margin on the DC current densities of the technology LEF of the kit.
+     - Covered. The generator derives every rated width from ``tail_current_max_ma`` (4.8 mA), refuses a layout with less margin, and writes the table of every path. The table of commit 1dc8b05 is in the layout report with one path worked by hand. The tail resistors were widened to 4 um so that their ends carry 2.4 mA at that margin.
+   * - R17
+     - medium
+     - The ring check counted a corner contact for both adjacent sides and did not require a closed Metal1 loop. The centroid check took the dummy reach from the largest step, limited only the averaged centroid and let through a unit turned 180°, a unit with a smaller emitter in the same outline and a dummy of another cell.
+     - Each side is judged between the inner corners with its contacts spread along it, and the Metal1 loop must close. Each unit sits on the array pitch, is the same cell as its group, the orientations balance within each device, dummies are copies of the units, and each switching pair and the transconductor pair are centred on their own.
+     - Covered by a case for each of these mutations in the layout-check tests. The five code mutants named in the finding were each applied to a scratch copy of the check and killed by the tests. A probe of 20 random mutations of the generated GDS (seed 1729, a scratch script that is not kept) let 2 through, a dummy moved by one grid step and one ring contact removed, and neither breaks a stated rule. The probe is to be repeated at the next review with a new seed.
+   * - R18
+     - medium
+     - The extracted capacitances of the differential nets were unbalanced (LOP/LON 15 %, IFP/IFN 35 %, EX1/EX2 24 %, E1/E2 18 %), and the extracted hd1 of 59 dBc at tt rested on two asymmetries that partly cancel.
+     - The layout mirrors the IF side and the output about its centre line, gives LOP and LON mirror-equal buses, shields every differential bus pair with VSS tracks, runs every stub across both buses of its pair, keeps the emitter buses over plain field and runs the pair buses past their outer taps.
+     - Partly covered. At commit 1dc8b05 five of the six pairs are within 2 %, E1/E2 is at 2.78 %, and the extracted core reads hd1 = 72.9 dBc at tt against the aim of 75 dBc. The residue comes from the outer and inner positions of the ABBA transconductor row and is listed as ``tuttle:layout:pair_balance``. The core testbench on the extracted netlist and the balance table of the layout report cover it.
+   * - R19
+     - medium
+     - RL = 70 Ω gives 1.3 to 1.7 times the 180 mVpp intent, and a sketched output stage reaches -15.1 dBm at fast_cold and 4 GHz against the gain row.
+     - The sizer centres the output between the pout and gain rows at every corner, and the load follows from that.
+     - Not covered yet. The level-table test of the sizer (release 1) and pout and gain at every corner (release 2) will cover it.
+   * - R20
+     - low
+     - The fin residue after a crest start recovers with a time constant near 11.5 ns, not the 5 ns of the npn13G2 self-heating quoted earlier, and after 40 ns of settling it still reads 63.9 dBc instead of about 100 dBc.
+     - Every testbench starts its drive from the balanced operating point, and the window comparison also covers the fin bin.
+     - Partly covered. The core testbench starts its drive from the balanced operating point. The window comparison of the fin bin is not built, and the case is kept as a failing test in the measurement tests and listed as ``tuttle:measure:fin_settling``.
+   * - R21
+     - high
+     - A high-pass after the output followers costs 2·fin level or about 30 mA of follower current, and the output coupling capacitors as the high-pass put S22 near -5.6 dB.
+     - Any high-pass sits inside doubler_core between the load and the output follower bases, and its loss is recovered in RL.
+     - Not covered yet. The mismatch study and the level-table test of the sizer will cover it.
+   * - R22
+     - high
+     - With only the transconductor base level derived from the tail reference, the transconductor collectors take the supply span and the quad VBE drift, and their VCE reaches about 1.59 V at the peak at fast_hot.
+     - The quad and transconductor base levels come from one VBE-tracking level generator on VCC_SW.
+     - Not covered yet. The headroom-table test of the sizer (release 1) and vce_on at every corner (release 2) will cover it.
+   * - R23
+     - medium
+     - The core bench drives doubler_core ideally, so its drive may be stronger than that of the chain, and the ratio of 2·fin to the fin residue falls one dB for each dB of drive lost.
+     - The core bench is driven at the amplitude that the sizer computes at the bases for tt and 5 GHz.
+     - Not covered yet. The core testbench still drives -1 dBm. The core mismatch bench will cover it.
+   * - R24
+     - medium
+     - Unit averaging depends on the extraction engine, because Magic merges parallel units, and end dummies of the transconductor pair that appear only in the layout would fail LVS.
+     - The mismatch budget assumes one draw for each device, and the extraction report names the engine. The pair dummies are in the doubler_core schematic.
+     - Partly covered. The dummies XPD1 and XPD2 are in the schematic and the layout, and LVS matches them in every sign-off run. The budget and the engine naming are not built (mismatch budget, and ``tuttle:pex:kpex``).
    * - S1
      - high
      - When EN falls from the enabled state, the bias lines go to VSS and the follower sinks turn off before VCC_SW falls. Each output follower emitter then keeps about 2.3 V on its coupling capacitor with no discharge path, so VCE and VBE reach about -2.3 V after every burst. If VCC_SW falls later than the AC-coupled bases, the buffer follower emitters are dragged down and forward VCE can pass 1.5 V. No bench covers it, because startup only raises EN and ioff is a DC operating point.
@@ -100,6 +155,6 @@ Findings from the project runs
      - Covered by
    * - P1
      - medium
-     - In the first core testbench the quadrature drive started at full amplitude, with the LO at its peak, so one side of the quad carried the whole current in the initial operating point. The npn13G2 self-heating (thermal time constant near 5 ns at Nx = 1) then drifted differentially through the measured windows, and the schematic read hd1 as 34 dBc in the first window and 36.6 dBc in the second. With selft = 0, or with a balanced start, the same schematic reads about 100 dBc. The two windows still agreed within 0.002 dB in 2·fin power, so the window comparison of R13 does not catch it.
+     - In the first core testbench the quadrature drive started at full amplitude, with the LO at its peak, so one side of the quad carried the whole current in the initial operating point. The npn13G2 self-heating then drifted differentially through the measured windows (the fin residue recovers with a time constant near 11.5 ns, R20), and the schematic read hd1 as 34 dBc in the first window and 36.6 dBc in the second. With selft = 0, or with a balanced start, the same schematic reads about 100 dBc. The two windows still agreed within 0.002 dB in 2·fin power, so the window comparison of R13 does not catch it.
      - The core testbench swells the drive over four fin periods from the balanced operating point. The tran bench must start the ATE in the same way or settle for several thermal time constants.
      - The core testbench (benches/core_tran.sp). The tran bench of release 2 is not built.

@@ -15,23 +15,31 @@ Both commands create `.venv` with Python 3.11 and install the package on first u
 
 ## Tools
 
-The following tools must be on the machine. They are not served by a package registry and come with the machine image.
+The sign-off is `signoff run signoff/xband_source.toml`, the tool that the project needs for DRC, LVS, extraction and the specification over corners. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` fails unless the sign-off ends on SIGNOFF PASS or SIGNOFF OPEN.
 
-| Tool | Use |
-|---|---|
-| `signoff` | sign-off command: DRC, LVS, extraction and the specification over corners |
-| ngspice | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
-| KLayout | PCells of the kit (library SG13_dev) and the layout generator |
-| Magic, netgen | extraction and LVS, called by `signoff` |
-| IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
+| Tool | Use | Source |
+|---|---|---|
+| `signoff` | sign-off command | machine image (no registry serves it) |
+| ngspice 45 | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` | machine image |
+| Magic 8.3.629, netgen 1.5.321 | extraction and LVS, called by `signoff` | machine image |
+| KLayout 0.30 | PCells of the kit (library SG13_dev) and the layout generator | Debian package `klayout`, installed by `.ci/run` when missing |
+| IHP SG13G2 PDK | models, PCells and rule decks | machine image, under `$PDK_ROOT/ihp-sg13g2` |
 
-The sign-off is `signoff run signoff/xband_source.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Debian also serves ngspice (44.2) and netgen (as `netgen-lvs`, 1.5.133), but at older versions than the machine image, and it serves no Magic. The sign-off is set up with the builds of the machine image, so `.ci/run` uses those and stops with a message when one is missing. The Python packages (numpy, scipy, sympy, jinja2, spicelib, the `klayout` module, laygo2, pyyaml and pytest) come from PyPI into `.venv`.
 
 ## Layout
 
-`make layout` writes `build/gds/doubler_core.gds`. The PCells are instantiated by `klayout -zz` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, placed with laygo2 and written through klayout.db. `doc/layout_report.md` states which tool performed each step. GDS files are not committed.
+`make layout` writes `build/gds/doubler_core.gds`. The PCells are instantiated by `klayout -zz` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, placed with laygo2 and written through klayout.db. The generator rates every wire and via array for the branch currents of the design file at the strongest corner, with 1.5 times margin on the DC current densities of the kit's technology LEF, and writes the table to `build/layout/current_density.md`. `doc/layout_report.md` describes the floorplan, states which tool performed each step and gives the current-density and capacitance-balance tables. GDS files are not committed.
 
-The layout checks of the project (`python -m tuttle.layout.checks`) confirm that every device instance carries its role, that a closed ptap guard ring with contacts under Metal1 on all four sides surrounds every quad and transconductor device, and that the two quad groups have units of one size whose centroids coincide within one placement grid step, with a dummy next to each end of every quad row.
+The layout checks of the project (`python -m tuttle.layout.checks`) print one line for each check:
+
+| Check | Passes when |
+|---|---|
+| `guard_ring` | a closed ptap ring surrounds every quad and transconductor device, each side holds contacts under Metal1 between its inner corners with no gap above 1 um, and the Metal1 over the ring forms a closed loop |
+| `centroid` | the LOP and LON halves of the quad share their centroid, and XQ3 with XQ4, XQ5 with XQ6 and XQ1 with XQ2 are each centred on their own, within one placement grid step |
+| `matched_groups` | the units of the quad and of the transconductor pair are instances of one cell on the array pitch, with the same orientations in every device, and a dummy of the same cell one pitch beyond each row end |
+
+`python -m tuttle.layout.balance NETLIST` prints the capacitance of each side of every differential pair of an extracted `doubler_core` and the couplings that differ from their mirror image.
 
 ## Repository
 
@@ -42,5 +50,7 @@ The layout checks of the project (`python -m tuttle.layout.checks`) confirm that
 | `cells/` | generated schematics, committed with the name of their generator |
 | `benches/` | sign-off testbenches |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `tests/` | pytest, with `tests/cases/` for own inputs and `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review, layout report and run times |
+| `tests/` | pytest |
+| `tests/faults/` | patches of the planted layout faults, applied by the sign-off to a copy of the project |
+| `tests/fixtures/` | files written by other programs and read by the tests, with their origin |
+| `doc/` | design review, layout report and core testbench report |
