@@ -363,12 +363,16 @@ def test_pairs_centred_on_their_own(tmp_path, rows, message):
     assert message in check.reason
 
 
-def test_centroid_of_empty_quad_fails(tmp_path):
-    path = build(tmp_path / "core.gds", core())
+def one_dummy(tmp_path):
     layout = db.Layout()
-    layout.read(str(path))
-    devices = [device for device in collect_devices(layout, layout.cell("doubler_core")) if device.role == "dummy"][:1]
-    check = check_centroid(devices, 100, layout.dbu)
+    layout.read(str(build(tmp_path / "core.gds", core())))
+    devices = collect_devices(layout, layout.cell("doubler_core"))
+    return [device for device in devices if device.role == "dummy"][:1], layout.dbu
+
+
+def test_centroid_of_empty_quad_fails(tmp_path):
+    devices, dbu = one_dummy(tmp_path)
+    check = check_centroid(devices, 100, dbu)
     assert not check.passed
     assert "no quad_a or quad_b units" in check.reason
 
@@ -387,11 +391,8 @@ def test_missing_device_of_a_pair_fails(tmp_path, rows, message):
 # matched groups
 
 def test_matched_groups_of_empty_quad_fail(tmp_path):
-    path = build(tmp_path / "core.gds", core())
-    layout = db.Layout()
-    layout.read(str(path))
-    devices = [device for device in collect_devices(layout, layout.cell("doubler_core")) if device.role == "dummy"][:1]
-    check = check_matched_groups(devices, 100, layout.dbu)
+    devices, dbu = one_dummy(tmp_path)
+    check = check_matched_groups(devices, 100, dbu)
     assert not check.passed
     assert "no units in the quad" in check.reason
     assert "no units in the transconductor pair" in check.reason
@@ -617,26 +618,25 @@ def test_missing_devices_are_error(tmp_path, places, message):
         run_checks(build(tmp_path / "core.gds", places))
 
 
-def test_unknown_role_is_error(tmp_path):
-    path = build(tmp_path / "core.gds", core())
+def with_instance(path, role, name, cell_name):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell("doubler_core")
-    properties = layout.properties_id({ROLE_PROPERTY: "Quad_A", NAME_PROPERTY: "XQ9"})
-    top.insert(db.DCellInstArray(layout.cell("npn_quad").cell_index(), db.DTrans()), properties)
+    cell = layout.cell(cell_name) or layout.create_cell(cell_name)
+    properties = layout.properties_id({ROLE_PROPERTY: role, NAME_PROPERTY: name})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()), properties)
     layout.write(str(path))
+    return path
+
+
+def test_unknown_role_is_error(tmp_path):
+    path = with_instance(build(tmp_path / "core.gds", core()), "Quad_A", "XQ9", "npn_quad")
     with pytest.raises(LayoutCheckError, match="unknown role"):
         run_checks(path)
 
 
 def test_empty_device_cell_is_error(tmp_path):
-    path = build(tmp_path / "core.gds", core())
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell("doubler_core")
-    properties = layout.properties_id({ROLE_PROPERTY: "dummy", NAME_PROPERTY: "XQD9"})
-    top.insert(db.DCellInstArray(layout.create_cell("empty").cell_index(), db.DTrans()), properties)
-    layout.write(str(path))
+    path = with_instance(build(tmp_path / "core.gds", core()), "dummy", "XQD9", "empty")
     with pytest.raises(LayoutCheckError, match="empty cell"):
         run_checks(path)
 
