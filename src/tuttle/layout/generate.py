@@ -49,7 +49,7 @@ CUT_CURRENT = {("Metal1", "Metal2"): 0.4, ("Metal2", "Metal3"): 0.4, ("Metal3", 
                ("Metal4", "Metal5"): 0.4, ("Metal5", "TopMetal1"): 1.4}
 MARGIN = 1.5
 
-# widths in um of wires that carry no DC current
+# widths of wires that carry no DC current and spaces, in um
 BASE_BUS = 0.4
 BASE_STUB = 0.6
 SHIELD = 0.4
@@ -246,10 +246,10 @@ def templates(records):
     return result
 
 
-def rated(current, layer, least=0.0):
+def rated(current, layer):
     """Least width in um, on a 10 nm step, that carries `current` mA with MARGIN on the layer's DC rating."""
     width = MARGIN * current / DENSITY[layer]
-    return max(least, math.ceil(round(width / 0.01, 6)) * 0.01)
+    return math.ceil(round(width / 0.01, 6)) * 0.01
 
 
 def stack(edge, entries, sense):
@@ -516,10 +516,8 @@ def route(plan, dsn, vias, ratings):
         wire(tracks, v, start, far)
         via(tracks, v, own, path, current)
         if own != far:
-            x, width = tracks.vertical[v]
-            y, height = tracks.horizontal[far]
-            dsn.append(Rect(xy=np.array([[x - width // 2, y - height // 2], [x + width // 2, y + height // 2]]),
-                            layer=[tracks.vlayer, "drawing"]))
+            (x, width), (y, height) = tracks.vertical[v], tracks.horizontal[far]
+            rect(tracks.vlayer, Box((x - width / 2) / NM, (y - height / 2) / NM, (x + width / 2) / NM, (y + height / 2) / NM))
 
     def channel(buses, *grids):
         for name, (y, width) in buses.items():
