@@ -3,10 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/xband_source.toml
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all run test venv render layout check-layout pytest signoff clean
+.PHONY: all run test venv size render layout check-layout pytest signoff clean
 
 all: run
 
@@ -17,8 +17,11 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
-render: venv
-	$(PY) -m tuttle.netlist
+size: venv
+	$(VENV)/bin/tuttle size
+
+render: size
+	$(VENV)/bin/tuttle render
 
 layout: venv
 	$(PY) -m tuttle.layout.generate
@@ -26,9 +29,9 @@ layout: venv
 check-layout: layout
 	$(PY) -m tuttle.layout.checks build/gds/doubler_core.gds
 
-# main job: render the core, simulate its testbench at the typical corner
+# main job: size the default specification, render the cells and check them in ngspice
 run: render
-	signoff sim $(SIGNOFF_CONFIG) core_tran --schematic --corner tt
+	$(VENV)/bin/tuttle check
 
 pytest: venv
 	$(PY) -m pytest -q

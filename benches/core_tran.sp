@@ -53,6 +53,8 @@ RFN outn vload {follower_r}
 .control
 set num_threads = 1
 tran $&tstep $&tstop 0 $&tstep
+* collector and emitter nets of every npn13G2 for tuttle.vce, on the simulator's time points
+write vce.raw v(outp) v(outn) v(vtail) v(tref) v(xdut.ex1) v(xdut.ex2) v(xdut.e1) v(xdut.e2) v(xdut.t1) v(xdut.t2)
 linearize v(outp) v(outn) i(vcc)
 wrdata core_tran.data v(outp) v(outn) i(vcc)
 .endc

@@ -6,7 +6,7 @@ import jinja2
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ["doubler_core"]
+CELLS = ["polyphase", "doubler_core", "output_buffer", "bias_enable", "xband_source"]
 
 
 def um(value):

@@ -1,0 +1,249 @@
+import argparse
+import math
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from tuttle import measure, ngspice, size, vce
+
+ROOT = Path(__file__).resolve().parents[2]
+FOLDER = ROOT / "build" / "check"
+CELLS = ("bias_enable", "polyphase", "doubler_core", "output_buffer", "xband_source")
+
+# a run settles for SETTLE_PERIODS of fin, which is 30 ns at 5 GHz and six of the
+# longest bias time constant of the sizer, then takes two coherent windows
+SETTLE_PERIODS = 150
+WINDOW_PERIODS = 16
+POINTS_PER_PERIOD = 64
+RAMP_PERIODS = 4
+TIMEOUT_S = 600.0
+
+OUTPUTS = ("v(outp)", "v(outn)", "i(vdd)", "v(xdut.moutp)", "v(xdut.moutn)", "v(xdut.ifp)", "v(xdut.ifn)")
+
+TESTBENCH = """\
+* ATE: two antiphase 50 ohm sources whose available differential power is pin_dbm
+.param fin = {fin}
+.param emf = 'sqrt(8*{source_ohm}*1e-3*10**(pin_dbm/10))/2'
+VDD vdd 0 {{vdd}}
+VEN en 0 {{vdd}}
+BSP sp 0 V = 'emf*min(1, time/({ramp}/fin))*sin(2*pi*fin*time)'
+BSN sn 0 V = '-emf*min(1, time/({ramp}/fin))*sin(2*pi*fin*time)'
+RSP sp inp {half_source}
+RSN sn inn {half_source}
+
+* DUT: 50 ohm from each output to VSS
+RLP outp 0 {half_load}
+RLN outn 0 {half_load}
+
+XDUT vdd 0 inp inn outp outn en xband_source
+"""
+
+
+@dataclass
+class Point:
+    corner: str
+    fin: float
+    predicted: dict
+    simulated: dict | None
+    error: str | None
+    seconds: float
+
+
+def cells_text(cells_folder):
+    return "".join((Path(cells_folder) / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
+
+
+def testbench(design, fin):
+    spec = design.spec
+    return TESTBENCH.format(
+        fin=ngspice.spice_number(fin), source_ohm=spec["source.source_ohm"],
+        ramp=RAMP_PERIODS, half_source=spec["source.source_ohm"] / 2, half_load=spec["output.load_ohm"] / 2,
+    )
+
+
+def runs(design, cells_folder, folder):
+    corners = ngspice.corners()
+    body_cells = cells_text(cells_folder)
+    planned = []
+    for corner in corners.values():
+        for fin in size.check_fins(design):
+            step = 1 / fin / POINTS_PER_PERIOD
+            stop = (SETTLE_PERIODS + 2 * WINDOW_PERIODS) / fin
+            body = body_cells + testbench(design, fin)
+            nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter)} - {"0"})
+            planned.append(ngspice.Run(
+                name=f"{corner.name}_{fin / 1e9:g}GHz",
+                folder=Path(folder) / f"{corner.name}_{fin / 1e9:g}GHz",
+                body=body, corner=corner, stop=stop, step=step, vectors=list(OUTPUTS),
+                params={"pin_dbm": design.spec["source.pin_dbm"]},
+                control=["write vce.raw " + " ".join(f"v({net})" for net in nets)],
+            ))
+    return planned
+
+
+def figures(result, design, fin):
+    """Simulated figures of one run, from the last two windows of fin."""
+    times = result.times
+    output = result["v(outp)"] - result["v(outn)"]
+    mixer = result["v(xdut.moutp)"] - result["v(xdut.moutn)"]
+    drive = result["v(xdut.ifp)"] - result["v(xdut.ifn)"]
+    settled = measure.settled_tones(times, output, fin, WINDOW_PERIODS, (1, 2, 3))
+    later = slice(len(times) - WINDOW_PERIODS * POINTS_PER_PERIOD, len(times))
+    second = abs(settled.tones[2])
+    mixer_second = abs(measure.tone(times[later], mixer[later], fin, WINDOW_PERIODS, 2))
+    if_first = abs(measure.tone(times[later], drive[later], fin, WINDOW_PERIODS, 1))
+    pout = measure.power_dbm(second, design.spec["output.load_ohm"])
+    raw_times, voltages = vce.read_raw(Path(result.run.folder) / "vce.raw")
+    body = result.run.body
+    largest = vce.largest_vce(vce.devices(body), raw_times, voltages)
+    return {
+        "pout_dbm": pout,
+        "gain_db": pout - design.spec["source.pin_dbm"],
+        "conversion_db": 20 * math.log10(mixer_second / if_first),
+        "mixer_vpp": 2 * mixer_second * 1e3,
+        "hd1_dbc": 20 * math.log10(second / abs(settled.tones[1])),
+        "idd_ma": measure.mean_current(times[later], result["i(vdd)"][later], fin, WINDOW_PERIODS) * 1e3,
+        "vce_max_v": largest.vce,
+        "vce_device": largest.device.name,
+    }
+
+
+def predictions(design):
+    table = {}
+    vce_by_corner = {}
+    for corner in size.spec_corners(design.spec):
+        vce_by_corner[corner.name] = max(row.vce for row in size.headroom(design, corner))
+    for row in size.level_table(design):
+        table[(row.corner, row.fin)] = {
+            "pout_dbm": row.pout_dbm,
+            "gain_db": row.gain_db,
+            "conversion_db": 20 * math.log10(row.mixer / row.if_),
+            "mixer_vpp": row.mixer_vpp * 1e3,
+            "idd_ma": row.idd_ma,
+            "vce_max_v": vce_by_corner[row.corner],
+        }
+    return table
+
+
+def check(design, cells_folder, folder=FOLDER, workers=None):
+    planned = runs(design, cells_folder, folder)
+    for run in planned:
+        # the runner clears only its own outputs, so an old vce.raw must not survive a failed write
+        (Path(run.folder) / "vce.raw").unlink(missing_ok=True)
+    predicted = predictions(design)
+    results = ngspice.simulate_all(planned, workers)
+    points = []
+    for run, result in zip(planned, results):
+        corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)
+        key = min(predicted, key=lambda item: (item[0] != corner, abs(item[1] - fin)))
+        if isinstance(result, Exception):
+            points.append(Point(corner, fin, predicted[key], None, str(result), 0.0))
+            continue
+        try:
+            simulated = figures(result, design, fin)
+        except (measure.MeasureError, vce.VceError) as error:
+            points.append(Point(corner, fin, predicted[key], None, str(error), result.seconds))
+            continue
+        points.append(Point(corner, fin, predicted[key], simulated, None, result.seconds))
+    return points
+
+
+FIGURES = (
+    ("pout_dbm", "pout dBm", "{:.2f}"),
+    ("conversion_db", "conversion dB", "{:.2f}"),
+    ("mixer_vpp", "mixer mVpp", "{:.1f}"),
+    ("idd_ma", "idd mA", "{:.2f}"),
+    ("vce_max_v", "VCE max V", "{:.3f}"),
+)
+
+
+def table_lines(points):
+    header = ["corner", "fin GHz"]
+    for _, label, _ in FIGURES:
+        header += [f"{label} pred", "sim"]
+    header += ["hd1 dBc", "run s"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for point in points:
+        cells = [point.corner, f"{point.fin / 1e9:g}"]
+        for key, _, form in FIGURES:
+            cells.append(form.format(point.predicted[key]))
+            cells.append(form.format(point.simulated[key]) if point.simulated else "failed")
+        cells.append(f"{point.simulated['hd1_dbc']:.1f}" if point.simulated else "")
+        cells.append(f"{point.seconds:.1f}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def misses(points, spec):
+    """Figures that miss the sizer's aim or the specification, with both values."""
+    low, high = size.targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
+    found = []
+    for point in points:
+        where = f"{point.corner} at {point.fin / 1e9:g} GHz"
+        if point.simulated is None:
+            found.append(f"{where}: the run failed ({point.error})")
+            continue
+        pout = point.simulated["pout_dbm"]
+        if not low <= pout <= high:
+            found.append(f"{where}: pout {pout:.2f} dBm is outside the aim of {low:g} to {high:g} dBm "
+                         f"(predicted {point.predicted['pout_dbm']:.2f} dBm)")
+        if point.simulated["idd_ma"] > spec["bounds.idd_max_ma"]:
+            found.append(f"{where}: idd {point.simulated['idd_ma']:.2f} mA is over {spec['bounds.idd_max_ma']:g} mA")
+        if point.simulated["vce_max_v"] > spec["bounds.vce_max_v"]:
+            found.append(f"{where}: VCE {point.simulated['vce_max_v']:.3f} V on {point.simulated['vce_device']} "
+                         f"is over {spec['bounds.vce_max_v']:g} V (predicted {point.predicted['vce_max_v']:.3f} V)")
+        error = point.simulated["pout_dbm"] - point.predicted["pout_dbm"]
+        if abs(error) > 1.5:
+            found.append(f"{where}: pout predicted {point.predicted['pout_dbm']:.2f} dBm, simulated "
+                         f"{pout:.2f} dBm ({error:+.2f} dB)")
+    return found
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tuttle check", description="simulate the xband_source schematic "
+                                     "at the corners of the specification against the sizer's predictions")
+    parser.add_argument("--spec", default=size.SPEC)
+    parser.add_argument("--cells", default=str(ROOT / "cells"))
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        spec = size.load_spec(ROOT / args.spec if not Path(args.spec).is_absolute() else args.spec)
+        design = size.size(spec)
+        if (ROOT / size.DESIGN).read_text() != size.design_text(design, args.spec):
+            raise size.SpecError(f"{size.DESIGN} does not hold the sizing of {args.spec}; run tuttle size first")
+    except (size.SpecError, size.Refused) as error:
+        print(f"tuttle check: {error}", file=sys.stderr)
+        return 2
+
+    start = time.time()
+    points = check(design, args.cells, args.folder, args.jobs)
+    print(f"tuttle check: {len(points)} runs of the xband_source schematic, commit {commit()}, "
+          f"{time.time() - start:.0f} s on {args.jobs or ngspice.default_workers()} workers")
+    print()
+    print("\n".join(table_lines(points)))
+    found = misses(points, spec)
+    print()
+    if found:
+        print("misses:")
+        for line in found:
+            print(f"  {line}")
+    else:
+        print("misses: none")
+    failed = [point for point in points if point.simulated is None]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
