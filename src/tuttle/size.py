@@ -81,6 +81,10 @@ LEVEL_UA = 300.0
 COUPLING_RATIO = 20.0
 CORNER_RATIO = 20.0
 
+# Miller capacitor of the header that sets the VCC_SW slope, and the 10 to 90 % span of the ramp
+RAMP_CAP = 2e-12
+RAMP_SPAN = 0.8
+
 # drops and margins of the headroom plan, in V
 TAIL_DROP_V = 0.3
 HEADROOM_MARGIN_V = 0.05
@@ -472,6 +476,7 @@ def size_bias(spec, values, notes, corner):
         "level_offset": resistor(100.0, WIDE),
         "header": mos(1, w=HEADER_FINGER_W, l=SWITCH_L, ng=HEADER_FINGERS),
         "ramp_resistor": resistor(5000.0, BIAS),
+        "ramp_cap": capacitor(RAMP_CAP),
     }
     notes.update(reference_resistor=reference_resistor, tail_reference=tail_reference, level=level)
     return bias
@@ -841,13 +846,24 @@ def size_levels_and_header(design):
     bias["level_offset"] = resistor(max(offset / design.notes["level"], minimum), WIDE)
     design.notes["level_window"] = (lowest, highest)
 
-    # ramp: slower than five of the longest bias time constants
+    # ramp: a buffer follower collector rises with VCC_SW while its base lags by the
+    # ring bias time constant times the slope, so the slope is held to the VCE that remains
+    strongest = max(headroom_corners(spec), key=lambda corner: corner.vdd - corner.temp / 1000)
+    point = operating(design, strongest)
+    follower = float(eq.vbe(point.follower, hbt(v["polyphase"]["follower"]["nx"], strongest), strongest.temp))
+    ring = max(levels(design, point, fin).ring for fin in check_fins(design))
+    lag = spec["bounds.vce_max_v"] - follower - ring - HEADROOM_MARGIN_V
+    if lag <= 0:
+        raise Refused("bounds.vce_max_v", f"the buffer followers leave no VCE for the VCC_SW ramp ({lag:.3f} V)")
     taus = time_constants(design)
-    ramp = 5 * max(taus.values())
-    charge = gate_charge_per_um(typical(spec)) * HEADER_FINGER_W * fingers
-    c_gate = charge / spec["supply.vdd_v"]
-    bias["ramp_resistor"] = resistor(ramp / (2.2 * c_gate), BIAS)
-    design.notes.update(ramp=ramp, taus=taus, gate_capacitance=c_gate)
+    ramp = RAMP_SPAN * strongest.vdd * taus["ring bias"] / lag
+
+    # the gate falls through the ramp resistor to its plateau, where its current charges the Miller capacitor
+    corner = typical(spec)
+    plateau = corner.vdd - pmos_vsg(corner, max(mos_table()["tt_27"]["pmos_current_ua"]))
+    miller = cmim(bias["ramp_cap"], corner)
+    bias["ramp_resistor"] = resistor(ramp * plateau / (RAMP_SPAN * corner.vdd * miller), BIAS)
+    design.notes.update(ramp=ramp, taus=taus, lag=lag, plateau=plateau)
 
 
 def time_constants(design):
@@ -1087,7 +1103,10 @@ def tables_text(design, spec_file):
 
     ramp, taus, total = startup(design)
     out += ["", "## Start-up", "",
-            f"The VCC_SW ramp (10 to 90 %, 2.2 R C of the ramp resistor and the header gate) is {ramp * 1e9:.1f} ns. "
+            f"The VCC_SW ramp (10 to 90 %) is {ramp * 1e9:.1f} ns. The header gate falls through the ramp resistor "
+            f"to its plateau of {design.notes['plateau']:.2f} V, and that current charges the Miller capacitor from the "
+            f"gate to VCC_SW. The slope keeps the buffer follower VCE within the limit while the ring bias lags by "
+            f"its time constant ({design.notes['lag']:.3f} V of lag allowed). "
             f"With five of the longest bias time constant it takes {total * 1e9:.1f} ns, against "
             f"{spec['bounds.startup_ns']:g} ns.", ""]
     out.append(markdown_table(["bias line", "time constant ns"], [[k, f"{v * 1e9:.2f}"] for k, v in taus.items()]))
