@@ -18,6 +18,7 @@ NMOS_UNIT = {"w": 10.0, "l": 1.0}
 PMOS_UNIT = {"w": 10.0, "l": 1.0}
 SWITCH_L = 0.45
 NMOS_CURRENTS_UA = (50.0, 100.0, 150.0)
+HEADER_CURRENTS_UA = (250.0, 500.0, 1000.0)
 PMOS_CURRENTS_UA = (25.0, 50.0, 100.0)
 
 # header test device: on-resistance at 50 mV of drain-source voltage
@@ -49,6 +50,9 @@ def diode_body():
     for index, current in enumerate(PMOS_CURRENTS_UA):
         lines.append(mos_line(f"XP{index}", f"p{index}", f"p{index}", "vdd", "vdd", "sg13_hv_pmos", **PMOS_UNIT))
         lines.append(f"IP{index} p{index} 0 {current:g}u")
+    for index, current in enumerate(HEADER_CURRENTS_UA):
+        lines.append(mos_line(f"XHD{index}", f"hd{index}", f"hd{index}", "vdd", "vdd", "sg13_hv_pmos", HEADER_W, SWITCH_L))
+        lines.append(f"IHD{index} hd{index} 0 {current:g}u")
     lines.append(mos_line("XH", "h", "0", "vdd", "vdd", "sg13_hv_pmos", HEADER_W, SWITCH_L))
     lines.append(f"VH h 0 {{vdd - {HEADER_VDS:g}}}")
     lines.append("VDD vdd 0 {vdd}")
@@ -61,6 +65,8 @@ def diode_expressions():
         expressions[f"vgs_n{index}"] = f"v(n{index})"
     for index in range(len(PMOS_CURRENTS_UA)):
         expressions[f"vsg_p{index}"] = f"v(vdd) - v(p{index})"
+    for index in range(len(HEADER_CURRENTS_UA)):
+        expressions[f"vsg_h{index}"] = f"v(vdd) - v(hd{index})"
     expressions["header_current"] = "i(vh)"
     return expressions
 
@@ -79,6 +85,21 @@ def charge_body():
 DRAIN_V = 2.2
 DRAIN_PROBE_V = 0.01
 DRAIN_PROBE_HZ = 10e9
+
+
+# gate-drain charge of the header test device while its drain rises from 0 V to
+# 50 mV under VDD with the gate held 1.1 V under VDD, as on the Miller plateau
+MILLER_VSG = 1.1
+MILLER_RISE = 20e-9
+
+
+def miller_body():
+    return "\n".join([
+        "VDD vdd 0 {vdd}",
+        f"VG g 0 {{vdd - {MILLER_VSG:g}}}",
+        f"VD d 0 pwl(0 0 1n 0 {1e-9 + MILLER_RISE:g} {{vdd - {HEADER_VDS:g}}})",
+        mos_line("XH", "d", "g", "vdd", "vdd", "sg13_hv_pmos", HEADER_W, SWITCH_L),
+    ]) + "\n"
 
 
 def drain_body(vgs):
@@ -116,6 +137,8 @@ def characterise(folder):
                 "nmos_vgs_v": [values[f"vgs_n{i}"] for i in range(len(NMOS_CURRENTS_UA))],
                 "pmos_current_ua": list(PMOS_CURRENTS_UA),
                 "pmos_vsg_v": [values[f"vsg_p{i}"] for i in range(len(PMOS_CURRENTS_UA))],
+                "header_current_ua": list(HEADER_CURRENTS_UA),
+                "header_vsg_v": [values[f"vsg_h{i}"] for i in range(len(HEADER_CURRENTS_UA))],
             }
 
             # on-resistance at each supply, since the header gate swings to VSS
@@ -135,6 +158,15 @@ def characterise(folder):
             result = ngspice.simulate(run)
             charge = abs(np.trapezoid(result["i(vg)"], result.times))
             entry["header_gate_charge_fc_per_um"] = charge / HEADER_W * 1e15
+
+            # Miller charge: the gate source delivers Cgd times the drain rise
+            run = ngspice.Run(
+                name=f"miller_{key}", folder=Path(folder) / f"miller_{key}", body=miller_body(),
+                corner=corner(process, temp), stop=2e-9 + MILLER_RISE, step=10e-12, vectors=["i(vg)"],
+            )
+            result = ngspice.simulate(run)
+            charge = abs(np.trapezoid(result["i(vg)"], result.times))
+            entry["header_miller_ff_per_um"] = charge / (3.3 - HEADER_VDS) / HEADER_W * 1e15
             vgs = float(np.interp(NMOS_CURRENTS_UA[1], NMOS_CURRENTS_UA, entry["nmos_vgs_v"]))
             entry["nmos_drain_ff"] = drain_capacitance(folder, key, process, temp, vgs) * 1e15
             table[key] = entry

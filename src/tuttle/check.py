@@ -189,9 +189,9 @@ def misses(points, spec):
         if not low <= pout <= high:
             found.append(f"{where}: pout {pout:.2f} dBm is outside the aim of {low:g} to {high:g} dBm "
                          f"(predicted {point.predicted['pout_dbm']:.2f} dBm)")
-        if point.simulated["idd_ma"] > spec["bounds.idd_max_ma"]:
+        if not point.simulated["idd_ma"] <= spec["bounds.idd_max_ma"]:
             found.append(f"{where}: idd {point.simulated['idd_ma']:.2f} mA is over {spec['bounds.idd_max_ma']:g} mA")
-        if point.simulated["vce_max_v"] > spec["bounds.vce_max_v"]:
+        if not point.simulated["vce_max_v"] <= spec["bounds.vce_max_v"]:
             found.append(f"{where}: VCE {point.simulated['vce_max_v']:.3f} V on {point.simulated['vce_device']} "
                          f"is over {spec['bounds.vce_max_v']:g} V (predicted {point.predicted['vce_max_v']:.3f} V)")
         error = point.simulated["pout_dbm"] - point.predicted["pout_dbm"]

@@ -236,6 +236,11 @@ def drain_capacitance(corner, device):
     return units * mos_table()[f"{corner.mos}_27"]["nmos_drain_ff"] * 1e-15
 
 
+def header_vsg(corner, current_per_um):
+    """VSG of the header at a drain current per um of width, from the 100 um test device."""
+    return _mos_interpolate(corner, "header_current_ua", "header_vsg_v", current_per_um * 100 * 1e6)
+
+
 def gate_charge_per_um(corner):
     return mos_table()[f"{corner.mos}_27"]["header_gate_charge_fc_per_um"] * 1e-15
 
@@ -495,6 +500,7 @@ class Operating:
     tail_reference: float
     supply: float
     switched: float
+    feed: float
     vcc_sw: float
     vlo: float
     vif: float
@@ -548,7 +554,7 @@ def operating(design, corner, faults=()):
     ring_base = 2 * follower / beta(ppf["follower"]["nx"], follower, corner)
     ring = vcc_sw - rppd(ppf["ring_bias"], corner) * ring_base
     return Operating(corner, reference, tail, follower, output, level, tail_reference, supply,
-                     switched, vcc_sw, vlo, vif, vtail, ring, {})
+                     switched, feed, vcc_sw, vlo, vif, vtail, ring, {})
 
 
 def beta(nx, ic, corner):
@@ -738,16 +744,19 @@ def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_uni
         raise Refused("transconductor model", f"no solution of the pair at {v_if * 1e3:.0f} mV")
 
     def split(current, lo):
-        y = np.tanh(lo / (2 * quad_nvt))
+        # solved for r = ln(i1/i2), which stays well conditioned when the pair switches hard
+        r = lo / quad_nvt
         for _ in range(NEWTON_STEPS):
-            y = np.clip(y, -0.999999, 0.999999)
-            one, two = current * (1 + y) / 2, current * (1 - y) / 2
-            error = (_junction(one, quad_ikf, quad_nvt) - _junction(two, quad_ikf, quad_nvt)
+            one = current / (1 + np.exp(-r))
+            two = current - one
+            share = one * two / current
+            error = (quad_nvt * (r + np.log((1 + one / quad_ikf) / (1 + two / quad_ikf)))
                      + quad_re * (one - two) - lo)
-            slope = (_junction_slope(one, quad_ikf, quad_nvt) + _junction_slope(two, quad_ikf, quad_nvt)) * current / 2
-            y = y - error / (slope + quad_re * current)
+            slope = (quad_nvt * (1 + share / (quad_ikf + one) + share / (quad_ikf + two))
+                     + 2 * quad_re * share)
+            r = r - error / slope
             if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
-                return y
+                return np.tanh(r / 2)
         raise Refused("switching quad model", f"no solution of the quad at {v_lo * 1e3:.0f} mV")
 
     lo = v_lo * np.sin(theta)
@@ -837,7 +846,7 @@ def size_levels_and_header(design):
         lowest, highest = max(lowest, need_low), min(highest, need_high)
     if lowest > highest:
         raise Refused(
-            "vbc_max_v",
+            "bounds.vbc_max_v",
             f"no VIF keeps the pair and the tails at VBC <= {vbc_max} V at every headroom corner "
             f"(offset needs {lowest * 1e3:.0f} mV and at most {highest * 1e3:.0f} mV)",
         )
@@ -856,13 +865,23 @@ def size_levels_and_header(design):
     if lag <= 0:
         raise Refused("bounds.vce_max_v", f"the buffer followers leave no VCE for the VCC_SW ramp ({lag:.3f} V)")
     taus = time_constants(design)
-    ramp = RAMP_SPAN * strongest.vdd * taus["ring bias"] / lag
+    ramp = max(RAMP_SPAN * strongest.vdd * taus["ring bias"] / lag, 5 * max(taus.values()))
 
-    # the gate falls through the ramp resistor to its plateau, where its current charges the Miller capacitor
+    # the gate falls through the ramp resistor to its plateau, and that current charges the
+    # Miller capacitor with the header's own gate-drain charge while VCC_SW rises, and the
+    # gate-source charge while the header VSG grows with the current it passes
     corner = typical(spec)
-    plateau = corner.vdd - pmos_vsg(corner, max(mos_table()["tt_27"]["pmos_current_ua"]))
-    miller = cmim(bias["ramp_cap"], corner)
-    bias["ramp_resistor"] = resistor(ramp * plateau / (RAMP_SPAN * corner.vdd * miller), BIAS)
+    point = operating(design, corner)
+    width = bias["header"]["w"] * bias["header"]["m"]
+    final = header_vsg(corner, point.switched / width)
+    start = header_vsg(corner, point.switched / width / 10)
+    plateau = corner.vdd - (final + start) / 2
+    entry = mos_table()["tt_27"]
+    gate_drain = entry["header_miller_ff_per_um"] * 1e-15 * width
+    gate_source = gate_charge_per_um(corner) / corner.vdd * width - gate_drain
+    miller = cmim(bias["ramp_cap"], corner) + gate_drain
+    charge = miller * RAMP_SPAN * corner.vdd + gate_source * (final - start)
+    bias["ramp_resistor"] = resistor(ramp * plateau / charge, BIAS)
     design.notes.update(ramp=ramp, taus=taus, lag=lag, plateau=plateau)
 
 
@@ -966,7 +985,7 @@ def current_table(design, faults=()):
             "transconductor tails": 2 * point.tail,
             "four buffer followers": 4 * point.follower,
             "two output followers": 2 * point.output,
-            "bias, reference and level": point.level + point.reference * 2 + point.tail_reference,
+            "bias, reference and level": point.level + point.reference + point.feed + point.tail_reference,
             "total": point.supply,
         })
     return table
@@ -1004,25 +1023,27 @@ def check_limits(design):
     spec = design.spec
     low, high = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
     rows = level_table(design)
-    weakest = min(rows, key=lambda row: row.pout_dbm)
-    strongest = max(rows, key=lambda row: row.pout_dbm)
-    if weakest.pout_dbm < low - 0.05:
+    unknown = [row for row in rows if not math.isfinite(row.pout_dbm)]
+    weakest = unknown[0] if unknown else min(rows, key=lambda row: row.pout_dbm)
+    strongest = unknown[0] if unknown else max(rows, key=lambda row: row.pout_dbm)
+    # written as "not within" so that a figure that is not a number is refused too
+    if not weakest.pout_dbm >= low:
         raise Refused("output.below_db", f"weakest pout {weakest.pout_dbm:.2f} dBm at {weakest.corner}, "
                       f"{weakest.fin / 1e9:g} GHz is under {low:g} dBm")
-    if strongest.pout_dbm > high + 0.05:
+    if not strongest.pout_dbm <= high:
         raise Refused("output.above_db", f"strongest pout {strongest.pout_dbm:.2f} dBm at {strongest.corner}, "
                       f"{strongest.fin / 1e9:g} GHz is over {high:g} dBm")
     for row in current_table(design):
-        if row["total"] * 1e3 > spec["bounds.idd_max_ma"]:
+        if not row["total"] * 1e3 <= spec["bounds.idd_max_ma"]:
             raise Refused("bounds.idd_max_ma", f"{row['total'] * 1e3:.2f} mA at {row['corner']} is over "
                           f"{spec['bounds.idd_max_ma']:g} mA")
     for row in headroom_table(design):
-        if row.vce > spec["bounds.vce_max_v"]:
+        if not row.vce <= spec["bounds.vce_max_v"]:
             raise Refused("bounds.vce_max_v", f"{row.device} reaches VCE = {row.vce:.3f} V at {row.corner}")
-        if row.vbc > spec["bounds.vbc_max_v"]:
+        if not row.vbc <= spec["bounds.vbc_max_v"]:
             raise Refused("bounds.vbc_max_v", f"{row.device} reaches VBC = {row.vbc:.3f} V at {row.corner}")
     ramp, taus, total = startup(design)
-    if total * 1e9 > spec["bounds.startup_ns"]:
+    if not total * 1e9 <= spec["bounds.startup_ns"]:
         raise Refused("bounds.startup_ns", f"ramp {ramp * 1e9:.1f} ns plus five bias time constants is "
                       f"{total * 1e9:.1f} ns")
 
@@ -1105,7 +1126,7 @@ def tables_text(design, spec_file):
     out += ["", "## Start-up", "",
             f"The VCC_SW ramp (10 to 90 %) is {ramp * 1e9:.1f} ns. The header gate falls through the ramp resistor "
             f"to its plateau of {design.notes['plateau']:.2f} V, and that current charges the Miller capacitor from the "
-            f"gate to VCC_SW. The slope keeps the buffer follower VCE within the limit while the ring bias lags by "
+            f"gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by "
             f"its time constant ({design.notes['lag']:.3f} V of lag allowed). "
             f"With five of the longest bias time constant it takes {total * 1e9:.1f} ns, against "
             f"{spec['bounds.startup_ns']:g} ns.", ""]
