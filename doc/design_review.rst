@@ -19,17 +19,17 @@ Findings
      - high
      - Quad bases driven through followers from the ring sit two VBE below it. The quad then sees about 1.65 V of VCE at tt and 1.72 V at slow_cold, and the transconductor with its tail gets 1.3 V instead of 2.2 V and saturates.
      - The buffers are AC-coupled into the quad and transconductor bases through cmim, and each set of bases is biased from its own level on VCC_SW. The sizer tabulates VCE and VBC of every npn13G2 at both supplies, both temperatures and both model extremes.
-     - Not covered yet. The headroom-table test of the sizer (release 1) and vce_on at every corner (release 2) will cover it. The core testbench biases the quad and transconductor bases from separate levels below VDD.
+     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.411 V over the five corners on the schematic (doc/sizer.md, commits 7c72fe3 and 52f2ef0). vce_on after extraction waits for the tran bench (release 2).
    * - R2
      - high
      - A bias-first enable turns the tails on before the AC-coupled base levels have charged (4 ns or more), so the quad holds about 3.2 V of VCE for several ns. Feeding the levels from VDD instead forward-biases a base-collector junction and draws about 0.5 mA when off.
      - VCC_SW ramps with a controlled slope so that the bias levels follow. The sizer reports the ramp plus five bias time constants, which must stay under 150 ns.
-     - Not covered yet. The startup bench (vce_start and t_on at every corner, release 2) and the ramp report of the sizer (release 1) will cover it.
+     - Partly covered. The header gate drives a Miller capacitor to VCC_SW, and the sizer sets the slope so that the buffer followers stay under 1.5 V while the ring bias lags (test_ramp_resistor_and_miller_capacitor_give_the_ramp, test_startup_stays_under_its_bound). A schematic start-up run at tt read 1.362 V of VCE through the enable edge at commit 52f2ef0, against 2.49 V before the capacitor was added, and a ramp 1.3 times slower than predicted (doc/sizer.md, listed as tuttle:sizer:ramp). The startup bench at every corner waits for release 2.
    * - R3
      - high
      - A startup envelope window of one 2·fin period aliases the residual fundamental. At hd1 = 30 dBc the envelope ripples by 0.2 to 0.5 dB, the 0.1 dB flatness test fails and the run gives no figure.
      - Envelope windows are one fin period long, which rejects DC and every harmonic of fin.
-     - Not covered yet. A measure test with a synthetic envelope carrying a 20 dBc fundamental (release 1) will cover it.
+     - Covered. The envelope of tuttle.measure uses windows of one fin period, and test_envelope_rejects_a_residual_fundamental_of_20_dbc reads a 20 dBc fundamental as flat within 0.01 dB, while the same signal in 2·fin windows ripples by 0.74 dB.
    * - R4
      - high
      - The estimated sign-off work (startup transients at every corner and in the t_on fault, 40 mismatch runs, fault reruns and re-extraction) comes to 170 to 300 core-minutes against a CI limit of 60 minutes.
@@ -44,12 +44,12 @@ Findings
      - high
      - The output match and the transconductance used 1/gm with the thesis value n = 1.4. An npn13G2 at Nx = 2 adds re of about 14 Ω, so the matching loss is 7.2 dB instead of 6 dB (7.6 dB at slow_hot) and Gm is about 1.6 dB lower.
      - The equations include re, and the sizer reads re, nf, is and ikf from the model card of the kit. R_out = 50 Ω − (1/gm + re).
-     - Not covered yet. An equations test against a hand calculation and the accuracy study (release 1) will cover it.
+     - Covered. tuttle.kit reads re, nf, is and ikf from the model card at the device Nx and corner, and test_series_match_counts_re and test_transconductor_adds_re_and_the_base_resistance check the forms with re against hand calculations. The output stage of the level chain is checked by hand in test_output_stage_at_tt_and_5_ghz_by_hand. The accuracy study (release 1) is not run yet.
    * - R7
      - medium
      - The level chain from 0 dBm through the loaded termination, the phase error of the ring at the band edges and the follower losses can leave pout near -23 dBm at fast/4 GHz and slow_hot/6 GHz.
      - The sizer computes every level from pin_dbm at every corner and aims for at least -21 dBm at the weakest corner and at most -16 dBm at the strongest.
-     - Not covered yet. The level-table test of the sizer (release 1) and pout and gain at every corner (release 2) will cover it.
+     - Covered on the schematic. The sizer computes every level from pin_dbm at every corner and fin and centres RL in the aim window (test_levels_sit_in_the_aim_window). tuttle check reads -17.11 to -21.50 dBm on the schematic, one point under the -21 dBm aim and all above the -22 dBm row (listed as tuttle:check:pout_aim). pout and gain after extraction wait for the tran bench (release 2).
    * - R8
      - medium
      - With t_on timed against its own final level, a minimum-width enable switch lowers the final level but barely slows the start, so the fault passes. A dead output either passes or voids the run.
@@ -59,7 +59,7 @@ Findings
      - medium
      - Halving the tail mirror W costs only about 1.2 dB with RD/2 = 100 Ω, so pout at tt stays above -22 dBm.
      - The sizer predicts the faulted pout at every corner and names the corner that catches it. If no corner does, the fault is listed as not caught with the analysis.
-     - Not covered yet. The tail-mirror fault run (release 2) and the prediction of the sizer (release 1) will cover it.
+     - Partly covered. The sizer predicts the faulted pout at every corner and names slow_hot at 6 GHz as the only corner that catches a halved tail mirror (-22.13 dBm predicted, -23.37 dBm in a schematic run, doc/sizer.md). The fault itself is not planted until the tran bench exists (tuttle:fault:tail_w_halved).
    * - R10
      - low
      - op1db taken against the gain at -20 dBm reads about 5 dB into compression, because the gain of the doubler rises with input while its LO grows.
@@ -74,12 +74,12 @@ Findings
      - high
      - With the ring biased 0.5 V below VDD, the buffer followers reach 1.59 to 1.66 V of VCE at the signal peak.
      - The ring sits within about 0.3 V of VDD, or the follower collectors get series resistors. The headroom table includes the signal peak.
-     - Not covered yet. The headroom-table test of the sizer (release 1) and vce_on at every corner (release 2) will cover it.
+     - Covered on the schematic. The ring is biased from VCC_SW through the ring bias resistors, so the buffer followers read at most 1.091 V of VCE in the headroom table and 1.411 V is the largest VCE of any device in tuttle check. vce_on after extraction waits for release 2.
    * - R13
      - medium
      - A coherent window taken after 4 fin periods, while the AC-coupled bases are still settling, read hd1 as 33 dBc where the settled value was 63 dBc.
      - The tran bench settles for a fixed number of periods chosen from the bias time constants and compares two consecutive windows. If their 2·fin power differs by more than 0.05 dB, the run fails.
-     - Partly covered. The measure test with a decaying transient fails the window comparison, and the core testbench compares two consecutive windows on every run. The comparison reads only the 2·fin bin, so a fin residue that is still settling gets through, which is the same failure mode for hd1 (listed as ``tuttle:measure:fin_settling``, R20). The tran bench of release 2 is not built.
+     - Partly covered. The measure test test_a_growing_output_that_has_not_settled_fails fails the window comparison, and the core testbench and every run of tuttle check compare two consecutive windows. The comparison reads only the 2·fin bin, so a fin residue that is still settling gets through, which is the same failure mode for hd1 (listed as ``tuttle:measure:fin_settling``, R20). The tran bench of release 2 is not built.
    * - R14
      - high
      - With ideal quadrature drive, the extracted core alone reads hd1 from 20.6 to 45.3 dBc over 40 mismatch samples at tt. The kit draws one area factor for each npn13G2 instance whatever its size, and the extracted netlist merges the parallel units of a device.

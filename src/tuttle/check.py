@@ -137,7 +137,10 @@ def check(design, cells_folder, folder=FOLDER, workers=None):
     points = []
     for run, result in zip(planned, results):
         corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)
-        key = min(predicted, key=lambda item: (item[0] != corner, abs(item[1] - fin)))
+        matches = [item for item in predicted if item[0] == corner and math.isclose(item[1], fin, rel_tol=1e-9)]
+        if len(matches) != 1:
+            raise size.ModelError(f"no prediction of the sizer for {corner} at {fin / 1e9:g} GHz")
+        key = matches[0]
         if isinstance(result, Exception):
             points.append(Point(corner, fin, predicted[key], None, str(result), 0.0))
             continue
@@ -223,7 +226,7 @@ def main(argv=None):
         design = size.size(spec)
         if (ROOT / size.DESIGN).read_text() != size.design_text(design, args.spec):
             raise size.SpecError(f"{size.DESIGN} does not hold the sizing of {args.spec}; run tuttle size first")
-    except (size.SpecError, size.Refused) as error:
+    except (size.SpecError, size.Refused, size.ModelError) as error:
         print(f"tuttle check: {error}", file=sys.stderr)
         return 2
 

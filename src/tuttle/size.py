@@ -101,6 +101,10 @@ class SpecError(ValueError):
     """A specification that cannot be read: missing key, wrong type or unit, garbled file."""
 
 
+class ModelError(Exception):
+    """A prediction whose numerical solution did not converge."""
+
+
 class Refused(Exception):
     """A specification that the sizer cannot meet, with the bound that fails."""
 
@@ -123,7 +127,18 @@ def load_spec(path):
     return check_spec(raw, path)
 
 
+def _keys(table, prefix=""):
+    for key, value in table.items():
+        if isinstance(value, dict):
+            yield from _keys(value, f"{prefix}{key}.")
+        else:
+            yield f"{prefix}{key}"
+
+
 def check_spec(raw, path="specification"):
+    unknown = [key for key in _keys(raw) if key not in SPEC_KEYS]
+    if unknown:
+        raise SpecError(f"{path}: key {unknown[0]} is not a key of the specification")
     spec = {}
     for key, (kind, span) in SPEC_KEYS.items():
         value = raw
@@ -741,7 +756,7 @@ def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_uni
         if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
             break
     else:
-        raise Refused("transconductor model", f"no solution of the pair at {v_if * 1e3:.0f} mV")
+        raise ModelError(f"no solution of the transconductor pair at {v_if * 1e3:.0f} mV")
 
     def split(current, lo):
         # solved for r = ln(i1/i2), which stays well conditioned when the pair switches hard
@@ -757,7 +772,7 @@ def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_uni
             r = r - error / slope
             if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
                 return np.tanh(r / 2)
-        raise Refused("switching quad model", f"no solution of the quad at {v_lo * 1e3:.0f} mV")
+        raise ModelError(f"no solution of the switching quad at {v_lo * 1e3:.0f} mV")
 
     lo = v_lo * np.sin(theta)
     first, second = split(tail + x, lo), split(tail - x, -lo)
@@ -1192,6 +1207,9 @@ def main(argv=None):
     except Refused as error:
         print(f"tuttle size: refused, {error}", file=sys.stderr)
         return 1
+    except ModelError as error:
+        print(f"tuttle size: the prediction failed, {error}", file=sys.stderr)
+        return 3
     print(f"wrote {args.output}")
     return 0
 

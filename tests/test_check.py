@@ -1,0 +1,200 @@
+import itertools
+import math
+import re
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from tuttle import check, measure, netlist, ngspice, size, targets
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
+FINS = (4e9, 5e9, 6e9)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return size.load_spec(ROOT / size.SPEC)
+
+
+@pytest.fixture(scope="module")
+def design(spec):
+    return size.size(spec)
+
+
+@pytest.fixture(scope="module")
+def predicted(design):
+    return check.predictions(design)
+
+
+def point(pout=-18.0, idd=20.0, vce=1.2, predicted_pout=None, corner="tt", fin=5e9):
+    predicted = {"pout_dbm": pout if predicted_pout is None else predicted_pout, "gain_db": pout,
+                 "conversion_db": -3.0, "mixer_vpp": 200.0, "idd_ma": idd, "vce_max_v": 1.2}
+    simulated = dict(predicted, pout_dbm=pout, idd_ma=idd, vce_max_v=vce, vce_device="xdut.xcore.xq7",
+                     hd1_dbc=40.0)
+    return check.Point(corner, fin, predicted, simulated, None, 1.0)
+
+
+# misses
+
+@pytest.mark.parametrize("pout", [-21.0, -20.99, -18.0, -16.01, -16.0])
+def test_pout_inside_the_aim_is_no_miss(spec, pout):
+    assert check.misses([point(pout=pout)], spec) == []
+
+
+@pytest.mark.parametrize("pout", [-21.01, -15.99])
+def test_pout_outside_the_aim_is_a_miss(spec, pout):
+    found = check.misses([point(pout=pout)], spec)
+    assert len(found) == 1
+    assert found[0].startswith("tt at 5 GHz: pout") and "outside the aim of -21 to -16 dBm" in found[0]
+
+
+@pytest.mark.parametrize("vce, listed", [(1.499, False), (1.5, False), (1.501, True)])
+def test_vce_over_its_limit_is_a_miss(spec, vce, listed):
+    found = check.misses([point(vce=vce)], spec)
+    assert bool(found) == listed
+    if listed:
+        assert "VCE 1.501 V on xdut.xcore.xq7 is over 1.5 V" in found[0]
+
+
+@pytest.mark.parametrize("idd, listed", [(24.99, False), (25.0, False), (25.01, True)])
+def test_supply_current_over_its_limit_is_a_miss(spec, idd, listed):
+    found = check.misses([point(idd=idd)], spec)
+    assert bool(found) == listed
+    if listed:
+        assert "idd 25.01 mA is over 25 mA" in found[0]
+
+
+@pytest.mark.parametrize("error, listed", [(1.49, False), (-1.49, False), (1.51, True), (-1.51, True)])
+def test_prediction_error_over_1_5_db_is_a_miss(spec, error, listed):
+    found = check.misses([point(pout=-18.0, predicted_pout=-18.0 - error)], spec)
+    assert bool(found) == listed
+    if listed:
+        assert f"({error:+.2f} dB)" in found[0]
+
+
+def test_failed_run_is_a_miss_with_its_reason(spec):
+    failed = check.Point("slow_hot", 6e9, point().predicted, None, "ngspice stopped: timestep too small", 0.0)
+    assert check.misses([failed], spec) == ["slow_hot at 6 GHz: the run failed (ngspice stopped: timestep too small)"]
+
+
+def test_misses_do_not_depend_on_the_order_of_points(spec):
+    weak = point(pout=-21.5, corner="slow_hot", fin=6e9)
+    hot = point(vce=1.6, corner="fast_cold", fin=4e9)
+    forward, backward = check.misses([weak, hot], spec), check.misses([hot, weak], spec)
+    assert len(forward) == 2
+    assert sorted(forward) == sorted(backward)
+
+
+def test_missing_figure_is_an_error(spec):
+    incomplete = point()
+    del incomplete.simulated["idd_ma"]
+    with pytest.raises(KeyError):
+        check.misses([incomplete], spec)
+
+
+@pytest.mark.parametrize("figure", [
+    "pout_dbm",
+    "idd_ma",
+    "vce_max_v",
+])
+def test_a_figure_that_is_not_a_number_is_a_miss(spec, figure):
+    garbled = point()
+    garbled.simulated[figure] = math.nan
+    assert check.misses([garbled], spec)
+
+
+# predictions
+
+def test_predictions_cover_every_corner_and_fin(design, predicted):
+    assert sorted(predicted) == sorted(itertools.product(CORNERS, FINS))
+    for values in predicted.values():
+        assert {key for key, _, _ in check.FIGURES} <= set(values)
+
+
+def test_predictions_carry_the_sizer_tables(design, predicted):
+    currents = {row["corner"]: row["total"] * 1e3 for row in size.current_table(design)}
+    for row in size.level_table(design):
+        values = predicted[(row.corner, row.fin)]
+        assert values["pout_dbm"] == row.pout_dbm
+        assert values["gain_db"] == row.gain_db
+        assert values["conversion_db"] == pytest.approx(20 * math.log10(row.mixer / row.if_), abs=1e-9)
+        assert values["idd_ma"] == pytest.approx(currents[row.corner], rel=1e-12)
+    for corner in size.spec_corners(design.spec):
+        vces = [row.vce for row in size.headroom(design, corner)]
+        for fin in FINS:
+            assert predicted[(corner.name, fin)]["vce_max_v"] == max(vces)
+
+
+# testbench and runs
+
+def test_testbench_source_gives_the_available_power(design):
+    text = check.testbench(design, 5e9)
+    expression = re.search(r"\.param emf = '([^']*)'", text).group(1)
+    per_side = eval(expression.replace("pin_dbm", "0.0"), {"__builtins__": {}, "sqrt": math.sqrt})
+    assert 2 * per_side == pytest.approx(targets.source_emf(0.0, 100.0), rel=1e-12)
+    assert "RSP sp inp 50.0" in text and "RLP outp 0 50.0" in text
+
+
+@pytest.fixture
+def cells(tmp_path, design):
+    values = tomllib.loads(size.design_text(design, size.SPEC))
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for cell in netlist.CELLS:
+        (folder / f"{cell}.spice").write_text(netlist.render(cell, values, size.DESIGN))
+    return folder
+
+
+def test_runs_are_bounded_and_apart(tmp_path, design, cells):
+    planned = check.runs(design, cells, tmp_path / "runs")
+    assert len(planned) == 15
+    assert len({run.folder for run in planned}) == 15
+    for run in planned:
+        assert run.stop / run.step <= ngspice.MAX_POINTS
+        assert Path(run.folder).parent == tmp_path / "runs"
+
+
+def test_failed_runs_keep_their_own_predictions(monkeypatch, tmp_path, design, cells, predicted):
+    def failed(runs, workers=None):
+        return [ngspice.SimulationError(f"{run.name} gave no data") for run in runs]
+
+    monkeypatch.setattr(ngspice, "simulate_all", failed)
+    points = check.check(design, cells, tmp_path / "runs")
+    expected = itertools.product(CORNERS, map(round, FINS))
+    assert sorted((found.corner, round(found.fin)) for found in points) == sorted(expected)
+    for found in points:
+        assert found.simulated is None
+        assert found.error == f"{found.corner}_{found.fin / 1e9:g}GHz gave no data"
+        assert found.predicted == predicted[(found.corner, round(found.fin))]
+
+
+def test_an_unsettled_run_is_a_failed_point(monkeypatch, tmp_path, design, cells):
+    def finished(runs, workers=None):
+        return [SimpleNamespace(seconds=2.0) for _ in runs]
+
+    monkeypatch.setattr(ngspice, "simulate_all", finished)
+
+    def unsettled(result, design, fin):
+        raise measure.MeasureError("2*fin differs by 0.1 dB between windows")
+
+    monkeypatch.setattr(check, "figures", unsettled)
+    points = check.check(design, cells, tmp_path / "runs")
+    assert len(points) == 15
+    for found in points:
+        assert found.simulated is None and "between windows" in found.error and found.seconds == 2.0
+    assert len(check.misses(points, design.spec)) == 15
+
+
+def test_a_run_without_a_prediction_is_an_error(monkeypatch, tmp_path, design, cells):
+    def failed(runs, workers=None):
+        return [ngspice.SimulationError(f"{run.name} gave no data") for run in runs]
+
+    monkeypatch.setattr(ngspice, "simulate_all", failed)
+    table = check.predictions(design)
+    monkeypatch.setattr(check, "predictions", lambda design: {key: value for key, value in table.items()
+                                                               if key[0] != "slow_cold"})
+    with pytest.raises(size.ModelError, match="slow_cold"):
+        check.check(design, cells, tmp_path / "runs")

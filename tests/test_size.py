@@ -1,0 +1,544 @@
+import copy
+import dataclasses
+import itertools
+import math
+import re
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from tuttle import equations as eq
+from tuttle import kit, netlist, size, vce
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "size"
+SPEC_TEXT = (ROOT / size.SPEC).read_text()
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
+FINS = (4e9, 5e9, 6e9)
+VCE_LIMIT = 1.5
+VBC_LIMIT = 0.3
+IDD_LIMIT = 25e-3
+STARTUP_LIMIT = 150e-9
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return size.load_spec(ROOT / size.SPEC)
+
+
+@pytest.fixture(scope="module")
+def design(spec):
+    return size.size(spec)
+
+
+@pytest.fixture(scope="module")
+def levels(design):
+    return size.level_table(design)
+
+
+def pout_bound():
+    limits = tomllib.loads((ROOT / "signoff" / "xband_source.limits.toml").read_text())
+    return next(row["min"] for row in limits["spec"] if row["name"] == "pout")
+
+
+def variant(tmp_path, *replacements):
+    """The default specification with each (old, new) line replaced, as a file."""
+    text = SPEC_TEXT
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def outputs(tmp_path):
+    design_file = tmp_path / "design" / "xband_source.toml"
+    return design_file, design_file.with_suffix(".tables.md")
+
+
+def with_spec(design, changes):
+    return dataclasses.replace(design, spec={**design.spec, **changes})
+
+
+def row_at(rows, corner, fin):
+    found = [row for row in rows if row.corner == corner and row.fin == fin]
+    assert len(found) == 1
+    return found[0]
+
+
+# malformed specifications
+
+MALFORMED = [
+    pytest.param([("pout_dbm = -20.0\n", "")], "output.pout_dbm", id="pout missing"),
+    pytest.param([("band_ghz = [4.0, 6.0]\n", "")], "source.band_ghz", id="band missing"),
+    pytest.param([("pout_dbm = -20.0", 'pout_dbm = "-20 dBm"')], "output.pout_dbm", id="pout as text"),
+    pytest.param([("pout_dbm = -20.0", "pout_dbm = true")], "output.pout_dbm", id="pout as boolean"),
+    pytest.param([("pout_dbm = -20.0", "pout_dbm = nan")], "output.pout_dbm", id="pout not a number"),
+    pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [4e9, 6e9]")], "source.band_ghz", id="band in Hz"),
+    pytest.param([("tail_current_ma = 4.0", "tail_current_ma = 0.004")], "choices.tail_current_ma",
+                 id="tail current in A"),
+    pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [6.0, 4.0]")], "source.band_ghz", id="band falls"),
+    pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [5.0, 5.0]")], "source.band_ghz", id="band flat"),
+    pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [5.0]")], "source.band_ghz", id="band of one"),
+    pytest.param([("band_ghz = [4.0, 6.0]", 'band_ghz = [4.0, "6"]')], "source.band_ghz", id="band with text"),
+    pytest.param([("temp_c = [0.0, 85.0]", "temp_c = [85.0, 0.0]")], "supply.temp_c", id="temperatures fall"),
+    pytest.param([('limits = "signoff/xband_source.limits.toml"', "limits = 3")], "limits", id="limits not text"),
+    pytest.param([("pout_dbm = -20.0", "pout_dbm = -20.0\npout_dbn = -19.0")], "output.pout_dbn", id="unknown key"),
+]
+
+
+@pytest.mark.parametrize("replacements, key", MALFORMED)
+def test_malformed_specification_names_the_key_and_writes_nothing(tmp_path, capsys, replacements, key):
+    spec_file = variant(tmp_path, *replacements)
+    design_file, tables_file = outputs(tmp_path)
+    with pytest.raises(size.SpecError, match=re.escape(key)):
+        size.run(spec_file, design_file, quiet=True)
+    assert not design_file.exists() and not tables_file.exists()
+
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 2
+    assert key in capsys.readouterr().err
+    assert not design_file.exists() and not tables_file.exists()
+
+
+@pytest.mark.parametrize("spec_file, words", [
+    pytest.param(CASES / "garbled.toml", "not a TOML file", id="garbled"),
+    pytest.param(CASES / "absent.toml", "no such specification", id="missing"),
+])
+def test_unreadable_specification_is_an_error_and_writes_nothing(tmp_path, capsys, spec_file, words):
+    design_file, tables_file = outputs(tmp_path)
+    with pytest.raises(size.SpecError, match=words):
+        size.run(spec_file, design_file, quiet=True)
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 2
+    assert str(spec_file) in capsys.readouterr().err
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_missing_limits_file_is_an_error_and_writes_nothing(tmp_path, capsys):
+    spec_file = variant(tmp_path, ('"signoff/xband_source.limits.toml"', '"signoff/absent.limits.toml"'))
+    design_file, tables_file = outputs(tmp_path)
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 2
+    assert "absent.limits.toml" in capsys.readouterr().err
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def nudged(value, direction):
+    return math.nextafter(value, direction * math.inf)
+
+
+@pytest.mark.parametrize("key", [key for key, (kind, _) in size.SPEC_KEYS.items() if kind is not str])
+def test_every_number_is_held_to_its_range_at_both_edges(key):
+    kind, (low, high) = size.SPEC_KEYS[key]
+    section, name = key.split(".")
+    raw = tomllib.loads(SPEC_TEXT)
+
+    def checked(value):
+        changed = copy.deepcopy(raw)
+        changed[section][name] = value
+        return size.check_spec(changed)
+
+    if kind is float:
+        inside, outside = [low, high], [nudged(low, -1), nudged(high, 1)]
+    else:
+        first, last = raw[section][name]
+        inside = [[low, last], [first, high]]
+        outside = [[nudged(low, -1), last], [first, nudged(high, 1)]]
+    for value in inside:
+        assert checked(value)[key] == value
+    for value in outside:
+        with pytest.raises(size.SpecError, match=re.escape(key)):
+            checked(value)
+
+
+# refused specifications
+
+REFUSED = [
+    pytest.param([("idd_max_ma = 25.0", "idd_max_ma = 10.0")], {"bounds.idd_max_ma"}, id="current"),
+    pytest.param([("startup_ns = 150.0", "startup_ns = 10.0")], {"bounds.startup_ns"}, id="startup"),
+    pytest.param([("vce_max_v = 1.5", "vce_max_v = 1.0")], {"bounds.vce_max_v"}, id="vce"),
+    pytest.param([("below_db = 1.0", "below_db = 0.5"), ("above_db = 4.0", "above_db = 0.5")],
+                 {"output.below_db", "output.above_db"}, id="window"),
+    pytest.param([("vbc_max_v = 0.3", "vbc_max_v = 0.2")], {"bounds.vbc_max_v"}, id="vbc"),
+]
+
+
+@pytest.mark.parametrize("replacements, bounds", REFUSED)
+def test_refused_specification_names_the_bound_and_writes_nothing(tmp_path, capsys, replacements, bounds):
+    spec_file = variant(tmp_path, *replacements)
+    design_file, tables_file = outputs(tmp_path)
+    with pytest.raises(size.Refused) as refusal:
+        size.run(spec_file, design_file, quiet=True)
+    assert refusal.value.bound in bounds
+    assert not design_file.exists() and not tables_file.exists()
+
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 1
+    assert refusal.value.bound in capsys.readouterr().err
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_current_limit_just_past_the_design(tmp_path, design):
+    largest = max(row["total"] for row in size.current_table(design)) * 1e3
+    design_file, tables_file = outputs(tmp_path)
+
+    above = variant(tmp_path, ("idd_max_ma = 25.0", f"idd_max_ma = {largest + 0.001:.6f}"))
+    assert size.main([str(above), "-o", str(design_file), "-q"]) == 0
+    assert design_file.exists() and tables_file.exists()
+
+    design_file.unlink()
+    tables_file.unlink()
+    below = variant(tmp_path, ("idd_max_ma = 25.0", f"idd_max_ma = {largest - 0.001:.6f}"))
+    with pytest.raises(size.Refused) as refusal:
+        size.run(below, design_file, quiet=True)
+    assert refusal.value.bound == "bounds.idd_max_ma"
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_vce_limit_just_past_the_design(tmp_path, design):
+    largest = max(row.vce for row in size.headroom_table(design))
+    design_file, tables_file = outputs(tmp_path)
+
+    above = variant(tmp_path, ("vce_max_v = 1.5", f"vce_max_v = {largest + 0.0001:.6f}"))
+    assert size.main([str(above), "-o", str(design_file), "-q"]) == 0
+    assert design_file.exists() and tables_file.exists()
+
+    design_file.unlink()
+    tables_file.unlink()
+    below = variant(tmp_path, ("vce_max_v = 1.5", f"vce_max_v = {largest - 0.0001:.6f}"))
+    with pytest.raises(size.Refused) as refusal:
+        size.run(below, design_file, quiet=True)
+    assert refusal.value.bound == "bounds.vce_max_v"
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_startup_limit_just_past_the_design(design):
+    total = size.startup(design)[2] * 1e9
+    size.check_limits(with_spec(design, {"bounds.startup_ns": total + 0.01}))
+    with pytest.raises(size.Refused) as refusal:
+        size.check_limits(with_spec(design, {"bounds.startup_ns": total - 0.01}))
+    assert refusal.value.bound == "bounds.startup_ns"
+
+
+def window_edge(design, levels, side, past):
+    """The spec with the aim edge on `side` moved to `past` dB beyond the weakest or strongest row."""
+    pout = design.spec["output.pout_dbm"]
+    if side == "below":
+        return with_spec(design, {"output.below_db": pout - min(row.pout_dbm for row in levels) - past})
+    return with_spec(design, {"output.above_db": max(row.pout_dbm for row in levels) - pout - past})
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_output_just_inside_the_window_is_accepted(design, levels, side):
+    size.check_limits(window_edge(design, levels, side, -0.01))
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_output_just_outside_the_window_is_refused(design, levels, side):
+    with pytest.raises(size.Refused) as refusal:
+        size.check_limits(window_edge(design, levels, side, 0.01))
+    assert refusal.value.bound == f"output.{side}_db"
+
+
+# the limit checks on hand-made tables
+
+def level_row(corner, pout):
+    return SimpleNamespace(corner=corner, fin=5e9, pout_dbm=pout)
+
+
+def headroom_row(device, vce, vbc=0.0):
+    return size.Headroom("tt", device, "group", vce, vbc)
+
+
+@pytest.fixture
+def quiet_tables(monkeypatch, design):
+    """check_limits on tables that sit inside every bound, to be replaced one at a time."""
+    monkeypatch.setattr(size, "level_table", lambda design: [level_row("tt", -18.0), level_row("fast_cold", -17.0)])
+    monkeypatch.setattr(size, "current_table", lambda design: [{"corner": "tt", "total": 0.02}])
+    monkeypatch.setattr(size, "headroom_table", lambda design: [headroom_row("XCORE.XQ1", 1.2, 0.1)])
+    monkeypatch.setattr(size, "startup", lambda design: (50e-9, {}, 100e-9))
+    size.check_limits(design)
+    return monkeypatch
+
+
+@pytest.mark.parametrize("table, rows, bound", [
+    ("level_table", [level_row("tt", -18.0), level_row("slow_hot", -21.2)], "output.below_db"),
+    ("level_table", [level_row("tt", -18.0), level_row("fast_cold", -15.8)], "output.above_db"),
+    ("current_table", [{"corner": "tt", "total": 0.0245}, {"corner": "fast_cold", "total": 0.0251}],
+     "bounds.idd_max_ma"),
+    ("headroom_table", [headroom_row("XCORE.XQ1", 1.2), headroom_row("XCORE.XQ7", 1.51)], "bounds.vce_max_v"),
+    ("headroom_table", [headroom_row("XCORE.XQ1", 1.2, 0.1), headroom_row("XCORE.XQ3", 1.0, 0.31)],
+     "bounds.vbc_max_v"),
+])
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_limits_find_the_worst_row_in_either_order(quiet_tables, design, table, rows, bound, order):
+    rows = rows if order == "as given" else rows[::-1]
+    quiet_tables.setattr(size, table, lambda design: rows)
+    with pytest.raises(size.Refused) as refusal:
+        size.check_limits(design)
+    assert refusal.value.bound == bound
+
+
+@pytest.mark.parametrize("table, rows", [
+    ("level_table", [level_row("tt", -18.0), level_row("slow_hot", math.nan)]),
+    ("current_table", [{"corner": "tt", "total": math.nan}]),
+    ("headroom_table", [headroom_row("XCORE.XQ1", math.nan)]),
+])
+def test_limits_refuse_a_figure_that_is_not_a_number(quiet_tables, design, table, rows):
+    quiet_tables.setattr(size, table, lambda design: rows)
+    with pytest.raises(size.Refused):
+        size.check_limits(design)
+
+
+# level table
+
+def test_level_table_covers_every_corner_and_fin(levels):
+    assert sorted((row.corner, row.fin) for row in levels) == sorted(itertools.product(CORNERS, FINS))
+
+
+def test_levels_sit_in_the_aim_window(levels):
+    assert min(row.pout_dbm for row in levels) >= -21.0
+    assert max(row.pout_dbm for row in levels) <= -16.0
+
+
+def test_gain_is_pout_over_the_input_power(spec, levels):
+    for row in levels:
+        assert row.gain_db == pytest.approx(row.pout_dbm - spec["source.pin_dbm"], abs=1e-12)
+
+    # the default drive is 0 dBm, so a second drive tells pout - pin from pout + pin
+    for row in size.level_table(size.size({**spec, "source.pin_dbm": 1.0})):
+        assert row.gain_db == pytest.approx(row.pout_dbm - 1.0, abs=1e-12)
+
+
+def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
+    row = row_at(levels, "tt", 5e9)
+    corner = size.spec_corners(design.spec)[0]
+    assert corner.name == "tt"
+    buffer = design.values["output_buffer"]
+    current = size.operating(design, corner).output
+    omega = 2 * math.pi * 2 * row.fin
+
+    # follower output resistance ro = 1/gm + re of the npn13G2 card at its Nx, with
+    # gm = Io/(nf VT) (1 + Io/IKF)/(1 + 2 Io/IKF)
+    device = kit.hbt("typ", buffer["follower"]["nx"], 27.0)
+    vt = eq.thermal_voltage(27.0)
+    gm = current / (device.nf * vt) * (1 + current / device.ikf_a) / (1 + 2 * current / device.ikf_a)
+    ro = 1 / gm + device.re_ohm
+
+    # each half of the differential mixer swing Vm drives ro, the series rppd, the
+    # coupling cmim and the 50 ohm DUT half in series, so the DUT takes
+    # Vdut = Vm 50/|ro + Rs + 1/(j w C) + 50| differentially, and P = Vdut^2/(2 100 ohm);
+    # the drain capacitance of the sink is left out, so the allowance is 0.3 dB
+    series = kit.rppd_ohm(buffer["series"]["w"], buffer["series"]["l"], "typ", 27.0)
+    coupling = kit.cmim_f(buffer["coupling"]["w"], buffer["coupling"]["l"], "typ", 27.0)
+    dut = row.mixer * 50.0 / abs(ro + series + 1 / (1j * omega * coupling) + 50.0)
+    pout = 10 * math.log10(dut ** 2 / (2 * 100.0) / 1e-3)
+    assert row.pout_dbm == pytest.approx(pout, abs=0.3)
+
+
+# headroom table
+
+def netlist_devices(design):
+    values = tomllib.loads(size.design_text(design, size.SPEC))
+    cells = "".join(netlist.render(cell, values, size.DESIGN) + "\n" for cell in netlist.CELLS)
+    return vce.devices(cells + "XDUT vdd 0 inp inn outp outn en xband_source\n")
+
+
+def test_headroom_lists_every_npn_of_the_netlist(design):
+    found = netlist_devices(design)
+
+    # dummies have collector and emitter on VSS, so they hold no VCE and are not listed
+    dummies = [device for device in found if device.collector == device.emitter]
+    assert all(device.collector == "0" for device in dummies)
+    active = sorted(device.name.removeprefix("xdut.") for device in found if device not in dummies)
+    listed = [name for names in size.NPN_GROUPS.values() for name in names]
+    assert sorted(name.lower() for name in listed) == active
+    assert len(set(listed)) == len(listed)
+
+    # the follower rows take their collectors at VCC_SW
+    by_name = {device.name: device for device in found}
+    for group in ("buffer follower", "output follower"):
+        for name in size.NPN_GROUPS[group]:
+            assert by_name["xdut." + name.lower()].collector == "xdut.vcc_sw"
+
+
+def test_headroom_corners_span_supply_temperature_and_models(spec):
+    corners = size.headroom_corners(spec)
+    found = sorted((round(corner.vdd, 6), corner.temp, corner.case, corner.mos) for corner in corners)
+    expected = sorted((vdd, temp, case, mos) for vdd, temp, (case, mos) in itertools.product(
+        (3.135, 3.465), (0.0, 85.0), (("bcs", "ff"), ("wcs", "ss"))))
+    assert found == expected
+    assert len({corner.name for corner in corners}) == 8
+
+
+def test_headroom_table_holds_every_device_within_its_limits(design):
+    table = size.headroom_table(design)
+    names = [name for group in size.NPN_GROUPS.values() for name in group]
+    for corner in size.headroom_corners(design.spec):
+        assert sorted(row.device for row in table if row.corner == corner.name) == sorted(names)
+    for row in table:
+        assert row.vce <= VCE_LIMIT, row
+        assert row.vbc <= VBC_LIMIT, row
+
+
+def headroom_corner(design, name):
+    return next(corner for corner in size.headroom_corners(design.spec) if corner.name == name)
+
+
+def assert_group(design, corner, group, devices, vce, vbc):
+    rows = [row for row in size.headroom(design, corner) if row.group == group]
+    assert sorted(row.device for row in rows) == sorted(devices)
+    for row in rows:
+        assert row.vce == pytest.approx(vce, abs=1e-6)
+        assert row.vbc == pytest.approx(vbc, abs=1e-6)
+
+
+def test_buffer_follower_vce_by_hand(design):
+    corner = headroom_corner(design, "3.465V_0C_wcs")
+    polyphase = design.values["polyphase"]
+    point = size.operating(design, corner)
+
+    # the ring node sits at its DC level and swings by its amplitude, the emitter
+    # follows one VBE lower, so at the trough VCE = VCC_SW - (ring - VBE - amplitude)
+    # and at the crest VBC = ring + amplitude - VCC_SW
+    vbe = eq.vbe(point.follower, kit.hbt("wcs", polyphase["follower"]["nx"], 0.0), 0.0)
+    amplitude = max(size.levels(design, point, fin).ring for fin in FINS)
+    vce_hand = point.vcc_sw - (point.ring - vbe - amplitude)
+    vbc_hand = point.ring + amplitude - point.vcc_sw
+    assert_group(design, corner, "buffer follower", ["XPPF.XQF0", "XPPF.XQF90", "XPPF.XQF180", "XPPF.XQF270"],
+                 vce_hand, vbc_hand)
+
+
+def test_output_follower_vce_by_hand(design):
+    corner = headroom_corner(design, "3.465V_85C_bcs")
+    core, buffer = design.values["doubler_core"], design.values["output_buffer"]
+    point = size.operating(design, corner)
+
+    # the follower base sits at the load, VCC_SW - RL Itail, its emitter one VBE
+    # lower, and the emitter swings by the single-ended mixer amplitude, so at the
+    # emitter trough VCE = VCC_SW - (VCC_SW - RL Itail - VBE) + swing and
+    # VBC = (VCC_SW - RL Itail + swing) - VCC_SW
+    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "bcs", 85.0)
+    vbe = eq.vbe(point.output, kit.hbt("bcs", buffer["follower"]["nx"], 85.0), 85.0)
+    swing = max(size.levels(design, point, fin).out_amplitude for fin in FINS)
+    vce_hand = point.vcc_sw - (point.vcc_sw - load * point.tail - vbe) + swing
+    vbc_hand = point.vcc_sw - load * point.tail + swing - point.vcc_sw
+    assert_group(design, corner, "output follower", ["XOUT.XQO1", "XOUT.XQO2"], vce_hand, vbc_hand)
+
+
+# current table
+
+BRANCHES = ("transconductor tails", "four buffer followers", "two output followers", "bias, reference and level")
+
+
+def test_current_total_is_the_sum_of_its_branches(design):
+    table = size.current_table(design)
+    assert [row["corner"] for row in table] == list(CORNERS)
+    for row in table:
+        assert set(row) == {"corner", "total", *BRANCHES}
+        assert row["total"] == pytest.approx(sum(row[key] for key in BRANCHES), rel=1e-12)
+
+
+def test_current_total_holds_with_a_scaled_reference_feed(design):
+    changed = copy.deepcopy(design.values)
+    changed["bias_enable"]["pmos_feed"]["m"] *= 2
+    for row in size.current_table(dataclasses.replace(design, values=changed)):
+        assert row["total"] == pytest.approx(sum(row[key] for key in BRANCHES), rel=1e-9)
+
+
+def test_current_stays_in_budget_and_rises_at_the_fast_corners(design):
+    totals = {row["corner"]: row["total"] for row in size.current_table(design)}
+    assert max(totals.values()) <= IDD_LIMIT
+    assert min(totals["fast_hot"], totals["fast_cold"]) > max(totals["slow_hot"], totals["slow_cold"])
+    assert totals["slow_hot"] < totals["tt"] < totals["fast_cold"]
+
+
+# doubler current
+
+IDEAL = SimpleNamespace(nf=1.0, ikf_a=1e9, re_ohm=0.0)
+
+
+@pytest.mark.parametrize("rd", [0.0, 200.0])
+def test_doubler_current_tends_to_equation_3_15_and_2_13(rd):
+    tail, v_if = 2e-3, 1e-3
+    vt = eq.thermal_voltage(27.0)
+
+    # Gm = 2/(RD + 2 nf VT/I) of the pair; at quadrature the 2 fin current is
+    # 8/(3 pi) Gm v_if (3.15), and in phase sqrt(1 + 3 sin^2) falls from 2 to 1 (2.13)
+    gm = 2 / (rd + 2 * IDEAL.nf * vt / tail)
+    quadrature = 8 / (3 * math.pi) * gm * v_if
+    found = size.doubler_current(v_if, 2.0, math.pi / 2, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
+    assert found == pytest.approx(quadrature, rel=0.01)
+    found = size.doubler_current(v_if, 2.0, 0.0, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
+    assert found == pytest.approx(quadrature / 2, rel=0.01)
+
+
+# start-up
+
+def test_startup_stays_under_its_bound(design):
+    ramp, taus, total = size.startup(design)
+    assert set(taus) == {"ring bias", "LO base bias", "IF base bias", "VBN line", "VTAIL line"}
+    assert all(tau > 0 for tau in taus.values())
+    assert total == pytest.approx(ramp + 5 * max(taus.values()), rel=1e-12)
+    assert total < STARTUP_LIMIT
+
+
+def test_ramp_is_at_least_five_of_the_longest_time_constant(design):
+    ramp, taus, _ = size.startup(design)
+    assert ramp >= 5 * max(taus.values())
+
+
+# planted faults
+
+def test_fault_table_covers_both_faults(design, levels):
+    faults = size.fault_table(design)
+    assert set(faults) == {"tail_w_halved", "ppf_r_doubled"}
+    for rows in faults.values():
+        assert [(row.corner, row.fin) for row in rows] == [(row.corner, row.fin) for row in levels]
+    for clean, halved in zip(levels, faults["tail_w_halved"]):
+        assert halved.pout_dbm < clean.pout_dbm, clean.corner
+
+
+def test_tables_name_the_corners_that_catch_each_fault(design):
+    text = size.tables_text(design, size.SPEC)
+    bound = pout_bound()
+    for fault, rows in size.fault_table(design).items():
+        caught = sorted({row.corner for row in rows if row.pout_dbm < bound})
+        lines = [line for line in text.splitlines() if line.startswith(f"{fault}: ")]
+        assert len(lines) == 1
+        if caught:
+            assert lines[0] == f"{fault}: caught at {', '.join(caught)}."
+        else:
+            assert lines[0] == f"{fault}: no corner falls under {bound:g} dBm."
+
+
+# design file
+
+def test_design_text_reads_back_and_renders_every_cell(design):
+    text = size.design_text(design, size.SPEC)
+    assert text.splitlines()[1] == f"# Generated by tuttle.size from {size.SPEC}; do not edit."
+    values = tomllib.loads(text)
+    assert values["spec"] == size.SPEC
+    for cell in ("polyphase", "doubler_core", "output_buffer", "bias_enable"):
+        assert values[cell].keys() == design.values[cell].keys()
+        for key, value in design.values[cell].items():
+            assert values[cell][key] == (pytest.approx(value, rel=1e-5) if not isinstance(value, dict)
+                                         else {name: pytest.approx(item, rel=1e-5) for name, item in value.items()})
+    for cell in netlist.CELLS:
+        assert netlist.render(cell, values, size.DESIGN)
+
+
+def test_design_text_keeps_six_digits(design):
+    values = copy.deepcopy(design.values)
+    values["doubler_core"]["load"]["l"] = 123.456
+    values["polyphase"]["ring_r"]["l"] = 0.00123457
+    text = size.design_text(dataclasses.replace(design, values=values), size.SPEC)
+    read = tomllib.loads(text)
+    assert read["doubler_core"]["load"]["l"] == 123.456
+    assert read["polyphase"]["ring_r"]["l"] == 0.00123457
+
+
+def test_committed_design_is_the_sizing_of_the_default_specification(design):
+    assert (ROOT / size.DESIGN).read_text() == size.design_text(design, size.SPEC)
+    tables = (ROOT / size.DESIGN).with_suffix(".tables.md")
+    assert tables.read_text() == size.tables_text(design, size.SPEC)

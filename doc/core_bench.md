@@ -22,6 +22,7 @@ The post step `tuttle.measure` reads the differential output and the supply curr
 | `hd1_dbc` | 2·fin tone over the fin residue |
 | `idd_ma` | mean current drawn from VCC_SW |
 | `window_db` | 2·fin power of the later window over the earlier one |
+| `vce_max_v` | largest VCE of any npn13G2 over the run, from `vce.raw` and the VCE checker |
 
 The drive swells from a balanced start because of the npn13G2 self-heating. A drive that starts at its peak puts the whole tail current through one side of the quad in the initial operating point, and the self-heating then leaks a slow differential drift into the fin bin, which recovers with a time constant near 11.5 ns. The schematic read hd1 as 36.6 dBc in that case and about 100 dBc with the balanced start, while the 2·fin power of the two windows agreed within 0.002 dB in both cases. The window comparison does not read the fin bin, which is listed as `tuttle:measure:fin_settling`.
 

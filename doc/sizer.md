@@ -1,0 +1,106 @@
+# Sizer and schematic check
+
+`tuttle size` turns a specification (`specs/xband_source.toml` by default) into every device value of xband_source and writes them to `design/xband_source.toml`, together with its tables in `design/xband_source.tables.md`. `tuttle render` renders `cells/*.spice` from the design file, and `tuttle check` simulates the rendered xband_source schematic at the five corners of the specification against the predictions of the sizer. `make run` runs the three in turn.
+
+## Circuit
+
+The four cells and the top cell are rendered from the templates in `src/tuttle/templates/`.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `polyphase` | VCC_SW VSS INP INN LOP LON IFP IFN VLO VIF VBN | 50 Ω termination a side to VSS, cmim coupling into the ring, rppd ring bias from VCC_SW, single-stage RC ring with two adjacent inputs on each side, four npn13G2 buffer followers on HV NMOS sinks, cmim coupling into the quad and transconductor bases, rppd base bias from VLO and VIF |
+| `doubler_core` | VCC_SW VSS IFP IFN LOP LON OUTP OUTN VTAIL | unchanged topology: degenerated pair with end dummies, npn13G2 tails with emitter resistors, common-centroid quad with dummies, rppd load with cmim shunt |
+| `output_buffer` | VCC_SW VSS INP INN OUTP OUTN VBN | two npn13G2 followers on HV NMOS sinks, rppd series match, cmim DC blocking |
+| `bias_enable` | VDD VSS EN VCC_SW VTAIL VBN VLO VIF | EN inverter, HV PMOS header with a ramp resistor and a Miller cmim from its gate to VCC_SW, VCC_SW pull-down, reference branch (PMOS enable switch, R_REF, NMOS diode), PMOS mirror side, tail mirror into an npn13G2 tail reference diode with its emitter resistor, level generator, bias pull-downs |
+| `xband_source` | VDD VSS INP INN OUTP OUTN EN | the four cells wired together |
+
+The quad and transconductor bases are AC-coupled and biased from one level generator on VCC_SW (R1, R22). A current set by an NMOS mirror flows from VCC_SW through a resistor to VLO, and through an npn13G2 diode and an offset resistor to VIF. VLO follows VCC_SW and sits below it by the allowance of the quad, and VIF sits one VBE and the offset below VLO, so that the transconductor VCE tracks VBE rather than VDD. The ring is biased from VCC_SW through the ring bias resistors, so the buffer followers sit within one ring-bias drop of VDD (R12). Every follower sinks into an HV NMOS mirror, and no npn13G2 current source sits under a follower.
+
+The reference current is (VDD − VGS)/R_REF through the NMOS diode. The NMOS mirrors set the follower sinks and the level current. A PMOS mirror side, fed by one NMOS copy, drives the tail mirror, which feeds the npn13G2 tail reference. The tails copy that reference by equation (3.36). The reference therefore takes most of the supply, and the fast corners draw about 20 % more than the typical.
+
+When EN is low the header is off, VCC_SW is held at VSS, VBN and VTAIL are pulled down and the PMOS mirror gates are pulled up. The order of the pull-downs on EN falling (S1) is not designed yet and is listed as `tuttle:review:en_fall`.
+
+## Sizing procedure
+
+Each value comes from one rule. The thesis is "Design of a Built-In Test Equipment for a X-band phased array radar system in SiGe BiCMOS technology".
+
+| Value | Rule |
+|---|---|
+| RD/2 | linear-span rule, equation (3.19), 0.35 V over 4 mA, rounded up to 100 Ω as in the thesis |
+| tail resistors | 0.3 V drop at the tail current (headroom budget, section 3.4.1) |
+| RL | first from equation (3.20), then moved until the weakest and strongest predicted pout over the corners and the band sit symmetric in the aim window (R7, R19) |
+| load shunt | 20 GHz pole with RL (section 3.4.3) |
+| ring R and C | C = 100 fF, R from equation (3.21) at the band centre |
+| input coupling and ring bias | reactance one tenth, and bias resistance ten times, the ring input impedance of equation (3.22) at the band edge |
+| base coupling and bias | coupling 20 times the base capacitance, corner 20 times below the band |
+| buffer follower current | equation (3.1) with K = 7, driving the coupling and base at the upper band edge |
+| output follower current | equation (3.1) with K = 7, driving the series resistor and the DUT half with the target mixer swing |
+| series resistors | 50 Ω − (1/gm + re) with re from the model card (R6) |
+| output coupling | reactance one tenth of the DUT load at 2·f_low |
+| follower Nx | smallest Nx whose IKF/2 carries 1.2 times the current |
+| R_REF | (VDD − VGS − switch drop)/0.2 mA at tt, VGS from the HV MOS table |
+| tail reference resistor | equation (3.36) solved for R1 at a 1:4 copy |
+| level resistors | VLO drop from the quad VBC limit at the eight headroom corners, VIF offset in the middle of the window between the transconductor VBC limit and the tail VBC limit |
+| header width | 50 mV drop at the largest switched current and on-resistance |
+| ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor |
+
+The HV MOS figures (VGS and VSG of the unit mirror devices, the on-resistance of the header, the unit drain capacitance) are read from `src/tuttle/data/hv_mos.toml`, which `python -m tuttle.characterise` writes from operating-point and transient runs of the kit's models at tt, ss and ff and 0, 27 and 85 °C. The npn13G2 parameters re, nf, is, ikf, the junction capacitances, tf and the base-current terms are read by `tuttle.kit` from the model card at the device Nx, corner and temperature (R6), and the rppd and cmim values from the kit's resistor and capacitor models.
+
+## Predictions
+
+The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz. The input network (source, termination, coupling, ring bias, ring and the four follower inputs of equation (3.2)) is solved by nodal analysis, so the termination loaded by the ring and the phase error of the ring at the band edges are included. The buffer followers see the coupling capacitor in series with the base load, in parallel with the sink drain capacitance. The Gilbert cell is solved quasi-statically over one period: the degenerated pair and each quad pair are solved with the VBE law of the model card, including high injection (IKF) and re, and the 2·fin part of the output current is taken. This reduces to equations (3.15) and (2.13) for hard switching, and the switching gain of equation (3.18) is listed beside it. The transconductor poles of equation (3.12), the load pole and the output follower with its series resistor, coupling capacitor and sink capacitance complete the chain.
+
+The headroom table gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants exceeds the start-up bound. A malformed specification is an error that names the key. Nothing is written in either case.
+
+The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 1.0 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only. With the ring resistance doubled no corner falls under -22 dBm, as the architecture expects, because a balanced quad keeps producing 2·fin at any I/Q phase.
+
+The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit. It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
+
+## Schematic check
+
+`tuttle check` runs 15 transient simulations of the schematic (five corners, 4, 5 and 6 GHz), one ngspice process with one thread each, with the ATE and DUT of the architecture. Each run settles for 150 periods of fin and then takes two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB. The largest VCE comes from the VCE checker over every collector and emitter net of the run.
+
+The figures below were printed by `tuttle check` at commit 7c72fe3 (15 runs, 29 s on 8 workers while other jobs shared the machine). The run at commit 52f2ef0 printed the same figures in 27 s.
+
+| Corner | fin (GHz) | pout predicted (dBm) | pout simulated (dBm) | conversion predicted (dB) | conversion simulated (dB) | idd predicted (mA) | idd simulated (mA) | VCE predicted (V) | VCE simulated (V) | hd1 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | -17.39 | -17.88 | -8.61 | -8.84 | 18.60 | 19.38 | 1.224 | 1.193 | 99.2 |
+| tt | 5 | -17.72 | -18.38 | -8.84 | -9.17 | 18.60 | 19.38 | 1.224 | 1.192 | 97.9 |
+| tt | 6 | -18.32 | -19.17 | -9.33 | -9.78 | 18.60 | 19.38 | 1.224 | 1.191 | 97.8 |
+| slow_hot | 4 | -18.61 | -19.37 | -9.42 | -9.86 | 15.24 | 15.71 | 1.188 | 1.159 | 98.3 |
+| slow_hot | 5 | -19.30 | -20.31 | -9.97 | -10.57 | 15.24 | 15.71 | 1.188 | 1.158 | 98.7 |
+| slow_hot | 6 | -20.22 | -21.50 | -10.72 | -11.50 | 15.24 | 15.71 | 1.188 | 1.158 | 99.7 |
+| slow_cold | 4 | -17.77 | -18.40 | -8.83 | -9.16 | 15.51 | 16.06 | 1.202 | 1.127 | 97.2 |
+| slow_cold | 5 | -18.43 | -19.29 | -9.37 | -9.84 | 15.51 | 16.06 | 1.202 | 1.142 | 97.5 |
+| slow_cold | 6 | -19.33 | -20.42 | -10.13 | -10.75 | 15.51 | 16.06 | 1.202 | 1.157 | 98.4 |
+| fast_hot | 4 | -17.58 | -17.99 | -8.84 | -9.01 | 22.03 | 23.12 | 1.447 | 1.411 | 104.0 |
+| fast_hot | 5 | -17.61 | -18.14 | -8.79 | -9.03 | 22.03 | 23.13 | 1.447 | 1.410 | 100.4 |
+| fast_hot | 6 | -17.93 | -18.60 | -9.00 | -9.33 | 22.03 | 23.13 | 1.447 | 1.409 | 99.1 |
+| fast_cold | 4 | -16.74 | -17.11 | -8.21 | -8.36 | 22.51 | 23.72 | 1.304 | 1.269 | 103.8 |
+| fast_cold | 5 | -16.73 | -17.21 | -8.13 | -8.33 | 22.51 | 23.72 | 1.304 | 1.268 | 99.5 |
+| fast_cold | 6 | -17.02 | -17.62 | -8.34 | -8.61 | 22.51 | 23.72 | 1.304 | 1.267 | 98.0 |
+
+Every simulated figure meets the rows of the specification that it stands for on the schematic (pout ≥ -22 dBm, gain ≤ -15 dB, idd ≤ 25 mA, VCE ≤ 1.5 V). The mixer swing is printed by `tuttle check` as well (173 to 240 mVpp). The one figure that misses the sizer's aim is listed here and in `signoff/pending`:
+
+| Figure | Aim | Predicted | Simulated |
+|---|---|---|---|
+| pout at slow_hot, 6 GHz | at least -21 dBm | -20.22 dBm | -21.50 dBm |
+
+The prediction is optimistic by 0.4 to 1.3 dB in pout. The error grows with frequency and is largest at the slow corners, which points at the quad switching at 5 GHz and above (the core alone loses 1.1 dB between 1 and 5 GHz in simulation, of which the load pole explains 0.9 dB) and at the follower and ring losses that the chain leaves out. The supply current is 4 to 5 % low because the HV MOS mirrors run at a higher drain voltage than their reference diode, and the table holds no output conductance. These are the limits that the accuracy study of release 1 addresses.
+
+## Second simulations
+
+The figures that signoff does not simulate were compared once with a second simulation at commit 52f2ef0.
+
+| Figure | Sizer | Simulation | Run |
+|---|---|---|---|
+| VCC_SW ramp, 10 to 90 % | 29.3 ns | 38.6 ns | xband_source schematic at tt, EN rising at 5 ns with the ATE at 5 GHz, 150 ns at a 5 ps step |
+| ramp plus five bias time constants | 58.5 ns | VBN, VTAIL, VLO and VIF within 1 % of their final values 64.8 to 84.3 ns after EN | the same run |
+| largest VCE through the enable edge | at most 1.5 V by the ramp rule | 1.362 V on XPPF.XQF0 at 54 ns | the same run, VCE checker |
+| pout with the tail mirror W halved | -18.94 dBm at tt, 5 GHz and -22.13 dBm at slow_hot, 6 GHz | -19.41 dBm and -23.37 dBm | the check runs at those two points with `tail_mirror.w` halved in a copy of the design (commit 7c72fe3, whose core and mirrors equal those of 52f2ef0) |
+
+The ramp is 1.3 times slower than predicted. The prediction takes the gate current at a plateau halfway between the header VSG at a tenth of its current and at its full current, and the gate-source charge over that VSG span, while the gate in the run keeps falling through the whole ramp (2.87 V at 10 ns, 2.14 V at 60 ns). The bias lines settle later than the prediction, but within the 150 ns bound. The run also shows VCC_SW coupled down to -0.22 V at 10 ns, when the supply pull-down has released and the falling gate pulls VCC_SW through the Miller capacitor. Before the Miller capacitor was added (commit fb9d259), the same run gave a 2.9 ns ramp and 2.49 V of VCE on a buffer follower (R2), which is why the ramp is now set by the follower VCE.
+
+## Run times
+
+Sizing plus rendering the default specification takes 2.4 to 3.2 s (`time (tuttle size -q && tuttle render)`, one process each, on this machine). One schematic check run takes 10 to 16 s of one thread (run column of `tuttle check` at commits fb9d259 and 7c72fe3), and the 15 runs take 25 to 29 s on 8 workers. The sizing is about 0.1 of one ngspice run. `tuttle check` is not part of `make test`; `make run` runs it.
