@@ -42,6 +42,18 @@ The figures below come from `signoff run signoff/xband_source.toml` (run by `mak
 
 The schematic gives 282.5 mVpp and 101.4 dBc at tt (`signoff sim signoff/xband_source.toml core_tran --schematic --corner tt` at commit 1dc8b05). The extracted layout loses 0.96 dB of swing to the 37 fF of wiring on each output net, and the remaining capacitance asymmetry of the routing sets the fin residue near 73 dBc (see the layout report).
 
+## Results with the sized values
+
+At commit e760f64 the core holds the values of `tuttle size` (RL of 71.9 Ω with a 110 fF shunt in place of 70.0 Ω and 115 fF, and RD of 200.4 Ω in place of 199.2 Ω, from the kit's models at tt). `make test` gave the figures below on the extracted netlist.
+
+| Corner | swing_mvpp | vce_max_v |
+| --- | --- | --- |
+| tt | 259.2 | 1.2787 |
+| slow_hot | 228.0 | 1.2791 |
+| slow_cold | 241.6 | 1.2796 |
+| fast_hot | 268.4 | 1.2774 |
+| fast_cold | 286.2 | 1.2782 |
+
 ## Hand calculation at tt
 
 The swing at tt is compared with a hand calculation of the hard-switched Gilbert cell.

@@ -95,8 +95,8 @@ The results below come from `make test` at commit 1dc8b05 (`signoff run signoff/
 
 | Check | Result |
 | --- | --- |
-| size | 38.50 um x 62.33 um |
-| area | 2400 um2 (1834 um2 before) |
+| size | 38.50 um x 62.33 um (38.50 um x 62.13 um with the sized values of commit e760f64) |
+| area | 2400 um2 (1834 um2 before, 2392 um2 with the sized values of commit e760f64) |
 | drc | pass, no violation in the kit's KLayout decks |
 | lvs | pass, 21 devices and 9 ports match |
 | pex | pass, 183.3 fF of wiring capacitance (77.0 fF before) |
