@@ -583,6 +583,7 @@ def beta(nx, ic, corner):
 class Levels:
     corner: str
     fin: float
+    input: float
     ring: float
     lo: float
     if_: float
@@ -593,6 +594,7 @@ class Levels:
     pout_dbm: float
     gain_db: float
     mixer_vpp: float
+    dut_vpp: float
     idd_ma: float
     out_amplitude: float
     emitter_amplitude: float
@@ -709,9 +711,9 @@ def levels(design, point, fin, faults=()):
     emitter_amplitude = abs(if_) / 2 * rd_half_eff / (rd_half_eff + 1 / transconductor.gm)
     dc_offset = mixer * abs(math.cos(dphi))
     return Levels(
-        corner=corner.name, fin=fin, ring=ring_amplitude, lo=abs(lo), if_=abs(if_), dphi=math.degrees(dphi),
+        corner=corner.name, fin=fin, input=abs(voltage[index["inp"]] - voltage[index["inn"]]), ring=ring_amplitude, lo=abs(lo), if_=abs(if_), dphi=math.degrees(dphi),
         gm=gm_eff, switching=switching, mixer=mixer, pout_dbm=pout, gain_db=pout - spec["source.pin_dbm"],
-        mixer_vpp=2 * mixer, idd_ma=point.supply * 1e3, out_amplitude=(mixer + dc_offset) / 2,
+        mixer_vpp=2 * mixer, dut_vpp=2 * dut, idd_ma=point.supply * 1e3, out_amplitude=(mixer + dc_offset) / 2,
         emitter_amplitude=emitter_amplitude,
     )
 
@@ -1128,14 +1130,17 @@ def tables_text(design, spec_file):
     out.append(markdown_table(["device"] + [c.name for c in corners], [[name] + cells for name, cells in rows.items()]))
 
     out += ["", "## Signal levels", "",
-            f"From pin_dbm = {spec['source.pin_dbm']:g} dBm through every stage. Amplitudes are differential peaks in mV; "
+            f"From pin_dbm = {spec['source.pin_dbm']:g} dBm through every stage: the input after the termination "
+            "and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, "
+            "the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak; "
             "dphi is the IF phase against the LO.", ""]
-    header = ["corner", "fin GHz", "ring", "LO", "IF", "dphi deg", "switching gain", "Gm mS", "mixer mVpp",
-              "pout dBm", "gain dB"]
+    header = ["corner", "fin GHz", "input", "ring", "LO", "IF", "dphi deg", "switching gain", "Gm mS",
+              "mixer mVpp", "DUT mVpp", "pout dBm", "gain dB"]
     out.append(markdown_table(header, [
-        [r.corner, f"{r.fin / 1e9:g}", f"{2 * r.ring * 1e3:.0f}", f"{r.lo * 1e3:.0f}", f"{r.if_ * 1e3:.0f}",
-         f"{r.dphi:.1f}", f"{r.switching:.3f}", f"{r.gm * 1e3:.2f}", f"{r.mixer_vpp * 1e3:.1f}",
-         f"{r.pout_dbm:.2f}", f"{r.gain_db:.2f}"] for r in level_table(design)]))
+        [r.corner, f"{r.fin / 1e9:g}", f"{r.input * 1e3:.0f}", f"{2 * r.ring * 1e3:.0f}", f"{r.lo * 1e3:.0f}",
+         f"{r.if_ * 1e3:.0f}", f"{r.dphi:.1f}", f"{r.switching:.3f}", f"{r.gm * 1e3:.2f}",
+         f"{r.mixer_vpp * 1e3:.1f}", f"{r.dut_vpp * 1e3:.1f}", f"{r.pout_dbm:.2f}", f"{r.gain_db:.2f}"]
+        for r in level_table(design)]))
 
     ramp, taus, total = startup(design)
     out += ["", "## Start-up", "",

@@ -35,7 +35,7 @@ The sign-off is `signoff run signoff/xband_source.toml`, the tool that the proje
 | KLayout 0.30 | PCells of the kit (library SG13_dev) and the layout generator | Debian package `klayout`, installed by `.ci/run` when missing |
 | IHP SG13G2 PDK | models, PCells and rule decks | machine image, under `$PDK_ROOT/ihp-sg13g2` |
 
-Debian also serves ngspice (44.2) and netgen (as `netgen-lvs`, 1.5.133), but at older versions than the machine image, and it serves no Magic. The sign-off is set up with the builds of the machine image, so `.ci/run` uses those and stops with a message when one is missing. The Python packages (numpy, scipy, sympy, jinja2, spicelib, the `klayout` module, laygo2, pyyaml and pytest) come from PyPI into `.venv`.
+Debian also serves ngspice (44.2) and netgen (as `netgen-lvs`, 1.5.133), but at older versions than the machine image, and it serves no Magic. The sign-off is set up with the builds of the machine image, so `.ci/run` uses those and stops with a message when one is missing. The Python packages (numpy, scipy, sympy, jinja2, spicelib, the `klayout` module, laygo2, pyyaml and pytest) come from PyPI into `.venv`. `tuttle.ngspice` starts ngspice itself rather than through spicelib, because the spicelib runner fixes the executable at import, takes no environment and adds its own raw-file switch, while each run here needs PDK, PDK_ROOT and one thread set in its environment.
 
 ## Layout
 

@@ -84,4 +84,4 @@ Each corner run was timed on a copy of its sign-off run folder at commit 1dc8b05
 | fast_hot | 1.68 | 0.18 |
 | fast_cold | 1.14 | 0.13 |
 
-Each run is bounded by its stop time of 52 fin periods (10.4 ns) and its fixed step of 3.125 ps (3,329 points after `linearize`), and the bench has a time-out of 2 minutes. The five runs take 7.0 core-seconds together (6.2 s of ngspice and 0.7 s of post steps). The same runs were recorded at 2.3 to 3.0 s each at commit bf4ad54, so the times vary by about a factor of two between runs of the same deck on this machine. A whole `make test` took 35 s on 8 cores at commit 1dc8b05, the three layout faults included. On a clean clone of commit 5dfe501 with an empty HOME and a copy of shared/ beside it, `.ci/run` took 99 s when held to two cores with `taskset -c 0,1`, installs and faults included.
+Each run is bounded by its stop time of 52 fin periods (10.4 ns) and its fixed step of 3.125 ps (3,329 points after `linearize`), and the bench has a time-out of 2 minutes. The five runs take 7.0 core-seconds together (6.2 s of ngspice and 0.7 s of post steps). The same runs were recorded at 2.3 to 3.0 s each at commit bf4ad54, so the times vary by about a factor of two between runs of the same deck on this machine. A whole `make test` took 35 s on 8 cores at commit 1dc8b05, the three layout faults included. On a clean clone of commit 5dfe501 with an empty HOME and a copy of shared/ beside it, `.ci/run` took 99 s when held to two cores with `taskset -c 0,1`, installs and faults included. The same run on a clean clone of commit a616064, with the sizer tests and the VCE post step of core_tran, took 100 s.
