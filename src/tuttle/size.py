@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -229,10 +229,6 @@ def _mos_interpolate(corner, field_current, field_value, current):
 
 def nmos_vgs(corner, current_ua):
     return _mos_interpolate(corner, "nmos_current_ua", "nmos_vgs_v", current_ua)
-
-
-def pmos_vsg(corner, current_ua):
-    return _mos_interpolate(corner, "pmos_current_ua", "pmos_vsg_v", current_ua)
 
 
 def header_ron_um(corner):
@@ -783,10 +779,6 @@ def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_uni
 
 
 # centring and the bias plan
-
-def fins(design):
-    return (design.notes["f_low"], design.notes["f_centre"], design.notes["f_high"])
-
 
 def check_fins(design):
     low, high = design.notes["f_low"], design.notes["f_high"]

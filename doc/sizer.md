@@ -44,7 +44,7 @@ Each value comes from one rule. The thesis is "Design of a Built-In Test Equipme
 | header width | 50 mV drop at the largest switched current and on-resistance |
 | ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor |
 
-The HV MOS figures (VGS and VSG of the unit mirror devices, the on-resistance of the header, the unit drain capacitance) are read from `src/tuttle/data/hv_mos.toml`, which `python -m tuttle.characterise` writes from operating-point and transient runs of the kit's models at tt, ss and ff and 0, 27 and 85 °C. The npn13G2 parameters re, nf, is, ikf, the junction capacitances, tf and the base-current terms are read by `tuttle.kit` from the model card at the device Nx, corner and temperature (R6), and the rppd and cmim values from the kit's resistor and capacitor models.
+The HV MOS figures (VGS of the unit NMOS mirror device, its drain capacitance, the on-resistance, VSG, gate charge and gate-drain charge of the header) are read from `src/tuttle/data/hv_mos.toml`, which `python -m tuttle.characterise` writes from operating-point and transient runs of the kit's models at tt, ss and ff and 0, 27 and 85 °C. The npn13G2 parameters re, nf, is, ikf, the junction capacitances, tf and the base-current terms are read by `tuttle.kit` from the model card at the device Nx, corner and temperature (R6), and the rppd and cmim values from the kit's resistor and capacitor models.
 
 ## Predictions
 
@@ -52,7 +52,7 @@ The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz. 
 
 The headroom table gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants exceeds the start-up bound. A malformed specification is an error that names the key. Nothing is written in either case.
 
-The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 1.0 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only. With the ring resistance doubled no corner falls under -22 dBm, as the architecture expects, because a balanced quad keeps producing 2·fin at any I/Q phase.
+The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 0.9 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only. With the ring resistance doubled no corner falls under -22 dBm (weakest -21.03 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
 
 The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit. It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
 
