@@ -15,16 +15,6 @@ FINS = (4e9, 5e9, 6e9)
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return size.load_spec(ROOT / size.SPEC)
-
-
-@pytest.fixture(scope="module")
-def design(spec):
-    return size.size(spec)
-
-
-@pytest.fixture(scope="module")
 def predicted(design):
     return check.predictions(design)
 

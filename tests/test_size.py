@@ -24,16 +24,6 @@ STARTUP_LIMIT = 150e-9
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return size.load_spec(ROOT / size.SPEC)
-
-
-@pytest.fixture(scope="module")
-def design(spec):
-    return size.size(spec)
-
-
-@pytest.fixture(scope="module")
 def levels(design):
     return size.level_table(design)
 
@@ -178,37 +168,33 @@ def test_refused_specification_names_the_bound_and_writes_nothing(tmp_path, caps
     assert not design_file.exists() and not tables_file.exists()
 
 
-def test_current_limit_just_past_the_design(tmp_path, design):
-    largest = max(row["total"] for row in size.current_table(design)) * 1e3
+def largest_current_ma(design):
+    return max(row["total"] for row in size.current_table(design)) * 1e3
+
+
+def largest_vce(design):
+    return max(row.vce for row in size.headroom_table(design))
+
+
+@pytest.mark.parametrize("line, key, largest, step", [
+    pytest.param("idd_max_ma = 25.0", "bounds.idd_max_ma", largest_current_ma, 0.001, id="current"),
+    pytest.param("vce_max_v = 1.5", "bounds.vce_max_v", largest_vce, 0.0001, id="vce"),
+])
+def test_limit_just_past_the_design(tmp_path, design, line, key, largest, step):
+    value = largest(design)
+    name = line.split(" = ")[0]
     design_file, tables_file = outputs(tmp_path)
 
-    above = variant(tmp_path, ("idd_max_ma = 25.0", f"idd_max_ma = {largest + 0.001:.6f}"))
+    above = variant(tmp_path, (line, f"{name} = {value + step:.6f}"))
     assert size.main([str(above), "-o", str(design_file), "-q"]) == 0
     assert design_file.exists() and tables_file.exists()
 
     design_file.unlink()
     tables_file.unlink()
-    below = variant(tmp_path, ("idd_max_ma = 25.0", f"idd_max_ma = {largest - 0.001:.6f}"))
+    below = variant(tmp_path, (line, f"{name} = {value - step:.6f}"))
     with pytest.raises(size.Refused) as refusal:
         size.run(below, design_file, quiet=True)
-    assert refusal.value.bound == "bounds.idd_max_ma"
-    assert not design_file.exists() and not tables_file.exists()
-
-
-def test_vce_limit_just_past_the_design(tmp_path, design):
-    largest = max(row.vce for row in size.headroom_table(design))
-    design_file, tables_file = outputs(tmp_path)
-
-    above = variant(tmp_path, ("vce_max_v = 1.5", f"vce_max_v = {largest + 0.0001:.6f}"))
-    assert size.main([str(above), "-o", str(design_file), "-q"]) == 0
-    assert design_file.exists() and tables_file.exists()
-
-    design_file.unlink()
-    tables_file.unlink()
-    below = variant(tmp_path, ("vce_max_v = 1.5", f"vce_max_v = {largest - 0.0001:.6f}"))
-    with pytest.raises(size.Refused) as refusal:
-        size.run(below, design_file, quiet=True)
-    assert refusal.value.bound == "bounds.vce_max_v"
+    assert refusal.value.bound == key
     assert not design_file.exists() and not tables_file.exists()
 
 
