@@ -148,7 +148,7 @@ def test_runs_are_bounded_and_apart(tmp_path, design, cells):
 
 
 def test_failed_runs_keep_their_own_predictions(monkeypatch, tmp_path, design, cells, predicted):
-    def failed(runs, workers=None):
+    def failed(runs, workers=None, timeout_s=None):
         return [ngspice.SimulationError(f"{run.name} gave no data") for run in runs]
 
     monkeypatch.setattr(ngspice, "simulate_all", failed)
@@ -162,7 +162,7 @@ def test_failed_runs_keep_their_own_predictions(monkeypatch, tmp_path, design, c
 
 
 def test_an_unsettled_run_is_a_failed_point(monkeypatch, tmp_path, design, cells):
-    def finished(runs, workers=None):
+    def finished(runs, workers=None, timeout_s=None):
         return [SimpleNamespace(seconds=2.0) for _ in runs]
 
     monkeypatch.setattr(ngspice, "simulate_all", finished)
@@ -179,7 +179,7 @@ def test_an_unsettled_run_is_a_failed_point(monkeypatch, tmp_path, design, cells
 
 
 def test_a_run_without_a_prediction_is_an_error(monkeypatch, tmp_path, design, cells):
-    def failed(runs, workers=None):
+    def failed(runs, workers=None, timeout_s=None):
         return [ngspice.SimulationError(f"{run.name} gave no data") for run in runs]
 
     monkeypatch.setattr(ngspice, "simulate_all", failed)

@@ -141,67 +141,6 @@ def test_cmim_rectangle_and_wcs_by_hand():
         kit.cmim_side_um(0.0)
 
 
-def test_spec_corners_follow_the_limits_file():
-    assert kit.SPEC_CORNERS == {
-        "tt": ("tt", "typ", 3.3, 27),
-        "slow_hot": ("ss", "wcs", 3.135, 85),
-        "slow_cold": ("ss", "wcs", 3.135, 0),
-        "fast_hot": ("ff", "bcs", 3.465, 85),
-        "fast_cold": ("ff", "bcs", 3.465, 0),
-    }
-
-
-CORNER_TOML = """
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "slow_hot"
-process = "ss"
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-vdd = 3.135
-temp = 85
-"""
-
-
-def test_spec_corners_read_a_small_file(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(CORNER_TOML)
-    assert kit.spec_corners(path) == {
-        "tt": ("tt", "typ", 3.3, 27.0),
-        "slow_hot": ("ss", "wcs", 3.135, 85.0),
-    }
-
-
-@pytest.mark.parametrize(
-    "edit, message",
-    [
-        (("vdd = 3.135\n", ""), "'vdd'.*corner\\[1\\]"),
-        (('process = "tt"\n', ""), "'process'.*corner\\[0\\]"),
-        (("[[corner]]", "[[notcorner]]"), "'corner'"),
-        (('hbt = "wcs"', 'hbt = "bcs"'), "slow_hot mixes"),
-        (('res = "wcs"\ncap = "wcs"\nhbt = "wcs"', 'res = "nominal"\ncap = "nominal"\nhbt = "nominal"'),
-         "'nominal'"),
-        (("temp = 27", "temp = "), "limits.toml"),
-    ],
-)
-def test_spec_corners_name_a_bad_key(tmp_path, edit, message):
-    path = tmp_path / "limits.toml"
-    path.write_text(CORNER_TOML.replace(*edit))
-    with pytest.raises(KitError, match=message):
-        kit.spec_corners(path)
-
-
-def test_spec_corners_missing_file(tmp_path):
-    with pytest.raises(KitError, match="absent.toml"):
-        kit.spec_corners(tmp_path / "absent.toml")
-
-
 # a small kit for the error cases
 
 SMALL_CORNER = """\
@@ -398,3 +337,16 @@ def test_missing_resistor_and_capacitor_files_are_named(tmp_path, monkeypatch):
 def test_rppd_refuses_a_zero_width():
     with pytest.raises(KitError, match="width must be positive"):
         kit.rppd_ohm(0.0, 2.0)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("0.9u", 0.9e-6), ("-2", -2.0), ("+1.5e3", 1500.0), ("5meg", 5e6), ("2M", 2e-3), ("10mil", 254e-6), (".5", 0.5),
+])
+def test_spice_number_reads_sign_and_scale(text, value):
+    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["", "u", "abc", "--1", "1..2"])
+def test_spice_number_refuses_what_is_not_a_number(text):
+    with pytest.raises(ValueError):
+        kit.spice_number(text)

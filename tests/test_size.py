@@ -114,6 +114,20 @@ def test_missing_limits_file_is_an_error_and_writes_nothing(tmp_path, capsys):
     assert not design_file.exists() and not tables_file.exists()
 
 
+@pytest.mark.parametrize("edit, words", [
+    pytest.param(('hbt = "wcs"', 'hbt = "bcs"'), "slow_hot mixes the model cases", id="mixed cases"),
+    pytest.param(("vdd = 3.135\n", ""), "no 'vdd'", id="vdd missing"),
+])
+def test_bad_corner_in_the_limits_file_is_an_error_and_writes_nothing(tmp_path, capsys, edit, words):
+    limits = (ROOT / "signoff" / "xband_source.limits.toml").read_text().replace(*edit, 1)
+    (tmp_path / "limits.toml").write_text(limits)
+    spec_file = variant(tmp_path, ('"signoff/xband_source.limits.toml"', f'"{tmp_path / "limits.toml"}"'))
+    design_file, tables_file = outputs(tmp_path)
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 2
+    assert words in capsys.readouterr().err
+    assert not design_file.exists() and not tables_file.exists()
+
+
 def nudged(value, direction):
     return math.nextafter(value, direction * math.inf)
 
@@ -528,3 +542,10 @@ def test_committed_design_is_the_sizing_of_the_default_specification(design):
     assert (ROOT / size.DESIGN).read_text() == size.design_text(design, size.SPEC)
     tables = (ROOT / size.DESIGN).with_suffix(".tables.md")
     assert tables.read_text() == size.tables_text(design, size.SPEC)
+
+
+def test_limits_file_without_a_pout_bound_is_an_error(tmp_path, spec):
+    limits = (ROOT / "signoff" / "xband_source.limits.toml").read_text().replace("min = -22\n", "", 1)
+    (tmp_path / "limits.toml").write_text(limits)
+    with pytest.raises(size.SpecError, match="no pout row"):
+        size.pout_bound({**spec, "limits": str(tmp_path / "limits.toml")})

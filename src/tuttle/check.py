@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "check"
 CELLS = ("bias_enable", "polyphase", "doubler_core", "output_buffer", "xband_source")
 
-# a run settles for SETTLE_PERIODS of fin, which is 30 ns at 5 GHz and six of the
-# longest bias time constant of the sizer, then takes two coherent windows
+# a run starts from the enabled operating point, swells its drive over RAMP_PERIODS and
+# settles for SETTLE_PERIODS of fin (30 ns at 5 GHz) before two coherent windows, whose
+# 2*fin power must agree or the run fails as unsettled
 SETTLE_PERIODS = 150
 WINDOW_PERIODS = 16
 POINTS_PER_PERIOD = 64
@@ -64,7 +65,7 @@ def testbench(design, fin):
 
 
 def runs(design, cells_folder, folder):
-    corners = ngspice.corners()
+    corners = ngspice.corners(ROOT / design.spec["limits"])
     body_cells = cells_text(cells_folder)
     planned = []
     for corner in corners.values():
@@ -133,7 +134,7 @@ def check(design, cells_folder, folder=FOLDER, workers=None):
         # the runner clears only its own outputs, so an old vce.raw must not survive a failed write
         (Path(run.folder) / "vce.raw").unlink(missing_ok=True)
     predicted = predictions(design)
-    results = ngspice.simulate_all(planned, workers)
+    results = ngspice.simulate_all(planned, workers, TIMEOUT_S)
     points = []
     for run, result in zip(planned, results):
         corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)

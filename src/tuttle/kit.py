@@ -5,7 +5,6 @@ import math
 import operator
 import os
 import re
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -19,8 +18,6 @@ HBT_CORNER_LIBRARY = "cornerHBT.lib"
 RES_CORNER_LIBRARY = "cornerRES.lib"
 CAP_CORNER_LIBRARY = "cornerCAP.lib"
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS_FILE = ROOT / "signoff" / "xband_source.limits.toml"
 
 # exact SI values
 ZERO_CELSIUS = 273.15
@@ -77,6 +74,16 @@ _NODES = (
 def _number(match):
     value = float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
     return repr(value)
+
+
+def spice_number(text):
+    """The value of one SPICE number with an optional sign and scale suffix, such as -0.9u or 5meg."""
+    text = text.strip().lower()
+    sign = -1.0 if text.startswith("-") else 1.0
+    match = _NUMBER.fullmatch(text.lstrip("+-"))
+    if match is None or text[:1] in "+-" and text[1:2] in "+-":
+        raise ValueError(f"{text!r} is not a number")
+    return sign * float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
 
 
 @functools.lru_cache(maxsize=None)
@@ -689,47 +696,3 @@ def cmim_side_um(c_f, corner="typ", temp_c=27.0):
         raise KitError(f"a cap_cmim needs a positive capacitance, not {c_f} F")
     a, b = terms.area_f_per_um2, 4 * terms.perimeter_f_per_um
     return (-b + np.sqrt(b * b + 4 * a * c_f)) / (2 * a)
-
-
-# specification corners
-
-
-class SpecCorner(NamedTuple):
-    mos: str
-    kit: str
-    vdd: float
-    temp: float
-
-
-def spec_corners(path=LIMITS_FILE):
-    """Corners of the specification: name -> (mos, kit corner, vdd, temp)."""
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            spec = tomllib.load(handle)
-    except FileNotFoundError:
-        raise KitError(f"specification {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: {error}") from None
-    if "corner" not in spec:
-        raise KitError(f"{path}: key 'corner' missing")
-    corners = {}
-    for index, entry in enumerate(spec["corner"]):
-        label = f"corner[{index}]"
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in entry:
-                raise KitError(f"{path}: key '{key}' missing from {label}")
-        label = f"corner {entry['name']}"
-        kits = {entry.get(key, "typ") for key in ("hbt", "res", "cap")}
-        if len(kits) != 1:
-            raise KitError(f"{path}: {label} mixes kit corners {sorted(kits)} for hbt, res and cap")
-        kit = kits.pop()
-        if kit not in KIT_CORNERS:
-            raise KitError(f"{path}: {label} names kit corner '{kit}'")
-        corners[entry["name"]] = SpecCorner(
-            entry["process"], kit, float(entry["vdd"]), float(entry["temp"])
-        )
-    return corners
-
-
-SPEC_CORNERS = spec_corners()

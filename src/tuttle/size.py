@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from tuttle import equations as eq
-from tuttle import kit, targets
+from tuttle import kit, ngspice, targets
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = "specs/xband_source.toml"
@@ -75,6 +75,10 @@ HEADER_FINGERS = 5
 REFERENCE_UA = 200.0
 TAIL_REFERENCE_RATIO = 4
 LEVEL_UA = 300.0
+
+# the ring's coupling reactance and the input and output coupling reactances are this many
+# times below, and the ring bias resistors this many times above, the impedance they serve
+RING_RATIO = 10.0
 
 # a coupling capacitor is this many times the load it drives, and the bias
 # resistor behind it sets a corner this many times below the band
@@ -186,12 +190,30 @@ class Corner:
 
 
 def spec_corners(spec):
+    """The corners of the limits file, each with one model case for the HBT, rppd and cmim."""
     limits = ROOT / spec["limits"]
     try:
-        table = kit.spec_corners(limits)
-    except kit.KitError as error:
+        table = ngspice.corners(limits)
+    except ngspice.NgspiceError as error:
         raise SpecError(str(error)) from None
-    return [Corner(name, *values) for name, values in table.items()]
+    corners = []
+    for corner in table.values():
+        if not corner.hbt == corner.res == corner.cap:
+            raise SpecError(f"{limits}: corner {corner.name} mixes the model cases {corner.hbt}, {corner.res} "
+                            f"and {corner.cap} of hbt, res and cap, which the level chain takes as one")
+        corners.append(Corner(corner.name, corner.process, corner.hbt, float(corner.vdd), float(corner.temp)))
+    return corners
+
+
+def pout_bound(spec):
+    """The lower bound of the pout row of the limits file, in dBm."""
+    path = ROOT / spec["limits"]
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [row.get("min") for row in rows if row.get("name") == "pout"]
+    if len(found) != 1 or not isinstance(found[0], (int, float)):
+        raise SpecError(f"{path}: no pout row with a lower bound")
+    return float(found[0])
 
 
 def headroom_corners(spec):
@@ -344,7 +366,7 @@ def size(spec):
     emf = targets.source_emf(spec["source.pin_dbm"], spec["source.source_ohm"])
     mixer_vpp = targets.mixer_vpp(spec["output.pout_dbm"], spec["output.load_ohm"], spec["output.matching_loss_db"])
     lo_amplitude = targets.lo_amplitude(spec["lo.level_dbm"])
-    values = {"status": "sized", "spec": ""}
+    values = {}
     notes = {"f_low": f_low, "f_high": f_high, "f_centre": f_centre, "emf": emf,
              "mixer_vpp": mixer_vpp, "lo_amplitude": lo_amplitude}
 
@@ -377,8 +399,8 @@ def size(spec):
     ring_c = spec["choices.ring_c_ff"] * 1e-15
     ring_r = float(eq.ring_rc(f_low, f_high)) / ring_c
     ring_input = abs(complex(eq.ring_input_impedance(f_low, ring_r, ring_c)))
-    input_cap = 10 / (2 * math.pi * f_low * ring_input)
-    ring_bias = 10 * ring_input
+    input_cap = RING_RATIO / (2 * math.pi * f_low * ring_input)
+    ring_bias = RING_RATIO * ring_input
     polyphase = {
         "termination": resistor(spec["source.source_ohm"] / 2, WIDE),
         "input_cap": capacitor(input_cap),
@@ -416,16 +438,13 @@ def size(spec):
 
     # output followers: equation (3.1) into the series resistor and the DUT half
     half_load = spec["output.load_ohm"] / 2
-    output_current = float(eq.follower_bias(mixer_vpp / 4, spec["output.load_ohm"] - 10.0,
-                                            spec["choices.follower_k"]))
-    for _ in range(3):
+    series = half_load
+    for _ in range(4):
+        output_current = float(eq.follower_bias(mixer_vpp / 4, half_load + series, spec["choices.follower_k"]))
         output_nx = smallest_nx(output_current, corner)
         series = float(eq.series_match(half_load, output_current, hbt(output_nx, corner), corner.temp))
-        output_current = float(eq.follower_bias(mixer_vpp / 4, half_load + series, spec["choices.follower_k"]))
-    output_nx = smallest_nx(output_current, corner)
-    series = float(eq.series_match(half_load, output_current, hbt(output_nx, corner), corner.temp))
     output_units = max(1, round(output_current * 1e6 / NMOS_UNIT_UA))
-    out_cap = 1 / (2 * math.pi * 2 * f_low * 0.1 * spec["output.load_ohm"])
+    out_cap = RING_RATIO / (2 * math.pi * 2 * f_low * spec["output.load_ohm"])
     buffer = {
         "follower": {"nx": output_nx, "le": LE},
         "sink": mos(output_units),
@@ -900,15 +919,23 @@ def time_constants(design):
     ppf, bias, core = v["polyphase"], v["bias_enable"], v["doubler_core"]
     point = operating(design, corner)
     base_load = max(design.notes["lo_load"], design.notes["if_load"])
+    # gate capacitance of a unit sink from the header's gate charge per um of width at SWITCH_L
     unit_gate = gate_charge_per_um(corner) / corner.vdd / SWITCH_L * UNIT_W * UNIT_L
     sink_units = (4 * ppf["follower_sink"]["m"] + 2 * design.values["output_buffer"]["sink"]["m"]
                   + bias["level_sink"]["m"] + bias["pmos_feed"]["m"] + bias["reference_diode"]["m"])
-    vgs = nmos_vgs(corner, NMOS_UNIT_UA)
-    diode_r = (vgs - 0.7) / (2 * point.reference)
-    tail_device = hbt(1, corner)
+
+    # the reference diode's resistance from the slope of its VGS in the table
+    units = bias["reference_diode"]["m"]
+    unit_current = point.reference * 1e6 / units
+    slope = (nmos_vgs(corner, 1.1 * unit_current) - nmos_vgs(corner, 0.9 * unit_current)) / (0.2 * unit_current * 1e-6)
+    diode_r = slope / units
+
+    # VTAIL: the tail reference diode and its resistor against the three bases on the line
+    tail_device = hbt(bias["tail_reference"]["nx"], corner)
     tail_r = (1 / eq.gm(point.tail_reference, tail_device.nf, corner.temp, tail_device.ikf_a)
               + rppd(bias["tail_reference_resistor"], corner))
-    tail_c = 2 * base_capacitance(core["tail"]["nx"], point.tail, corner) * 20
+    tail_c = (2 * base_capacitance(core["tail"]["nx"], point.tail, corner)
+              + base_capacitance(bias["tail_reference"]["nx"], point.tail_reference, corner))
     return {
         "ring bias": rppd(ppf["ring_bias"], corner) * cmim(ppf["input_cap"], corner),
         "LO base bias": rppd(ppf["lo_bias"], corner) * (cmim(ppf["lo_cap"], corner) + base_load),
@@ -1144,9 +1171,10 @@ def tables_text(design, spec_file):
             f"{spec['bounds.startup_ns']:g} ns.", ""]
     out.append(markdown_table(["bias line", "time constant ns"], [[k, f"{v * 1e9:.2f}"] for k, v in taus.items()]))
 
+    bound = pout_bound(spec)
     out += ["", "## Planted faults", "",
             "Predicted pout in dBm with the tail mirror W halved and with the ring resistance doubled. "
-            "A corner under -22 dBm catches the fault on the pout row.", ""]
+            f"A corner under {bound:g} dBm catches the fault on the pout row.", ""]
     faults = fault_table(design)
     names = list(faults)
     rows = []
@@ -1156,9 +1184,9 @@ def tables_text(design, spec_file):
                     + [f"{faults[name][i].pout_dbm:.2f}" for name in names])
     out.append(markdown_table(["corner", "fin GHz", "clean"] + names, rows))
     for name in names:
-        caught = sorted({r.corner for r in faults[name] if r.pout_dbm < -22.0})
+        caught = sorted({r.corner for r in faults[name] if r.pout_dbm < bound})
         out.append("")
-        out.append(f"{name}: " + (f"caught at {', '.join(caught)}." if caught else "no corner falls under -22 dBm."))
+        out.append(f"{name}: " + (f"caught at {', '.join(caught)}." if caught else f"no corner falls under {bound:g} dBm."))
 
     rival_figures = rival(design)
     out += ["", "## Rival: input followers", "",
@@ -1178,7 +1206,6 @@ def run(spec_file=SPEC, design_file=DESIGN, quiet=False):
     spec = load_spec(ROOT / spec_file if not Path(spec_file).is_absolute() else spec_file)
     design = size(spec)
     check_limits(design)
-    design.values["spec"] = str(spec_file)
     text = design_text(design, spec_file)
     tables = tables_text(design, spec_file)
     design_path = ROOT / design_file if not Path(design_file).is_absolute() else Path(design_file)

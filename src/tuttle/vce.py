@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tuttle import kit
+
 MODEL = "npn13g2"
 PINS = ("c", "b", "e", "bn")
 
@@ -32,9 +34,6 @@ KIT_CELLS = {
 INCLUDE_DEPTH = 20
 
 TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*")
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-         "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
 
 
 class VceError(Exception):
@@ -144,10 +143,10 @@ def _split(tokens):
 
 
 def _number(value, what):
-    match = NUMBER.fullmatch(value.strip("{}'\" ").lower())
-    if not match:
-        raise VceError(f"{what} is {value!r}, not a number")
-    result = float(match[1]) * SCALE[match[2]]
+    try:
+        result = kit.spice_number(value.strip("{}'\" "))
+    except ValueError:
+        raise VceError(f"{what} is {value!r}, not a number") from None
     if not math.isfinite(result) or result <= 0:
         raise VceError(f"{what} is {value!r}, not a positive number")
     return result

@@ -61,15 +61,15 @@ From pin_dbm = 0 dBm through every stage: the input after the termination and th
 
 ## Start-up
 
-The VCC_SW ramp (10 to 90 %) is 29.3 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.400 V of lag allowed). With five of the longest bias time constant it takes 58.5 ns, against 150 ns.
+The VCC_SW ramp (10 to 90 %) is 33.9 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.400 V of lag allowed). With five of the longest bias time constant it takes 67.8 ns, against 150 ns.
 
 | bias line | time constant ns |
 |---|---|
 | ring bias | 3.98 |
 | LO base bias | 0.80 |
 | IF base bias | 0.80 |
-| VBN line | 5.85 |
-| VTAIL line | 0.52 |
+| VBN line | 6.78 |
+| VTAIL line | 0.03 |
 
 ## Planted faults
 
