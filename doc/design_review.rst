@@ -19,12 +19,12 @@ Findings
      - high
      - Quad bases driven through followers from the ring sit two VBE below it. The quad then sees about 1.65 V of VCE at tt and 1.72 V at slow_cold, and the transconductor with its tail gets 1.3 V instead of 2.2 V and saturates.
      - The buffers are AC-coupled into the quad and transconductor bases through cmim, and each set of bases is biased from its own level on VCC_SW. The sizer tabulates VCE and VBC of every npn13G2 at both supplies, both temperatures and both model extremes.
-     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.411 V over the five corners on the schematic (doc/sizer.md, commits 7c72fe3 and 52f2ef0). vce_on after extraction waits for the tran bench (release 2).
+     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.411 V over the five corners on the schematic (doc/sizer.md, commits 7c72fe3, 52f2ef0 and 565fa36). vce_on after extraction waits for the tran bench (release 2).
    * - R2
      - high
      - A bias-first enable turns the tails on before the AC-coupled base levels have charged (4 ns or more), so the quad holds about 3.2 V of VCE for several ns. Feeding the levels from VDD instead forward-biases a base-collector junction and draws about 0.5 mA when off.
      - VCC_SW ramps with a controlled slope so that the bias levels follow. The sizer reports the ramp plus five bias time constants, which must stay under 150 ns.
-     - Partly covered. The header gate drives a Miller capacitor to VCC_SW, and the sizer sets the slope so that the buffer followers stay under 1.5 V while the ring bias lags (test_ramp_resistor_and_miller_capacitor_give_the_ramp, test_startup_stays_under_its_bound). A schematic start-up run at tt read 1.362 V of VCE through the enable edge at commit 52f2ef0, against 2.49 V before the capacitor was added, and a ramp 1.3 times slower than predicted (doc/sizer.md, listed as tuttle:sizer:ramp). The startup bench at every corner waits for release 2.
+     - Partly covered. The header gate drives a Miller capacitor to VCC_SW, and the sizer sets the slope so that the buffer followers stay under 1.5 V while the ring bias lags (test_ramp_resistor_and_miller_capacitor_give_the_ramp, test_startup_stays_under_its_bound). A schematic start-up run at tt read 1.325 V of VCE through the enable edge at commit 565fa36, against 2.49 V before the capacitor was added, and a ramp 1.3 times slower than predicted (doc/sizer.md, listed as tuttle:sizer:ramp). The startup bench at every corner waits for release 2.
    * - R3
      - high
      - A startup envelope window of one 2·fin period aliases the residual fundamental. At hd1 = 30 dBc the envelope ripples by 0.2 to 0.5 dB, the 0.1 dB flatness test fails and the run gives no figure.

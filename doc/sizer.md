@@ -42,7 +42,7 @@ Each value comes from one rule. The thesis is "Design of a Built-In Test Equipme
 | tail reference resistor | equation (3.36) solved for R1 at a 1:4 copy |
 | level resistors | VLO drop from the quad VBC limit at the eight headroom corners, VIF offset in the middle of the window between the transconductor VBC limit and the tail VBC limit |
 | header width | 50 mV drop at the largest switched current and on-resistance |
-| ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor |
+| ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, and no faster than five of the longest bias time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor and the header's own gate charge |
 
 The HV MOS figures (VGS of the unit NMOS mirror device, its drain capacitance, the on-resistance, VSG, gate charge and gate-drain charge of the header) are read from `src/tuttle/data/hv_mos.toml`, which `python -m tuttle.characterise` writes from operating-point and transient runs of the kit's models at tt, ss and ff and 0, 27 and 85 °C. The npn13G2 parameters re, nf, is, ikf, the junction capacitances, tf and the base-current terms are read by `tuttle.kit` from the model card at the device Nx, corner and temperature (R6), and the rppd and cmim values from the kit's resistor and capacitor models.
 
@@ -60,7 +60,7 @@ The rival design of the thesis, an input follower pair driving the ring, needs 6
 
 `tuttle check` runs 15 transient simulations of the schematic (five corners, 4, 5 and 6 GHz), one ngspice process with one thread each, with the ATE and DUT of the architecture. Each run settles for 150 periods of fin and then takes two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB. The largest VCE comes from the VCE checker over every collector and emitter net of the run.
 
-The figures below were printed by `tuttle check` at commit 7c72fe3 (15 runs, 29 s on 8 workers while other jobs shared the machine). The run at commit 52f2ef0 printed the same figures in 27 s.
+The figures below were printed by `tuttle check` at commit 7c72fe3 (15 runs, 29 s on 8 workers while other jobs shared the machine). The runs at commits 52f2ef0 and 565fa36 printed the same figures in 27 and 30 s.
 
 | Corner | fin (GHz) | pout predicted (dBm) | pout simulated (dBm) | conversion predicted (dB) | conversion simulated (dB) | idd predicted (mA) | idd simulated (mA) | VCE predicted (V) | VCE simulated (V) | hd1 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -90,16 +90,16 @@ The prediction is optimistic by 0.4 to 1.3 dB in pout. The error grows with freq
 
 ## Second simulations
 
-The figures that signoff does not simulate were compared once with a second simulation at commit 52f2ef0.
+The figures that signoff does not simulate were compared once with a second simulation at commit 565fa36.
 
 | Figure | Sizer | Simulation | Run |
 |---|---|---|---|
-| VCC_SW ramp, 10 to 90 % | 29.3 ns | 38.6 ns | xband_source schematic at tt, EN rising at 5 ns with the ATE at 5 GHz, 150 ns at a 5 ps step |
-| ramp plus five bias time constants | 58.5 ns | VBN, VTAIL, VLO and VIF within 1 % of their final values 64.8 to 84.3 ns after EN | the same run |
-| largest VCE through the enable edge | at most 1.5 V by the ramp rule | 1.362 V on XPPF.XQF0 at 54 ns | the same run, VCE checker |
-| pout with the tail mirror W halved | -18.94 dBm at tt, 5 GHz and -22.13 dBm at slow_hot, 6 GHz | -19.41 dBm and -23.37 dBm | the check runs at those two points with `tail_mirror.w` halved in a copy of the design (commit 7c72fe3, whose core and mirrors equal those of 52f2ef0) |
+| VCC_SW ramp, 10 to 90 % | 33.9 ns | 44.2 ns | xband_source schematic at tt, EN rising at 5 ns with the ATE at 5 GHz, 150 ns at a 5 ps step |
+| ramp plus five bias time constants | 67.8 ns | VBN, VTAIL, VLO and VIF within 1 % of their final values 71.5 to 93.0 ns after EN | the same run |
+| largest VCE through the enable edge | at most 1.5 V by the ramp rule | 1.325 V on XPPF.XQF0 at 61 ns | the same run, VCE checker |
+| pout with the tail mirror W halved | -18.94 dBm at tt, 5 GHz and -22.13 dBm at slow_hot, 6 GHz | -19.41 dBm and -23.37 dBm | the check runs at those two points with `tail_mirror.w` halved in a copy of the design (commit 7c72fe3, whose core and mirrors equal those of 565fa36) |
 
-The ramp is 1.3 times slower than predicted. The prediction takes the gate current at a plateau halfway between the header VSG at a tenth of its current and at its full current, and the gate-source charge over that VSG span, while the gate in the run keeps falling through the whole ramp (2.87 V at 10 ns, 2.14 V at 60 ns). The bias lines settle later than the prediction, but within the 150 ns bound. The run also shows VCC_SW coupled down to -0.22 V at 10 ns, when the supply pull-down has released and the falling gate pulls VCC_SW through the Miller capacitor. Before the Miller capacitor was added (commit fb9d259), the same run gave a 2.9 ns ramp and 2.49 V of VCE on a buffer follower (R2), which is why the ramp is now set by the follower VCE.
+The ramp is 1.3 times slower than predicted. The prediction takes the gate current at a plateau halfway between the header VSG at a tenth of its current and at its full current, and the gate-source charge over that VSG span, while the gate in the run keeps falling through the whole ramp (2.92 V at 10 ns, 2.21 V at 60 ns). The bias lines settle later than the prediction, but within the 150 ns bound. The run also shows VCC_SW coupled down to -0.20 V at 10 ns, when the supply pull-down has released and the falling gate pulls VCC_SW through the Miller capacitor. Before the Miller capacitor was added (commit fb9d259), the same run gave a 2.9 ns ramp and 2.49 V of VCE on a buffer follower (R2), which is why the ramp is now set by the follower VCE.
 
 ## Run times
 
