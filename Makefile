@@ -6,7 +6,7 @@ SIGNOFF_CONFIG := signoff/xband_source.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all run test venv size render layout check-layout pytest signoff clean
+.PHONY: all run test venv size render layout check-layout pytest study signoff clean
 
 all: run
 
@@ -36,10 +36,14 @@ run: render
 pytest: venv
 	$(PY) -m pytest -q
 
+# accuracy study: fails when fewer points than the bar agree within 1.5 dB
+study: venv
+	$(VENV)/bin/tuttle study tests/cases/sweep30.csv
+
 signoff: layout
 	signoff run $(SIGNOFF_CONFIG)
 
-test: pytest check-layout signoff
+test: pytest check-layout study signoff
 
 clean:
 	rm -rf build

@@ -104,6 +104,8 @@ def figures(result, design, fin):
         "gain_db": pout - design.spec["source.pin_dbm"],
         "conversion_db": 20 * math.log10(mixer_second / if_first),
         "mixer_vpp": 2 * mixer_second * 1e3,
+        "dut_vpp": 2 * second * 1e3,
+        "if_vpp": 2 * if_first * 1e3,
         "hd1_dbc": 20 * math.log10(second / abs(settled.tones[1])),
         "idd_ma": measure.mean_current(times[later], result["i(vdd)"][later], fin, WINDOW_PERIODS) * 1e3,
         "vce_max_v": largest.vce,

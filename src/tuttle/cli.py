@@ -6,6 +6,7 @@ COMMANDS = {
     "size": ("size a specification into design/xband_source.toml and print its tables", "tuttle.size"),
     "render": ("render cells/*.spice from the design file", "tuttle.netlist"),
     "check": ("simulate the xband_source schematic against the predictions", "tuttle.check"),
+    "study": ("compare predicted and simulated gain and swing over the points of a study file", "tuttle.study"),
 }
 
 
