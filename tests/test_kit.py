@@ -350,3 +350,15 @@ def test_spice_number_reads_sign_and_scale(text, value):
 def test_spice_number_refuses_what_is_not_a_number(text):
     with pytest.raises(ValueError):
         kit.spice_number(text)
+
+
+# cjep = 3.56e-15*(Nx*0.25)*vbic_cjc and cjcp = 4.56e-15*(Nx*0.25)**0.8*vbic_cjcp, with
+# 0.25**0.8 = 0.3298770 and 0.5**0.8 = 0.5743492; wcs has vbic_cjc 1.13 and vbic_cjcp 1.11
+@pytest.mark.parametrize("corner, nx, cjep, cjcp", [
+    ("typ", 1, 8.9e-16, 1.504239e-15),
+    ("wcs", 2, 2.0114e-15, 2.907126e-15),
+])
+def test_hbt_reads_the_extrinsic_and_substrate_junctions(corner, nx, cjep, cjcp):
+    device = kit.hbt(corner, nx)
+    assert device.cjep_f == pytest.approx(cjep, rel=2e-6, abs=0)
+    assert device.cjcp_f == pytest.approx(cjcp, rel=2e-6, abs=0)

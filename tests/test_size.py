@@ -549,3 +549,17 @@ def test_limits_file_without_a_pout_bound_is_an_error(tmp_path, spec):
     (tmp_path / "limits.toml").write_text(limits)
     with pytest.raises(size.SpecError, match="no pout row"):
         size.pout_bound({**spec, "limits": str(tmp_path / "limits.toml")})
+
+
+# ngspice 45 run of tests/cases/equations/npn13g2_follower_zin_typ_27c.sp: Ic = 5.039 mA,
+# base admittance -0.299 + j1.331 mS at 10.206 GHz. Without the extrinsic base-collector
+# junction (cjep) the level chain read j0.77 mS.
+def test_follower_input_against_ngspice():
+    corner = size.Corner("tt", "tt", "typ", 3.18, 27.0)
+    freq = 10.206e9
+    branch = (54.75 + size.rppd({"w": 8.0, "l": 1.11}, corner)
+              + size.cap_impedance(size.cmim({"w": 34.3, "l": 34.3}, corner), freq))
+    emitter = size.parallel(branch, size.cap_impedance(size.drain_capacitance(corner, size.mos(49)), freq))
+    admittance = 1 / size.follower_input(8, 5.039e-3, emitter, corner, freq)
+    assert admittance.imag == pytest.approx(1.331e-3, rel=0.1)
+    assert admittance.real == pytest.approx(-0.299e-3, abs=0.05e-3)

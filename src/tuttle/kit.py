@@ -455,6 +455,8 @@ class Hbt:
     cjc_f: float
     cbeo_f: float
     cbco_f: float
+    cjep_f: float
+    cjcp_f: float
     tf_s: float
     rth_k_per_w: float
     vef_v: float
@@ -550,6 +552,8 @@ def _hbt(folder, corner, nx, temp_c):
         cjc_f=card("cjc"),
         cbeo_f=card("cbeo"),
         cbco_f=card("cbco"),
+        cjep_f=card("cjep", 0.0),
+        cjcp_f=card("cjcp", 0.0),
         tf_s=card("tf"),
         rth_k_per_w=card("rth"),
         vef_v=card("vef"),

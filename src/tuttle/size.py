@@ -334,11 +334,27 @@ def base_capacitance(nx, ic, corner):
     """Input capacitance of one npn13G2 unit at ic: junctions, overlaps and diffusion."""
     device = hbt(nx, corner)
     transconductance = eq.gm(ic, device.nf, corner.temp, device.ikf_a)
-    return device.cje_f + device.cbeo_f + device.cjc_f + device.cbco_f + device.tf_s * transconductance
+    return device.cje_f + device.cbeo_f + base_collector_capacitance(device) + device.tf_s * transconductance
 
 
 def output_resistance(nx, ic, corner):
     return float(eq.follower_output_resistance(ic, hbt(nx, corner), corner.temp))
+
+
+def base_collector_capacitance(device):
+    """Intrinsic and extrinsic base-collector junctions with the overlap, at zero bias."""
+    return device.cjc_f + device.cjep_f + device.cbco_f
+
+
+def follower_input(nx, ic, z_emitter, corner, freq):
+    """Base impedance of a follower, equation (3.2) with rb and re, beside its base-collector capacitance."""
+    device = hbt(nx, corner)
+    gm = eq.gm(ic, device.nf, corner.temp, device.ikf_a)
+    c_pi = device.cje_f + device.cbeo_f + device.tf_s * gm
+    r_pi = beta(nx, ic, corner) / gm
+    z_in = complex(eq.follower_input_impedance(freq, device.rbx_ohm + device.rbi_ohm, z_emitter + device.re_ohm,
+                                               gm, r_pi, c_pi))
+    return parallel(z_in, cap_impedance(base_collector_capacitance(device), freq))
 
 
 def parallel(*impedances):
@@ -656,7 +672,6 @@ def levels(design, point, fin, faults=()):
 
     # buffer followers: emitter load is the coupling capacitor into the base node
     nx = ppf["follower"]["nx"]
-    follower_device = hbt(nx, corner)
     coupling = cmim(ppf["lo_cap"], corner)
     base_bias = rppd(ppf["lo_bias"], corner)
     quad_unit = point.tail / 2 / core["quad"]["units"]
@@ -667,20 +682,13 @@ def levels(design, point, fin, faults=()):
     z_pi = transconductor.r_pi / (1 + 1j * omega * transconductor.r_pi * transconductor.c_pi)
     pair_device = hbt(core["pair"]["nx"], corner)
     if_input = (z_pi + transconductor.rd_eff * (1 + transconductor.gm * z_pi)) / core["pair"]["units"]
-    if_input = parallel(if_input, cap_impedance(core["pair"]["units"] * (pair_device.cjc_f + pair_device.cbco_f), fin))
+    if_input = parallel(if_input, cap_impedance(core["pair"]["units"] * base_collector_capacitance(pair_device), fin))
     base_z = {"lo": parallel(base_bias, cap_impedance(lo_base, fin)), "if": parallel(base_bias, if_input)}
     sink_z = cap_impedance(drain_capacitance(corner, ppf["follower_sink"]), fin)
     emitter_z = {key: parallel(cap_impedance(coupling, fin) + z, sink_z) for key, z in base_z.items()}
-    gm_f = eq.gm(point.follower, follower_device.nf, corner.temp, follower_device.ikf_a)
-    c_pi_f = follower_device.cje_f + follower_device.cbeo_f + follower_device.tf_s * gm_f
-    r_pi_f = beta(nx, point.follower, corner) / gm_f
-    c_mu_f = follower_device.cjc_f + follower_device.cbco_f
     path = {"p0": "lo", "p180": "lo", "p90": "if", "p270": "if"}
     for node, kind in path.items():
-        z_e = emitter_z[kind]
-        z_in = complex(eq.follower_input_impedance(fin, follower_device.rbx_ohm + follower_device.rbi_ohm,
-                                                   z_e + follower_device.re_ohm, gm_f, r_pi_f, c_pi_f))
-        stamp(node, None, 1 / z_in + 1j * omega * c_mu_f)
+        stamp(node, None, 1 / follower_input(nx, point.follower, emitter_z[kind], corner, fin))
     voltage = np.linalg.solve(y, current)
     ring_amplitude = abs(voltage[index["p0"]])
 
@@ -705,14 +713,11 @@ def levels(design, point, fin, faults=()):
     scale = float(eq.switching_scale(quad_device.nf, corner.temp))
     switching = float(eq.switching_gain(abs(lo), scale))
 
-    # load at 2 fin with the quad collectors and the output follower input
+    # load at 2 fin with the quad collectors, substrate included
     load = rppd(core["load"], corner)
     out_nx = buf["follower"]["nx"]
-    out_device = hbt(out_nx, corner)
-    collector_c = 2 * core["quad"]["units"] * (quad_device.cjc_f + quad_device.cbco_f)
-    c_load = cmim(core["load_cap"], corner) + collector_c + out_device.cjc_f + out_device.cbco_f
-    z_load = parallel(load, cap_impedance(c_load, 2 * fin))
-    mixer = second * abs(z_load)
+    collector_c = 2 * core["quad"]["units"] * (base_collector_capacitance(quad_device) + quad_device.cjcp_f)
+    c_load = cmim(core["load_cap"], corner) + collector_c
 
     # output follower and match into the DUT half
     half = spec["output.load_ohm"] / 2
@@ -720,6 +725,10 @@ def levels(design, point, fin, faults=()):
     series = rppd(buf["series"], corner)
     branch = half + series + cap_impedance(cmim(buf["coupling"], corner), 2 * fin)
     emitter = parallel(branch, cap_impedance(drain_capacitance(corner, buf["sink"]), 2 * fin))
+
+    # the follower base loads RL with its emitter network
+    z_load = parallel(load, cap_impedance(c_load, 2 * fin), follower_input(out_nx, point.output, emitter, corner, 2 * fin))
+    mixer = second * abs(z_load)
     dut = mixer * abs(emitter / (emitter + r_out) * half / branch)
     pout = 10 * math.log10(dut ** 2 / (2 * spec["output.load_ohm"]) / 1e-3)
     rd_half_eff = transconductor.rd_eff
