@@ -1,6 +1,7 @@
 import itertools
 import math
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -188,3 +189,26 @@ def test_a_run_without_a_prediction_is_an_error(monkeypatch, tmp_path, design, c
                                                                if key[0] != "slow_cold"})
     with pytest.raises(size.ModelError, match="slow_cold"):
         check.check(design, cells, tmp_path / "runs")
+
+
+def test_commit_names_the_tree_and_marks_changed_sources(tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "ROOT", tmp_path)
+    assert check.commit() == "unknown"
+
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@invalid", *words], cwd=tmp_path,
+                       check=True, capture_output=True)
+
+    (tmp_path / "src").mkdir()
+    (tmp_path / "src" / "module.py").write_text("x = 1\n")
+    git("init", "-q")
+    git("add", "src")
+    git("commit", "-q", "-m", "first")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert check.commit() == head
+
+    (tmp_path / "notes.txt").write_text("outside the sources\n")
+    assert check.commit() == head
+    (tmp_path / "src" / "module.py").write_text("x = 2\n")
+    assert check.commit() == f"{head} with uncommitted changes"

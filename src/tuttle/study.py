@@ -1,8 +1,8 @@
 import argparse
 import csv
 import dataclasses
+import io
 import math
-import re
 import sys
 import time
 import tomllib
@@ -73,7 +73,10 @@ FIGURES = (("conversion_db", "conversion gain", "dB"), ("dut_vpp", "DUT swing", 
 
 # reading a study file
 
-def read_rows(path):
+def read_rows(path, base_spec=None):
+    """Rows of a study file, each checked against the ranges of the base specification (the default one)."""
+    if base_spec is None:
+        base_spec = size.load_spec(ROOT / size.SPEC)
     path = Path(path)
     try:
         text = path.read_text()
@@ -116,7 +119,7 @@ def read_rows(path):
             raise StudyError(f"{path}: line {number}, column point: point {point} repeats line {seen[point]}")
         seen[point] = number
         row = Row(number, point, *(values[column] for column in COLUMNS[1:]))
-        check_ranges(row, path)
+        check_ranges(row, path, base_spec)
         rows.append(row)
     return rows
 
@@ -131,12 +134,13 @@ def number_in(cell, path, line, column):
     return value
 
 
-def check_ranges(row, path):
-    """Each value within the range that the sizer accepts for its key."""
+def check_ranges(row, path, base_spec):
+    """Each value within the range that the sizer accepts for its key, the supply within that of the base."""
     spans = {column: size.SPEC_KEYS[key][1] for column, key in SPEC_COLUMNS.items()}
     band = size.SPEC_KEYS["source.band_ghz"][1]
     spans["fcenter_ghz"] = (band[0] + BAND_HALF_GHZ, band[1] - BAND_HALF_GHZ)
-    spans["vdd_v"] = size.SPEC_KEYS["supply.vdd_v"][1]
+    vdd, tolerance = base_spec["supply.vdd_v"], base_spec["supply.tolerance"]
+    spans["vdd_v"] = (round(vdd * (1 - tolerance), 9), round(vdd * (1 + tolerance), 9))
     for column, (low, high) in spans.items():
         value = getattr(row, column)
         if not low <= value <= high:
@@ -214,21 +218,45 @@ def evaluate(row, base_spec, folder, simulate=simulate_point):
         design = size.size(spec)
         predicted = predict(design, row, corner)
     except size.Refused as error:
-        return Outcome(row, "refused", f"refused on {error.bound}: {error}", size_s=time.time() - start)
+        return Outcome(row, "refused", f"refused on {error}", size_s=time.time() - start)
     except (size.ModelError, size.SpecError, ngspice.NgspiceError) as error:
         return Outcome(row, "failed", f"sizing failed: {error}", size_s=time.time() - start)
+    except Exception as error:
+        # an unexpected error of one point is kept as its miss rather than ending the study
+        return Outcome(row, "failed", f"sizing failed: {type(error).__name__}: {error}", size_s=time.time() - start)
     sized = time.time() - start
+    unusable = unusable_figures(predicted)
+    if unusable:
+        return Outcome(row, "failed", f"sizing failed: predicted {unusable}", size_s=sized)
 
     try:
         simulated, seconds = simulate(design, row, corner, Path(folder) / f"point_{row.point}")
     except (ngspice.NgspiceError, measure.MeasureError, vce.VceError, OSError) as error:
         return Outcome(row, "failed", f"simulation failed: {error}", predicted, size_s=sized,
                        sim_s=time.time() - start - sized)
+    except Exception as error:
+        return Outcome(row, "failed", f"simulation failed: {type(error).__name__}: {error}", predicted,
+                       size_s=sized, sim_s=time.time() - start - sized)
+    unusable = unusable_figures(simulated)
+    if unusable:
+        return Outcome(row, "failed", f"simulation failed: simulated {unusable}", predicted, size_s=sized,
+                       sim_s=seconds)
     outcome = Outcome(row, "", "", predicted, simulated, sized, seconds)
     wide = [label for key, label, _ in FIGURES if not abs(outcome.error_db(key)) <= BAR_DB]
     outcome.status = "miss" if wide else "pass"
     outcome.reason = f"{' and '.join(wide)} outside {BAR_DB:g} dB" if wide else ""
     return outcome
+
+
+def unusable_figures(figures):
+    """Text naming the first compared figure that is missing, not finite or (for the swing) not positive."""
+    for key, label, _ in FIGURES:
+        value = figures.get(key) if isinstance(figures, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            return f"{label} {value!r} is not a finite number"
+        if key == "dut_vpp" and not value > 0:
+            return f"{label} {value!r} is not positive"
+    return ""
 
 
 # the whole study
@@ -281,7 +309,7 @@ def counts(outcomes):
         conversion=sum(within(outcome, "conversion_db") for outcome in outcomes),
         swing=sum(within(outcome, "dut_vpp") for outcome in outcomes),
         both=sum(outcome.status == "pass" for outcome in outcomes),
-        needed=math.ceil(BAR_SHARE * len(outcomes) - 1e-9),
+        needed=max(1, math.ceil(BAR_SHARE * len(outcomes) - 1e-9)),
     )
 
 
@@ -313,7 +341,9 @@ CSV_COLUMNS = (COLUMNS + ("status", "conversion_pred_db", "conversion_sim_db", "
 
 
 def csv_text(outcomes):
-    lines = [",".join(CSV_COLUMNS)]
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(CSV_COLUMNS)
     for outcome in outcomes:
         row, p, s = outcome.row, outcome.predicted or {}, outcome.simulated or {}
 
@@ -332,8 +362,8 @@ def csv_text(outcomes):
                  figure(p, "if_vpp", "{:.2f}"), figure(s, "if_vpp", "{:.2f}"),
                  figure(s, "pout_dbm", "{:.3f}"), figure(s, "hd1_dbc", "{:.1f}"), figure(s, "idd_ma", "{:.3f}"),
                  f"{outcome.size_s:.2f}", f"{outcome.sim_s:.2f}", outcome.reason]
-        lines.append(",".join(cell if "," not in cell else f'"{cell}"' for cell in cells))
-    return "\n".join(lines) + "\n"
+        writer.writerow(cells)
+    return buffer.getvalue()
 
 
 def table_lines(outcomes):
@@ -399,10 +429,13 @@ def update_doc(path, text):
         document = path.read_text()
     except FileNotFoundError:
         raise StudyError(f"{path}: no such document") from None
-    pattern = re.compile(re.escape(DOC_START) + r".*?" + re.escape(DOC_END) + r"\n?", re.DOTALL)
-    if len(pattern.findall(document)) != 1:
+    start, end = document.find(DOC_START), document.find(DOC_END)
+    if document.count(DOC_START) != 1 or document.count(DOC_END) != 1 or not start < end:
         raise StudyError(f"{path}: needs exactly one study table between its two markers")
-    path.write_text(pattern.sub(lambda _: text, document))
+    end += len(DOC_END)
+    if document[end:end + 1] == "\n":
+        end += 1
+    path.write_text(document[:start] + text + document[end:])
 
 
 def main(argv=None):
@@ -417,7 +450,7 @@ def main(argv=None):
 
     try:
         base = size.load_spec(ROOT / args.spec if not Path(args.spec).is_absolute() else args.spec)
-        rows = read_rows(args.file)
+        rows = read_rows(args.file, base)
         if args.jobs is not None and args.jobs < 1:
             raise StudyError(f"-j {args.jobs} is not a positive number of workers")
     except (StudyError, size.SpecError) as error:

@@ -30,8 +30,15 @@ def latin_hypercube(points, ranges, seed):
     for _, low, high, decimals in ranges:
         strata = generator.permutation(points)
         offsets = generator.random(points)
-        unit = (strata + offsets) / points
-        columns.append(np.round(low + unit * (high - low), decimals))
+        width = (high - low) / points
+        values = np.round(low + (strata + offsets) * width, decimals)
+
+        # rounding can carry a value over the edge of its stratum, so it steps back by one digit
+        step = 10.0 ** -decimals
+        below = values < low + strata * width
+        above = (values >= low + (strata + 1) * width) & (strata < points - 1)
+        values = np.round(values + step * below - step * above, decimals)
+        columns.append(values)
     return np.column_stack(columns)
 
 
