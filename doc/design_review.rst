@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture, and rows R14 to R24 the findings of the first landing of doubler_core. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated.
+This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture, and rows R14 to R24 the findings of the first landing of doubler_core. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated. Rows P1 to P3 come from the project runs.
 
 Findings
 --------
@@ -19,12 +19,12 @@ Findings
      - high
      - Quad bases driven through followers from the ring sit two VBE below it. The quad then sees about 1.65 V of VCE at tt and 1.72 V at slow_cold, and the transconductor with its tail gets 1.3 V instead of 2.2 V and saturates.
      - The buffers are AC-coupled into the quad and transconductor bases through cmim, and each set of bases is biased from its own level on VCC_SW. The sizer tabulates VCE and VBC of every npn13G2 at both supplies, both temperatures and both model extremes.
-     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.411 V over the five corners on the schematic (doc/sizer.md, commits 7c72fe3, 52f2ef0 and 565fa36). vce_on after extraction waits for the tran bench (release 2).
+     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.408 V over the five corners on the schematic (Sizer and schematic check, section Schematic check, commit d3ac4ff). vce_on after extraction waits for the tran bench (release 2).
    * - R2
      - high
      - A bias-first enable turns the tails on before the AC-coupled base levels have charged (4 ns or more), so the quad holds about 3.2 V of VCE for several ns. Feeding the levels from VDD instead forward-biases a base-collector junction and draws about 0.5 mA when off.
      - VCC_SW ramps with a controlled slope so that the bias levels follow. The sizer reports the ramp plus five bias time constants, which must stay under 150 ns.
-     - Partly covered. The header gate drives a Miller capacitor to VCC_SW, and the sizer sets the slope so that the buffer followers stay under 1.5 V while the ring bias lags (test_ramp_resistor_and_miller_capacitor_give_the_ramp, test_startup_stays_under_its_bound). A schematic start-up run at tt read 1.325 V of VCE through the enable edge at commit 565fa36, against 2.49 V before the capacitor was added, and a ramp 1.3 times slower than predicted (doc/sizer.md, listed as tuttle:sizer:ramp). The startup bench at every corner waits for release 2.
+     - Partly covered. The header gate drives a Miller capacitor to VCC_SW, and the sizer sets the slope so that the buffer followers stay under 1.5 V while the ring bias lags (test_ramp_resistor_and_miller_capacitor_give_the_ramp, test_startup_stays_under_its_bound). A schematic start-up run at tt read 1.325 V of VCE through the enable edge at commit 565fa36 and 1.321 V on the design of commit d3ac4ff, against 2.49 V before the capacitor was added, and a ramp 1.3 times slower than predicted (Sizer and schematic check, section Second simulations, listed as tuttle:sizer:ramp). The startup bench at every corner waits for release 2.
    * - R3
      - high
      - A startup envelope window of one 2·fin period aliases the residual fundamental. At hd1 = 30 dBc the envelope ripples by 0.2 to 0.5 dB, the 0.1 dB flatness test fails and the run gives no figure.
@@ -44,7 +44,7 @@ Findings
      - high
      - The output match and the transconductance used 1/gm with the thesis value n = 1.4. An npn13G2 at Nx = 2 adds re of about 14 Ω, so the matching loss is 7.2 dB instead of 6 dB (7.6 dB at slow_hot) and Gm is about 1.6 dB lower.
      - The equations include re, and the sizer reads re, nf, is and ikf from the model card of the kit. R_out = 50 Ω − (1/gm + re).
-     - Covered. tuttle.kit reads re, nf, is and ikf from the model card at the device Nx and corner, and test_series_match_counts_re and test_transconductor_adds_re_and_the_base_resistance check the forms with re against hand calculations. The output stage of the level chain is checked by hand in test_output_stage_at_tt_and_5_ghz_by_hand. The accuracy study (release 1) is not run yet.
+     - Covered. tuttle.kit reads re, nf, is and ikf from the model card at the device Nx and corner, and test_series_match_counts_re and test_transconductor_adds_re_and_the_base_resistance check the forms with re against hand calculations. The output stage of the level chain is checked by hand in test_output_stage_at_tt_and_5_ghz_by_hand. The accuracy study holds the conversion gain within 0.11 dB and the DUT swing within 0.33 dB of the schematic on all 30 points (Accuracy study, section Results), and ``make study`` fails when fewer than 24 points hold both within 1.5 dB.
    * - R7
      - medium
      - The level chain from 0 dBm through the loaded termination, the phase error of the ring at the band edges and the follower losses can leave pout near -23 dBm at fast/4 GHz and slow_hot/6 GHz.
@@ -158,3 +158,13 @@ Findings from the project runs
      - In the first core testbench the quadrature drive started at full amplitude, with the LO at its peak, so one side of the quad carried the whole current in the initial operating point. The npn13G2 self-heating then drifted differentially through the measured windows (the fin residue recovers with a time constant near 11.5 ns, R20), and the schematic read hd1 as 34 dBc in the first window and 36.6 dBc in the second. With selft = 0, or with a balanced start, the same schematic reads about 100 dBc. The two windows still agreed within 0.002 dB in 2·fin power, so the window comparison of R13 does not catch it.
      - The core testbench swells the drive over four fin periods from the balanced operating point. The tran bench must start the ATE in the same way or settle for several thermal time constants.
      - The core testbench (benches/core_tran.sp). The tran bench of release 2 is not built.
+   * - P2
+     - medium
+     - The level chain counted only cjc and cbco as the base-collector capacitance of npn13G2 and loaded the mixer load with the output follower's cjc and cbco alone. The VBIC card also holds the extrinsic base-collector junction cjep (3.56 fF·Nx/4, larger than cjc) and the collector-substrate junction cjcp. The first accuracy study (commit 49d9403) read the conversion gain 0.25 to 0.52 dB and the DUT swing 0.52 to 0.88 dB lower than predicted, with the error growing with RL. An AC run of the Nx = 8 output follower gave a base admittance of -0.30 + j1.33 mS against j0.50 mS in the chain.
+     - tuttle.kit reads cjep and cjcp, the chain counts cjc + cjep + cbco at every npn13G2, the quad collectors add cjcp, and the output follower loads the mixer with its base impedance of equation (3.2) (commit d3ac4ff).
+     - Covered. test_hbt_reads_the_extrinsic_and_substrate_junctions checks the card values by hand, test_follower_input_against_ngspice checks the follower admittance against the AC run, and the accuracy study reads the conversion gain within 0.11 dB and the DUT swing within 0.33 dB on all 30 points.
+   * - P3
+     - medium
+     - The sizer does not realise lo.level_dbm. The quad drive is set by the ATE level and the loss of the termination, ring, buffer followers and coupling, and lo.level_dbm only starts the search for RL, which the centring then moves. The default specification asks for -1 dBm, and the level chain predicts -2.7 to -3.5 dBm over the corners. Over the 30 points of the accuracy study, whose LO level spans -3 to +1 dBm, the simulated IF drive stays between -2.95 and -2.75 dBm.
+     - The sizer must either set the quad drive to lo.level_dbm, within what 0 dBm from the ATE can give through the input network, or refuse the level with its bound. Both change the polyphase sizing.
+     - Not covered yet. Listed as ``tuttle:sizer:lo_level``.

@@ -52,7 +52,7 @@ The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz. 
 
 The headroom table gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants exceeds the start-up bound. A malformed specification is an error that names the key. Nothing is written in either case.
 
-The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 0.9 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only. With the ring resistance doubled no corner falls under -22 dBm (weakest -21.03 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
+The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 0.8 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only (-22.35 dBm at commit d3ac4ff). With the ring resistance doubled no corner falls under -22 dBm (weakest -21.33 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
 
 The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit. It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
 
@@ -60,46 +60,46 @@ The rival design of the thesis, an input follower pair driving the ring, needs 6
 
 `tuttle check` runs 15 transient simulations of the schematic (five corners, 4, 5 and 6 GHz), one ngspice process with one thread each, with the ATE and DUT of the architecture. Each run settles for 150 periods of fin and then takes two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB. The largest VCE comes from the VCE checker over every collector and emitter net of the run.
 
-The figures below were printed by `tuttle check` at commit 7c72fe3 (15 runs, 29 s on 8 workers while other jobs shared the machine). The runs at commits 52f2ef0 and 565fa36 printed the same figures in 27 and 30 s.
+The figures below were printed by `tuttle check -j 8` at commit d3ac4ff (15 runs, 38 s on 8 workers while other jobs shared the machine).
 
 | Corner | fin (GHz) | pout predicted (dBm) | pout simulated (dBm) | conversion predicted (dB) | conversion simulated (dB) | idd predicted (mA) | idd simulated (mA) | VCE predicted (V) | VCE simulated (V) | hd1 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | -17.39 | -17.88 | -8.61 | -8.84 | 18.60 | 19.38 | 1.224 | 1.193 | 99.2 |
-| tt | 5 | -17.72 | -18.38 | -8.84 | -9.17 | 18.60 | 19.38 | 1.224 | 1.192 | 97.9 |
-| tt | 6 | -18.32 | -19.17 | -9.33 | -9.78 | 18.60 | 19.38 | 1.224 | 1.191 | 97.8 |
-| slow_hot | 4 | -18.61 | -19.37 | -9.42 | -9.86 | 15.24 | 15.71 | 1.188 | 1.159 | 98.3 |
-| slow_hot | 5 | -19.30 | -20.31 | -9.97 | -10.57 | 15.24 | 15.71 | 1.188 | 1.158 | 98.7 |
-| slow_hot | 6 | -20.22 | -21.50 | -10.72 | -11.50 | 15.24 | 15.71 | 1.188 | 1.158 | 99.7 |
-| slow_cold | 4 | -17.77 | -18.40 | -8.83 | -9.16 | 15.51 | 16.06 | 1.202 | 1.127 | 97.2 |
-| slow_cold | 5 | -18.43 | -19.29 | -9.37 | -9.84 | 15.51 | 16.06 | 1.202 | 1.142 | 97.5 |
-| slow_cold | 6 | -19.33 | -20.42 | -10.13 | -10.75 | 15.51 | 16.06 | 1.202 | 1.157 | 98.4 |
-| fast_hot | 4 | -17.58 | -17.99 | -8.84 | -9.01 | 22.03 | 23.12 | 1.447 | 1.411 | 104.0 |
-| fast_hot | 5 | -17.61 | -18.14 | -8.79 | -9.03 | 22.03 | 23.13 | 1.447 | 1.410 | 100.4 |
-| fast_hot | 6 | -17.93 | -18.60 | -9.00 | -9.33 | 22.03 | 23.13 | 1.447 | 1.409 | 99.1 |
-| fast_cold | 4 | -16.74 | -17.11 | -8.21 | -8.36 | 22.51 | 23.72 | 1.304 | 1.269 | 103.8 |
-| fast_cold | 5 | -16.73 | -17.21 | -8.13 | -8.33 | 22.51 | 23.72 | 1.304 | 1.268 | 99.5 |
-| fast_cold | 6 | -17.02 | -17.62 | -8.34 | -8.61 | 22.51 | 23.72 | 1.304 | 1.267 | 98.0 |
+| tt | 4 | -17.31 | -17.54 | -8.43 | -8.49 | 19.40 | 20.22 | 1.219 | 1.189 | 99.0 |
+| tt | 5 | -17.74 | -18.05 | -8.74 | -8.84 | 19.40 | 20.22 | 1.219 | 1.188 | 97.9 |
+| tt | 6 | -18.45 | -18.86 | -9.33 | -9.46 | 19.40 | 20.22 | 1.219 | 1.188 | 97.8 |
+| slow_hot | 4 | -18.63 | -19.04 | -9.32 | -9.51 | 15.90 | 16.40 | 1.182 | 1.156 | 98.3 |
+| slow_hot | 5 | -19.45 | -20.00 | -9.98 | -10.24 | 15.90 | 16.40 | 1.182 | 1.155 | 98.8 |
+| slow_hot | 6 | -20.50 | -21.22 | -10.85 | -11.20 | 15.90 | 16.40 | 1.182 | 1.155 | 100.0 |
+| slow_cold | 4 | -17.78 | -18.07 | -8.72 | -8.82 | 16.18 | 16.76 | 1.194 | 1.124 | 97.1 |
+| slow_cold | 5 | -18.57 | -18.98 | -9.37 | -9.52 | 16.18 | 16.76 | 1.194 | 1.138 | 97.6 |
+| slow_cold | 6 | -19.59 | -20.14 | -10.24 | -10.46 | 16.18 | 16.76 | 1.194 | 1.153 | 98.6 |
+| fast_hot | 4 | -17.42 | -17.63 | -8.59 | -8.65 | 22.98 | 24.13 | 1.442 | 1.408 | 103.6 |
+| fast_hot | 5 | -17.53 | -17.79 | -8.61 | -8.68 | 22.98 | 24.13 | 1.442 | 1.407 | 100.2 |
+| fast_hot | 6 | -17.93 | -18.27 | -8.89 | -9.00 | 22.98 | 24.13 | 1.442 | 1.406 | 99.0 |
+| fast_cold | 4 | -16.58 | -16.76 | -7.97 | -8.00 | 23.48 | 24.74 | 1.299 | 1.265 | 103.3 |
+| fast_cold | 5 | -16.65 | -16.87 | -7.95 | -7.99 | 23.48 | 24.74 | 1.299 | 1.264 | 99.3 |
+| fast_cold | 6 | -17.02 | -17.30 | -8.23 | -8.29 | 23.48 | 24.74 | 1.299 | 1.263 | 97.9 |
 
-Every simulated figure meets the rows of the specification that it stands for on the schematic (pout ≥ -22 dBm, gain ≤ -15 dB, idd ≤ 25 mA, VCE ≤ 1.5 V). The mixer swing is printed by `tuttle check` as well (173 to 240 mVpp). The one figure that misses the sizer's aim is listed here and in `signoff/pending`:
+Every simulated figure meets the rows of the specification that it stands for on the schematic (pout ≥ -22 dBm, gain ≤ -15 dB, idd ≤ 25 mA, VCE ≤ 1.5 V). The largest supply current, 24.74 mA at fast_cold, is 0.26 mA under the ion row. The mixer swing is printed by `tuttle check` as well (179 to 250 mVpp). The one figure that misses the sizer's aim is listed here and in `signoff/pending`:
 
 | Figure | Aim | Predicted | Simulated |
 |---|---|---|---|
-| pout at slow_hot, 6 GHz | at least -21 dBm | -20.22 dBm | -21.50 dBm |
+| pout at slow_hot, 6 GHz | at least -21 dBm | -20.50 dBm | -21.22 dBm |
 
-The prediction is optimistic by 0.4 to 1.3 dB in pout. The error grows with frequency and is largest at the slow corners, which points at the quad switching at 5 GHz and above (the core alone loses 1.1 dB between 1 and 5 GHz in simulation, of which the load pole explains 0.9 dB) and at the follower and ring losses that the chain leaves out. The supply current is 4 to 5 % low because the HV MOS mirrors run at a higher drain voltage than their reference diode, and the table holds no output conductance. These are the limits that the accuracy study of release 1 addresses.
+The prediction is optimistic by 0.18 to 0.72 dB in pout. At commit 7c72fe3, before the level chain counted the extrinsic base-collector junction of npn13G2 and the output follower input across the mixer load, it was optimistic by 0.4 to 1.3 dB (Accuracy study, section What limits the prediction). The error still grows with frequency and is largest at slow_hot. The supply current is 4 to 5 % low because the HV MOS mirrors run at a higher drain voltage than their reference diode, and the table holds no output conductance.
 
 ## Second simulations
 
-The figures that signoff does not simulate were compared once with a second simulation at commit 565fa36.
+The figures that signoff does not simulate were compared once with a second simulation. The start-up run below is of the design of commit d3ac4ff. The same run of commit 565fa36 gave a 44.2 ns ramp against 33.9 ns predicted, bias lines within 1 % 71.5 to 93.0 ns after EN against 67.8 ns, and 1.325 V of VCE.
 
 | Figure | Sizer | Simulation | Run |
 |---|---|---|---|
-| VCC_SW ramp, 10 to 90 % | 33.9 ns | 44.2 ns | xband_source schematic at tt, EN rising at 5 ns with the ATE at 5 GHz, 150 ns at a 5 ps step |
-| ramp plus five bias time constants | 67.8 ns | VBN, VTAIL, VLO and VIF within 1 % of their final values 71.5 to 93.0 ns after EN | the same run |
-| largest VCE through the enable edge | at most 1.5 V by the ramp rule | 1.325 V on XPPF.XQF0 at 61 ns | the same run, VCE checker |
-| pout with the tail mirror W halved | -18.94 dBm at tt, 5 GHz and -22.13 dBm at slow_hot, 6 GHz | -19.41 dBm and -23.37 dBm | the check runs at those two points with `tail_mirror.w` halved in a copy of the design (commit 7c72fe3, whose core and mirrors equal those of 565fa36) |
+| VCC_SW ramp, 10 to 90 % | 35.8 ns | 46.7 ns | xband_source schematic at tt, EN rising at 5 ns with the ATE at 5 GHz, 150 ns at a 5 ps step |
+| ramp plus five bias time constants | 71.7 ns | VBN, VTAIL, VLO and VIF within 1 % of their final values 75.5 to 97.0 ns after EN | the same run |
+| largest VCE through the enable edge | at most 1.5 V by the ramp rule | 1.321 V on XPPF.XQF0 at 64 ns | the same run, VCE checker |
+| pout with the tail mirror W halved | -18.94 dBm at tt, 5 GHz and -22.13 dBm at slow_hot, 6 GHz | -19.41 dBm and -23.37 dBm | the check runs at those two points with `tail_mirror.w` halved in a copy of the design (commit 7c72fe3, whose core and mirrors equal those of 565fa36). The resized design of commit d3ac4ff predicts -22.35 dBm at slow_hot, 6 GHz, and this run was not repeated on it |
 
-The ramp is 1.3 times slower than predicted. The prediction takes the gate current at a plateau halfway between the header VSG at a tenth of its current and at its full current, and the gate-source charge over that VSG span, while the gate in the run keeps falling through the whole ramp (2.92 V at 10 ns, 2.21 V at 60 ns). The bias lines settle later than the prediction, but within the 150 ns bound. The run also shows VCC_SW coupled down to -0.20 V at 10 ns, when the supply pull-down has released and the falling gate pulls VCC_SW through the Miller capacitor. Before the Miller capacitor was added (commit fb9d259), the same run gave a 2.9 ns ramp and 2.49 V of VCE on a buffer follower (R2), which is why the ramp is now set by the follower VCE.
+The ramp is 1.3 times slower than predicted. The prediction takes the gate current at a plateau halfway between the header VSG at a tenth of its current and at its full current, and the gate-source charge over that VSG span, while the gate in the run keeps falling through the whole ramp (2.95 V at 10 ns, 2.22 V at 60 ns). The bias lines settle later than the prediction, but within the 150 ns bound. The run also shows VCC_SW coupled down to -0.18 V at 10 ns, when the supply pull-down has released and the falling gate pulls VCC_SW through the Miller capacitor. Before the Miller capacitor was added (commit fb9d259), the same run gave a 2.9 ns ramp and 2.49 V of VCE on a buffer follower (R2), which is why the ramp is now set by the follower VCE.
 
 ## Run times
 
