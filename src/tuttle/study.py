@@ -417,8 +417,10 @@ def miss_text(outcome):
 
 
 def report_text(outcomes, source, command, commit, seconds, workers):
+    plural = "s" if workers != 1 else ""
     lines = [DOC_START, "",
-             f"Run: `{command}` at commit {commit}, {seconds:.0f} s on {workers} workers, points from {source}.", ""]
+             f"Run: `{command}` at commit {commit}, {seconds:.0f} s on {workers} worker{plural}, points from {source}.",
+             ""]
     lines += table_lines(outcomes) + [""] + summary_lines(outcomes) + ["", DOC_END]
     return "\n".join(lines) + "\n"
 

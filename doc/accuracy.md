@@ -1,0 +1,130 @@
+# Accuracy study
+
+The accuracy study compares the sizer's predictions with schematic simulation over 30 specification points. Each point is sized by `tuttle size` rules, its cells are rendered, and the xband_source schematic is simulated at the typical corner with fin at the band centre. Two figures are compared:
+
+| Figure | Definition | Error |
+|---|---|---|
+| conversion gain | 2·fin amplitude at the mixer load (MOUTP − MOUTN) over the fin amplitude at the IF port (IFP − IFN), in dB | simulated minus predicted, in dB |
+| DUT swing | differential peak-to-peak voltage of the 2·fin tone at the DUT (OUTP − OUTN) | 20·log10 of simulated over predicted |
+
+The bar of the architecture holds both figures within 1.5 dB on at least 24 of the 30 points. A point that the sizer refuses, and a point whose simulation fails, is kept in the table and counts as a miss. For a study file of another length the bar is 80 % of its points, rounded up.
+
+## Running the study
+
+```
+tuttle study [FILE] [-j N] [--folder DIR] [--doc FILE]
+```
+
+FILE defaults to `tests/cases/sweep30.csv`. Any CSV file with the columns `point,pout_dbm,lo_dbm,rload_ohm,fcenter_ghz,vdd_v` is accepted, and lines that begin with `#` are comments. A missing column, a value that is not a finite number, a point number that is not a whole number or that repeats, a row with the wrong number of fields, and a value outside the range that the sizer accepts are errors that name the line and the column. They stop the study before anything is sized, and the command exits with status 2.
+
+Each point runs in one worker process, one worker a core by default or N with `-j`. A worker sizes the point, writes its design file and cells into `DIR/point_<n>/` (default `build/study/`), and runs one ngspice process with one thread. A progress line is printed for each point as it completes, with both figures, both errors and the sizing and ngspice times. The results are written to `DIR/<stem>.csv` and `DIR/<stem>.md`, and `--doc` replaces the study table of a document between its two markers. The command exits with status 0 when the bar is met and 1 when it is not, so `make test` (through `make study`) fails when the study falls below the bar.
+
+## Points
+
+The points are written by `tests/cases/sweep30.py`, a Latin hypercube with the fixed seed 20261220. Each range is cut into 30 equal strata, every stratum holds one point, and the strata of the five ranges are paired by independent permutations.
+
+| Column | Range | Specification key |
+|---|---|---|
+| pout_dbm | -24 to -16 dBm | output.pout_dbm (the aim window moves with it) |
+| lo_dbm | -3 to +1 dBm | lo.level_dbm |
+| rload_ohm | 80 to 120 Ω differential | output.load_ohm (the DUT of the testbench follows it) |
+| fcenter_ghz | 4.6 to 5.2 GHz | source.band_ghz, set to the centre ± 1 GHz |
+| vdd_v | 3.135 to 3.465 V | supply of the typical corner in both the prediction and the simulation |
+
+The other keys come from `specs/xband_source.toml`. The supply of a point is the supply that the typical corner runs at, and each design is still sized for the supply range and corners of the specification, as every design is. Taking the point supply as the nominal supply instead made the sizer refuse 4 of the 30 points on the VBC bound at the headroom corners 5 % below a 3.14 to 3.21 V nominal, which lie outside the supply range of the specification.
+
+## Prediction and simulation
+
+The prediction is the level chain of `tuttle.size` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The simulation uses the testbench of `tuttle check`: the ATE at 0 dBm from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
+
+## Results
+
+<!-- study table: written by tuttle study --doc, do not edit by hand -->
+
+Run: `tuttle study tests/cases/sweep30.csv -j 8 --doc doc/accuracy.md` at commit 1b14dbd, 55 s on 8 workers, points from tests/cases/sweep30.csv.
+
+| point | pout dBm | LO dBm | load Ω | fc GHz | VDD V | conversion pred dB | sim dB | error dB | swing pred mVpp | sim mVpp | error dB | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -21.10 | -0.68 | 97.6 | 4.741 | 3.349 | -10.00 | -10.09 | -0.09 | 102.1 | 98.8 | -0.28 | pass |
+| 2 | -17.26 | -0.19 | 114.5 | 5.037 | 3.206 | -5.40 | -5.47 | -0.07 | 171.2 | 165.2 | -0.31 | pass |
+| 3 | -23.67 | -2.46 | 84.7 | 4.974 | 3.324 | -13.19 | -13.30 | -0.11 | 70.3 | 68.0 | -0.29 | pass |
+| 4 | -17.99 | -2.22 | 88.0 | 4.661 | 3.459 | -7.37 | -7.45 | -0.08 | 139.6 | 135.5 | -0.26 | pass |
+| 5 | -19.43 | -1.01 | 115.7 | 4.763 | 3.378 | -7.59 | -7.67 | -0.08 | 134.6 | 130.1 | -0.29 | pass |
+| 6 | -17.66 | -1.24 | 99.9 | 5.071 | 3.233 | -6.35 | -6.43 | -0.08 | 152.9 | 147.5 | -0.31 | pass |
+| 7 | -16.49 | 0.05 | 109.5 | 5.103 | 3.180 | -4.72 | -4.80 | -0.07 | 183.6 | 176.8 | -0.33 | pass |
+| 8 | -21.06 | -0.46 | 110.7 | 4.919 | 3.274 | -9.42 | -9.51 | -0.09 | 108.0 | 104.3 | -0.30 | pass |
+| 9 | -17.53 | -1.71 | 81.4 | 4.890 | 3.405 | -7.19 | -7.27 | -0.08 | 140.9 | 136.4 | -0.29 | pass |
+| 10 | -19.03 | 0.13 | 93.3 | 5.181 | 3.167 | -8.10 | -8.19 | -0.09 | 124.5 | 120.0 | -0.32 | pass |
+| 11 | -23.16 | -1.91 | 91.0 | 5.087 | 3.242 | -12.31 | -12.42 | -0.11 | 77.0 | 74.3 | -0.30 | pass |
+| 12 | -19.93 | 0.56 | 103.9 | 4.717 | 3.197 | -8.61 | -8.70 | -0.09 | 118.8 | 114.7 | -0.31 | pass |
+| 13 | -21.58 | 0.95 | 105.4 | 4.698 | 3.372 | -10.22 | -10.31 | -0.09 | 100.1 | 97.0 | -0.27 | pass |
+| 14 | -18.25 | -2.53 | 112.8 | 4.982 | 3.138 | -6.53 | -6.61 | -0.08 | 150.0 | 144.8 | -0.31 | pass |
+| 15 | -19.56 | 0.79 | 118.1 | 4.781 | 3.291 | -7.61 | -7.69 | -0.08 | 133.3 | 128.8 | -0.30 | pass |
+| 16 | -20.32 | -0.77 | 82.9 | 4.802 | 3.283 | -9.97 | -10.06 | -0.09 | 102.2 | 99.1 | -0.27 | pass |
+| 17 | -22.88 | -1.45 | 93.6 | 4.618 | 3.257 | -12.08 | -12.18 | -0.10 | 80.6 | 78.1 | -0.27 | pass |
+| 18 | -22.62 | -0.53 | 109.0 | 5.133 | 3.395 | -10.98 | -11.08 | -0.10 | 90.1 | 87.2 | -0.28 | pass |
+| 19 | -22.28 | -1.38 | 96.6 | 4.739 | 3.316 | -11.29 | -11.39 | -0.09 | 88.0 | 85.3 | -0.27 | pass |
+| 20 | -21.79 | -1.57 | 89.4 | 4.943 | 3.430 | -11.00 | -11.10 | -0.10 | 90.4 | 87.5 | -0.28 | pass |
+| 21 | -18.44 | 0.65 | 107.0 | 5.157 | 3.246 | -6.83 | -6.91 | -0.08 | 144.5 | 139.5 | -0.31 | pass |
+| 22 | -23.26 | 0.38 | 86.1 | 4.644 | 3.437 | -12.80 | -12.90 | -0.10 | 74.7 | 72.4 | -0.26 | pass |
+| 23 | -22.08 | -2.96 | 117.2 | 5.176 | 3.213 | -10.07 | -10.16 | -0.10 | 98.9 | 95.4 | -0.31 | pass |
+| 24 | -16.96 | -0.96 | 118.7 | 4.838 | 3.307 | -4.99 | -5.06 | -0.06 | 181.4 | 175.5 | -0.28 | pass |
+| 25 | -18.89 | -0.32 | 105.2 | 5.010 | 3.156 | -7.43 | -7.51 | -0.08 | 135.2 | 130.5 | -0.31 | pass |
+| 26 | -23.80 | -1.94 | 94.9 | 4.857 | 3.338 | -12.82 | -12.93 | -0.10 | 73.6 | 71.4 | -0.27 | pass |
+| 27 | -16.25 | -2.75 | 81.1 | 4.879 | 3.175 | -5.93 | -6.01 | -0.08 | 161.1 | 155.2 | -0.32 | pass |
+| 28 | -20.55 | -2.16 | 102.4 | 5.043 | 3.365 | -9.19 | -9.28 | -0.09 | 110.6 | 106.8 | -0.30 | pass |
+| 29 | -16.62 | 0.30 | 87.1 | 4.932 | 3.451 | -5.93 | -6.01 | -0.08 | 162.6 | 157.2 | -0.29 | pass |
+| 30 | -20.02 | -2.62 | 100.9 | 4.637 | 3.411 | -8.81 | -8.90 | -0.09 | 117.7 | 113.9 | -0.28 | pass |
+
+Conversion gain within 1.5 dB: 30 of 30 points.
+DUT swing within 1.5 dB: 30 of 30 points.
+Both within 1.5 dB: 30 of 30 points; the bar is 24, so it is met.
+Largest conversion gain error: -0.11 dB at point 11.
+Largest DUT swing error: -0.33 dB at point 7.
+
+<!-- end of study table -->
+
+## What limits the prediction
+
+The first run of the study (commit 49d9403, `tuttle study tests/cases/sweep30.csv -j 6`, 67 s on 6 workers) met the bar on all 30 points, but every error had the same sign. That run used the points as first generated, six of which (points 8, 12, 13, 19, 20 and 28) the rounding of commit 19f97c2 later moved by one unit of their last digit. The conversion gain was predicted 0.25 to 0.52 dB high and the DUT swing 0.52 to 0.88 dB high. The figures of that run split the error into three parts:
+
+| Part | Error (simulated against predicted) | Trend |
+|---|---|---|
+| fin at the IF port | -0.21 to -0.22 dB | the same at every point |
+| 2·fin at the mixer load | -0.46 to -0.75 dB | grows with the load resistance (about -1.3 dB per volt of mixer swing, because the doubler current is nearly the same at every point) |
+| output follower and match | -0.06 to -0.13 dB | grows with the mixer swing |
+
+An error that grows with RL points at the admittance across the load. Two schematic runs of point 7 were compared: lowering VLO by about 150 mV did not change the mixer swing (339.1 mVpp both), so the quad was not near saturation, and replacing the output followers by ideal voltage followers with 6 Ω in series raised it from 339.1 to 353.9 mVpp (0.37 dB). An AC run of the Nx = 8 output follower alone (`tests/cases/equations/npn13g2_follower_zin_typ_27c.sp`, 10.206 GHz) gave a base admittance of -0.30 + j1.33 mS, while the level chain counted only j0.50 mS (cjc and cbco). The operating point of that run lists the missing part, 6.5 fF on the parasitic junction (cbep) beside 2.8 fF on the intrinsic one (cbc). The VBIC card of npn13G2 has an extrinsic base-collector junction, cjep = 3.56 fF·Nx/4, which is larger than cjc (1.53 fF·Nx/4), and a collector-substrate junction, cjcp.
+
+The level chain was changed in three places (commit d3ac4ff):
+
+- `tuttle.kit` reads cjep and cjcp from the card, and the base-collector capacitance of every npn13G2 in the chain is cjc + cjep + cbco. This moves the pair input, the buffer followers and the coupling sizing.
+- The quad collectors add their cjcp to the load capacitance.
+- The output follower loads the mixer load with the base impedance of equation (3.2), with rb, re and its emitter network, beside its base-collector capacitance. The same function serves the buffer followers of the ring. The test against the AC run reads -0.31 + j1.23 mS.
+
+After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd in the table above). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. The output follower drives the drain capacitance of its HV NMOS sink, about 0.29 pF at 49 units, whose reactance at 10 GHz is near the DUT half, so its current swing reaches a large part of its bias at the largest points, and the chain treats the follower as linear.
+
+The LO level of a point does not change the sized circuit. The quad drive is set by the ATE level and the loss of the termination, ring, buffer followers and coupling, and the sizer reads lo.level_dbm only to start the search for RL, which the centring then moves. The IF drive of all 30 points lies between 637 and 652 mVpp (-2.95 to -2.75 dBm on 100 Ω), and the LO drive predicted for the default specification is -2.7 to -3.5 dBm over the corners against the -1 dBm of the specification. The study therefore tests the switching at the LO that the chain delivers, not at the LO of each point. The finding is listed as `tuttle:sizer:lo_level`.
+
+## Hand calculation at point 22
+
+Point 22 (pout -23.26 dBm, load 86.1 Ω, band centre 4.644 GHz, 3.437 V) is sized with RL = 45.42 Ω, RD = 200.4 Ω, a 176.7 fF load shunt and a 4 mA tail. With nVT = 1.018 · 25.86 mV and R'D = RD/2 + re/2 = 100.2 + 14.26 = 114.5 Ω, equation (3.17) gives the conversion gain of a hard-switched quad at quadrature and small IF drive:
+
+G = 8·RL·IT / (3π·(2nVT + IT·R'D)) = 8 · 45.42 Ω · 4 mA / (3π · (52.7 mV + 458 mV)) = 0.302, or -10.40 dB.
+
+The load pole at 2·fin = 9.288 GHz, with the shunt and 13.5 fF of quad collector capacitance, has ωRC = 0.504 and costs 0.98 dB, which gives -11.38 dB. The level chain predicts -12.80 dB and the schematic gives -12.90 dB. The hand figure is an upper bound by 1.5 dB, because the IF drive of 326 mV amplitude is 93 % of the 350 mV linear span of the pair, where the pair compresses, and the hand figure leaves out the transconductor poles and the output follower load.
+
+The DUT swing follows from the mixer swing by the match. The series resistor is sized so that it and the follower output resistance 1/gm + re make the DUT half (43.05 Ω), so half of the open-circuit swing reaches the DUT (-6.02 dB). The schematic gives 72.44 mVpp at the DUT for 147.69 mVpp at the mixer load (-6.19 dB), and the level chain 74.65 for 151.20 mVpp (-6.13 dB).
+
+## Run times
+
+Both runs below are of commit 1b14dbd on this machine (8 cores), with other jobs running beside them.
+
+| Command | Workers | Wall time |
+|---|---|---|
+| `tuttle study tests/cases/sweep30.csv -j 8` | 8 | 55 s (57.6 s with the start of Python) |
+| `tuttle study tests/cases/sweep30.csv -j 1` | 1 | 411 s (6 min 53 s with the start of Python) |
+
+Sizing one point takes 0.42 to 1.18 s and its ngspice run 9.6 to 16.6 s of one thread (the size_s and sim_s columns of the -j 1 run). Over the 30 points the sizing is 0.064 of the ngspice time, and at point 22 it is 0.65 s against 12.32 s (0.053). Eight workers are 7.5 times faster than one, because the points are independent and each ngspice run holds one thread.
+
+`make test` runs the study through `make study` with one worker a core. On two cores (`taskset -c 0,1 make test` at the working tree of commit 49d9403 with the changes of commit d3ac4ff) the study took 197 s and the whole of `make test` 4 min 38 s. CI_TIME
