@@ -651,3 +651,21 @@ def test_sweep_is_a_latin_hypercube(column):
     assert all(low <= value <= high for value in values)
     strata = sorted(min(math.floor((value - low) / (high - low) * 30), 29) for value in values)
     assert strata == list(range(30))
+
+
+# exit status of the command, which make study passes to make test
+
+@pytest.mark.parametrize("errors, status", [
+    ([(0.1, 0.2), (-1.49, 1.49)], 0),
+    ([(0.1, 0.2), (-1.51, 0.2)], 1),
+    ([(0.1, 1.51), (0.1, 0.2)], 1),
+], ids=["met", "conversion below the bar", "swing below the bar"])
+def test_command_fails_below_the_bar(monkeypatch, tmp_path, capsys, errors, status):
+    outcomes = [compared(point, *pair) for point, pair in zip((7, 22), errors)]
+    monkeypatch.setattr(study, "study", lambda rows, base, folder, workers, progress=None: outcomes)
+    folder = tmp_path / "study"
+
+    assert study.main([str(CASES / "two_points.csv"), "--folder", str(folder), "-j", "1"]) == status
+    assert (folder / "two_points.csv").is_file() and (folder / "two_points.md").is_file()
+    text = capsys.readouterr().out
+    assert ("so it is met" in text) == (status == 0)

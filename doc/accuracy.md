@@ -102,7 +102,7 @@ The level chain was changed in three places (commit d3ac4ff):
 - The quad collectors add their cjcp to the load capacitance.
 - The output follower loads the mixer load with the base impedance of equation (3.2), with rb, re and its emitter network, beside its base-collector capacitance. The same function serves the buffer followers of the ring. The test against the AC run reads -0.31 + j1.23 mS.
 
-After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd in the table above). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. The output follower drives the drain capacitance of its HV NMOS sink, about 0.29 pF at 49 units, whose reactance at 10 GHz is near the DUT half, so its current swing reaches a large part of its bias at the largest points, and the chain treats the follower as linear.
+After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd in the table above). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. A likely cause, not simulated on its own, is the drain capacitance of the output follower sink (0.29 pF at the 49 units of point 7), whose reactance at 10 GHz is near the DUT half. The follower then swings about 40 % of its bias current into it at the largest points, while the chain treats the follower as linear.
 
 The LO level of a point does not change the sized circuit. The quad drive is set by the ATE level and the loss of the termination, ring, buffer followers and coupling, and the sizer reads lo.level_dbm only to start the search for RL, which the centring then moves. The IF drive of all 30 points lies between 637 and 652 mVpp (-2.95 to -2.75 dBm on 100 Ω), and the LO drive predicted for the default specification is -2.7 to -3.5 dBm over the corners against the -1 dBm of the specification. The study therefore tests the switching at the LO that the chain delivers, not at the LO of each point. The finding is listed as `tuttle:sizer:lo_level`.
 
@@ -127,4 +127,4 @@ Both runs below are of commit 1b14dbd on this machine (8 cores), with other jobs
 
 Sizing one point takes 0.42 to 1.18 s and its ngspice run 9.6 to 16.6 s of one thread (the size_s and sim_s columns of the -j 1 run). Over the 30 points the sizing is 0.064 of the ngspice time, and at point 22 it is 0.65 s against 12.32 s (0.053). Eight workers are 7.5 times faster than one, because the points are independent and each ngspice run holds one thread.
 
-`make test` runs the study through `make study` with one worker a core. On two cores (`taskset -c 0,1 make test` at the working tree of commit 49d9403 with the changes of commit d3ac4ff) the study took 197 s and the whole of `make test` 4 min 38 s. CI_TIME
+`make test` runs the study through `make study` with one worker a core. On two cores (`taskset -c 0,1 make test` at the working tree of commit 49d9403 with the changes of commit d3ac4ff) the study took 197 s and the whole of `make test` 4 min 38 s. In `.ci/run` on a clean clone of commit 42035d7, held to two cores with an empty HOME, the study took 208 s and the whole run 327 s, well inside the 60-minute budget of CI.
