@@ -669,3 +669,18 @@ def test_command_fails_below_the_bar(monkeypatch, tmp_path, capsys, errors, stat
     assert (folder / "two_points.csv").is_file() and (folder / "two_points.md").is_file()
     text = capsys.readouterr().out
     assert ("so it is met" in text) == (status == 0)
+
+
+def test_document_without_a_table_stops_the_command_before_the_study(monkeypatch, tmp_path, capsys):
+    def no_study(*args, **kwargs):
+        raise AssertionError("the study ran")
+
+    monkeypatch.setattr(study, "study", no_study)
+    document = tmp_path / "accuracy.md"
+    document.write_text("# Accuracy\n\nNo table yet.\n")
+    folder = tmp_path / "study"
+
+    assert study.main([str(CASES / "two_points.csv"), "--folder", str(folder), "--doc", str(document)]) == 2
+    assert "exactly one study table" in capsys.readouterr().err
+    assert not folder.exists()
+    assert document.read_text() == "# Accuracy\n\nNo table yet.\n"

@@ -64,23 +64,26 @@ def testbench(design, fin):
     )
 
 
+def tran_run(name, folder, design, body_cells, corner, fin):
+    """One settled run of the xband_source schematic at `corner` and `fin`, writing every VCE net."""
+    body = body_cells + testbench(design, fin)
+    nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter)} - {"0"})
+    return ngspice.Run(
+        name=name, folder=Path(folder), body=body, corner=corner,
+        stop=(SETTLE_PERIODS + 2 * WINDOW_PERIODS) / fin, step=1 / fin / POINTS_PER_PERIOD, vectors=list(OUTPUTS),
+        params={"pin_dbm": design.spec["source.pin_dbm"]},
+        control=["write vce.raw " + " ".join(f"v({net})" for net in nets)],
+    )
+
+
 def runs(design, cells_folder, folder):
     corners = ngspice.corners(ROOT / design.spec["limits"])
     body_cells = cells_text(cells_folder)
     planned = []
     for corner in corners.values():
         for fin in size.check_fins(design):
-            step = 1 / fin / POINTS_PER_PERIOD
-            stop = (SETTLE_PERIODS + 2 * WINDOW_PERIODS) / fin
-            body = body_cells + testbench(design, fin)
-            nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter)} - {"0"})
-            planned.append(ngspice.Run(
-                name=f"{corner.name}_{fin / 1e9:g}GHz",
-                folder=Path(folder) / f"{corner.name}_{fin / 1e9:g}GHz",
-                body=body, corner=corner, stop=stop, step=step, vectors=list(OUTPUTS),
-                params={"pin_dbm": design.spec["source.pin_dbm"]},
-                control=["write vce.raw " + " ".join(f"v({net})" for net in nets)],
-            ))
+            name = f"{corner.name}_{fin / 1e9:g}GHz"
+            planned.append(tran_run(name, Path(folder) / name, design, body_cells, corner, fin))
     return planned
 
 

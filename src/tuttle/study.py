@@ -195,14 +195,7 @@ def simulate_point(design, row, corner, folder):
         (cells / f"{cell}.spice").write_text(netlist.render(cell, values, str(design_file)))
 
     fin = row.fcenter_ghz * 1e9
-    body = check.cells_text(cells) + check.testbench(design, fin)
-    nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter)} - {"0"})
-    run = ngspice.Run(
-        name="tran", folder=folder, body=body, corner=corner,
-        stop=(check.SETTLE_PERIODS + 2 * check.WINDOW_PERIODS) / fin, step=1 / fin / check.POINTS_PER_PERIOD,
-        vectors=list(check.OUTPUTS), params={"pin_dbm": design.spec["source.pin_dbm"]},
-        control=["write vce.raw " + " ".join(f"v({net})" for net in nets)],
-    )
+    run = check.tran_run("tran", folder, design, check.cells_text(cells), corner, fin)
     (folder / "vce.raw").unlink(missing_ok=True)
     result = ngspice.simulate(run, TIMEOUT_S)
     figures = check.figures(result, design, fin)
@@ -369,7 +362,7 @@ def csv_text(outcomes):
 def table_lines(outcomes):
     header = ["point", "pout dBm", "LO dBm", "load Ω", "fc GHz", "VDD V", "conversion pred dB", "sim dB",
               "error dB", "swing pred mVpp", "sim mVpp", "error dB", "result"]
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    table = []
     for outcome in outcomes:
         row, p, s = outcome.row, outcome.predicted, outcome.simulated
         cells = [str(row.point), f"{row.pout_dbm:.2f}", f"{row.lo_dbm:.2f}", f"{row.rload_ohm:.1f}",
@@ -380,8 +373,8 @@ def table_lines(outcomes):
             error = outcome.error_db(key)
             cells.append("" if error is None else f"{error:+.2f}")
         cells.append(outcome.status if outcome.status in ("pass", "miss") else f"{outcome.status} (miss)")
-        lines.append("| " + " | ".join(cells) + " |")
-    return lines
+        table.append(cells)
+    return size.markdown_table(header, table).splitlines()
 
 
 def summary_lines(outcomes):
@@ -425,7 +418,8 @@ def report_text(outcomes, source, command, commit, seconds, workers):
     return "\n".join(lines) + "\n"
 
 
-def update_doc(path, text):
+def table_span(path):
+    """The document text and the start and end of its one study table, or a StudyError."""
     path = Path(path)
     try:
         document = path.read_text()
@@ -434,10 +428,15 @@ def update_doc(path, text):
     start, end = document.find(DOC_START), document.find(DOC_END)
     if document.count(DOC_START) != 1 or document.count(DOC_END) != 1 or not start < end:
         raise StudyError(f"{path}: needs exactly one study table between its two markers")
+    return document, start, end
+
+
+def update_doc(path, text):
+    document, start, end = table_span(path)
     end += len(DOC_END)
     if document[end:end + 1] == "\n":
         end += 1
-    path.write_text(document[:start] + text + document[end:])
+    Path(path).write_text(document[:start] + text + document[end:])
 
 
 def main(argv=None):
@@ -455,6 +454,8 @@ def main(argv=None):
         rows = read_rows(args.file, base)
         if args.jobs is not None and args.jobs < 1:
             raise StudyError(f"-j {args.jobs} is not a positive number of workers")
+        if args.doc:
+            table_span(args.doc)
     except (StudyError, size.SpecError) as error:
         print(f"tuttle study: {error}", file=sys.stderr)
         return 2
