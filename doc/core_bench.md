@@ -54,6 +54,16 @@ At commit e760f64 the core holds the values of `tuttle size` (RL of 71.9 Ω with
 | fast_hot | 268.4 | 1.2774 |
 | fast_cold | 286.2 | 1.2782 |
 
+Commit d3ac4ff added the extrinsic base-collector and substrate junctions of npn13G2 and the output follower input to the level chain (Accuracy study, section What limits the prediction), and the sizer moved RL to 75.2 Ω with a 107 fF shunt. The CI run of commit aac92f9 (`.ci/run` on a clean clone) gave the figures below on the extracted netlist.
+
+| Corner | swing_mvpp | vce_max_v |
+| --- | --- | --- |
+| tt | 267.6 | 1.2786 |
+| slow_hot | 235.3 | 1.2790 |
+| slow_cold | 249.2 | 1.2795 |
+| fast_hot | 277.6 | 1.2774 |
+| fast_cold | 295.8 | 1.2782 |
+
 ## Hand calculation at tt
 
 The swing at tt is compared with a hand calculation of the hard-switched Gilbert cell.
