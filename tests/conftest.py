@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from tuttle import size
+from tuttle.spec import SPEC, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # the default specification is sized once for every test that reads it
 @pytest.fixture(scope="session")
 def spec():
-    return size.load_spec(ROOT / size.SPEC)
+    return load_spec(ROOT / SPEC)
 
 
 @pytest.fixture(scope="session")

@@ -8,7 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tuttle import check, measure, netlist, ngspice, size, targets
+from tuttle import chain, check, measure, netlist, ngspice, report, size, targets
+from tuttle.spec import DESIGN, SPEC, spec_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
@@ -106,15 +107,15 @@ def test_predictions_cover_every_corner_and_fin(design, predicted):
 
 
 def test_predictions_carry_the_sizer_tables(design, predicted):
-    currents = {row["corner"]: row["total"] * 1e3 for row in size.current_table(design)}
-    for row in size.level_table(design):
+    currents = {row["corner"]: row["total"] * 1e3 for row in chain.current_table(design)}
+    for row in chain.level_table(design):
         values = predicted[(row.corner, row.fin)]
         assert values["pout_dbm"] == row.pout_dbm
         assert values["gain_db"] == row.gain_db
         assert values["conversion_db"] == pytest.approx(20 * math.log10(row.mixer / row.if_), abs=1e-9)
         assert values["idd_ma"] == pytest.approx(currents[row.corner], rel=1e-12)
-    for corner in size.spec_corners(design.spec):
-        vces = [row.vce for row in size.headroom(design, corner)]
+    for corner in spec_corners(design.spec):
+        vces = [row.vce for row in chain.headroom(design, corner)]
         for fin in FINS:
             assert predicted[(corner.name, fin)]["vce_max_v"] == max(vces)
 
@@ -131,11 +132,11 @@ def test_testbench_source_gives_the_available_power(design):
 
 @pytest.fixture
 def cells(tmp_path, design):
-    values = tomllib.loads(size.design_text(design, size.SPEC))
+    values = tomllib.loads(report.design_text(design, SPEC))
     folder = tmp_path / "cells"
     folder.mkdir()
     for cell in netlist.CELLS:
-        (folder / f"{cell}.spice").write_text(netlist.render(cell, values, size.DESIGN))
+        (folder / f"{cell}.spice").write_text(netlist.render(cell, values, DESIGN))
     return folder
 
 
@@ -187,7 +188,7 @@ def test_a_run_without_a_prediction_is_an_error(monkeypatch, tmp_path, design, c
     table = check.predictions(design)
     monkeypatch.setattr(check, "predictions", lambda design: {key: value for key, value in table.items()
                                                                if key[0] != "slow_cold"})
-    with pytest.raises(size.ModelError, match="slow_cold"):
+    with pytest.raises(chain.ModelError, match="slow_cold"):
         check.check(design, cells, tmp_path / "runs")
 
 

@@ -10,11 +10,13 @@ from types import SimpleNamespace
 import pytest
 
 from tuttle import equations as eq
-from tuttle import kit, netlist, size, vce
+from tuttle import chain, devices, kit, netlist, report, size, vce
+from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Corner, Refused, SpecError, check_spec, headroom_corners, pout_bound,
+                         spec_corners)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "size"
-SPEC_TEXT = (ROOT / size.SPEC).read_text()
+SPEC_TEXT = (ROOT / SPEC).read_text()
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
 FINS = (4e9, 5e9, 6e9)
 VCE_LIMIT = 1.5
@@ -25,10 +27,10 @@ STARTUP_LIMIT = 150e-9
 
 @pytest.fixture(scope="module")
 def levels(design):
-    return size.level_table(design)
+    return chain.level_table(design)
 
 
-def pout_bound():
+def pout_row_minimum():
     limits = tomllib.loads((ROOT / "signoff" / "xband_source.limits.toml").read_text())
     return next(row["min"] for row in limits["spec"] if row["name"] == "pout")
 
@@ -84,7 +86,7 @@ MALFORMED = [
 def test_malformed_specification_names_the_key_and_writes_nothing(tmp_path, capsys, replacements, key):
     spec_file = variant(tmp_path, *replacements)
     design_file, tables_file = outputs(tmp_path)
-    with pytest.raises(size.SpecError, match=re.escape(key)):
+    with pytest.raises(SpecError, match=re.escape(key)):
         size.run(spec_file, design_file, quiet=True)
     assert not design_file.exists() and not tables_file.exists()
 
@@ -99,7 +101,7 @@ def test_malformed_specification_names_the_key_and_writes_nothing(tmp_path, caps
 ])
 def test_unreadable_specification_is_an_error_and_writes_nothing(tmp_path, capsys, spec_file, words):
     design_file, tables_file = outputs(tmp_path)
-    with pytest.raises(size.SpecError, match=words):
+    with pytest.raises(SpecError, match=words):
         size.run(spec_file, design_file, quiet=True)
     assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 2
     assert str(spec_file) in capsys.readouterr().err
@@ -132,16 +134,16 @@ def nudged(value, direction):
     return math.nextafter(value, direction * math.inf)
 
 
-@pytest.mark.parametrize("key", [key for key, (kind, _) in size.SPEC_KEYS.items() if kind is not str])
+@pytest.mark.parametrize("key", [key for key, (kind, _) in SPEC_KEYS.items() if kind is not str])
 def test_every_number_is_held_to_its_range_at_both_edges(key):
-    kind, (low, high) = size.SPEC_KEYS[key]
+    kind, (low, high) = SPEC_KEYS[key]
     section, name = key.split(".")
     raw = tomllib.loads(SPEC_TEXT)
 
     def checked(value):
         changed = copy.deepcopy(raw)
         changed[section][name] = value
-        return size.check_spec(changed)
+        return check_spec(changed)
 
     if kind is float:
         inside, outside = [low, high], [nudged(low, -1), nudged(high, 1)]
@@ -152,7 +154,7 @@ def test_every_number_is_held_to_its_range_at_both_edges(key):
     for value in inside:
         assert checked(value)[key] == value
     for value in outside:
-        with pytest.raises(size.SpecError, match=re.escape(key)):
+        with pytest.raises(SpecError, match=re.escape(key)):
             checked(value)
 
 
@@ -172,7 +174,7 @@ REFUSED = [
 def test_refused_specification_names_the_bound_and_writes_nothing(tmp_path, capsys, replacements, bounds):
     spec_file = variant(tmp_path, *replacements)
     design_file, tables_file = outputs(tmp_path)
-    with pytest.raises(size.Refused) as refusal:
+    with pytest.raises(Refused) as refusal:
         size.run(spec_file, design_file, quiet=True)
     assert refusal.value.bound in bounds
     assert not design_file.exists() and not tables_file.exists()
@@ -183,11 +185,11 @@ def test_refused_specification_names_the_bound_and_writes_nothing(tmp_path, caps
 
 
 def largest_current_ma(design):
-    return max(row["total"] for row in size.current_table(design)) * 1e3
+    return max(row["total"] for row in chain.current_table(design)) * 1e3
 
 
 def largest_vce(design):
-    return max(row.vce for row in size.headroom_table(design))
+    return max(row.vce for row in chain.headroom_table(design))
 
 
 @pytest.mark.parametrize("line, key, largest, step", [
@@ -206,17 +208,17 @@ def test_limit_just_past_the_design(tmp_path, design, line, key, largest, step):
     design_file.unlink()
     tables_file.unlink()
     below = variant(tmp_path, (line, f"{name} = {value - step:.6f}"))
-    with pytest.raises(size.Refused) as refusal:
+    with pytest.raises(Refused) as refusal:
         size.run(below, design_file, quiet=True)
     assert refusal.value.bound == key
     assert not design_file.exists() and not tables_file.exists()
 
 
 def test_startup_limit_just_past_the_design(design):
-    total = size.startup(design)[2] * 1e9
-    size.check_limits(with_spec(design, {"bounds.startup_ns": total + 0.01}))
-    with pytest.raises(size.Refused) as refusal:
-        size.check_limits(with_spec(design, {"bounds.startup_ns": total - 0.01}))
+    total = chain.startup(design)[2] * 1e9
+    chain.check_limits(with_spec(design, {"bounds.startup_ns": total + 0.01}))
+    with pytest.raises(Refused) as refusal:
+        chain.check_limits(with_spec(design, {"bounds.startup_ns": total - 0.01}))
     assert refusal.value.bound == "bounds.startup_ns"
 
 
@@ -230,13 +232,13 @@ def window_edge(design, levels, side, past):
 
 @pytest.mark.parametrize("side", ["below", "above"])
 def test_output_just_inside_the_window_is_accepted(design, levels, side):
-    size.check_limits(window_edge(design, levels, side, -0.01))
+    chain.check_limits(window_edge(design, levels, side, -0.01))
 
 
 @pytest.mark.parametrize("side", ["below", "above"])
 def test_output_just_outside_the_window_is_refused(design, levels, side):
-    with pytest.raises(size.Refused) as refusal:
-        size.check_limits(window_edge(design, levels, side, 0.01))
+    with pytest.raises(Refused) as refusal:
+        chain.check_limits(window_edge(design, levels, side, 0.01))
     assert refusal.value.bound == f"output.{side}_db"
 
 
@@ -247,17 +249,17 @@ def level_row(corner, pout):
 
 
 def headroom_row(device, vce, vbc=0.0):
-    return size.Headroom("tt", device, "group", vce, vbc)
+    return chain.Headroom("tt", device, "group", vce, vbc)
 
 
 @pytest.fixture
 def quiet_tables(monkeypatch, design):
     """check_limits on tables that sit inside every bound, to be replaced one at a time."""
-    monkeypatch.setattr(size, "level_table", lambda design: [level_row("tt", -18.0), level_row("fast_cold", -17.0)])
-    monkeypatch.setattr(size, "current_table", lambda design: [{"corner": "tt", "total": 0.02}])
-    monkeypatch.setattr(size, "headroom_table", lambda design: [headroom_row("XCORE.XQ1", 1.2, 0.1)])
-    monkeypatch.setattr(size, "startup", lambda design: (50e-9, {}, 100e-9))
-    size.check_limits(design)
+    monkeypatch.setattr(chain, "level_table", lambda design: [level_row("tt", -18.0), level_row("fast_cold", -17.0)])
+    monkeypatch.setattr(chain, "current_table", lambda design: [{"corner": "tt", "total": 0.02}])
+    monkeypatch.setattr(chain, "headroom_table", lambda design: [headroom_row("XCORE.XQ1", 1.2, 0.1)])
+    monkeypatch.setattr(chain, "startup", lambda design: (50e-9, {}, 100e-9))
+    chain.check_limits(design)
     return monkeypatch
 
 
@@ -273,9 +275,9 @@ def quiet_tables(monkeypatch, design):
 @pytest.mark.parametrize("order", ["as given", "reversed"])
 def test_limits_find_the_worst_row_in_either_order(quiet_tables, design, table, rows, bound, order):
     rows = rows if order == "as given" else rows[::-1]
-    quiet_tables.setattr(size, table, lambda design: rows)
-    with pytest.raises(size.Refused) as refusal:
-        size.check_limits(design)
+    quiet_tables.setattr(chain, table, lambda design: rows)
+    with pytest.raises(Refused) as refusal:
+        chain.check_limits(design)
     assert refusal.value.bound == bound
 
 
@@ -285,9 +287,9 @@ def test_limits_find_the_worst_row_in_either_order(quiet_tables, design, table, 
     ("headroom_table", [headroom_row("XCORE.XQ1", math.nan)]),
 ])
 def test_limits_refuse_a_figure_that_is_not_a_number(quiet_tables, design, table, rows):
-    quiet_tables.setattr(size, table, lambda design: rows)
-    with pytest.raises(size.Refused):
-        size.check_limits(design)
+    quiet_tables.setattr(chain, table, lambda design: rows)
+    with pytest.raises(Refused):
+        chain.check_limits(design)
 
 
 # level table
@@ -306,16 +308,16 @@ def test_gain_is_pout_over_the_input_power(spec, levels):
         assert row.gain_db == pytest.approx(row.pout_dbm - spec["source.pin_dbm"], abs=1e-12)
 
     # the default drive is 0 dBm, so a second drive tells pout - pin from pout + pin
-    for row in size.level_table(size.size({**spec, "source.pin_dbm": 1.0})):
+    for row in chain.level_table(size.size({**spec, "source.pin_dbm": 1.0})):
         assert row.gain_db == pytest.approx(row.pout_dbm - 1.0, abs=1e-12)
 
 
 def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     row = row_at(levels, "tt", 5e9)
-    corner = size.spec_corners(design.spec)[0]
+    corner = spec_corners(design.spec)[0]
     assert corner.name == "tt"
     buffer = design.values["output_buffer"]
-    current = size.operating(design, corner).output
+    current = chain.operating(design, corner).output
     omega = 2 * math.pi * 2 * row.fin
 
     # follower output resistance ro = 1/gm + re of the npn13G2 card at its Nx, with
@@ -339,8 +341,8 @@ def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
 # headroom table
 
 def netlist_devices(design):
-    values = tomllib.loads(size.design_text(design, size.SPEC))
-    cells = "".join(netlist.render(cell, values, size.DESIGN) + "\n" for cell in netlist.CELLS)
+    values = tomllib.loads(report.design_text(design, SPEC))
+    cells = "".join(netlist.render(cell, values, DESIGN) + "\n" for cell in netlist.CELLS)
     return vce.devices(cells + "XDUT vdd 0 inp inn outp outn en xband_source\n")
 
 
@@ -351,19 +353,19 @@ def test_headroom_lists_every_npn_of_the_netlist(design):
     dummies = [device for device in found if device.collector == device.emitter]
     assert all(device.collector == "0" for device in dummies)
     active = sorted(device.name.removeprefix("xdut.") for device in found if device not in dummies)
-    listed = [name for names in size.NPN_GROUPS.values() for name in names]
+    listed = [name for names in chain.NPN_GROUPS.values() for name in names]
     assert sorted(name.lower() for name in listed) == active
     assert len(set(listed)) == len(listed)
 
     # the follower rows take their collectors at VCC_SW
     by_name = {device.name: device for device in found}
     for group in ("buffer follower", "output follower"):
-        for name in size.NPN_GROUPS[group]:
+        for name in chain.NPN_GROUPS[group]:
             assert by_name["xdut." + name.lower()].collector == "xdut.vcc_sw"
 
 
 def test_headroom_corners_span_supply_temperature_and_models(spec):
-    corners = size.headroom_corners(spec)
+    corners = headroom_corners(spec)
     found = sorted((round(corner.vdd, 6), corner.temp, corner.case, corner.mos) for corner in corners)
     expected = sorted((vdd, temp, case, mos) for vdd, temp, (case, mos) in itertools.product(
         (3.135, 3.465), (0.0, 85.0), (("bcs", "ff"), ("wcs", "ss"))))
@@ -372,9 +374,9 @@ def test_headroom_corners_span_supply_temperature_and_models(spec):
 
 
 def test_headroom_table_holds_every_device_within_its_limits(design):
-    table = size.headroom_table(design)
-    names = [name for group in size.NPN_GROUPS.values() for name in group]
-    for corner in size.headroom_corners(design.spec):
+    table = chain.headroom_table(design)
+    names = [name for group in chain.NPN_GROUPS.values() for name in group]
+    for corner in headroom_corners(design.spec):
         assert sorted(row.device for row in table if row.corner == corner.name) == sorted(names)
     for row in table:
         assert row.vce <= VCE_LIMIT, row
@@ -382,11 +384,11 @@ def test_headroom_table_holds_every_device_within_its_limits(design):
 
 
 def headroom_corner(design, name):
-    return next(corner for corner in size.headroom_corners(design.spec) if corner.name == name)
+    return next(corner for corner in headroom_corners(design.spec) if corner.name == name)
 
 
 def assert_group(design, corner, group, devices, vce, vbc):
-    rows = [row for row in size.headroom(design, corner) if row.group == group]
+    rows = [row for row in chain.headroom(design, corner) if row.group == group]
     assert sorted(row.device for row in rows) == sorted(devices)
     for row in rows:
         assert row.vce == pytest.approx(vce, abs=1e-6)
@@ -396,13 +398,13 @@ def assert_group(design, corner, group, devices, vce, vbc):
 def test_buffer_follower_vce_by_hand(design):
     corner = headroom_corner(design, "3.465V_0C_wcs")
     polyphase = design.values["polyphase"]
-    point = size.operating(design, corner)
+    point = chain.operating(design, corner)
 
     # the ring node sits at its DC level and swings by its amplitude, the emitter
     # follows one VBE lower, so at the trough VCE = VCC_SW - (ring - VBE - amplitude)
     # and at the crest VBC = ring + amplitude - VCC_SW
     vbe = eq.vbe(point.follower, kit.hbt("wcs", polyphase["follower"]["nx"], 0.0), 0.0)
-    amplitude = max(size.levels(design, point, fin).ring for fin in FINS)
+    amplitude = max(chain.levels(design, point, fin).ring for fin in FINS)
     vce_hand = point.vcc_sw - (point.ring - vbe - amplitude)
     vbc_hand = point.ring + amplitude - point.vcc_sw
     assert_group(design, corner, "buffer follower", ["XPPF.XQF0", "XPPF.XQF90", "XPPF.XQF180", "XPPF.XQF270"],
@@ -412,7 +414,7 @@ def test_buffer_follower_vce_by_hand(design):
 def test_output_follower_vce_by_hand(design):
     corner = headroom_corner(design, "3.465V_85C_bcs")
     core, buffer = design.values["doubler_core"], design.values["output_buffer"]
-    point = size.operating(design, corner)
+    point = chain.operating(design, corner)
 
     # the follower base sits at the load, VCC_SW - RL Itail, its emitter one VBE
     # lower, and the emitter swings by the single-ended mixer amplitude, so at the
@@ -420,7 +422,7 @@ def test_output_follower_vce_by_hand(design):
     # VBC = (VCC_SW - RL Itail + swing) - VCC_SW
     load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "bcs", 85.0)
     vbe = eq.vbe(point.output, kit.hbt("bcs", buffer["follower"]["nx"], 85.0), 85.0)
-    swing = max(size.levels(design, point, fin).out_amplitude for fin in FINS)
+    swing = max(chain.levels(design, point, fin).out_amplitude for fin in FINS)
     vce_hand = point.vcc_sw - (point.vcc_sw - load * point.tail - vbe) + swing
     vbc_hand = point.vcc_sw - load * point.tail + swing - point.vcc_sw
     assert_group(design, corner, "output follower", ["XOUT.XQO1", "XOUT.XQO2"], vce_hand, vbc_hand)
@@ -432,7 +434,7 @@ BRANCHES = ("transconductor tails", "four buffer followers", "two output followe
 
 
 def test_current_total_is_the_sum_of_its_branches(design):
-    table = size.current_table(design)
+    table = chain.current_table(design)
     assert [row["corner"] for row in table] == list(CORNERS)
     for row in table:
         assert set(row) == {"corner", "total", *BRANCHES}
@@ -442,12 +444,12 @@ def test_current_total_is_the_sum_of_its_branches(design):
 def test_current_total_holds_with_a_scaled_reference_feed(design):
     changed = copy.deepcopy(design.values)
     changed["bias_enable"]["pmos_feed"]["m"] *= 2
-    for row in size.current_table(dataclasses.replace(design, values=changed)):
+    for row in chain.current_table(dataclasses.replace(design, values=changed)):
         assert row["total"] == pytest.approx(sum(row[key] for key in BRANCHES), rel=1e-9)
 
 
 def test_current_stays_in_budget_and_rises_at_the_fast_corners(design):
-    totals = {row["corner"]: row["total"] for row in size.current_table(design)}
+    totals = {row["corner"]: row["total"] for row in chain.current_table(design)}
     assert max(totals.values()) <= IDD_LIMIT
     assert min(totals["fast_hot"], totals["fast_cold"]) > max(totals["slow_hot"], totals["slow_cold"])
     assert totals["slow_hot"] < totals["tt"] < totals["fast_cold"]
@@ -467,16 +469,16 @@ def test_doubler_current_tends_to_equation_3_15_and_2_13(rd):
     # 8/(3 pi) Gm v_if (3.15), and in phase sqrt(1 + 3 sin^2) falls from 2 to 1 (2.13)
     gm = 2 / (rd + 2 * IDEAL.nf * vt / tail)
     quadrature = 8 / (3 * math.pi) * gm * v_if
-    found = size.doubler_current(v_if, 2.0, math.pi / 2, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
+    found = chain.doubler_current(v_if, 2.0, math.pi / 2, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
     assert found == pytest.approx(quadrature, rel=0.01)
-    found = size.doubler_current(v_if, 2.0, 0.0, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
+    found = chain.doubler_current(v_if, 2.0, 0.0, tail, rd, IDEAL, IDEAL, 1, 1, 27.0)
     assert found == pytest.approx(quadrature / 2, rel=0.01)
 
 
 # start-up
 
 def test_startup_stays_under_its_bound(design):
-    ramp, taus, total = size.startup(design)
+    ramp, taus, total = chain.startup(design)
     assert set(taus) == {"ring bias", "LO base bias", "IF base bias", "VBN line", "VTAIL line"}
     assert all(tau > 0 for tau in taus.values())
     assert total == pytest.approx(ramp + 5 * max(taus.values()), rel=1e-12)
@@ -484,14 +486,14 @@ def test_startup_stays_under_its_bound(design):
 
 
 def test_ramp_is_at_least_five_of_the_longest_time_constant(design):
-    ramp, taus, _ = size.startup(design)
+    ramp, taus, _ = chain.startup(design)
     assert ramp >= 5 * max(taus.values())
 
 
 # planted faults
 
 def test_fault_table_covers_both_faults(design, levels):
-    faults = size.fault_table(design)
+    faults = chain.fault_table(design)
     assert set(faults) == {"tail_w_halved", "ppf_r_doubled"}
     for rows in faults.values():
         assert [(row.corner, row.fin) for row in rows] == [(row.corner, row.fin) for row in levels]
@@ -500,9 +502,9 @@ def test_fault_table_covers_both_faults(design, levels):
 
 
 def test_tables_name_the_corners_that_catch_each_fault(design):
-    text = size.tables_text(design, size.SPEC)
-    bound = pout_bound()
-    for fault, rows in size.fault_table(design).items():
+    text = report.tables_text(design, SPEC)
+    bound = pout_row_minimum()
+    for fault, rows in chain.fault_table(design).items():
         caught = sorted({row.corner for row in rows if row.pout_dbm < bound})
         lines = [line for line in text.splitlines() if line.startswith(f"{fault}: ")]
         assert len(lines) == 1
@@ -515,51 +517,51 @@ def test_tables_name_the_corners_that_catch_each_fault(design):
 # design file
 
 def test_design_text_reads_back_and_renders_every_cell(design):
-    text = size.design_text(design, size.SPEC)
-    assert text.splitlines()[1] == f"# Generated by tuttle.size from {size.SPEC}; do not edit."
+    text = report.design_text(design, SPEC)
+    assert text.splitlines()[1] == f"# Generated by tuttle.size from {SPEC}; do not edit."
     values = tomllib.loads(text)
-    assert values["spec"] == size.SPEC
+    assert values["spec"] == SPEC
     for cell in ("polyphase", "doubler_core", "output_buffer", "bias_enable"):
         assert values[cell].keys() == design.values[cell].keys()
         for key, value in design.values[cell].items():
             assert values[cell][key] == (pytest.approx(value, rel=1e-5) if not isinstance(value, dict)
                                          else {name: pytest.approx(item, rel=1e-5) for name, item in value.items()})
     for cell in netlist.CELLS:
-        assert netlist.render(cell, values, size.DESIGN)
+        assert netlist.render(cell, values, DESIGN)
 
 
 def test_design_text_keeps_six_digits(design):
     values = copy.deepcopy(design.values)
     values["doubler_core"]["load"]["l"] = 123.456
     values["polyphase"]["ring_r"]["l"] = 0.00123457
-    text = size.design_text(dataclasses.replace(design, values=values), size.SPEC)
+    text = report.design_text(dataclasses.replace(design, values=values), SPEC)
     read = tomllib.loads(text)
     assert read["doubler_core"]["load"]["l"] == 123.456
     assert read["polyphase"]["ring_r"]["l"] == 0.00123457
 
 
 def test_committed_design_is_the_sizing_of_the_default_specification(design):
-    assert (ROOT / size.DESIGN).read_text() == size.design_text(design, size.SPEC)
-    tables = (ROOT / size.DESIGN).with_suffix(".tables.md")
-    assert tables.read_text() == size.tables_text(design, size.SPEC)
+    assert (ROOT / DESIGN).read_text() == report.design_text(design, SPEC)
+    tables = (ROOT / DESIGN).with_suffix(".tables.md")
+    assert tables.read_text() == report.tables_text(design, SPEC)
 
 
 def test_limits_file_without_a_pout_bound_is_an_error(tmp_path, spec):
     limits = (ROOT / "signoff" / "xband_source.limits.toml").read_text().replace("min = -22\n", "", 1)
     (tmp_path / "limits.toml").write_text(limits)
-    with pytest.raises(size.SpecError, match="no pout row"):
-        size.pout_bound({**spec, "limits": str(tmp_path / "limits.toml")})
+    with pytest.raises(SpecError, match="no pout row"):
+        pout_bound({**spec, "limits": str(tmp_path / "limits.toml")})
 
 
 # ngspice 45 run of tests/cases/equations/npn13g2_follower_zin_typ_27c.sp: Ic = 5.039 mA,
 # base admittance -0.299 + j1.331 mS at 10.206 GHz. Without the extrinsic base-collector
 # junction (cjep) the level chain read j0.77 mS.
 def test_follower_input_against_ngspice():
-    corner = size.Corner("tt", "tt", "typ", 3.18, 27.0)
+    corner = Corner("tt", "tt", "typ", 3.18, 27.0)
     freq = 10.206e9
-    branch = (54.75 + size.rppd({"w": 8.0, "l": 1.11}, corner)
-              + size.cap_impedance(size.cmim({"w": 34.3, "l": 34.3}, corner), freq))
-    emitter = size.parallel(branch, size.cap_impedance(size.drain_capacitance(corner, size.mos(49)), freq))
-    admittance = 1 / size.follower_input(8, 5.039e-3, emitter, corner, freq)
+    branch = (54.75 + devices.rppd({"w": 8.0, "l": 1.11}, corner)
+              + devices.cap_impedance(devices.cmim({"w": 34.3, "l": 34.3}, corner), freq))
+    emitter = devices.parallel(branch, devices.cap_impedance(devices.drain_capacitance(corner, devices.mos(49)), freq))
+    admittance = 1 / devices.follower_input(8, 5.039e-3, emitter, corner, freq)
     assert admittance.imag == pytest.approx(1.331e-3, rel=0.1)
     assert admittance.real == pytest.approx(-0.299e-3, abs=0.05e-3)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from tuttle import measure, ngspice, size, study, vce
+from tuttle import chain, measure, ngspice, size, study, vce
+from tuttle.spec import Refused, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -33,7 +34,7 @@ SAVED_FIGURES = {
 
 @pytest.fixture(scope="module")
 def base():
-    return size.load_spec(ROOT / "specs/xband_source.toml")
+    return load_spec(ROOT / "specs/xband_source.toml")
 
 
 @pytest.fixture(scope="module")
@@ -273,7 +274,7 @@ def test_simulated_swing_of_zero_is_kept_as_a_miss(base, rows, sized_once, tmp_p
 
 def test_refused_point_is_kept_as_a_miss(base, sized_once, tmp_path):
     rows = study.read_rows(CASES / "refused_point.csv")
-    with pytest.raises(size.Refused) as refusal:
+    with pytest.raises(Refused) as refusal:
         UNPATCHED_SIZE(study.point_spec(base, rows[1]))
     calls = []
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(calls))
@@ -299,7 +300,7 @@ def test_refused_point_is_kept_as_a_miss(base, sized_once, tmp_path):
 
 def test_refusal_names_its_bound(monkeypatch, base, rows, tmp_path):
     def refuse(spec):
-        raise size.Refused("output.above_db", "strongest pout over the bound")
+        raise Refused("output.above_db", "strongest pout over the bound")
 
     monkeypatch.setattr(size, "size", refuse)
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay())
@@ -316,10 +317,10 @@ def test_supply_outside_the_specification_range_is_refused(tmp_path, base, rows)
 
 
 def test_unexpected_error_of_one_point_is_kept(monkeypatch, base, rows, sized_once, tmp_path):
-    def operating(design, corner, faults=()):
+    def currents(design, corner):
         raise ValueError("math domain error")
 
-    monkeypatch.setattr(size, "operating", operating)
+    monkeypatch.setattr(chain, "currents", currents)
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay())
 
     assert [outcome.row.point for outcome in outcomes] == [7, 22]
@@ -355,7 +356,7 @@ def test_failed_simulation_is_kept_as_a_miss(base, rows, sized_once, tmp_path, e
 
 def test_failed_sizing_is_kept_as_a_miss(monkeypatch, base, rows, tmp_path):
     def diverge(spec):
-        raise size.ModelError("the level solution did not converge")
+        raise chain.ModelError("the level solution did not converge")
 
     monkeypatch.setattr(size, "size", diverge)
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay())

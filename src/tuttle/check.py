@@ -6,18 +6,17 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from tuttle import measure, ngspice, size, vce
+from tuttle import chain, measure, netlist, ngspice, report, size, targets, vce
+from tuttle.measure import POINTS_PER_PERIOD, WINDOW_PERIODS
+from tuttle.spec import DESIGN, SPEC, Refused, SpecError, load_spec, project_path, spec_corners
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "check"
-CELLS = ("bias_enable", "polyphase", "doubler_core", "output_buffer", "xband_source")
 
 # a run starts from the enabled operating point, swells its drive over RAMP_PERIODS and
-# settles for SETTLE_PERIODS of fin (30 ns at 5 GHz) before two coherent windows, whose
-# 2*fin power must agree or the run fails as unsettled
+# settles for SETTLE_PERIODS of fin (30 ns at 5 GHz) before two coherent windows of
+# measure.WINDOW_PERIODS, whose 2*fin power must agree or the run fails as unsettled
 SETTLE_PERIODS = 150
-WINDOW_PERIODS = 16
-POINTS_PER_PERIOD = 64
 RAMP_PERIODS = 4
 TIMEOUT_S = 600.0
 
@@ -53,7 +52,7 @@ class Point:
 
 
 def cells_text(cells_folder):
-    return "".join((Path(cells_folder) / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
+    return "".join((Path(cells_folder) / f"{cell}.spice").read_text() + "\n" for cell in netlist.CELLS)
 
 
 def testbench(design, fin):
@@ -81,7 +80,7 @@ def runs(design, cells_folder, folder):
     body_cells = cells_text(cells_folder)
     planned = []
     for corner in corners.values():
-        for fin in size.check_fins(design):
+        for fin in chain.check_fins(design):
             name = f"{corner.name}_{fin / 1e9:g}GHz"
             planned.append(tran_run(name, Path(folder) / name, design, body_cells, corner, fin))
     return planned
@@ -119,9 +118,9 @@ def figures(result, design, fin):
 def predictions(design):
     table = {}
     vce_by_corner = {}
-    for corner in size.spec_corners(design.spec):
-        vce_by_corner[corner.name] = max(row.vce for row in size.headroom(design, corner))
-    for row in size.level_table(design):
+    for corner in spec_corners(design.spec):
+        vce_by_corner[corner.name] = max(row.vce for row in chain.headroom(design, corner))
+    for row in chain.level_table(design):
         table[(row.corner, row.fin)] = {
             "pout_dbm": row.pout_dbm,
             "gain_db": row.gain_db,
@@ -145,7 +144,7 @@ def check(design, cells_folder, folder=FOLDER, workers=None):
         corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)
         matches = [item for item in predicted if item[0] == corner and math.isclose(item[1], fin, rel_tol=1e-9)]
         if len(matches) != 1:
-            raise size.ModelError(f"no prediction of the sizer for {corner} at {fin / 1e9:g} GHz")
+            raise chain.ModelError(f"no prediction of the sizer for {corner} at {fin / 1e9:g} GHz")
         key = matches[0]
         if isinstance(result, Exception):
             points.append(Point(corner, fin, predicted[key], None, str(result), 0.0))
@@ -173,7 +172,7 @@ def table_lines(points):
     for _, label, _ in FIGURES:
         header += [f"{label} pred", "sim"]
     header += ["hd1 dBc", "run s"]
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    rows = []
     for point in points:
         cells = [point.corner, f"{point.fin / 1e9:g}"]
         for key, _, form in FIGURES:
@@ -181,13 +180,13 @@ def table_lines(points):
             cells.append(form.format(point.simulated[key]) if point.simulated else "failed")
         cells.append(f"{point.simulated['hd1_dbc']:.1f}" if point.simulated else "")
         cells.append(f"{point.seconds:.1f}")
-        lines.append("| " + " | ".join(cells) + " |")
-    return lines
+        rows.append(cells)
+    return report.markdown_table(header, rows).splitlines()
 
 
 def misses(points, spec):
     """Figures that miss the sizer's aim or the specification, with both values."""
-    low, high = size.targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
+    low, high = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
     found = []
     for point in points:
         where = f"{point.corner} at {point.fin / 1e9:g} GHz"
@@ -225,18 +224,18 @@ def commit():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tuttle check", description="simulate the xband_source schematic "
                                      "at the corners of the specification against the sizer's predictions")
-    parser.add_argument("--spec", default=size.SPEC)
+    parser.add_argument("--spec", default=SPEC)
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("-j", "--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
     try:
-        spec = size.load_spec(ROOT / args.spec if not Path(args.spec).is_absolute() else args.spec)
+        spec = load_spec(project_path(args.spec))
         design = size.size(spec)
-        if (ROOT / size.DESIGN).read_text() != size.design_text(design, args.spec):
-            raise size.SpecError(f"{size.DESIGN} does not hold the sizing of {args.spec}; run tuttle size first")
-    except (size.SpecError, size.Refused, size.ModelError) as error:
+        if (ROOT / DESIGN).read_text() != report.design_text(design, args.spec):
+            raise SpecError(f"{DESIGN} does not hold the sizing of {args.spec}; run tuttle size first")
+    except (SpecError, Refused, chain.ModelError) as error:
         print(f"tuttle check: {error}", file=sys.stderr)
         return 2
 

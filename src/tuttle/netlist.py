@@ -6,7 +6,9 @@ import jinja2
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ["polyphase", "doubler_core", "output_buffer", "bias_enable", "xband_source"]
+# the cells that the sizer writes values for, and the top cell that wires them
+SIZED_CELLS = ("polyphase", "doubler_core", "output_buffer", "bias_enable")
+CELLS = SIZED_CELLS + ("xband_source",)
 
 
 def um(value):

@@ -11,7 +11,8 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
-from tuttle import check, measure, netlist, ngspice, size, vce
+from tuttle import chain, check, measure, netlist, ngspice, report, size, vce
+from tuttle.spec import SPEC, SPEC_KEYS, Refused, SpecError, corner_of, load_spec, project_path
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "study"
@@ -76,7 +77,7 @@ FIGURES = (("conversion_db", "conversion gain", "dB"), ("dut_vpp", "DUT swing", 
 def read_rows(path, base_spec=None):
     """Rows of a study file, each checked against the ranges of the base specification (the default one)."""
     if base_spec is None:
-        base_spec = size.load_spec(ROOT / size.SPEC)
+        base_spec = load_spec(ROOT / SPEC)
     path = Path(path)
     try:
         text = path.read_text()
@@ -136,8 +137,8 @@ def number_in(cell, path, line, column):
 
 def check_ranges(row, path, base_spec):
     """Each value within the range that the sizer accepts for its key, the supply within that of the base."""
-    spans = {column: size.SPEC_KEYS[key][1] for column, key in SPEC_COLUMNS.items()}
-    band = size.SPEC_KEYS["source.band_ghz"][1]
+    spans = {column: SPEC_KEYS[key][1] for column, key in SPEC_COLUMNS.items()}
+    band = SPEC_KEYS["source.band_ghz"][1]
     spans["fcenter_ghz"] = (band[0] + BAND_HALF_GHZ, band[1] - BAND_HALF_GHZ)
     vdd, tolerance = base_spec["supply.vdd_v"], base_spec["supply.tolerance"]
     spans["vdd_v"] = (round(vdd * (1 - tolerance), 9), round(vdd * (1 + tolerance), 9))
@@ -171,8 +172,8 @@ def typical_corner(spec, vdd):
 
 
 def predict(design, row, corner):
-    point = size.operating(design, size.Corner(corner.name, corner.process, corner.hbt, corner.vdd, corner.temp))
-    levels = size.levels(design, point, row.fcenter_ghz * 1e9)
+    point = chain.currents(design, corner_of(corner))
+    levels = chain.levels(design, point, row.fcenter_ghz * 1e9)
     return {
         "conversion_db": 20 * math.log10(levels.mixer / levels.if_),
         "dut_vpp": levels.dut_vpp * 1e3,
@@ -189,7 +190,7 @@ def simulate_point(design, row, corner, folder):
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     design_file = folder / "design.toml"
-    design_file.write_text(size.design_text(design, f"point {row.point}"))
+    design_file.write_text(report.design_text(design, f"point {row.point}"))
     values = tomllib.loads(design_file.read_text())
     for cell in netlist.CELLS:
         (cells / f"{cell}.spice").write_text(netlist.render(cell, values, str(design_file)))
@@ -210,9 +211,9 @@ def evaluate(row, base_spec, folder, simulate=simulate_point):
         corner = typical_corner(spec, row.vdd_v)
         design = size.size(spec)
         predicted = predict(design, row, corner)
-    except size.Refused as error:
+    except Refused as error:
         return Outcome(row, "refused", f"refused on {error}", size_s=time.time() - start)
-    except (size.ModelError, size.SpecError, ngspice.NgspiceError) as error:
+    except (chain.ModelError, SpecError, ngspice.NgspiceError) as error:
         return Outcome(row, "failed", f"sizing failed: {error}", size_s=time.time() - start)
     except Exception as error:
         # an unexpected error of one point is kept as its miss rather than ending the study
@@ -374,7 +375,7 @@ def table_lines(outcomes):
             cells.append("" if error is None else f"{error:+.2f}")
         cells.append(outcome.status if outcome.status in ("pass", "miss") else f"{outcome.status} (miss)")
         table.append(cells)
-    return size.markdown_table(header, table).splitlines()
+    return report.markdown_table(header, table).splitlines()
 
 
 def summary_lines(outcomes):
@@ -444,19 +445,19 @@ def main(argv=None):
                                      "a study file and compare the conversion gain and the DUT swing")
     parser.add_argument("file", nargs="?", default=SWEEP)
     parser.add_argument("-j", "--jobs", type=int, default=None)
-    parser.add_argument("--spec", default=size.SPEC)
+    parser.add_argument("--spec", default=SPEC)
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--doc", default=None, help="document whose study table is replaced by this run")
     args = parser.parse_args(argv)
 
     try:
-        base = size.load_spec(ROOT / args.spec if not Path(args.spec).is_absolute() else args.spec)
+        base = load_spec(project_path(args.spec))
         rows = read_rows(args.file, base)
         if args.jobs is not None and args.jobs < 1:
             raise StudyError(f"-j {args.jobs} is not a positive number of workers")
         if args.doc:
             table_span(args.doc)
-    except (StudyError, size.SpecError) as error:
+    except (StudyError, SpecError) as error:
         print(f"tuttle study: {error}", file=sys.stderr)
         return 2
 

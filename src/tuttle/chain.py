@@ -1,0 +1,567 @@
+import copy
+import dataclasses
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from tuttle import equations as eq
+from tuttle import targets
+from tuttle.devices import (FAST_CURRENT_RATIO, SWITCH_L, UNIT_L, UNIT_W, base_capacitance,
+                            base_collector_capacitance, beta, cap_impedance, cmim, drain_capacitance,
+                            follower_input, gate_charge_per_um, hbt, header_ron_um, nmos_vgs, output_resistance,
+                            parallel, rppd, vbe)
+from tuttle.spec import Refused, headroom_corners, spec_corners, typical
+
+
+class ModelError(Exception):
+    """A prediction whose numerical solution did not converge."""
+
+
+# branch currents and DC levels at a corner
+
+@dataclass
+class Currents:
+    corner: object
+    reference: float
+    feed: float
+    tail_reference: float
+    tail: float
+    follower: float
+    output: float
+    level: float
+    switched: float
+    supply: float
+
+
+@dataclass
+class Operating(Currents):
+    vcc_sw: float
+    vlo: float
+    vif: float
+    vtail: float
+    ring: float
+
+
+def currents(design, corner):
+    """Branch currents set by the mirrors of bias_enable at `corner`."""
+    v = design.values
+    bias, core, ppf, buf = v["bias_enable"], v["doubler_core"], v["polyphase"], v["output_buffer"]
+
+    # reference current by fixed point on the NMOS diode voltage
+    units = bias["reference_diode"]["m"]
+    r_ref = rppd(bias["reference_resistor"], corner)
+    switch_r = header_ron_um(corner) / bias["enable_switch"]["w"]
+    reference = (corner.vdd - 1.0) / r_ref
+    for _ in range(8):
+        vgs = nmos_vgs(corner, reference * 1e6 / units)
+        reference = (corner.vdd - vgs) / (r_ref + switch_r)
+
+    def sink(device):
+        return reference * device["m"] * device["w"] / (units * UNIT_W)
+
+    feed = sink(bias["pmos_feed"])
+    pdiode = bias["pmos_diode"]
+    tail_reference = feed * bias["tail_mirror"]["m"] * bias["tail_mirror"]["w"] / (pdiode["m"] * pdiode["w"])
+    small, large = hbt(1, corner), hbt(core["tail"]["nx"], corner)
+    tail = float(eq.mirror_output(tail_reference, rppd(bias["tail_reference_resistor"], corner),
+                                  rppd(core["tail_resistor"], corner), small.is_a, large.is_a, corner.temp))
+    follower = sink(ppf["follower_sink"])
+    output = sink(buf["sink"])
+    level = sink(bias["level_sink"])
+    switched = 2 * tail + 4 * follower + 2 * output + level
+    supply = switched + reference + feed + tail_reference
+    return Currents(corner, reference, feed, tail_reference, tail, follower, output, level, switched, supply)
+
+
+def switched_supply(design, point):
+    """VCC_SW after the header's drop at the switched current."""
+    header = design.values["bias_enable"]["header"]
+    return point.corner.vdd - point.switched * header_ron_um(point.corner) / (header["w"] * header["m"])
+
+
+def level_generator(design, point, vcc_sw):
+    """VLO, and the VIF that the level diode gives before its offset resistor.
+
+    The quad base current flows through the VLO resistor and the pair base current through the diode.
+    """
+    v, corner = design.values, point.corner
+    bias, core = v["bias_enable"], v["doubler_core"]
+    quad_base = 2 * point.tail / beta(core["quad"]["nx"], point.tail / 2 / core["quad"]["units"], corner)
+    pair_base = 2 * point.tail / beta(core["pair"]["nx"], point.tail / core["pair"]["units"], corner)
+    vlo = vcc_sw - rppd(bias["level_resistor"], corner) * (point.level + quad_base + pair_base)
+    return vlo, vlo - vbe(point.level + pair_base, bias["level_diode"]["nx"], corner)
+
+
+def operating(design, corner):
+    v = design.values
+    bias, ppf = v["bias_enable"], v["polyphase"]
+    point = currents(design, corner)
+    vcc_sw = switched_supply(design, point)
+    vlo, diode_level = level_generator(design, point, vcc_sw)
+    vif = diode_level - rppd(bias["level_offset"], corner) * point.level
+    vtail = (vbe(point.tail_reference, 1, corner)
+             + point.tail_reference * rppd(bias["tail_reference_resistor"], corner))
+    ring_base = 2 * point.follower / beta(ppf["follower"]["nx"], point.follower, corner)
+    ring = vcc_sw - rppd(ppf["ring_bias"], corner) * ring_base
+    return Operating(**vars(point), vcc_sw=vcc_sw, vlo=vlo, vif=vif, vtail=vtail, ring=ring)
+
+
+@dataclass
+class CoreVbe:
+    quad_full: float
+    quad_half: float
+    pair: float
+    tail: float
+
+
+def core_vbe(core, tail, corner):
+    """VBE of a quad unit with the whole and with half its pair's current, of a pair unit and of a tail."""
+    quad, pair = core["quad"], core["pair"]
+    return CoreVbe(
+        quad_full=vbe(tail / quad["units"], quad["nx"], corner),
+        quad_half=vbe(tail / 2 / quad["units"], quad["nx"], corner),
+        pair=vbe(tail / pair["units"], pair["nx"], corner),
+        tail=vbe(tail, core["tail"]["nx"], corner),
+    )
+
+
+# loads on the base coupling
+
+def quad_base_load(quad, tail, corner):
+    """Capacitance of the two quad units on each LO node, each pair carrying one tail current."""
+    return 2 * quad["units"] * base_capacitance(quad["nx"], tail / 2 / quad["units"], corner)
+
+
+def pair_base_load(pair, tail, rd_half, corner):
+    """Capacitance of a transconductor half on its IF node, reduced by its degeneration."""
+    unit = tail / pair["units"]
+    device = hbt(pair["nx"], corner)
+    transconductance = eq.gm(unit, device.nf, corner.temp, device.ikf_a)
+    return pair["units"] * (base_capacitance(pair["nx"], unit, corner)
+                            / (1 + transconductance * rd_half * pair["units"]))
+
+
+# level chain from the ATE to the DUT
+
+@dataclass
+class Levels:
+    corner: str
+    fin: float
+    input: float
+    ring: float
+    lo: float
+    if_: float
+    dphi: float
+    gm: float
+    switching: float
+    mixer: float
+    pout_dbm: float
+    gain_db: float
+    mixer_vpp: float
+    dut_vpp: float
+    idd_ma: float
+    out_amplitude: float
+    emitter_amplitude: float
+
+
+@dataclass
+class Bases:
+    """Impedances of the base coupling that the buffer followers drive, by LO and IF path."""
+    base: dict
+    emitter: dict
+    coupling: float
+    transconductor: object
+
+
+# the ring output that drives each base path
+PATHS = {"p0": "lo", "p180": "lo", "p90": "if", "p270": "if"}
+RING_NODES = ("inp", "inn", "rp", "rn", "p0", "p90", "p180", "p270")
+
+
+def base_network(design, point, fin):
+    v, corner = design.values, point.corner
+    ppf, core = v["polyphase"], v["doubler_core"]
+    coupling = cmim(ppf["lo_cap"], corner)
+    base_bias = rppd(ppf["lo_bias"], corner)
+    lo_base = quad_base_load(core["quad"], point.tail, corner)
+    pair_unit = point.tail / core["pair"]["units"]
+    transconductor = eq.transconductor(pair_unit, rppd(core["degeneration"], corner) / 2 * core["pair"]["units"],
+                                       1.0, hbt(core["pair"]["nx"], corner), corner.temp, fin)
+    omega = 2 * math.pi * fin
+    z_pi = transconductor.r_pi / (1 + 1j * omega * transconductor.r_pi * transconductor.c_pi)
+    pair_device = hbt(core["pair"]["nx"], corner)
+    if_input = (z_pi + transconductor.rd_eff * (1 + transconductor.gm * z_pi)) / core["pair"]["units"]
+    if_input = parallel(if_input, cap_impedance(core["pair"]["units"] * base_collector_capacitance(pair_device), fin))
+    base_z = {"lo": parallel(base_bias, cap_impedance(lo_base, fin)), "if": parallel(base_bias, if_input)}
+    sink_z = cap_impedance(drain_capacitance(corner, ppf["follower_sink"]), fin)
+    emitter_z = {key: parallel(cap_impedance(coupling, fin) + z, sink_z) for key, z in base_z.items()}
+    return Bases(base_z, emitter_z, coupling, transconductor)
+
+
+def ring_voltages(design, point, fin, bases):
+    """Node voltages of the input network (source, termination, coupling, ring bias, ring and follower inputs)."""
+    spec, ppf, corner = design.spec, design.values["polyphase"], point.corner
+    omega = 2 * math.pi * fin
+    index = {name: i for i, name in enumerate(RING_NODES)}
+    y = np.zeros((len(RING_NODES), len(RING_NODES)), complex)
+    current = np.zeros(len(RING_NODES), complex)
+
+    def stamp(a, b, admittance):
+        for node, other in ((a, b), (b, a)):
+            if node is None:
+                continue
+            y[index[node], index[node]] += admittance
+            if other is not None:
+                y[index[node], index[other]] -= admittance
+
+    source = spec["source.source_ohm"] / 2
+    current[index["inp"]] += design.notes["emf"] / 2 / source
+    current[index["inn"]] -= design.notes["emf"] / 2 / source
+    for node in ("inp", "inn"):
+        stamp(node, None, 1 / source + 1 / rppd(ppf["termination"], corner))
+    c_in = cmim(ppf["input_cap"], corner)
+    stamp("inp", "rp", 1j * omega * c_in)
+    stamp("inn", "rn", 1j * omega * c_in)
+    for node in ("rp", "rn"):
+        stamp(node, None, 1 / rppd(ppf["ring_bias"], corner))
+    ring_g, ring_c = 1 / rppd(ppf["ring_r"], corner), 1j * omega * cmim(ppf["ring_c"], corner)
+    for output, via_r, via_c in (("p0", "rp", "rp"), ("p90", "rn", "rp"), ("p180", "rn", "rn"), ("p270", "rp", "rn")):
+        stamp(via_r, output, ring_g)
+        stamp(via_c, output, ring_c)
+    for node, kind in PATHS.items():
+        stamp(node, None, 1 / follower_input(ppf["follower"]["nx"], point.follower, bases.emitter[kind], corner, fin))
+    return dict(zip(RING_NODES, np.linalg.solve(y, current)))
+
+
+def base_drive(design, point, fin, ring, bases):
+    """Differential LO and IF at the quad and transconductor bases, through the followers and the coupling."""
+    r_out = output_resistance(design.values["polyphase"]["follower"]["nx"], point.follower, point.corner)
+    base = {}
+    for node, kind in PATHS.items():
+        z_e = bases.emitter[kind]
+        emitter = ring[node] * z_e / (z_e + r_out)
+        base[node] = emitter * bases.base[kind] / (bases.base[kind] + cap_impedance(bases.coupling, fin))
+    return base["p0"] - base["p180"], base["p90"] - base["p270"]
+
+
+def output_stage(design, point, fin, second):
+    """Mixer and DUT amplitudes from the 2 fin current, with the load, its pole and the output follower."""
+    v, spec, corner = design.values, design.spec, point.corner
+    core, buf = v["doubler_core"], v["output_buffer"]
+
+    # load at 2 fin with the quad collectors, substrate included
+    quad_device = hbt(core["quad"]["nx"], corner)
+    load = rppd(core["load"], corner)
+    out_nx = buf["follower"]["nx"]
+    collector_c = 2 * core["quad"]["units"] * (base_collector_capacitance(quad_device) + quad_device.cjcp_f)
+    c_load = cmim(core["load_cap"], corner) + collector_c
+
+    # output follower and match into the DUT half
+    half = spec["output.load_ohm"] / 2
+    r_out = output_resistance(out_nx, point.output, corner)
+    series = rppd(buf["series"], corner)
+    branch = half + series + cap_impedance(cmim(buf["coupling"], corner), 2 * fin)
+    emitter = parallel(branch, cap_impedance(drain_capacitance(corner, buf["sink"]), 2 * fin))
+
+    # the follower base loads RL with its emitter network
+    z_load = parallel(load, cap_impedance(c_load, 2 * fin), follower_input(out_nx, point.output, emitter, corner, 2 * fin))
+    mixer = second * abs(z_load)
+    return mixer, mixer * abs(emitter / (emitter + r_out) * half / branch)
+
+
+def levels(design, point, fin):
+    v, spec, corner = design.values, design.spec, point.corner
+    core = v["doubler_core"]
+    bases = base_network(design, point, fin)
+    ring = ring_voltages(design, point, fin, bases)
+    lo, if_ = base_drive(design, point, fin, ring, bases)
+    dphi = float(np.angle(if_ / lo))
+
+    # Gilbert cell at the drive levels, with the transconductor poles of equation (3.12)
+    transconductor = bases.transconductor
+    quad_device = hbt(core["quad"]["nx"], corner)
+    pole = abs(transconductor.gm_at_freq / transconductor.gm_dc)
+    second = pole * doubler_current(abs(if_), abs(lo), dphi, point.tail, rppd(core["degeneration"], corner),
+                                    hbt(core["pair"]["nx"], corner), quad_device, core["pair"]["units"],
+                                    core["quad"]["units"], corner.temp)
+    switching = float(eq.switching_gain(abs(lo), float(eq.switching_scale(quad_device.nf, corner.temp))))
+
+    mixer, dut = output_stage(design, point, fin, second)
+    pout = 10 * math.log10(dut ** 2 / (2 * spec["output.load_ohm"]) / 1e-3)
+    rd_half_eff = transconductor.rd_eff
+    emitter_amplitude = abs(if_) / 2 * rd_half_eff / (rd_half_eff + 1 / transconductor.gm)
+    dc_offset = mixer * abs(math.cos(dphi))
+    return Levels(
+        corner=corner.name, fin=fin, input=abs(ring["inp"] - ring["inn"]), ring=abs(ring["p0"]), lo=abs(lo),
+        if_=abs(if_), dphi=math.degrees(dphi), gm=second / abs(if_), switching=switching, mixer=mixer,
+        pout_dbm=pout, gain_db=pout - spec["source.pin_dbm"], mixer_vpp=2 * mixer, dut_vpp=2 * dut,
+        idd_ma=point.supply * 1e3, out_amplitude=(mixer + dc_offset) / 2, emitter_amplitude=emitter_amplitude,
+    )
+
+
+def check_fins(design):
+    low, high = design.notes["f_low"], design.notes["f_high"]
+    return (low, (low + high) / 2, high)
+
+
+def level_table(design):
+    rows = []
+    for corner in spec_corners(design.spec):
+        point = currents(design, corner)
+        for fin in check_fins(design):
+            rows.append(levels(design, point, fin))
+    return rows
+
+
+# quasi-static Gilbert cell
+
+SAMPLES = 64
+NEWTON_STEPS = 40
+NEWTON_TOLERANCE_V = 1e-9
+
+
+def _junction(current, ikf, nvt):
+    """Intrinsic VBE with VBIC high injection, up to a constant: nf VT ln(Ic (1 + Ic/IKF))."""
+    return nvt * np.log(current * (1 + current / ikf))
+
+
+def _junction_slope(current, ikf, nvt):
+    return nvt * (1 / current + 1 / (ikf + current))
+
+
+def _pair_split(drive, tail, resistance, ikf, nvt, v_if):
+    """Current x through RD of the degenerated pair, whose halves carry tail + x and tail - x."""
+    x = drive / (resistance + 2 * nvt / tail)
+    for _ in range(NEWTON_STEPS):
+        x = np.clip(x, -0.999 * tail, 0.999 * tail)
+        error = _junction(tail + x, ikf, nvt) - _junction(tail - x, ikf, nvt) + x * resistance - drive
+        slope = _junction_slope(tail + x, ikf, nvt) + _junction_slope(tail - x, ikf, nvt) + resistance
+        x = x - error / slope
+        if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
+            return x
+    raise ModelError(f"no solution of the transconductor pair at {v_if * 1e3:.0f} mV")
+
+
+def _quad_split(current, lo, ikf, nvt, re, v_lo):
+    """tanh of half the log ratio of a switching pair's currents at LO voltage `lo`.
+
+    Solved for r = ln(i1/i2), which stays well conditioned when the pair switches hard.
+    """
+    r = lo / nvt
+    for _ in range(NEWTON_STEPS):
+        one = current / (1 + np.exp(-r))
+        two = current - one
+        share = one * two / current
+        error = nvt * (r + np.log((1 + one / ikf) / (1 + two / ikf))) + re * (one - two) - lo
+        slope = nvt * (1 + share / (ikf + one) + share / (ikf + two)) + 2 * re * share
+        r = r - error / slope
+        if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
+            return np.tanh(r / 2)
+    raise ModelError(f"no solution of the switching quad at {v_lo * 1e3:.0f} mV")
+
+
+def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_units, temp_c):
+    """2*fin differential output current of the Gilbert cell, quasi-static.
+
+    Each transconductor half carries `tail` from its own source, so with x
+    through RD the devices carry tail + x and tail - x, and each quad pair
+    splits its half by its LO voltage. Both use the card's high injection
+    (IKF) and emitter resistance re, which the small-signal forms of equations
+    (3.14) and (3.17) and the tanh of equation (3.18) leave out. For hard
+    switching at quadrature the result tends to 8/(3 pi) Gm v_if of equation (3.15).
+    """
+    theta = 2 * math.pi * (np.arange(SAMPLES) + 0.5) / SAMPLES
+    vt = float(eq.thermal_voltage(temp_c))
+    pair_nvt, quad_nvt = pair.nf * vt, quad.nf * vt
+    quad_ikf, quad_re = quad.ikf_a * quad_units, quad.re_ohm / quad_units
+    drive = v_if * np.sin(theta + dphi)
+    x = _pair_split(drive, tail, rd + 2 * (pair.re_ohm / pair_units), pair.ikf_a * pair_units, pair_nvt, v_if)
+    lo = v_lo * np.sin(theta)
+    first = _quad_split(tail + x, lo, quad_ikf, quad_nvt, quad_re, v_lo)
+    second = _quad_split(tail - x, -lo, quad_ikf, quad_nvt, quad_re, v_lo)
+    differential = (tail + x) * first + (tail - x) * second
+    return 2 * abs(np.mean(differential * np.exp(-2j * theta)))
+
+
+# headroom
+
+@dataclass
+class Headroom:
+    corner: str
+    device: str
+    group: str
+    vce: float
+    vbc: float
+
+
+NPN_GROUPS = {
+    "buffer follower": ["XPPF.XQF0", "XPPF.XQF90", "XPPF.XQF180", "XPPF.XQF270"],
+    "transconductor": ["XCORE.XQ1", "XCORE.XQ2"],
+    "quad": ["XCORE.XQ3", "XCORE.XQ4", "XCORE.XQ5", "XCORE.XQ6"],
+    "tail": ["XCORE.XQ7", "XCORE.XQ8"],
+    "output follower": ["XOUT.XQO1", "XOUT.XQO2"],
+    "tail reference": ["XBIAS.XQTR"],
+    "level diode": ["XBIAS.XQLV"],
+}
+
+
+def headroom(design, corner):
+    """VCE and VBC of every npn13G2 at the signal peak, from the DC levels and the swings."""
+    v = design.values
+    core, ppf, buf, bias = v["doubler_core"], v["polyphase"], v["output_buffer"], v["bias_enable"]
+    point = operating(design, corner)
+    rows = [levels(design, point, fin) for fin in check_fins(design)]
+    ring = max(row.ring for row in rows)
+    lo, if_ = max(row.lo for row in rows) / 2, max(row.if_ for row in rows) / 2
+    out = max(row.out_amplitude for row in rows)
+    emitter = max(row.emitter_amplitude for row in rows)
+    drops = core_vbe(core, point.tail, corner)
+
+    vcc = point.vcc_sw
+    follower_e = point.ring - vbe(point.follower, ppf["follower"]["nx"], corner)
+    out_dc = vcc - rppd(core["load"], corner) * point.tail
+    common_high, common_low = point.vlo + lo - drops.quad_full, point.vlo - drops.quad_half
+    e1 = point.vif - drops.pair
+    tail_e = point.tail * rppd(core["tail_resistor"], corner)
+    output_e = out_dc - vbe(point.output, buf["follower"]["nx"], corner)
+    values = {
+        "buffer follower": (vcc - follower_e + ring, point.ring + ring - vcc),
+        "transconductor": (common_high - (e1 - emitter), point.vif + if_ - common_low),
+        "quad": (out_dc + out - common_low, point.vlo + lo - (out_dc - out)),
+        "tail": (e1 + emitter - tail_e, point.vtail - (e1 - emitter)),
+        "output follower": (vcc - output_e + out, out_dc + out - vcc),
+        "tail reference": (point.vtail - point.tail_reference * rppd(bias["tail_reference_resistor"], corner), 0.0),
+        "level diode": (vbe(point.level, bias["level_diode"]["nx"], corner), 0.0),
+    }
+    table = []
+    for group, devices in NPN_GROUPS.items():
+        vce, vbc = values[group]
+        table += [Headroom(corner.name, device, group, vce, vbc) for device in devices]
+    return table
+
+
+def headroom_table(design):
+    return [row for corner in headroom_corners(design.spec) for row in headroom(design, corner)]
+
+
+# currents and start-up
+
+def current_table(design):
+    table = []
+    for corner in spec_corners(design.spec):
+        point = currents(design, corner)
+        table.append({
+            "corner": corner.name,
+            "transconductor tails": 2 * point.tail,
+            "four buffer followers": 4 * point.follower,
+            "two output followers": 2 * point.output,
+            "bias, reference and level": point.level + point.reference + point.feed + point.tail_reference,
+            "total": point.supply,
+        })
+    return table
+
+
+def time_constants(design):
+    """The five bias time constants at the typical corner, in s."""
+    v, corner = design.values, typical(design.spec)
+    ppf, bias, core = v["polyphase"], v["bias_enable"], v["doubler_core"]
+    point = currents(design, corner)
+    base_load = max(design.notes["lo_load"], design.notes["if_load"])
+    # gate capacitance of a unit sink from the header's gate charge per um of width at SWITCH_L
+    unit_gate = gate_charge_per_um(corner) / corner.vdd / SWITCH_L * UNIT_W * UNIT_L
+    sink_units = (4 * ppf["follower_sink"]["m"] + 2 * v["output_buffer"]["sink"]["m"]
+                  + bias["level_sink"]["m"] + bias["pmos_feed"]["m"] + bias["reference_diode"]["m"])
+
+    # the reference diode's resistance from the slope of its VGS in the table
+    units = bias["reference_diode"]["m"]
+    unit_current = point.reference * 1e6 / units
+    slope = (nmos_vgs(corner, 1.1 * unit_current) - nmos_vgs(corner, 0.9 * unit_current)) / (0.2 * unit_current * 1e-6)
+    diode_r = slope / units
+
+    # VTAIL: the tail reference diode and its resistor against the three bases on the line
+    tail_device = hbt(bias["tail_reference"]["nx"], corner)
+    tail_r = (1 / eq.gm(point.tail_reference, tail_device.nf, corner.temp, tail_device.ikf_a)
+              + rppd(bias["tail_reference_resistor"], corner))
+    tail_c = (2 * base_capacitance(core["tail"]["nx"], point.tail, corner)
+              + base_capacitance(bias["tail_reference"]["nx"], point.tail_reference, corner))
+    return {
+        "ring bias": rppd(ppf["ring_bias"], corner) * cmim(ppf["input_cap"], corner),
+        "LO base bias": rppd(ppf["lo_bias"], corner) * (cmim(ppf["lo_cap"], corner) + base_load),
+        "IF base bias": rppd(ppf["if_bias"], corner) * (cmim(ppf["if_cap"], corner) + base_load),
+        "VBN line": diode_r * sink_units * unit_gate,
+        "VTAIL line": tail_r * tail_c,
+    }
+
+
+def startup(design):
+    taus = time_constants(design)
+    return design.notes["ramp"], taus, design.notes["ramp"] + 5 * max(taus.values())
+
+
+# planted design faults as transforms of the design
+
+def tail_w_halved(design):
+    values = copy.deepcopy(design.values)
+    values["bias_enable"]["tail_mirror"]["w"] /= 2
+    return dataclasses.replace(design, values=values)
+
+
+def ppf_r_doubled(design):
+    """Each ring resistor as two drawn resistors in series."""
+    values = copy.deepcopy(design.values)
+    values["polyphase"]["ring_r"]["series"] = 2 * values["polyphase"]["ring_r"].get("series", 1)
+    return dataclasses.replace(design, values=values)
+
+
+FAULTS = {"tail_w_halved": tail_w_halved, "ppf_r_doubled": ppf_r_doubled}
+
+
+def fault_table(design):
+    """Predicted output power of the planted design faults at every corner and fin (R9)."""
+    return {name: level_table(transform(design)) for name, transform in FAULTS.items()}
+
+
+def rival(design):
+    """The thesis's input followers (section 3.5) driving the ring, by equation (3.1)."""
+    spec, notes = design.spec, design.notes
+    ring_current = abs(complex(eq.ring_input_current(notes["emf"] / 4, notes["ring_r"])))
+    current = float(eq.follower_bias(notes["emf"] / 4, notes["emf"] / 4 / ring_current, spec["choices.follower_k"]))
+    strongest = max(row["total"] for row in current_table(design))
+    total = strongest + 2 * current * FAST_CURRENT_RATIO
+    spare = spec["bounds.idd_max_ma"] * 1e-3 - strongest
+    ring_r = math.inf if spare <= 0 else notes["ring_r"] * 2 * current * FAST_CURRENT_RATIO / spare
+    return {"follower_ma": current * 1e3, "pair_ma": 2 * current * 1e3, "strongest_total_ma": total * 1e3,
+            "ring_r_to_fit_ohm": ring_r}
+
+
+# limits
+
+def check_limits(design):
+    """Refuse a design whose predictions leave the aim window or pass a bound, naming the bound."""
+    spec = design.spec
+    low, high = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
+    rows = level_table(design)
+    unknown = [row for row in rows if not math.isfinite(row.pout_dbm)]
+    weakest = unknown[0] if unknown else min(rows, key=lambda row: row.pout_dbm)
+    strongest = unknown[0] if unknown else max(rows, key=lambda row: row.pout_dbm)
+    # written as "not within" so that a figure that is not a number is refused too
+    if not weakest.pout_dbm >= low:
+        raise Refused("output.below_db", f"weakest pout {weakest.pout_dbm:.2f} dBm at {weakest.corner}, "
+                      f"{weakest.fin / 1e9:g} GHz is under {low:g} dBm")
+    if not strongest.pout_dbm <= high:
+        raise Refused("output.above_db", f"strongest pout {strongest.pout_dbm:.2f} dBm at {strongest.corner}, "
+                      f"{strongest.fin / 1e9:g} GHz is over {high:g} dBm")
+    for row in current_table(design):
+        if not row["total"] * 1e3 <= spec["bounds.idd_max_ma"]:
+            raise Refused("bounds.idd_max_ma", f"{row['total'] * 1e3:.2f} mA at {row['corner']} is over "
+                          f"{spec['bounds.idd_max_ma']:g} mA")
+    for row in headroom_table(design):
+        if not row.vce <= spec["bounds.vce_max_v"]:
+            raise Refused("bounds.vce_max_v", f"{row.device} reaches VCE = {row.vce:.3f} V at {row.corner}")
+        if not row.vbc <= spec["bounds.vbc_max_v"]:
+            raise Refused("bounds.vbc_max_v", f"{row.device} reaches VBC = {row.vbc:.3f} V at {row.corner}")
+    ramp, taus, total = startup(design)
+    if not total * 1e9 <= spec["bounds.startup_ns"]:
+        raise Refused("bounds.startup_ns", f"ramp {ramp * 1e9:.1f} ns plus five bias time constants is "
+                      f"{total * 1e9:.1f} ns")
