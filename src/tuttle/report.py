@@ -1,5 +1,36 @@
 from tuttle import chain, netlist
-from tuttle.spec import headroom_corners, pout_bound
+from tuttle.devices import cmim, rppd
+from tuttle.spec import headroom_corners, pout_bound, typical
+
+# cmim devices by key; every other device of width and length is an rppd
+CAPACITORS = {"input_cap", "ring_c", "lo_cap", "if_cap", "load_cap", "coupling", "ramp_cap"}
+
+# DC current of one device, in A, from the branch currents of an operating point;
+# devices that carry no DC current, or only a base current, are left out
+DEVICE_CURRENTS = {
+    ("polyphase", "follower"): lambda point: point.follower,
+    ("polyphase", "follower_sink"): lambda point: point.follower,
+    ("doubler_core", "pair"): lambda point: point.tail,
+    ("doubler_core", "quad"): lambda point: point.tail / 2,
+    ("doubler_core", "tail"): lambda point: point.tail,
+    ("doubler_core", "tail_resistor"): lambda point: point.tail,
+    ("doubler_core", "load"): lambda point: point.tail,
+    ("output_buffer", "follower"): lambda point: point.output,
+    ("output_buffer", "sink"): lambda point: point.output,
+    ("bias_enable", "header"): lambda point: point.switched,
+    ("bias_enable", "enable_switch"): lambda point: point.reference,
+    ("bias_enable", "reference_resistor"): lambda point: point.reference,
+    ("bias_enable", "reference_diode"): lambda point: point.reference,
+    ("bias_enable", "pmos_feed"): lambda point: point.feed,
+    ("bias_enable", "pmos_diode"): lambda point: point.feed,
+    ("bias_enable", "tail_mirror"): lambda point: point.tail_reference,
+    ("bias_enable", "tail_reference"): lambda point: point.tail_reference,
+    ("bias_enable", "tail_reference_resistor"): lambda point: point.tail_reference,
+    ("bias_enable", "level_resistor"): lambda point: point.level,
+    ("bias_enable", "level_diode"): lambda point: point.level,
+    ("bias_enable", "level_offset"): lambda point: point.level,
+    ("bias_enable", "level_sink"): lambda point: point.level,
+}
 
 
 def format_value(value):
@@ -44,6 +75,46 @@ def markdown_table(header, rows):
 
 
 # sections of the tables file
+
+def device_kind(key, device):
+    if "nx" in device:
+        return "npn13G2"
+    if "m" in device:
+        return "HV MOS"
+    return "cmim" if key in CAPACITORS else "rppd"
+
+
+def device_row(cell, key, device, point):
+    """Kind, drawn size, value and DC current of one device at the operating point."""
+    kind = device_kind(key, device)
+    if kind == "npn13G2":
+        drawn = f"Nx {device['nx']}, le {device['le']:g} um"
+        if "units" in device:
+            drawn += f", {device['units']} units, {device['dummies']} dummies"
+        value = f"Nx {device['nx']}"
+    elif kind == "HV MOS":
+        drawn = f"m {device['m']}, ng {device['ng']}, W {device['w']:g} um, L {device['l']:g} um"
+        value = f"W {device['m'] * device['w']:g} um"
+    elif kind == "cmim":
+        drawn = f"{device['w']:g} um x {device['l']:g} um"
+        value = f"{cmim(device, point.corner) * 1e15:.1f} fF"
+    else:
+        drawn = f"W {device['w']:g} um, L {device['l']:g} um"
+        value = f"{rppd(device, point.corner):.1f} Ω"
+    current = DEVICE_CURRENTS.get((cell, key))
+    return [cell, key, kind, drawn, value, f"{current(point) * 1e3:.3f}" if current else ""]
+
+
+def values_section(design):
+    point = chain.currents(design, typical(design.spec))
+    rows = [device_row(cell, key, device, point) for cell in netlist.SIZED_CELLS
+            for key, device in design.values[cell].items() if isinstance(device, dict)]
+    return ["## Sized values", "",
+            "Every device of the design file with its drawn size, its resistance, capacitance, Nx or total width, "
+            "and the DC current of one device in mA (the mean for a switching quad device), at the typical corner "
+            f"(tt, typical models, {design.spec['supply.vdd_v']:g} V, 27 °C). A device without a current carries "
+            "no DC current beyond base currents.", "",
+            markdown_table(["cell", "device", "kind", "drawn", "value", "current mA"], rows)]
 
 def currents_section(design):
     currents = chain.current_table(design)
@@ -123,7 +194,7 @@ def rival_section(design):
             f"The pair fits the budget only with a ring of about {figures['ring_r_to_fit_ohm']:.0f} ohm."]
 
 
-SECTIONS = (currents_section, headroom_section, levels_section, startup_section, faults_section, rival_section)
+SECTIONS = (values_section, currents_section, headroom_section, levels_section, startup_section, faults_section, rival_section)
 
 
 def tables_text(design, spec_file):
