@@ -35,7 +35,7 @@ The other keys come from `specs/xband_source.toml`. The supply of a point is the
 
 ## Prediction and simulation
 
-The prediction is the level chain of `tuttle.size` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The simulation uses the testbench of `tuttle check`: the ATE at 0 dBm from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
+The prediction is the level chain of `tuttle.chain` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The simulation uses the testbench of `tuttle check`: the ATE at 0 dBm from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
 
 ## Results
 

@@ -2,6 +2,8 @@
 
 `tuttle size` turns a specification (`specs/xband_source.toml` by default) into every device value of xband_source and writes them to `design/xband_source.toml`, together with its tables in `design/xband_source.tables.md`. `tuttle render` renders `cells/*.spice` from the design file, and `tuttle check` simulates the rendered xband_source schematic at the five corners of the specification against the predictions of the sizer. `make run` runs the three in turn.
 
+The sizer is split by function. `tuttle.spec` reads and checks the specification and its corners, `tuttle.devices` gives kit device values at a size and corner and snaps drawn sizes to their grids, `tuttle.size` sizes each cell in one function and centres the load, `tuttle.chain` predicts the operating points, signal levels, currents, headroom and start-up at every corner, and `tuttle.report` writes the design file and its tables. The tables begin with the sized values, which give every device with its drawn size, its resistance, capacitance, Nx or total width and its DC current at the typical corner, so that RL or R_REF need not be worked back from the kit.
+
 ## Circuit
 
 The four cells and the top cell are rendered from the templates in `src/tuttle/templates/`.
@@ -24,43 +26,43 @@ When EN is low the header is off, VCC_SW is held at VSS, VBN and VTAIL are pulle
 
 Each value comes from one rule. The thesis is "Design of a Built-In Test Equipment for a X-band phased array radar system in SiGe BiCMOS technology".
 
-| Value | Rule |
-|---|---|
-| RD/2 | linear-span rule, equation (3.19), 0.35 V over 4 mA, rounded up to 100 Ω as in the thesis |
-| tail resistors | 0.3 V drop at the tail current (headroom budget, section 3.4.1) |
-| RL | first from equation (3.20), then moved until the weakest and strongest predicted pout over the corners and the band sit symmetric in the aim window (R7, R19) |
-| load shunt | 20 GHz pole with RL (section 3.4.3) |
-| ring R and C | C = 100 fF, R from equation (3.21) at the band centre |
-| input coupling and ring bias | reactance one tenth, and bias resistance ten times, the ring input impedance of equation (3.22) at the band edge |
-| base coupling and bias | coupling 20 times the base capacitance, corner 20 times below the band |
-| buffer follower current | equation (3.1) with K = 7, driving the coupling and base at the upper band edge |
-| output follower current | equation (3.1) with K = 7, driving the series resistor and the DUT half with the target mixer swing |
-| series resistors | 50 Ω − (1/gm + re) with re from the model card (R6) |
-| output coupling | reactance one tenth of the DUT load at 2·f_low |
-| follower Nx | smallest Nx whose IKF/2 carries 1.2 times the current |
-| R_REF | (VDD − VGS − switch drop)/0.2 mA at tt, VGS from the HV MOS table |
-| tail reference resistor | equation (3.36) solved for R1 at a 1:4 copy |
-| level resistors | VLO drop from the quad VBC limit at the eight headroom corners, VIF offset in the middle of the window between the transconductor VBC limit and the tail VBC limit |
-| header width | 50 mV drop at the largest switched current and on-resistance |
-| ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, and no faster than five of the longest bias time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor and the header's own gate charge |
+| Value | Rule | Function |
+|---|---|---|
+| RD/2 | linear-span rule, equation (3.19), 0.35 V over 4 mA, rounded up to a 25 Ω step, which gives 100 Ω as in the thesis | `tuttle.size.degeneration_half` |
+| tail resistors | 0.3 V drop at the current of one tail, half the tail current (headroom budget, section 3.4.1) | `tuttle.size.doubler_core` |
+| RL | first from equation (3.20), then moved until the weakest and strongest predicted pout over the corners and the band sit symmetric in the aim window (R7, R19) | `tuttle.size.first_load`, `tuttle.size.centre_load` |
+| load shunt | 20 GHz pole with RL (section 3.4.3) | `tuttle.size.doubler_core` |
+| ring R and C | C = 100 fF, R from equation (3.21) at the band centre | `tuttle.size.polyphase` |
+| input coupling and ring bias | reactance one tenth, and bias resistance ten times, the ring input impedance of equation (3.22) at the band edge | `tuttle.size.polyphase` |
+| base coupling and bias | coupling 20 times the base capacitance, corner 20 times below the band | `tuttle.size.polyphase` |
+| buffer follower current | equation (3.1) with K = 7, driving the coupling and base at the upper band edge | `tuttle.size.polyphase` |
+| output follower current | equation (3.1) with K = 7, driving the series resistor and the DUT half with the target mixer swing | `tuttle.size.output_buffer` |
+| series resistors | 50 Ω − (1/gm + re) with re from the model card (R6) | `tuttle.size.output_buffer` |
+| output coupling | reactance one tenth of the DUT load at 2·f_low | `tuttle.size.output_buffer` |
+| follower Nx | smallest Nx whose IKF/2 carries 1.2 times the current | `tuttle.size.smallest_nx` |
+| R_REF | (VDD − VGS − switch drop)/0.2 mA at tt, VGS from the HV MOS table | `tuttle.size.bias_mirrors` |
+| tail reference resistor | equation (3.36) solved for R1 at a 1:4 copy | `tuttle.size.bias_mirrors` |
+| level resistors | VLO drop from the quad VBC limit at the eight headroom corners, VIF offset in the middle of the window between the transconductor VBC limit and the tail VBC limit | `tuttle.size.level_drop` (VLO), `tuttle.size.level_offset_resistor` (VIF) |
+| header width | 50 mV drop at the largest switched current and on-resistance | `tuttle.size.header_device` |
+| ramp resistor | VCC_SW slope that keeps the buffer follower VCE under 1.5 V while the ring bias lags by its time constant, and no faster than five of the longest bias time constant, with the gate current at the header plateau charging the 2 pF Miller capacitor and the header's own gate charge | `tuttle.size.ramp` |
 
 The HV MOS figures (VGS of the unit NMOS mirror device, its drain capacitance, the on-resistance, VSG, gate charge and gate-drain charge of the header) are read from `src/tuttle/data/hv_mos.toml`, which `python -m tuttle.characterise` writes from operating-point and transient runs of the kit's models at tt, ss and ff and 0, 27 and 85 °C. The npn13G2 parameters re, nf, is, ikf, the junction capacitances, tf and the base-current terms are read by `tuttle.kit` from the model card at the device Nx, corner and temperature (R6), and the rppd and cmim values from the kit's resistor and capacitor models.
 
 ## Predictions
 
-The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz. The input network (source, termination, coupling, ring bias, ring and the four follower inputs of equation (3.2)) is solved by nodal analysis, so the termination loaded by the ring and the phase error of the ring at the band edges are included. The buffer followers see the coupling capacitor in series with the base load, in parallel with the sink drain capacitance. The Gilbert cell is solved quasi-statically over one period: the degenerated pair and each quad pair are solved with the VBE law of the model card, including high injection (IKF) and re, and the 2·fin part of the output current is taken. This reduces to equations (3.15) and (2.13) for hard switching, and the switching gain of equation (3.18) is listed beside it. The transconductor poles of equation (3.12), the load pole and the output follower with its series resistor, coupling capacitor and sink capacitance complete the chain.
+The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz (`tuttle.chain.level_table`, which calls `tuttle.chain.levels` for each corner and frequency). The input network (source, termination, coupling, ring bias, ring and the four follower inputs of equation (3.2)) is solved by nodal analysis (`tuttle.chain.ring_voltages`), so the termination loaded by the ring and the phase error of the ring at the band edges are included. The buffer followers see the coupling capacitor in series with the base load, in parallel with the sink drain capacitance (`tuttle.chain.base_network`), and their drive at the bases is given by `tuttle.chain.base_drive`. The Gilbert cell is solved quasi-statically over one period by `tuttle.chain.doubler_current`. The degenerated pair and each quad pair are solved with the VBE law of the model card, including high injection (IKF) and re, and the 2·fin part of the output current is taken. This reduces to equations (3.15) and (2.13) for hard switching, and the switching gain of equation (3.18) is listed beside it. The transconductor poles of equation (3.12), the load pole and the output follower with its series resistor, coupling capacitor and sink capacitance (`tuttle.chain.output_stage`) complete the chain.
 
-The headroom table gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants exceeds the start-up bound. A malformed specification is an error that names the key. Nothing is written in either case.
+The headroom table (`tuttle.chain.headroom_table`, one corner at a time by `tuttle.chain.headroom`) gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants (`tuttle.chain.startup`) exceeds the start-up bound. A missing VIF is refused by `tuttle.size.level_offset_resistor` while the level resistors are sized, and the other bounds by `tuttle.chain.check_limits` on the sized design. Three sizes are refused while the cells are sized: a follower current that no Nx up to 8 carries (`tuttle.size.smallest_nx`), buffer followers that leave no VCE for the VCC_SW ramp (`tuttle.size.ramp`) and a resistor shorter than 0.5 µm at 16 µm of width (`tuttle.devices.resistor`). A malformed specification is an error that names the key (`tuttle.spec.check_spec`). Nothing is written in either case.
 
-The planted faults of R9 are predicted at every corner. With the tail mirror W halved the pout falls by 0.8 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only (-22.35 dBm at commit d3ac4ff). With the ring resistance doubled no corner falls under -22 dBm (weakest -21.33 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
+The planted faults of R9 are predicted at every corner by `tuttle.chain.fault_table`, which runs the level chain on a transformed copy of the design rather than on flags inside the physics. `tuttle.chain.tail_w_halved` halves the tail mirror W in a copy of the design values, and `tuttle.chain.ppf_r_doubled` draws each ring resistor as two rppd in series. With the tail mirror W halved the pout falls by 0.8 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only (-22.35 dBm at commit d3ac4ff). With the ring resistance doubled no corner falls under -22 dBm (weakest -21.33 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
 
-The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit. It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
+The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit (`tuttle.chain.rival`). It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
 
 ## Schematic check
 
 `tuttle check` runs 15 transient simulations of the schematic (five corners, 4, 5 and 6 GHz), one ngspice process with one thread each, with the ATE and DUT of the architecture. Each run settles for 150 periods of fin and then takes two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB. The largest VCE comes from the VCE checker over every collector and emitter net of the run.
 
-The figures below were printed by `tuttle check -j 8` at commit d3ac4ff (15 runs, 38 s on 8 workers while other jobs shared the machine).
+The figures below were printed by `tuttle check -j 8` at commit d3ac4ff (15 runs, 38 s on 8 workers while other jobs shared the machine). `tuttle check -j 4` at commit a7b7cff, after the sizer was split into modules, printed the same figures, and its 15 runs wrote the same data files byte for byte.
 
 | Corner | fin (GHz) | pout predicted (dBm) | pout simulated (dBm) | conversion predicted (dB) | conversion simulated (dB) | idd predicted (mA) | idd simulated (mA) | VCE predicted (V) | VCE simulated (V) | hd1 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|
