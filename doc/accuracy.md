@@ -84,6 +84,8 @@ Largest DUT swing error: -0.33 dB at point 7.
 
 <!-- end of study table -->
 
+The study was run again at commit 7bd7885, after the sizer was split into modules (`tuttle study -j 6`, 54 s on 6 workers). Every predicted and simulated figure of its CSV file equals the table above to the printed digit.
+
 ## What limits the prediction
 
 The first run of the study (commit 49d9403, `tuttle study tests/cases/sweep30.csv -j 6`, 67 s on 6 workers) met the bar on all 30 points, but every error had the same sign. That run used the points as first generated, six of which (points 8, 12, 13, 19, 20 and 28) the rounding of commit 19f97c2 later moved by one unit of their last digit. The conversion gain was predicted 0.25 to 0.52 dB high and the DUT swing 0.52 to 0.88 dB high. The figures of that run split the error into three parts:
