@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tuttle import chain, check, measure, netlist, ngspice, report, size, targets
+from tuttle import chain, check, measure, netlist, ngspice, report, targets
 from tuttle.spec import DESIGN, SPEC, spec_corners
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -11,7 +11,7 @@ from tuttle.devices import (FAST_CURRENT_RATIO, SWITCH_L, UNIT_L, UNIT_W, base_c
                             base_collector_capacitance, beta, cap_impedance, cmim, drain_capacitance,
                             follower_input, gate_charge_per_um, hbt, header_ron_um, nmos_vgs, output_resistance,
                             parallel, rppd, vbe)
-from tuttle.spec import Refused, headroom_corners, spec_corners, typical
+from tuttle.spec import Corner, Refused, headroom_corners, spec_corners, typical
 
 
 class ModelError(Exception):
@@ -22,7 +22,7 @@ class ModelError(Exception):
 
 @dataclass
 class Currents:
-    corner: object
+    corner: Corner
     reference: float
     feed: float
     tail_reference: float
