@@ -286,21 +286,20 @@ def deck(run):
     check_run(run)
     vectors = " ".join(run.vectors)
     step = spice_number(run.step)
-    lines = [
-        ".control",
-        "set num_threads = 1",
-        "set numdgt = 10",
-        f"tran {step} {spice_number(run.stop)} {spice_number(run.start)} {step}",
-        *run.control,
-    ]
+    commands = [f"tran {step} {spice_number(run.stop)} {spice_number(run.start)} {step}", *run.control]
     if run.linearize:
-        lines.append(f"linearize {vectors}")
-    lines += [f"wrdata {data_name(run)} {vectors}", "quit", ".endc", ".end"]
+        commands.append(f"linearize {vectors}")
+    commands.append(f"wrdata {data_name(run)} {vectors}")
+    return compose(run.name, run.corner, run.seed, run.params, run.body, commands)
 
+
+def compose(name, corner, seed, params, body, commands):
+    """A deck of `body` at `corner` whose control block runs `commands` on one thread, then quits."""
+    lines = [".control", "set num_threads = 1", "set numdgt = 10", *commands, "quit", ".endc", ".end"]
     return (
-        title(run.name, run.corner, run.params)
-        + header(run.corner, run.seed, run.params)
-        + run.body.rstrip("\n")
+        title(name, corner, params)
+        + header(corner, seed, params)
+        + body.rstrip("\n")
         + "\n"
         + "\n".join(lines)
         + "\n"
@@ -462,18 +461,9 @@ def op(name, folder, body, corner, expressions, params=None, seed=1, timeout_s=D
 
     # let gives each expression a prefixed name, so no node vector is overwritten
     output = f"{name}.op"
-    lines = [".control", "set num_threads = 1", "set numdgt = 10", "op"]
-    lines += [f"let op_{key} = {expression}" for key, expression in expressions.items()]
-    lines.append("print " + " ".join(f"op_{key}" for key in expressions) + f" > {output}")
-    lines += ["quit", ".endc", ".end"]
-    text = (
-        title(name, corner, params)
-        + header(corner, seed, params)
-        + body.rstrip("\n")
-        + "\n"
-        + "\n".join(lines)
-        + "\n"
-    )
+    commands = ["op"] + [f"let op_{key} = {expression}" for key, expression in expressions.items()]
+    commands.append("print " + " ".join(f"op_{key}" for key in expressions) + f" > {output}")
+    text = compose(name, corner, seed, params, body, commands)
     folder = Path(folder)
     launch(folder, text, [output], timeout_s)
 
