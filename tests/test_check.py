@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from tuttle import chain, check, measure, netlist, ngspice, report, targets
-from tuttle.spec import DESIGN, SPEC, spec_corners
+from tuttle.spec import DESIGN, SPEC, limit_rows, spec_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
@@ -213,3 +213,116 @@ def test_commit_names_the_tree_and_marks_changed_sources(tmp_path, monkeypatch):
     assert check.commit() == head
     (tmp_path / "src" / "module.py").write_text("x = 2\n")
     assert check.commit() == f"{head} with uncommitted changes"
+
+
+# verdict against the rows of the limits file (design review R30)
+
+def full_point(corner="tt", fin=5e9, **simulated):
+    figures = {"pout_dbm": -18.0, "gain_db": -18.0, "conversion_db": -3.0, "mixer_vpp": 200.0, "dut_vpp": 80.0,
+               "if_vpp": 300.0, "hd1_dbc": 60.0, "hd3_dbc": 40.0, "idd_ma": 20.0, "vce_max_v": 1.2,
+               "vce_device": "xdut.xcore.xq7"}
+    return check.Point(corner, fin, dict(figures), {**figures, **simulated}, None, 1.0)
+
+
+def every_point(**simulated):
+    return [full_point(corner, fin, **simulated) for corner in CORNERS for fin in FINS]
+
+
+@pytest.fixture(scope="module")
+def rows(spec):
+    return limit_rows(spec)
+
+
+@pytest.mark.parametrize("idd, status", [(24.99, 0), (25.01, 1)])
+def test_check_exits_on_a_simulated_row_that_is_missed(monkeypatch, capsys, rows, idd, status):
+    monkeypatch.setattr(check, "check", lambda *args, **kwargs: every_point(idd_ma=idd))
+    assert check.main([]) == status
+    lines = capsys.readouterr().out.splitlines()
+    last = lines[-len(rows):]
+    assert [line.split()[0] for line in last] == list(rows)
+    ion = last[list(rows).index("ion")]
+    assert ion.split()[-1] == ("pass" if status == 0 else "fail")
+    assert f"worst {idd:g} mA at tt, 4 GHz" in ion
+
+
+def test_aim_misses_do_not_set_the_exit_status(monkeypatch, capsys):
+    monkeypatch.setattr(check, "check", lambda *args, **kwargs: every_point(pout_dbm=-21.5))
+    assert check.main([]) == 0
+    text = capsys.readouterr().out
+    assert "misses of the sizer's aims, which do not set the exit status:" in text
+    assert "verdict against signoff/xband_source.limits.toml: 5 of 5 simulated rows met" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_verdict_takes_the_weakest_corner_in_either_order(rows, order):
+    points = [full_point("slow_hot", 6e9, pout_dbm=-21.9), full_point("fast_cold", 6e9, pout_dbm=-22.1)]
+    for fin in (4e9, 5e9):
+        points.append(full_point("tt", fin))
+    ordered = [points[order[0]], points[order[1]]] + points[2:]
+    result = check.judge(rows["pout"], ordered)
+    assert (result.status, result.text) == ("fail", "worst -22.1 dBm at fast_cold, 6 GHz")
+    points[1].simulated["pout_dbm"] = -21.95
+    ordered = [points[order[0]], points[order[1]]] + points[2:]
+    result = check.judge(rows["pout"], ordered)
+    assert (result.status, result.text) == ("pass", "worst -21.95 dBm at fast_cold, 6 GHz")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_verdict_takes_the_largest_current_in_either_order(rows, order):
+    points = every_point()
+    points[3].simulated["idd_ma"], points[13].simulated["idd_ma"] = 24.5, 24.7
+    if order == (1, 0):
+        points.reverse()
+    result = check.judge(rows["ion"], points)
+    assert (result.status, result.text) == ("pass", "worst 24.7 mA at fast_cold, 5 GHz")
+
+
+def test_a_value_that_is_not_a_number_fails_its_row(rows):
+    points = every_point()
+    points[7].simulated["hd1_dbc"] = math.nan
+    result = check.judge(rows["hd1"], points)
+    assert result.status == "fail" and "at slow_cold, 5 GHz" in result.text
+
+
+def test_a_failed_run_leaves_its_rows_not_judged(rows):
+    points = every_point()
+    points[4] = check.Point("slow_hot", 5e9, points[4].predicted, None, "no data", 0.0)
+    items = check.verdict(points, rows)
+    judged = {item.row.name: item for item in items}
+    assert judged["pout"].status == "not judged" and "slow_hot, 5 GHz failed" in judged["pout"].text
+    assert judged["pout"].gates and not judged["hd3"].gates
+
+
+def test_a_row_at_a_fin_without_a_run_is_not_judged(rows):
+    points = [point for point in every_point() if point.fin != 6e9]
+    result = check.judge(rows["vce_on"], points)
+    assert (result.status, result.text) == ("not judged", "no run at 6 GHz")
+
+
+def test_rows_that_the_check_does_not_simulate_name_their_bench(rows):
+    items = {item.row.name: item for item in check.verdict(every_point(), rows)}
+    assert items["s11"].text == "judged by the sp bench" and not items["s11"].gates
+    assert items["t_on"].text == "judged by the startup bench"
+    assert items["ioff"].text == "judged by the ioff bench"
+    assert items["hd1_mc"].text == "40 mismatch samples, judged by the tran bench"
+    assert items["area"].text == "judged by the layout of xband_source"
+    assert items["hd3"].status == "pass" and items["hd3"].row.stretch
+    assert [name for name, item in items.items() if item.status in ("pass", "fail")] == [
+        "pout", "gain", "hd1", "ion", "vce_on", "hd3"]
+
+
+def test_a_stretch_row_that_is_missed_does_not_gate(rows):
+    items = {item.row.name: item for item in check.verdict(every_point(hd3_dbc=25.0), rows)}
+    assert items["hd3"].status == "fail" and not items["hd3"].gates
+
+
+@pytest.mark.parametrize("name", check.NEEDED)
+def test_a_limits_file_without_a_needed_row_is_an_error(monkeypatch, tmp_path, capsys, name):
+    text = (ROOT / "signoff" / "xband_source.limits.toml").read_text()
+    (tmp_path / "limits.toml").write_text(text.replace(f'name = "{name}"\n', f'name = "{name}_old"\n', 1))
+    spec_text = (ROOT / SPEC).read_text().replace('limits = "signoff/xband_source.limits.toml"',
+                                                  f'limits = "{tmp_path / "limits.toml"}"')
+    (tmp_path / "spec.toml").write_text(spec_text)
+    monkeypatch.setattr(check, "check", lambda *args, **kwargs: pytest.fail("the check ran"))
+    assert check.main(["--spec", str(tmp_path / "spec.toml")]) == 2
+    assert f"no {name} row, which the sizer and tuttle check need" in capsys.readouterr().err

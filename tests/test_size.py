@@ -11,7 +11,7 @@ import pytest
 
 from tuttle import equations as eq
 from tuttle import chain, devices, kit, netlist, report, size, vce
-from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Corner, Refused, SpecError, check_spec, headroom_corners, pout_bound,
+from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Corner, Refused, SpecError, check_spec, headroom_corners, limit_row, limit_rows,
                          spec_corners)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -546,11 +546,29 @@ def test_committed_design_is_the_sizing_of_the_default_specification(design):
     assert tables.read_text() == report.tables_text(design, SPEC)
 
 
-def test_limits_file_without_a_pout_bound_is_an_error(tmp_path, spec):
+def test_limits_row_without_a_bound_is_an_error(tmp_path, spec):
     limits = (ROOT / "signoff" / "xband_source.limits.toml").read_text().replace("min = -22\n", "", 1)
     (tmp_path / "limits.toml").write_text(limits)
+    with pytest.raises(SpecError, match="row pout needs one numeric min or max"):
+        limit_rows({**spec, "limits": str(tmp_path / "limits.toml")})
+
+
+def test_limits_file_without_the_pout_row_is_an_error(tmp_path, spec):
+    limits = (ROOT / "signoff" / "xband_source.limits.toml").read_text().replace('name = "pout"', 'name = "pout_dut"')
+    (tmp_path / "limits.toml").write_text(limits)
+    other = {**spec, "limits": str(tmp_path / "limits.toml")}
     with pytest.raises(SpecError, match="no pout row"):
-        pout_bound({**spec, "limits": str(tmp_path / "limits.toml")})
+        limit_row(limit_rows(other), "pout", other)
+
+
+def test_limits_rows_carry_bound_sense_and_conditions(spec):
+    rows = limit_rows(spec)
+    assert list(rows)[:5] == ["pout", "gain", "hd1", "hd1_mc", "ion"]
+    assert (rows["pout"].sense, rows["pout"].bound, rows["pout"].at) == ("min", -22.0, {"fin": [4e9, 5e9, 6e9]})
+    assert (rows["ion"].sense, rows["ion"].bound, rows["ion"].unit) == ("max", 25.0, "mA")
+    assert rows["hd1_mc"].samples == 40 and rows["hd3"].stretch and not rows["pout"].stretch
+    assert rows["ion"].met(24.99) and not rows["ion"].met(25.01) and not rows["ion"].met(math.nan)
+    assert rows["pout"].met(-21.99) and not rows["pout"].met(-22.01) and not rows["pout"].met(math.nan)
 
 
 # ngspice 45 run of tests/cases/equations/npn13g2_follower_zin_typ_27c.sp: Ic = 5.039 mA,

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from tuttle import chain, measure, netlist, ngspice, report, size, targets, vce
 from tuttle.measure import POINTS_PER_PERIOD, WINDOW_PERIODS
-from tuttle.spec import DESIGN, SPEC, Refused, SpecError, load_spec, project_path, spec_corners
+from tuttle.spec import (DESIGN, SPEC, Refused, SpecError, limit_row, limit_rows, load_spec, project_path,
+                         spec_corners)
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "check"
@@ -109,6 +110,7 @@ def figures(result, design, fin):
         "dut_vpp": 2 * second * 1e3,
         "if_vpp": 2 * if_first * 1e3,
         "hd1_dbc": 20 * math.log10(second / abs(settled.tones[1])),
+        "hd3_dbc": 20 * math.log10(second / abs(settled.tones[3])),
         "idd_ma": measure.mean_current(times[later], result["i(vdd)"][later], fin, WINDOW_PERIODS) * 1e3,
         "vce_max_v": largest.vce,
         "vce_device": largest.device.name,
@@ -209,6 +211,78 @@ def misses(points, spec):
     return found
 
 
+# rows of the limits file that a run of this check gives, by figure
+JUDGED = {"tran.pout_dbm": "pout_dbm", "tran.gain_db": "gain_db", "tran.hd1_dbc": "hd1_dbc",
+          "tran.hd3_dbc": "hd3_dbc", "tran.idd_ma": "idd_ma", "tran.vce_max_v": "vce_max_v"}
+NEEDED = ("pout", "gain", "hd1", "ion", "vce_on")
+
+
+@dataclass
+class Verdict:
+    row: object
+    status: str
+    text: str
+
+    @property
+    def gates(self):
+        """A binding row that this check simulates and does not find met."""
+        return not self.row.stretch and self.status in ("fail", "not judged")
+
+
+def row_fins(row):
+    fins = row.at.get("fin", [])
+    return [float(fin) for fin in (fins if isinstance(fins, list) else [fins])]
+
+
+def judge(row, points):
+    """The verdict of one row over the points at its fins, from its worst simulated value."""
+    if row.samples is not None:
+        return Verdict(row, "not simulated", f"{row.samples} mismatch samples, judged by the "
+                       f"{row.figure.split('.')[0]} bench")
+    if row.figure not in JUDGED:
+        bench = row.figure.split(".")[0]
+        where = "the layout of xband_source" if bench == "xband_source" else f"the {bench} bench"
+        return Verdict(row, "not simulated", f"judged by {where}")
+    other = sorted(set(row.at) - {"fin"})
+    if other:
+        return Verdict(row, "not judged", f"the check runs no condition {other[0]}")
+    fins = row_fins(row)
+    found = [point for point in points if not fins or any(math.isclose(point.fin, fin) for fin in fins)]
+    missing = [fin for fin in fins if not any(math.isclose(point.fin, fin) for point in points)]
+    if missing:
+        return Verdict(row, "not judged", f"no run at {missing[0] / 1e9:g} GHz")
+    failed = [point for point in found if point.simulated is None]
+    if failed:
+        return Verdict(row, "not judged", f"the run at {failed[0].corner}, {failed[0].fin / 1e9:g} GHz failed")
+    key = JUDGED[row.figure]
+    worst = max(found, key=lambda point: badness(row, point.simulated[key]))
+    value = worst.simulated[key]
+    return Verdict(row, "pass" if row.met(value) else "fail",
+                   f"worst {value:.4g} {row.unit} at {worst.corner}, {worst.fin / 1e9:g} GHz")
+
+
+def badness(row, value):
+    """How far a value sits towards missing the row; a value that is not a number is the worst."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+        return math.inf
+    return -value if row.sense == "min" else value
+
+
+def verdict(points, rows):
+    return [judge(row, points) for row in rows.values()]
+
+
+def verdict_lines(verdicts):
+    width = max(len(item.row.name) for item in verdicts)
+    lines = []
+    for item in verdicts:
+        sense = ">=" if item.row.sense == "min" else "<="
+        limit = f"{sense} {item.row.bound:g} {item.row.unit}"
+        status = f"{item.status} (stretch, gates nothing)" if item.row.stretch else item.status
+        lines.append(f"{item.row.name:<{width}}  {limit:<12}  {item.text:<48}  {status}")
+    return lines
+
+
 def commit():
     """The commit of the tree that ran, marked when its sources differ from it."""
     try:
@@ -232,6 +306,9 @@ def main(argv=None):
 
     try:
         spec = load_spec(project_path(args.spec))
+        rows = limit_rows(spec)
+        for name in NEEDED:
+            limit_row(rows, name, spec)
         design = size.size(spec)
         if (ROOT / DESIGN).read_text() != report.design_text(design, args.spec):
             raise SpecError(f"{DESIGN} does not hold the sizing of {args.spec}; run tuttle size first")
@@ -247,14 +324,18 @@ def main(argv=None):
     print("\n".join(table_lines(points)))
     found = misses(points, spec)
     print()
-    if found:
-        print("misses:")
-        for line in found:
-            print(f"  {line}")
-    else:
-        print("misses: none")
-    failed = [point for point in points if point.simulated is None]
-    return 1 if failed else 0
+    print("misses of the sizer's aims, which do not set the exit status:" if found else "misses of the sizer's aims: none")
+    for line in found:
+        print(f"  {line}")
+
+    verdicts = verdict(points, rows)
+    gating = [item for item in verdicts if item.gates]
+    simulated = [item for item in verdicts if item.status != "not simulated" and not item.row.stretch]
+    print()
+    print(f"verdict against {spec['limits']}: {len(simulated) - len(gating)} of {len(simulated)} simulated rows "
+          f"met, {len(verdicts) - len(simulated)} rows judged elsewhere or stretch")
+    print("\n".join(verdict_lines(verdicts)))
+    return 1 if gating else 0
 
 
 if __name__ == "__main__":

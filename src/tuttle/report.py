@@ -1,6 +1,6 @@
 from tuttle import chain, netlist
 from tuttle.devices import cmim, rppd
-from tuttle.spec import headroom_corners, pout_bound, typical
+from tuttle.spec import headroom_corners, limit_row, limit_rows, typical
 
 # cmim devices by key; every other device of width and length is an rppd
 CAPACITORS = {"input_cap", "ring_c", "lo_cap", "if_cap", "load_cap", "coupling", "ramp_cap"}
@@ -166,7 +166,7 @@ def startup_section(design):
 
 
 def faults_section(design):
-    bound = pout_bound(design.spec)
+    bound = limit_row(limit_rows(design.spec), "pout", design.spec).bound
     faults = chain.fault_table(design)
     names = list(faults)
     rows = [[row.corner, f"{row.fin / 1e9:g}", f"{row.pout_dbm:.2f}"]

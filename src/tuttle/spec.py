@@ -150,15 +150,53 @@ def spec_corners(spec):
     return [corner_of(corner, limits) for corner in table.values()]
 
 
-def pout_bound(spec):
-    """The lower bound of the pout row of the limits file, in dBm."""
+@dataclass(frozen=True)
+class LimitRow:
+    """One row of the limits file: its figure, bound and conditions."""
+    name: str
+    figure: str
+    sense: str
+    bound: float
+    unit: str
+    stretch: bool
+    samples: int | None
+    at: dict
+
+    def met(self, value):
+        """Whether `value` meets the row, written so that a value that is not a number misses it."""
+        return value >= self.bound if self.sense == "min" else value <= self.bound
+
+
+def limit_rows(spec):
+    """The rows of the limits file of `spec` by name, in the order of the file."""
     path = ROOT / spec["limits"]
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    found = [row.get("min") for row in rows if row.get("name") == "pout"]
-    if len(found) != 1 or not isinstance(found[0], (int, float)):
-        raise SpecError(f"{path}: no pout row with a lower bound")
-    return float(found[0])
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not a TOML file ({error})") from None
+    rows = {}
+    for entry in table.get("spec", []):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or name in rows:
+            raise SpecError(f"{path}: a row without a name of its own ({entry!r})")
+        senses = [sense for sense in ("min", "max") if sense in entry]
+        bound = entry.get(senses[0]) if len(senses) == 1 else None
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+            raise SpecError(f"{path}: row {name} needs one numeric min or max")
+        if not isinstance(entry.get("figure"), str) or not isinstance(entry.get("at", {}), dict):
+            raise SpecError(f"{path}: row {name} needs a figure and a table of conditions")
+        rows[name] = LimitRow(name, entry["figure"], senses[0], float(bound), str(entry.get("unit", "")),
+                              bool(entry.get("stretch", False)), entry.get("samples"), dict(entry.get("at", {})))
+    return rows
+
+
+def limit_row(rows, name, spec):
+    if name not in rows:
+        raise SpecError(f"{ROOT / spec['limits']}: no {name} row, which the sizer and tuttle check need")
+    return rows[name]
 
 
 def headroom_corners(spec):
