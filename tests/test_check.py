@@ -23,7 +23,7 @@ def predicted(design):
 
 def point(pout=-18.0, idd=20.0, vce=1.2, predicted_pout=None, corner="tt", fin=5e9):
     predicted = {"pout_dbm": pout if predicted_pout is None else predicted_pout, "gain_db": pout,
-                 "conversion_db": -3.0, "mixer_vpp": 200.0, "idd_ma": idd, "vce_max_v": 1.2}
+                 "conversion_db": -3.0, "mixer_vpp": 200.0, "lo_dbm": -3.0, "idd_ma": idd, "vce_max_v": 1.2}
     simulated = dict(predicted, pout_dbm=pout, idd_ma=idd, vce_max_v=vce, vce_device="xdut.xcore.xq7",
                      hd1_dbc=40.0)
     return check.Point(corner, fin, predicted, simulated, None, 1.0)
@@ -125,9 +125,16 @@ def test_predictions_carry_the_sizer_tables(design, predicted):
 def test_testbench_source_gives_the_available_power(design):
     text = check.testbench(design, 5e9)
     expression = re.search(r"\.param emf = '([^']*)'", text).group(1)
-    per_side = eval(expression.replace("pin_dbm", "0.0"), {"__builtins__": {}, "sqrt": math.sqrt})
-    assert 2 * per_side == pytest.approx(targets.source_emf(0.0, 100.0), rel=1e-12)
+    per_side = eval(expression.replace("drive_dbm", "-3.0"), {"__builtins__": {}, "sqrt": math.sqrt})
+    assert 2 * per_side == pytest.approx(targets.source_emf(-3.0, 100.0), rel=1e-12)
     assert "RSP sp inp 50.0" in text and "RLP outp 0 50.0" in text
+
+
+def test_runs_drive_at_the_stated_ate_level(tmp_path, design):
+    run = check.tran_run("tt_5GHz", tmp_path, design, check.cells_text(ROOT / "cells"),
+                         ngspice.corners(ROOT / design.spec["limits"])["tt"], 5e9)
+    assert run.params == {"drive_dbm": design.notes["drive_dbm"]}
+    assert design.notes["drive_dbm"] < design.spec["source.pin_dbm"]
 
 
 @pytest.fixture
@@ -219,7 +226,7 @@ def test_commit_names_the_tree_and_marks_changed_sources(tmp_path, monkeypatch):
 
 def full_point(corner="tt", fin=5e9, **simulated):
     figures = {"pout_dbm": -18.0, "gain_db": -18.0, "conversion_db": -3.0, "mixer_vpp": 200.0, "dut_vpp": 80.0,
-               "if_vpp": 300.0, "hd1_dbc": 60.0, "hd3_dbc": 40.0, "idd_ma": 20.0, "vce_max_v": 1.2,
+               "if_vpp": 300.0, "lo_dbm": -3.0, "hd1_dbc": 60.0, "hd3_dbc": 40.0, "idd_ma": 20.0, "vce_max_v": 1.2,
                "vce_device": "xdut.xcore.xq7"}
     return check.Point(corner, fin, dict(figures), {**figures, **simulated}, None, 1.0)
 

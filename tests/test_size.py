@@ -166,7 +166,7 @@ REFUSED = [
     pytest.param([("vce_max_v = 1.5", "vce_max_v = 1.0")], {"bounds.vce_max_v"}, id="vce"),
     pytest.param([("below_db = 1.0", "below_db = 0.5"), ("above_db = 4.0", "above_db = 0.5")],
                  {"output.below_db", "output.above_db"}, id="window"),
-    pytest.param([("vbc_max_v = 0.3", "vbc_max_v = 0.2")], {"bounds.vbc_max_v"}, id="vbc"),
+    pytest.param([("vbc_max_v = 0.3", "vbc_max_v = 0.15")], {"bounds.vbc_max_v"}, id="vbc"),
 ]
 
 
@@ -303,13 +303,109 @@ def test_levels_sit_in_the_aim_window(levels):
     assert max(row.pout_dbm for row in levels) <= -16.0
 
 
-def test_gain_is_pout_over_the_input_power(spec, levels):
+def test_gain_is_pout_over_the_ate_drive(spec, design, levels):
     for row in levels:
-        assert row.gain_db == pytest.approx(row.pout_dbm - spec["source.pin_dbm"], abs=1e-12)
+        assert row.gain_db == pytest.approx(row.pout_dbm - design.notes["drive_dbm"], abs=1e-12)
 
-    # the default drive is 0 dBm, so a second drive tells pout - pin from pout + pin
-    for row in chain.level_table(size.size({**spec, "source.pin_dbm": 1.0})):
-        assert row.gain_db == pytest.approx(row.pout_dbm - 1.0, abs=1e-12)
+    # a second LO target moves the drive, so pout - drive is told from pout - pin_dbm
+    other = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 1.0})
+    assert other.notes["drive_dbm"] < spec["source.pin_dbm"] - 0.5
+    for row in chain.level_table(other):
+        assert row.gain_db == pytest.approx(row.pout_dbm - other.notes["drive_dbm"], abs=1e-12)
+
+
+# LO target (design review R29 and R32)
+
+def weakest_lo_dbm(design):
+    return 10 * math.log10(min(row.lo for row in chain.level_table(design)) ** 2 / (2 * 100.0) / 1e-3)
+
+
+def test_lo_level_sets_the_ate_drive(spec, design):
+    assert weakest_lo_dbm(design) == pytest.approx(spec["lo.level_dbm"], abs=0.02)
+    lower = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 2.0})
+    assert weakest_lo_dbm(lower) == pytest.approx(spec["lo.level_dbm"] - 2.0, abs=0.02)
+    assert lower.notes["drive_dbm"] == pytest.approx(design.notes["drive_dbm"] - 2.0, abs=0.1)
+    assert report.design_text(lower, SPEC) != report.design_text(design, SPEC)
+    assert f"drive_dbm = {lower.notes['drive_dbm']:g}" in report.design_text(lower, SPEC).splitlines()
+
+
+def test_lo_target_beyond_the_ate_is_refused_with_both_figures(tmp_path, capsys):
+    spec_file = variant(tmp_path, ("level_dbm = -3.6", "level_dbm = -1.0"))
+    design_file, tables_file = outputs(tmp_path)
+    assert size.main([str(spec_file), "-o", str(design_file), "-q"]) == 1
+    error = capsys.readouterr().err
+    assert re.search(r"source\.pin_dbm: the LO target of -1 dBm at the quad bases needs 2\.\d\d dBm from the ATE "
+                     r"at fast_hot, 6 GHz, more than pin_dbm = 0 dBm", error), error
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_lo_target_just_inside_the_ate_is_sized(spec, design):
+    drive = design.notes["drive_dbm"]
+    assert size.size({**spec, "source.pin_dbm": drive}).notes["drive_dbm"] == drive
+    with pytest.raises(Refused) as refusal:
+        size.size({**spec, "source.pin_dbm": drive - 0.01})
+    assert refusal.value.bound == "source.pin_dbm"
+
+
+def test_a_larger_drive_takes_a_smaller_tail_drop(monkeypatch, spec, design):
+    assert design.notes["tail_drop"] == size.TAIL_DROPS_V[0]
+    driven = {**spec, "lo.level_dbm": 0.2, "source.pin_dbm": 5.0}
+    lowered = size.size(driven)
+    assert lowered.notes["tail_drop"] == 0.25
+    tail = lowered.values["doubler_core"]["tail_resistor"]
+    half = spec["choices.tail_current_ma"] * 1e-3 / 2
+    assert kit.rppd_ohm(tail["w"], tail["l"]) * half == pytest.approx(0.25, rel=0.01)
+    low, high = lowered.notes["level_window"]
+    assert low <= high
+
+    monkeypatch.setattr(size, "TAIL_DROPS_V", (0.3,))
+    with pytest.raises(Refused) as refusal:
+        size.size(driven)
+    assert refusal.value.bound == "bounds.vbc_max_v" and "with 0.3 V across the tail resistors" in str(refusal.value)
+
+
+# a value of each key that must change the design file or be refused
+ACTING = {
+    "source.pin_dbm": -1.0,
+    "source.band_ghz": [4.2, 6.0],
+    "source.source_ohm": 90.0,
+    "output.pout_dbm": -19.5,
+    "output.load_ohm": 110.0,
+    "output.matching_loss_db": 5.5,
+    "output.below_db": 1.5,
+    "output.above_db": 3.5,
+    "lo.level_dbm": -4.0,
+    "supply.vdd_v": 3.25,
+    "supply.tolerance": 0.1,
+    "supply.temp_c": [0.0, 95.0],
+    "bounds.idd_max_ma": 20.0,
+    "bounds.vce_max_v": 1.3,
+    "bounds.vbc_max_v": 0.25,
+    "bounds.startup_ns": 60.0,
+    "bounds.header_drop_v": 0.06,
+    "choices.tail_current_ma": 3.8,
+    "choices.degeneration_span_v": 0.45,
+    "choices.load_pole_ghz": 25.0,
+    "choices.ring_c_ff": 120.0,
+    "choices.follower_k": 6.0,
+}
+
+
+def test_every_key_of_the_specification_acts(tmp_path, spec, design):
+    limits = (ROOT / spec["limits"]).read_text().replace("temp = 85\n", "temp = 50\n", 1)
+    (tmp_path / "limits.toml").write_text(limits)
+    changes = {**ACTING, "limits": str(tmp_path / "limits.toml")}
+    assert set(changes) == set(SPEC_KEYS)
+    idle = []
+    for key, value in changes.items():
+        try:
+            changed = size.size({**spec, key: value})
+            chain.check_limits(changed)
+        except Refused:
+            continue
+        if report.design_text(changed, SPEC) == report.design_text(design, SPEC):
+            idle.append(key)
+    assert idle == []
 
 
 def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):

@@ -389,7 +389,8 @@ def test_point_spec_sets_output_lo_load_and_band(base, rows):
     assert spec["lo.level_dbm"] == 0.05
     assert spec["output.load_ohm"] == 109.5
     assert spec["source.band_ghz"] == pytest.approx([4.103, 6.103], abs=1e-12)
-    changed = {"output.pout_dbm", "lo.level_dbm", "output.load_ohm", "source.band_ghz"}
+    assert spec["source.pin_dbm"] == study.STUDY_PIN_DBM
+    changed = {"output.pout_dbm", "lo.level_dbm", "output.load_ohm", "source.band_ghz", "source.pin_dbm"}
     assert {key: value for key, value in spec.items() if key not in changed} == {
         key: value for key, value in base.items() if key not in changed}
     assert base["source.band_ghz"] == [4.0, 6.0]

@@ -295,9 +295,25 @@ def levels(design, point, fin):
     return Levels(
         corner=corner.name, fin=fin, input=abs(ring["inp"] - ring["inn"]), ring=abs(ring["p0"]), lo=abs(lo),
         if_=abs(if_), dphi=math.degrees(dphi), gm=second / abs(if_), switching=switching, mixer=mixer,
-        pout_dbm=pout, gain_db=pout - spec["source.pin_dbm"], mixer_vpp=2 * mixer, dut_vpp=2 * dut,
+        pout_dbm=pout, gain_db=pout - design.notes["drive_dbm"], mixer_vpp=2 * mixer, dut_vpp=2 * dut,
         idd_ma=point.supply * 1e3, out_amplitude=(mixer + dc_offset) / 2, emitter_amplitude=emitter_amplitude,
     )
+
+
+def lo_table(design):
+    """Corner, fin and differential LO amplitude at the quad bases, for every corner and fin.
+
+    Only the input network, the buffer followers and the base coupling take part, so the
+    mirrors of bias_enable are the only part of that cell that the design needs.
+    """
+    rows = []
+    for corner in spec_corners(design.spec):
+        point = currents(design, corner)
+        for fin in check_fins(design):
+            bases = base_network(design, point, fin)
+            lo, _ = base_drive(design, point, fin, ring_voltages(design, point, fin, bases), bases)
+            rows.append((corner.name, fin, abs(lo)))
+    return rows
 
 
 def check_fins(design):

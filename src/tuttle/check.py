@@ -18,15 +18,19 @@ FOLDER = ROOT / "build" / "check"
 # settles for SETTLE_PERIODS of fin (30 ns at 5 GHz) before two coherent windows of
 # measure.WINDOW_PERIODS, whose 2*fin power must agree or the run fails as unsettled
 SETTLE_PERIODS = 150
+
+# the LO level at the quad bases is taken on 100 ohm differential, as in the specification
+LO_OHM = 100.0
 RAMP_PERIODS = 4
 TIMEOUT_S = 600.0
 
-OUTPUTS = ("v(outp)", "v(outn)", "i(vdd)", "v(xdut.moutp)", "v(xdut.moutn)", "v(xdut.ifp)", "v(xdut.ifn)")
+OUTPUTS = ("v(outp)", "v(outn)", "i(vdd)", "v(xdut.moutp)", "v(xdut.moutn)", "v(xdut.ifp)", "v(xdut.ifn)",
+           "v(xdut.lop)", "v(xdut.lon)")
 
 TESTBENCH = """\
-* ATE: two antiphase 50 ohm sources whose available differential power is pin_dbm
+* ATE: two antiphase 50 ohm sources whose available differential power is drive_dbm
 .param fin = {fin}
-.param emf = 'sqrt(8*{source_ohm}*1e-3*10**(pin_dbm/10))/2'
+.param emf = 'sqrt(8*{source_ohm}*1e-3*10**(drive_dbm/10))/2'
 VDD vdd 0 {{vdd}}
 VEN en 0 {{vdd}}
 BSP sp 0 V = 'emf*min(1, time/({ramp}/fin))*sin(2*pi*fin*time)'
@@ -71,7 +75,7 @@ def tran_run(name, folder, design, body_cells, corner, fin):
     return ngspice.Run(
         name=name, folder=Path(folder), body=body, corner=corner,
         stop=(SETTLE_PERIODS + 2 * WINDOW_PERIODS) / fin, step=1 / fin / POINTS_PER_PERIOD, vectors=list(OUTPUTS),
-        params={"pin_dbm": design.spec["source.pin_dbm"]},
+        params={"drive_dbm": design.notes["drive_dbm"]},
         control=["write vce.raw " + " ".join(f"v({net})" for net in nets)],
     )
 
@@ -93,22 +97,25 @@ def figures(result, design, fin):
     output = result["v(outp)"] - result["v(outn)"]
     mixer = result["v(xdut.moutp)"] - result["v(xdut.moutn)"]
     drive = result["v(xdut.ifp)"] - result["v(xdut.ifn)"]
+    lo = result["v(xdut.lop)"] - result["v(xdut.lon)"]
     settled = measure.settled_tones(times, output, fin, WINDOW_PERIODS, (1, 2, 3))
     later = slice(len(times) - WINDOW_PERIODS * POINTS_PER_PERIOD, len(times))
     second = abs(settled.tones[2])
     mixer_second = abs(measure.tone(times[later], mixer[later], fin, WINDOW_PERIODS, 2))
     if_first = abs(measure.tone(times[later], drive[later], fin, WINDOW_PERIODS, 1))
+    lo_first = abs(measure.tone(times[later], lo[later], fin, WINDOW_PERIODS, 1))
     pout = measure.power_dbm(second, design.spec["output.load_ohm"])
     raw_times, voltages = vce.read_raw(Path(result.run.folder) / "vce.raw")
     body = result.run.body
     largest = vce.largest_vce(vce.devices(body), raw_times, voltages)
     return {
         "pout_dbm": pout,
-        "gain_db": pout - design.spec["source.pin_dbm"],
+        "gain_db": pout - design.notes["drive_dbm"],
         "conversion_db": 20 * math.log10(mixer_second / if_first),
         "mixer_vpp": 2 * mixer_second * 1e3,
         "dut_vpp": 2 * second * 1e3,
         "if_vpp": 2 * if_first * 1e3,
+        "lo_dbm": measure.power_dbm(lo_first, LO_OHM),
         "hd1_dbc": 20 * math.log10(second / abs(settled.tones[1])),
         "hd3_dbc": 20 * math.log10(second / abs(settled.tones[3])),
         "idd_ma": measure.mean_current(times[later], result["i(vdd)"][later], fin, WINDOW_PERIODS) * 1e3,
@@ -128,6 +135,7 @@ def predictions(design):
             "gain_db": row.gain_db,
             "conversion_db": 20 * math.log10(row.mixer / row.if_),
             "mixer_vpp": row.mixer_vpp * 1e3,
+            "lo_dbm": report.level_dbm(row.lo, LO_OHM),
             "idd_ma": row.idd_ma,
             "vce_max_v": vce_by_corner[row.corner],
         }
@@ -162,6 +170,7 @@ def check(design, cells_folder, folder=FOLDER, workers=None):
 
 FIGURES = (
     ("pout_dbm", "pout dBm", "{:.2f}"),
+    ("lo_dbm", "LO dBm", "{:.2f}"),
     ("conversion_db", "conversion dB", "{:.2f}"),
     ("mixer_vpp", "mixer mVpp", "{:.1f}"),
     ("idd_ma", "idd mA", "{:.2f}"),

@@ -39,14 +39,23 @@ CORNER_RATIO = 20.0
 RAMP_CAP = 2e-12
 RAMP_SPAN = 0.8
 
-# drops and margins of the headroom plan, in V
-TAIL_DROP_V = 0.3
+# drops and margins of the headroom plan, in V; the tail resistors take the first drop of
+# TAIL_DROPS_V for which a VIF keeps the pair and the tails within their VBC bound
+TAIL_DROPS_V = (0.3, 0.25, 0.2, 0.15)
 HEADROOM_MARGIN_V = 0.05
 DEGENERATION_STEP = 25.0
 
 # steps of the load centring, and the shift in dB under which it stops
 CENTRING_STEPS = 6
 CENTRING_DB = 0.01
+
+# steps of the ATE drive search; the drive is stated to 0.01 dB so that the design file
+# does not move with rounding noise
+DRIVE_STEPS = 8
+DRIVE_DECIMALS = 2
+
+# first guess of the loss from the ATE to the quad bases through a matched input network
+NETWORK_LOSS_DB = 3.0
 
 
 @dataclass
@@ -58,30 +67,85 @@ class Design:
 
 def size(spec):
     """Device values of every cell for a checked specification."""
-    return centre_load(spec, aims(spec))
+    notes = ate_drive(spec, aims(spec))
+    for drop in TAIL_DROPS_V:
+        try:
+            return centre_load(spec, {**notes, "tail_drop": drop})
+        except Refused as refusal:
+            # a larger drive swings the IF bases further, which closes the VIF window
+            if refusal.bound != "bounds.vbc_max_v" or drop == TAIL_DROPS_V[-1]:
+                raise
 
 
 def aims(spec):
-    """The band, the ATE EMF and the mixer and LO levels that the cells are sized for."""
+    """The band, the mixer and LO levels that the cells are sized for, and a first ATE drive."""
     f_low, f_high = (value * 1e9 for value in spec["source.band_ghz"])
     return {
         "f_low": f_low, "f_high": f_high, "f_centre": math.sqrt(f_low * f_high),
-        "emf": targets.source_emf(spec["source.pin_dbm"], spec["source.source_ohm"]),
+        **drive_notes(spec, spec["lo.level_dbm"] + NETWORK_LOSS_DB),
+        "tail_drop": TAIL_DROPS_V[0],
         "mixer_vpp": targets.mixer_vpp(spec["output.pout_dbm"], spec["output.load_ohm"],
                                        spec["output.matching_loss_db"]),
         "lo_amplitude": targets.lo_amplitude(spec["lo.level_dbm"]),
     }
 
 
-def build(spec, notes, load):
-    """Every cell of the design with the load resistor at `load` ohm."""
-    core, core_notes = doubler_core(spec, load)
+def drive_notes(spec, level_dbm):
+    return {"drive_dbm": level_dbm, "emf": targets.source_emf(level_dbm, spec["source.source_ohm"])}
+
+
+def ate_drive(spec, notes):
+    """The ATE level that puts the LO at its target at the weakest corner and fin (R29, R32).
+
+    The input network is passive and the followers are linear at these levels, so the
+    LO scales with the drive. The buffer follower current follows the drive by equation
+    (3.1), which moves the network slightly, so the level is found in a few steps.
+    """
+    level = round(notes["drive_dbm"], DRIVE_DECIMALS)
+    visited = []
+    for _ in range(DRIVE_STEPS):
+        corner, fin, lo = weakest_lo(spec, {**notes, **drive_notes(spec, level)})
+        following = round(level + 20 * math.log10(notes["lo_amplitude"] / lo), DRIVE_DECIMALS)
+        if following == level:
+            break
+        if following in visited:
+            # the follower sinks step by whole units, so the search can cycle between two
+            # drives; the higher one keeps the LO at or above its target
+            level = max(level, following)
+            corner, fin, lo = weakest_lo(spec, {**notes, **drive_notes(spec, level)})
+            break
+        visited.append(level)
+        level = following
+    else:
+        raise ModelError(f"the ATE drive for the LO target moved to {following:.2f} dBm at the last step")
+    if not level <= spec["source.pin_dbm"]:
+        raise Refused("source.pin_dbm", f"the LO target of {spec['lo.level_dbm']:g} dBm at the quad bases needs "
+                      f"{level:.2f} dBm from the ATE at {corner}, {fin / 1e9:g} GHz, more than "
+                      f"pin_dbm = {spec['source.pin_dbm']:g} dBm")
+    return {**notes, **drive_notes(spec, level), "lo_weakest": (corner, fin)}
+
+
+def weakest_lo(spec, notes):
+    """Corner, fin and amplitude of the smallest LO at the quad bases for the drive of `notes`."""
+    cells, notes = signal_cells(spec, notes, first_load(spec, notes))
+    mirrors, _ = bias_mirrors(spec, cells["doubler_core"])
+    return min(chain.lo_table(Design(spec, {**cells, "bias_enable": mirrors}, notes)), key=lambda row: row[2])
+
+
+def signal_cells(spec, notes, load):
+    """The signal cells with the load resistor at `load` ohm, and the notes of their sizing."""
+    core, core_notes = doubler_core(spec, load, notes["tail_drop"])
     notes = {**notes, **core_notes}
     ppf, ppf_notes = polyphase(spec, notes)
     notes.update(ppf_notes)
     buf, buf_notes = output_buffer(spec, notes)
     notes.update(buf_notes)
-    cells = {"polyphase": ppf, "doubler_core": core, "output_buffer": buf}
+    return {"polyphase": ppf, "doubler_core": core, "output_buffer": buf}, notes
+
+
+def build(spec, notes, load):
+    """Every cell of the design with the load resistor at `load` ohm."""
+    cells, notes = signal_cells(spec, notes, load)
     bias, bias_notes = bias_enable(spec, notes, cells)
     return Design(spec, {**cells, "bias_enable": bias}, {**notes, **bias_notes})
 
@@ -120,11 +184,11 @@ def first_load(spec, notes):
                                   corner.temp, pair.re_ohm / PAIR["units"]))
 
 
-def doubler_core(spec, load):
-    """Transconductor, tails, quad and the load at `load` ohm with its pole."""
+def doubler_core(spec, load, tail_drop):
+    """Transconductor, tails, quad and the load at `load` ohm with its pole, and `tail_drop` V on the tails."""
     tail_current = spec["choices.tail_current_ma"] * 1e-3
     rd_half = degeneration_half(spec)
-    tail_resistor = TAIL_DROP_V / (tail_current / 2)
+    tail_resistor = tail_drop / (tail_current / 2)
     core = {
         "tail_current_ma": spec["choices.tail_current_ma"],
         "tail_current_max_ma": round(spec["choices.tail_current_ma"] * FAST_CURRENT_RATIO, 3),
@@ -318,7 +382,8 @@ def level_offset_resistor(design):
         raise Refused(
             "bounds.vbc_max_v",
             f"no VIF keeps the pair and the tails at VBC <= {vbc_max} V at every headroom corner "
-            f"(offset needs {lowest * 1e3:.0f} mV and at most {highest * 1e3:.0f} mV)",
+            f"with {design.notes['tail_drop']:g} V across the tail resistors (offset needs {lowest * 1e3:.0f} mV "
+            f"and at most {highest * 1e3:.0f} mV)",
         )
     offset = max((lowest + highest) / 2, 0.0)
     minimum = kit.rppd_ohm(WIDE, MIN_LENGTH)

@@ -25,6 +25,10 @@ SPEC_COLUMNS = {"pout_dbm": "output.pout_dbm", "lo_dbm": "lo.level_dbm", "rload_
 # the band keeps the 2 GHz width of the default specification about its centre
 BAND_HALF_GHZ = 1.0
 
+# the ATE of the study can deliver this much, so that the LO axis is reached by the drive
+# that the sizer states for each point
+STUDY_PIN_DBM = 10.0
+
 # both figures within BAR_DB on BAR_SHARE of the points (24 of 30)
 BAR_DB = 1.5
 BAR_SHARE = 0.8
@@ -152,6 +156,10 @@ def check_ranges(row, path, base_spec):
 def point_spec(base_spec, row):
     """The specification of one point: the base with the point's output, LO, load and band.
 
+    The point is sized against its own target and window, and the ATE may deliver up to
+    STUDY_PIN_DBM, because the targets of the study run past the rows of the limits file
+    on purpose.
+
     The supply of the point is where the typical corner runs. The design is sized
     for the supply range of the base specification, as every design is.
     """
@@ -159,6 +167,7 @@ def point_spec(base_spec, row):
     for column, key in SPEC_COLUMNS.items():
         spec[key] = getattr(row, column)
     spec["source.band_ghz"] = [row.fcenter_ghz - BAND_HALF_GHZ, row.fcenter_ghz + BAND_HALF_GHZ]
+    spec["source.pin_dbm"] = STUDY_PIN_DBM
     return spec
 
 
@@ -179,6 +188,8 @@ def predict(design, row, corner):
         "dut_vpp": levels.dut_vpp * 1e3,
         "mixer_vpp": levels.mixer_vpp * 1e3,
         "if_vpp": 2 * levels.if_ * 1e3,
+        "lo_dbm": report.level_dbm(levels.lo, check.LO_OHM),
+        "drive_dbm": design.notes["drive_dbm"],
         "pout_dbm": levels.pout_dbm,
         "idd_ma": levels.idd_ma,
     }
@@ -330,7 +341,8 @@ def progress_line(outcome):
 
 CSV_COLUMNS = (COLUMNS + ("status", "conversion_pred_db", "conversion_sim_db", "conversion_error_db",
                           "swing_pred_mvpp", "swing_sim_mvpp", "swing_error_db",
-                          "mixer_pred_mvpp", "mixer_sim_mvpp", "if_pred_mvpp", "if_sim_mvpp", "pout_sim_dbm", "hd1_sim_dbc",
+                          "mixer_pred_mvpp", "mixer_sim_mvpp", "if_pred_mvpp", "if_sim_mvpp", "drive_dbm",
+                          "lo_pred_dbm", "lo_sim_dbm", "pout_sim_dbm", "hd1_sim_dbc",
                           "idd_sim_ma", "size_s", "sim_s", "reason"))
 
 
@@ -353,7 +365,8 @@ def csv_text(outcomes):
                  figure(p, "conversion_db", "{:.3f}"), figure(s, "conversion_db", "{:.3f}"), error("conversion_db"),
                  figure(p, "dut_vpp", "{:.2f}"), figure(s, "dut_vpp", "{:.2f}"), error("dut_vpp"),
                  figure(p, "mixer_vpp", "{:.2f}"), figure(s, "mixer_vpp", "{:.2f}"),
-                 figure(p, "if_vpp", "{:.2f}"), figure(s, "if_vpp", "{:.2f}"),
+                 figure(p, "if_vpp", "{:.2f}"), figure(s, "if_vpp", "{:.2f}"), figure(p, "drive_dbm", "{:.2f}"),
+                 figure(p, "lo_dbm", "{:.2f}"), figure(s, "lo_dbm", "{:.2f}"),
                  figure(s, "pout_dbm", "{:.3f}"), figure(s, "hd1_dbc", "{:.1f}"), figure(s, "idd_ma", "{:.3f}"),
                  f"{outcome.size_s:.2f}", f"{outcome.sim_s:.2f}", outcome.reason]
         writer.writerow(cells)
@@ -390,12 +403,28 @@ def summary_lines(outcomes):
         worst = largest(outcomes, key)
         if worst is not None:
             lines.append(f"Largest {label} error: {worst.error_db(key):+.2f} dB at point {worst.row.point}.")
+    lines += lo_lines(outcomes)
     misses = [outcome for outcome in outcomes if outcome.status != "pass"]
     if misses:
         lines += ["", "Misses:", ""]
         for outcome in misses:
             lines.append(f"- {miss_text(outcome)}")
     return lines
+
+
+def lo_lines(outcomes):
+    """The span of the simulated LO over the points, against their LO targets."""
+    found = [outcome for outcome in outcomes
+             if outcome.simulated is not None and isinstance(outcome.simulated.get("lo_dbm"), (int, float))]
+    if not found:
+        return ["No point has a simulated LO level."]
+    levels = [outcome.simulated["lo_dbm"] for outcome in found]
+    targets = [outcome.row.lo_dbm for outcome in found]
+    offsets = [level - target for level, target in zip(levels, targets)]
+    return [f"The simulated LO at the quad bases spans {min(levels):.2f} to {max(levels):.2f} dBm over "
+            f"{len(found)} points whose LO targets span {min(targets):.2f} to {max(targets):.2f} dBm. It sits "
+            f"{min(offsets):+.2f} to {max(offsets):+.2f} dB from the target of its point, because the target "
+            f"holds at the weakest corner and fin and the study runs at tt and the band centre."]
 
 
 def miss_text(outcome):

@@ -24,8 +24,8 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | doubler_core | tail | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 2.000 |
 | doubler_core | tail_resistor | rppd | W 4 um, L 2.04 um | 149.7 Ω | 2.000 |
 | doubler_core | degeneration | rppd | W 2 um, L 1.28 um | 200.4 Ω |  |
-| doubler_core | load | rppd | W 4 um, L 0.89 um | 75.2 Ω | 2.000 |
-| doubler_core | load_cap | cmim | 8.4 um x 8.4 um | 107.2 fF |  |
+| doubler_core | load | rppd | W 4 um, L 0.9 um | 75.8 Ω | 2.000 |
+| doubler_core | load_cap | cmim | 8.3 um x 8.3 um | 104.7 fF |  |
 | output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.700 |
 | output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.700 |
 | output_buffer | series | rppd | W 8 um, L 0.77 um | 33.7 Ω |  |
@@ -47,8 +47,8 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.300 |
 | bias_enable | bias_pull_down | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
 | bias_enable | bias_pull_up | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
-| bias_enable | level_resistor | rppd | W 2 um, L 3.4 um | 474.4 Ω | 0.300 |
-| bias_enable | level_offset | rppd | W 8 um, L 3.13 um | 110.3 Ω | 0.300 |
+| bias_enable | level_resistor | rppd | W 2 um, L 3.41 um | 475.7 Ω | 0.300 |
+| bias_enable | level_offset | rppd | W 8 um, L 3.1 um | 109.3 Ω | 0.300 |
 | bias_enable | header | HV MOS | m 54, ng 5, W 50 um, L 0.45 um | W 2700 um | 18.500 |
 | bias_enable | ramp_resistor | rppd | W 1 um, L 41.73 um | 10791.1 Ω |  |
 | bias_enable | ramp_cap | cmim | 36.5 um x 36.5 um | 2004.2 fF |  |
@@ -71,48 +71,48 @@ VCE and VBC in V of every npn13G2 at the signal peak, at 3.135V_0C_bcs, 3.135V_0
 
 | device | 3.135V_0C_bcs | 3.135V_0C_wcs | 3.135V_85C_bcs | 3.135V_85C_wcs | 3.465V_0C_bcs | 3.465V_0C_wcs | 3.465V_85C_bcs | 3.465V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|
-| XPPF.XQF0 | 1.053 / 0.160 | 1.089 / 0.164 | 0.986 / 0.156 | 1.031 / 0.153 | 1.061 / 0.159 | 1.099 / 0.162 | 0.996 / 0.154 | 1.045 / 0.148 |
-| XPPF.XQF90 | 1.053 / 0.160 | 1.089 / 0.164 | 0.986 / 0.156 | 1.031 / 0.153 | 1.061 / 0.159 | 1.099 / 0.162 | 0.996 / 0.154 | 1.045 / 0.148 |
-| XPPF.XQF180 | 1.053 / 0.160 | 1.089 / 0.164 | 0.986 / 0.156 | 1.031 / 0.153 | 1.061 / 0.159 | 1.099 / 0.162 | 0.996 / 0.154 | 1.045 / 0.148 |
-| XPPF.XQF270 | 1.053 / 0.160 | 1.089 / 0.164 | 0.986 / 0.156 | 1.031 / 0.153 | 1.061 / 0.159 | 1.099 / 0.162 | 0.996 / 0.154 | 1.045 / 0.148 |
-| XCORE.XQ1 | 1.164 / 0.144 | 1.194 / 0.159 | 1.078 / 0.147 | 1.110 / 0.161 | 1.175 / 0.141 | 1.207 / 0.157 | 1.090 / 0.144 | 1.124 / 0.158 |
-| XCORE.XQ2 | 1.164 / 0.144 | 1.194 / 0.159 | 1.078 / 0.147 | 1.110 / 0.161 | 1.175 / 0.141 | 1.207 / 0.157 | 1.090 / 0.144 | 1.124 / 0.158 |
-| XCORE.XQ3 | 0.940 / 0.248 | 0.938 / 0.232 | 0.863 / 0.235 | 0.868 / 0.219 | 0.944 / 0.251 | 0.945 / 0.234 | 0.869 / 0.238 | 0.877 / 0.220 |
-| XCORE.XQ4 | 0.940 / 0.248 | 0.938 / 0.232 | 0.863 / 0.235 | 0.868 / 0.219 | 0.944 / 0.251 | 0.945 / 0.234 | 0.869 / 0.238 | 0.877 / 0.220 |
-| XCORE.XQ5 | 0.940 / 0.248 | 0.938 / 0.232 | 0.863 / 0.235 | 0.868 / 0.219 | 0.944 / 0.251 | 0.945 / 0.234 | 0.869 / 0.238 | 0.877 / 0.220 |
-| XCORE.XQ6 | 0.940 / 0.248 | 0.938 / 0.232 | 0.863 / 0.235 | 0.868 / 0.219 | 0.944 / 0.251 | 0.945 / 0.234 | 0.869 / 0.238 | 0.877 / 0.220 |
-| XCORE.XQ7 | 1.049 / 0.103 | 1.048 / 0.137 | 1.192 / -0.124 | 1.182 / -0.081 | 1.299 / -0.136 | 1.294 / -0.097 | 1.442 / -0.361 | 1.427 / -0.311 |
-| XCORE.XQ8 | 1.049 / 0.103 | 1.048 / 0.137 | 1.192 / -0.124 | 1.182 / -0.081 | 1.299 / -0.136 | 1.294 / -0.097 | 1.442 / -0.361 | 1.427 / -0.311 |
-| XOUT.XQO1 | 1.123 / -0.059 | 1.106 / -0.068 | 1.041 / -0.060 | 1.028 / -0.068 | 1.153 / -0.080 | 1.136 / -0.089 | 1.071 / -0.081 | 1.059 / -0.088 |
-| XOUT.XQO2 | 1.123 / -0.059 | 1.106 / -0.068 | 1.041 / -0.060 | 1.028 / -0.068 | 1.153 / -0.080 | 1.136 / -0.089 | 1.071 / -0.081 | 1.059 / -0.088 |
+| XPPF.XQF0 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
+| XPPF.XQF90 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
+| XPPF.XQF180 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
+| XPPF.XQF270 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
+| XCORE.XQ1 | 1.161 / 0.143 | 1.192 / 0.158 | 1.075 / 0.146 | 1.108 / 0.160 | 1.172 / 0.140 | 1.204 / 0.156 | 1.088 / 0.143 | 1.122 / 0.157 |
+| XCORE.XQ2 | 1.161 / 0.143 | 1.192 / 0.158 | 1.075 / 0.146 | 1.108 / 0.160 | 1.172 / 0.140 | 1.204 / 0.156 | 1.088 / 0.143 | 1.122 / 0.157 |
+| XCORE.XQ3 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
+| XCORE.XQ4 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
+| XCORE.XQ5 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
+| XCORE.XQ6 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
+| XCORE.XQ7 | 1.048 / 0.102 | 1.047 / 0.136 | 1.191 / -0.125 | 1.181 / -0.082 | 1.298 / -0.138 | 1.292 / -0.098 | 1.441 / -0.362 | 1.425 / -0.312 |
+| XCORE.XQ8 | 1.048 / 0.102 | 1.047 / 0.136 | 1.191 / -0.125 | 1.181 / -0.082 | 1.298 / -0.138 | 1.292 / -0.098 | 1.441 / -0.362 | 1.425 / -0.312 |
+| XOUT.XQO1 | 1.124 / -0.060 | 1.107 / -0.069 | 1.042 / -0.062 | 1.029 / -0.069 | 1.154 / -0.081 | 1.138 / -0.090 | 1.073 / -0.082 | 1.060 / -0.089 |
+| XOUT.XQO2 | 1.124 / -0.060 | 1.107 / -0.069 | 1.042 / -0.062 | 1.029 / -0.069 | 1.154 / -0.081 | 1.138 / -0.090 | 1.073 / -0.082 | 1.060 / -0.089 |
 | XBIAS.XQTR | 0.860 / 0.000 | 0.871 / 0.000 | 0.786 / 0.000 | 0.798 / 0.000 | 0.866 / 0.000 | 0.877 / 0.000 | 0.792 / 0.000 | 0.805 / 0.000 |
 | XBIAS.XQLV | 0.842 / 0.000 | 0.851 / 0.000 | 0.763 / 0.000 | 0.774 / 0.000 | 0.846 / 0.000 | 0.856 / 0.000 | 0.769 / 0.000 | 0.780 / 0.000 |
 
 ## Signal levels
 
-From pin_dbm = 0 dBm through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak; dphi is the IF phase against the LO.
+The ATE drive is -0.07 dBm of available differential power, which puts the LO at the quad bases at its target of -3.6 dBm at the weakest corner and fin (fast_hot, 6 GHz). The specification allows the ATE up to 0 dBm. From that drive through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on 100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.
 
-| corner | fin GHz | input | ring | LO | IF | dphi deg | switching gain | Gm mS | mixer mVpp | DUT mVpp | pout dBm | gain dB |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 404 | 343 | 316 | 328 | 103.1 | 0.629 | 5.59 | 248.8 | 122.0 | -17.31 | -17.31 |
-| tt | 5 | 392 | 340 | 313 | 325 | 90.6 | 0.629 | 5.68 | 237.8 | 116.0 | -17.74 | -17.74 |
-| tt | 6 | 383 | 338 | 310 | 323 | 80.5 | 0.629 | 5.62 | 220.6 | 106.9 | -18.45 | -18.45 |
-| slow_hot | 4 | 413 | 356 | 327 | 338 | 92.9 | 0.626 | 4.89 | 231.3 | 104.7 | -18.63 | -18.63 |
-| slow_hot | 5 | 402 | 354 | 323 | 335 | 80.6 | 0.626 | 4.84 | 212.2 | 95.3 | -19.45 | -19.45 |
-| slow_hot | 6 | 393 | 352 | 319 | 332 | 70.9 | 0.626 | 4.70 | 190.2 | 84.4 | -20.50 | -20.50 |
-| slow_cold | 4 | 413 | 356 | 328 | 340 | 93.2 | 0.631 | 5.21 | 249.3 | 115.5 | -17.78 | -17.78 |
-| slow_cold | 5 | 402 | 354 | 324 | 337 | 80.8 | 0.631 | 5.16 | 229.2 | 105.5 | -18.57 | -18.57 |
-| slow_cold | 6 | 393 | 352 | 321 | 334 | 71.1 | 0.631 | 5.01 | 205.7 | 93.8 | -19.59 | -19.59 |
-| fast_hot | 4 | 393 | 328 | 303 | 315 | 113.5 | 0.625 | 5.79 | 234.0 | 120.4 | -17.42 | -17.42 |
-| fast_hot | 5 | 383 | 326 | 300 | 312 | 101.4 | 0.624 | 6.00 | 231.7 | 118.9 | -17.53 | -17.53 |
-| fast_hot | 6 | 374 | 324 | 298 | 309 | 91.2 | 0.624 | 6.06 | 222.3 | 113.6 | -17.93 | -17.93 |
-| fast_cold | 4 | 394 | 329 | 304 | 317 | 113.6 | 0.630 | 6.18 | 253.0 | 132.6 | -16.58 | -16.58 |
-| fast_cold | 5 | 383 | 326 | 301 | 314 | 101.6 | 0.630 | 6.42 | 251.3 | 131.6 | -16.65 | -16.65 |
-| fast_cold | 6 | 374 | 324 | 299 | 311 | 91.4 | 0.630 | 6.50 | 241.6 | 126.1 | -17.02 | -17.02 |
+| corner | fin GHz | input | ring | LO | LO dBm | IF | dphi deg | switching gain | Gm mS | mixer mVpp | DUT mVpp | pout dBm | gain dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 400 | 340 | 314 | -3.08 | 326 | 103.1 | 0.629 | 5.59 | 249.1 | 122.1 | -17.30 | -17.23 |
+| tt | 5 | 389 | 337 | 311 | -3.17 | 323 | 90.6 | 0.629 | 5.67 | 238.3 | 116.3 | -17.72 | -17.65 |
+| tt | 6 | 380 | 336 | 308 | -3.25 | 320 | 80.5 | 0.629 | 5.61 | 221.2 | 107.2 | -18.42 | -18.35 |
+| slow_hot | 4 | 409 | 353 | 324 | -2.80 | 335 | 92.9 | 0.626 | 4.88 | 231.7 | 104.9 | -18.61 | -18.54 |
+| slow_hot | 5 | 398 | 351 | 320 | -2.90 | 332 | 80.6 | 0.626 | 4.83 | 212.8 | 95.5 | -19.43 | -19.36 |
+| slow_hot | 6 | 390 | 349 | 317 | -3.00 | 329 | 70.9 | 0.626 | 4.69 | 191.0 | 84.7 | -20.47 | -20.40 |
+| slow_cold | 4 | 409 | 353 | 325 | -2.77 | 337 | 93.2 | 0.631 | 5.20 | 249.8 | 115.8 | -17.76 | -17.69 |
+| slow_cold | 5 | 398 | 351 | 322 | -2.86 | 334 | 80.8 | 0.631 | 5.15 | 229.9 | 105.8 | -18.54 | -18.47 |
+| slow_cold | 6 | 390 | 349 | 319 | -2.95 | 332 | 71.1 | 0.631 | 5.01 | 206.6 | 94.2 | -19.55 | -19.48 |
+| fast_hot | 4 | 390 | 326 | 301 | -3.44 | 312 | 113.5 | 0.624 | 5.78 | 234.1 | 120.4 | -17.42 | -17.35 |
+| fast_hot | 5 | 380 | 323 | 298 | -3.52 | 309 | 101.4 | 0.624 | 5.99 | 231.8 | 119.0 | -17.52 | -17.45 |
+| fast_hot | 6 | 371 | 321 | 295 | -3.60 | 307 | 91.2 | 0.624 | 6.04 | 222.6 | 113.7 | -17.91 | -17.84 |
+| fast_cold | 4 | 390 | 326 | 301 | -3.42 | 314 | 113.6 | 0.630 | 6.17 | 253.1 | 132.7 | -16.58 | -16.51 |
+| fast_cold | 5 | 380 | 323 | 299 | -3.50 | 311 | 101.6 | 0.630 | 6.41 | 251.6 | 131.7 | -16.64 | -16.57 |
+| fast_cold | 6 | 371 | 321 | 296 | -3.58 | 309 | 91.4 | 0.630 | 6.48 | 242.1 | 126.3 | -17.00 | -16.93 |
 
 ## Start-up
 
-The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.395 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
+The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.396 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
 
 | bias line | time constant ns |
 |---|---|
@@ -128,21 +128,21 @@ Predicted pout in dBm with the tail mirror W halved and with the ring resistance
 
 | corner | fin GHz | clean | tail_w_halved | ppf_r_doubled |
 |---|---|---|---|---|
-| tt | 4 | -17.31 | -18.55 | -17.06 |
-| tt | 5 | -17.74 | -18.92 | -18.06 |
-| tt | 6 | -18.45 | -19.64 | -19.10 |
-| slow_hot | 4 | -18.63 | -20.40 | -18.86 |
-| slow_hot | 5 | -19.45 | -21.23 | -20.11 |
-| slow_hot | 6 | -20.50 | -22.35 | -21.33 |
-| slow_cold | 4 | -17.78 | -19.32 | -18.06 |
-| slow_cold | 5 | -18.57 | -20.11 | -19.32 |
-| slow_cold | 6 | -19.59 | -21.21 | -20.54 |
-| fast_hot | 4 | -17.42 | -18.64 | -16.59 |
-| fast_hot | 5 | -17.53 | -18.64 | -17.29 |
-| fast_hot | 6 | -17.93 | -18.99 | -18.11 |
-| fast_cold | 4 | -16.58 | -17.56 | -15.75 |
-| fast_cold | 5 | -16.65 | -17.52 | -16.47 |
-| fast_cold | 6 | -17.02 | -17.86 | -17.31 |
+| tt | 4 | -17.30 | -18.52 | -17.04 |
+| tt | 5 | -17.72 | -18.88 | -18.04 |
+| tt | 6 | -18.42 | -19.59 | -19.07 |
+| slow_hot | 4 | -18.61 | -20.35 | -18.84 |
+| slow_hot | 5 | -19.43 | -21.17 | -20.08 |
+| slow_hot | 6 | -20.47 | -22.28 | -21.28 |
+| slow_cold | 4 | -17.76 | -19.27 | -18.04 |
+| slow_cold | 5 | -18.54 | -20.05 | -19.28 |
+| slow_cold | 6 | -19.55 | -21.14 | -20.49 |
+| fast_hot | 4 | -17.42 | -18.62 | -16.59 |
+| fast_hot | 5 | -17.52 | -18.61 | -17.28 |
+| fast_hot | 6 | -17.91 | -18.96 | -18.09 |
+| fast_cold | 4 | -16.58 | -17.54 | -15.75 |
+| fast_cold | 5 | -16.64 | -17.50 | -16.46 |
+| fast_cold | 6 | -17.00 | -17.82 | -17.29 |
 
 tail_w_halved: caught at slow_hot.
 
@@ -150,5 +150,5 @@ ppf_r_doubled: no corner falls under -22 dBm.
 
 ## Rival: input followers
 
-The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.81 mA for the ring of 325 ohm, 13.63 mA for the pair, and the strongest corner would draw 39.8 mA against 25 mA. The pair fits the budget only with a ring of about 3495 ohm.
+The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.76 mA for the ring of 325 ohm, 13.52 mA for the pair, and the strongest corner would draw 39.7 mA against 25 mA. The pair fits the budget only with a ring of about 3467 ohm.
 
