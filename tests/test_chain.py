@@ -1,10 +1,14 @@
 import copy
+import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from tuttle import chain, devices
+from tuttle import chain, check, devices, ngspice
 from tuttle.spec import Corner, SpecError, corner_of, spec_corners
+
+ROOT = Path(__file__).resolve().parents[1]
 
 TT = Corner("tt", "tt", "typ", 3.3, 27.0)
 
@@ -75,3 +79,29 @@ def test_table_figures_interpolate_linearly_between_temperatures():
     cold_ron = table["tt_0"]["header_ron_ohm_um"][table["tt_0"]["header_supply_v"].index(3.3)]
     room_ron = table["tt_27"]["header_ron_ohm_um"][table["tt_27"]["header_supply_v"].index(3.3)]
     assert devices.header_ron_um(between) == pytest.approx((cold_ron + room_ron) / 2, rel=1e-9)
+
+
+# input match against an ac run of the rendered schematic
+
+AC_BENCH = """\
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VSP sp 0 dc 0 ac 0.5
+VSN sn 0 dc 0 ac 0.5 180
+RSP sp inp 50
+RSN sn inn 50
+RLP outp 0 50
+RLN outn 0 50
+XDUT vdd 0 inp inn outp outn en xband_source
+"""
+ZIN = "(v(inp)-v(inn))/((v(sp)-v(inp))/50)"
+
+
+def test_input_match_against_an_ac_run_of_the_schematic(tmp_path, design):
+    corner = ngspice.corners(ROOT / design.spec["limits"])["fast_hot"]
+    values = ngspice.op("match", tmp_path, check.cells_text(ROOT / "cells") + AC_BENCH, corner,
+                        {"s11": f"db(({ZIN}-100)/({ZIN}+100))"}, analysis="ac lin 1 6e9 6e9")
+    point = chain.currents(design, corner_of(corner))
+    predicted = 20 * math.log10(abs(chain.input_reflection(design, point, 6e9)))
+    assert values["s11"] == pytest.approx(predicted, abs=0.5)
+    assert [row for row in chain.match_table(design) if row[0] == "fast_hot"][0][2] >= predicted

@@ -300,6 +300,31 @@ def levels(design, point, fin):
     )
 
 
+# frequencies of the band at which the input match is predicted
+MATCH_POINTS = 9
+
+
+def input_reflection(design, point, fin):
+    """Differential reflection Sdd11 of the input on the source resistance, from the input network."""
+    bases = base_network(design, point, fin)
+    ring = ring_voltages(design, point, fin, bases)
+    reference = design.spec["source.source_ohm"]
+    current = (design.notes["emf"] / 2 - ring["inp"]) / (reference / 2)
+    impedance = (ring["inp"] - ring["inn"]) / current
+    return (impedance - reference) / (impedance + reference)
+
+
+def match_table(design):
+    """Corner, frequency and Sdd11 in dB of the worst input match over the band at every corner."""
+    rows = []
+    for corner in spec_corners(design.spec):
+        point = currents(design, corner)
+        found = [(fin, 20 * math.log10(abs(input_reflection(design, point, fin))))
+                 for fin in np.linspace(design.notes["f_low"], design.notes["f_high"], MATCH_POINTS)]
+        rows.append((corner.name, *max(found, key=lambda item: item[1])))
+    return rows
+
+
 def lo_table(design):
     """Corner, fin and differential LO amplitude at the quad bases, for every corner and fin.
 

@@ -440,11 +440,12 @@ def simulate_all(runs, workers=None, timeout_s=DEFAULT_TIMEOUT_S):
     return results
 
 
-def op(name, folder, body, corner, expressions, params=None, seed=1, timeout_s=DEFAULT_TIMEOUT_S):
+def op(name, folder, body, corner, expressions, params=None, seed=1, timeout_s=DEFAULT_TIMEOUT_S, analysis="op"):
     """Operating point of `body` at `corner`, with each expression as a number.
 
     `expressions` maps lower-case names to ngspice expressions, such as
-    {"vbe": "v(b)-v(e)"}.
+    {"vbe": "v(b)-v(e)"}. Another `analysis` of one point, such as "ac lin 1 6e9 6e9",
+    takes the place of the operating point; its expressions must then give real numbers.
     """
     label = f"op {name!r}"
     if not isinstance(name, str) or not NAME.fullmatch(name):
@@ -461,7 +462,9 @@ def op(name, folder, body, corner, expressions, params=None, seed=1, timeout_s=D
 
     # let gives each expression a prefixed name, so no node vector is overwritten
     output = f"{name}.op"
-    commands = ["op"] + [f"let op_{key} = {expression}" for key, expression in expressions.items()]
+    if not isinstance(analysis, str) or not analysis.strip() or "\n" in analysis:
+        raise SetupError(f"{label}: the analysis is not one line of text")
+    commands = [analysis] + [f"let op_{key} = {expression}" for key, expression in expressions.items()]
     commands.append("print " + " ".join(f"op_{key}" for key in expressions) + f" > {output}")
     text = compose(name, corner, seed, params, body, commands)
     folder = Path(folder)

@@ -167,6 +167,14 @@ def level_dbm(amplitude, load_ohm=100.0):
     return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
 
 
+def match_section(design):
+    rows = [[corner, f"{fin / 1e9:.2f}", f"{s11:.1f}"] for corner, fin, s11 in chain.match_table(design)]
+    return ["## Input match", "",
+            f"Worst differential Sdd11 on {design.spec['source.source_ohm']:g} Ω over {chain.MATCH_POINTS} "
+            "frequencies of the band at every corner, from the input network with the follower inputs.", "",
+            markdown_table(["corner", "worst at GHz", "Sdd11 dB"], rows)]
+
+
 def startup_section(design):
     ramp, taus, total = chain.startup(design)
     notes = design.notes
@@ -210,7 +218,8 @@ def rival_section(design):
             f"The pair fits the budget only with a ring of about {figures['ring_r_to_fit_ohm']:.0f} ohm."]
 
 
-SECTIONS = (values_section, currents_section, headroom_section, levels_section, startup_section, faults_section, rival_section)
+SECTIONS = (values_section, currents_section, headroom_section, levels_section, match_section, startup_section,
+            faults_section, rival_section)
 
 
 def tables_text(design, spec_file):

@@ -110,6 +110,18 @@ The ATE drive is -0.07 dBm of available differential power, which puts the LO at
 | fast_cold | 5 | 380 | 323 | 299 | -3.50 | 311 | 101.6 | 0.630 | 6.41 | 251.6 | 131.7 | -16.64 | -16.57 |
 | fast_cold | 6 | 371 | 321 | 296 | -3.58 | 309 | 91.4 | 0.630 | 6.48 | 242.1 | 126.3 | -17.00 | -16.93 |
 
+## Input match
+
+Worst differential Sdd11 on 100 Ω over 9 frequencies of the band at every corner, from the input network with the follower inputs.
+
+| corner | worst at GHz | Sdd11 dB |
+|---|---|---|
+| tt | 6.00 | -14.5 |
+| slow_hot | 6.00 | -15.5 |
+| slow_cold | 6.00 | -15.5 |
+| fast_hot | 6.00 | -13.6 |
+| fast_cold | 6.00 | -13.7 |
+
 ## Start-up
 
 The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.396 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
