@@ -10,9 +10,10 @@ from types import SimpleNamespace
 import pytest
 
 from tuttle import equations as eq
-from tuttle import chain, devices, kit, netlist, report, size, vce
-from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Corner, Refused, SpecError, check_spec, headroom_corners, limit_row, limit_rows,
-                         spec_corners)
+from tuttle import chain, devices, kit, netlist, report, size, targets, vce
+from tuttle.chain import ModelError
+from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Corner, Refused, SpecError, check_spec, headroom_corners, limit_row,
+                         limit_rows, load_spec, spec_corners)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "size"
@@ -165,7 +166,7 @@ REFUSED = [
     pytest.param([("startup_ns = 150.0", "startup_ns = 10.0")], {"bounds.startup_ns"}, id="startup"),
     pytest.param([("vce_max_v = 1.5", "vce_max_v = 1.0")], {"bounds.vce_max_v"}, id="vce"),
     pytest.param([("below_db = 1.0", "below_db = 0.5"), ("above_db = 4.0", "above_db = 0.5")],
-                 {"output.below_db", "output.above_db"}, id="window"),
+                 {"output.below_db", "output.above_db", "pout row"}, id="window"),
     pytest.param([("vbc_max_v = 0.3", "vbc_max_v = 0.15")], {"bounds.vbc_max_v"}, id="vbc"),
 ]
 
@@ -322,7 +323,8 @@ def weakest_lo_dbm(design):
 
 def test_lo_level_sets_the_ate_drive(spec, design):
     assert weakest_lo_dbm(design) == pytest.approx(spec["lo.level_dbm"], abs=0.02)
-    lower = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 2.0})
+    # the lower drive raises the gain past its row, which this test does not look at
+    lower = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 2.0}, margins=False)
     assert weakest_lo_dbm(lower) == pytest.approx(spec["lo.level_dbm"] - 2.0, abs=0.02)
     assert lower.notes["drive_dbm"] == pytest.approx(design.notes["drive_dbm"] - 2.0, abs=0.1)
     assert report.design_text(lower, SPEC) != report.design_text(design, SPEC)
@@ -350,7 +352,7 @@ def test_lo_target_just_inside_the_ate_is_sized(spec, design):
 def test_a_larger_drive_takes_a_smaller_tail_drop(monkeypatch, spec, design):
     assert design.notes["tail_drop"] == size.TAIL_DROPS_V[0]
     driven = {**spec, "lo.level_dbm": 0.2, "source.pin_dbm": 5.0}
-    lowered = size.size(driven)
+    lowered = size.size(driven, margins=False)
     assert lowered.notes["tail_drop"] == 0.25
     tail = lowered.values["doubler_core"]["tail_resistor"]
     half = spec["choices.tail_current_ma"] * 1e-3 / 2
@@ -360,7 +362,7 @@ def test_a_larger_drive_takes_a_smaller_tail_drop(monkeypatch, spec, design):
 
     monkeypatch.setattr(size, "TAIL_DROPS_V", (0.3,))
     with pytest.raises(Refused) as refusal:
-        size.size(driven)
+        size.size(driven, margins=False)
     assert refusal.value.bound == "bounds.vbc_max_v" and "with 0.3 V across the tail resistors" in str(refusal.value)
 
 
@@ -679,3 +681,125 @@ def test_follower_input_against_ngspice():
     admittance = 1 / devices.follower_input(8, 5.039e-3, emitter, corner, freq)
     assert admittance.imag == pytest.approx(1.331e-3, rel=0.1)
     assert admittance.real == pytest.approx(-0.299e-3, abs=0.05e-3)
+
+
+# margins on the rows of the limits file (design review R28, R31, R33 and R35)
+
+CASES = ROOT / "tests" / "cases" / "size"
+
+
+def errors_with(spec, **by_corner):
+    """Errors of 0.1 dB and 0.5 % at every corner, with the given (pout, gain, idd) at some."""
+    table = {corner.name: {"pout_db": 0.1, "gain_db": 0.1, "idd_pct": 0.5} for corner in spec_corners(spec)}
+    for corner, (pout, gain, idd) in by_corner.items():
+        table[corner] = {"pout_db": pout, "gain_db": gain, "idd_pct": idd}
+    return table
+
+
+def slack_of(design, errors):
+    rows = limit_rows(design.spec)
+    return chain.row_slack(design, errors, rows["pout"], rows["gain"], rows["ion"])
+
+
+def test_a_window_that_reaches_the_row_is_held_by_the_measured_error(tmp_path):
+    spec = load_spec(CASES / "window_at_row.toml")
+    assert targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])[0] == -22.0
+    measured = tomllib.loads(chain.ERRORS_FILE.read_text())
+    design_file, _ = outputs(tmp_path)
+    try:
+        design = size.run(CASES / "window_at_row.toml", design_file, quiet=True)
+    except Refused as refusal:
+        assert refusal.bound == "pout row"
+        return
+    for row in chain.level_table(design):
+        assert row.pout_dbm >= -22.0 + abs(measured[row.corner]["pout_db"])
+
+
+@pytest.mark.parametrize("order", ["slow_hot first", "fast_cold first"])
+def test_each_corner_is_held_by_its_own_error(monkeypatch, spec, design, order):
+    weakest = min(chain.level_table(design), key=lambda row: row.pout_dbm)
+    assert weakest.corner == "slow_hot"
+    large, small = (weakest.pout_dbm + 22.0 + 0.05, 0.1, 0.5), (0.1, 0.1, 0.5)
+    errors = errors_with(spec, slow_hot=large, fast_cold=small) if order == "slow_hot first" else errors_with(
+        spec, fast_cold=large, slow_hot=small)
+    monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
+    if order == "slow_hot first":
+        with pytest.raises(Refused) as refusal:
+            size.size(spec)
+        assert refusal.value.bound == "pout row" and "at slow_hot" in str(refusal.value)
+    else:
+        assert min(item.pout for item in slack_of(size.size(spec), errors)) >= 0
+
+
+def test_pout_just_past_its_margin_is_refused(monkeypatch, spec, design):
+    weakest = min(row.pout_dbm for row in chain.level_table(design) if row.corner == "slow_hot")
+    for error, refused in ((weakest + 22.0 - 0.01, False), (weakest + 22.0 + 0.01, True)):
+        errors = errors_with(spec, slow_hot=(error, 0.1, 0.5))
+        monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
+        if refused:
+            with pytest.raises(Refused, match="pout row"):
+                size.size(spec)
+        else:
+            size.size(spec)
+
+
+@pytest.mark.parametrize("order", ["fast_cold first", "tt first"])
+def test_gain_is_held_under_its_row_at_each_corner(monkeypatch, spec, design, order):
+    strongest = max(row.gain_db for row in chain.level_table(design) if row.corner == "fast_cold")
+    large = (0.1, -15.0 - strongest + 0.01, 0.5)
+    errors = (errors_with(spec, fast_cold=large, tt=(0.1, 0.1, 0.5)) if order == "fast_cold first"
+              else errors_with(spec, tt=large, fast_cold=(0.1, 0.1, 0.5)))
+    monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
+    if order == "fast_cold first":
+        with pytest.raises(Refused) as refusal:
+            size.size(spec)
+        assert refusal.value.bound == "gain row" and "at fast_cold" in str(refusal.value)
+    else:
+        size.size(spec)
+
+
+def test_a_current_over_its_margin_lowers_the_output_until_it_holds(monkeypatch, spec, design):
+    strongest = max(chain.current_table(design), key=lambda row: row["total"])
+    needed = 100 * (25.0 / (strongest["total"] * 1e3 - 0.1) - 1)
+    errors = errors_with(spec, **{strongest["corner"]: (0.1, 0.1, needed)})
+    monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
+    held = size.size(spec)
+    assert held.notes["aim_db"] < 0
+    assert min(item.idd for item in slack_of(held, errors)) >= 0
+    assert held.values["output_buffer"]["sink"]["m"] < design.values["output_buffer"]["sink"]["m"]
+
+
+def test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds(monkeypatch, spec):
+    errors = errors_with(spec, fast_cold=(0.1, 0.1, 30.0))
+    monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
+    with pytest.raises(Refused) as refusal:
+        size.size(spec)
+    assert refusal.value.bound in ("ion row, output.below_db", "ion row, pout row")
+    assert "the ion row of 25 mA" in str(refusal.value) and "against the" in str(refusal.value)
+
+
+def test_the_75_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
+    design_file, tables_file = outputs(tmp_path)
+    assert size.main([str(CASES / "load_75_ohm.toml"), "-o", str(design_file), "-q"]) == 1
+    error = capsys.readouterr().err
+    assert re.search(r"refused, ion row, (output\.below_db|pout row): \d+\.\d\d mA at \w+ is over \d+\.\d\d mA "
+                     r"\(the ion row of 25 mA", error), error
+    assert not design_file.exists() and not tables_file.exists()
+
+
+def test_missing_or_garbled_errors_are_an_error(tmp_path, spec):
+    with pytest.raises(ModelError, match="no table of prediction errors"):
+        chain.prediction_errors(spec, tmp_path / "none.toml")
+    text = chain.ERRORS_FILE.read_text()
+    (tmp_path / "errors.toml").write_text(text.replace("[slow_cold]", "[slow_cold_old]"))
+    with pytest.raises(ModelError, match="no errors for corner slow_cold"):
+        chain.prediction_errors(spec, tmp_path / "errors.toml")
+    (tmp_path / "errors.toml").write_text(re.sub(r"(\[fast_hot\]\npout_db = )\S+", r'\1"0.3"', text))
+    with pytest.raises(ModelError, match="pout_db of corner fast_hot is not a number"):
+        chain.prediction_errors(spec, tmp_path / "errors.toml")
+
+
+def test_the_error_table_covers_every_corner(spec):
+    errors = chain.prediction_errors(spec)
+    assert sorted(errors) == sorted(CORNERS)
+    assert all(value >= 0 for entry in errors.values() for value in entry.values())

@@ -1,7 +1,9 @@
 import copy
 import dataclasses
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +17,12 @@ from tuttle.spec import Corner, Refused, headroom_corners, spec_corners, typical
 
 
 class ModelError(Exception):
-    """A prediction whose numerical solution did not converge."""
+    """A prediction whose numerical solution did not converge, or whose data cannot be read."""
+
+
+# largest prediction errors at each corner, written by tuttle check --errors
+ERRORS_FILE = Path(__file__).resolve().parent / "data" / "prediction_errors.toml"
+ERROR_KEYS = ("pout_db", "gain_db", "idd_pct")
 
 
 # branch currents and DC levels at a corner
@@ -574,6 +581,71 @@ def rival(design):
     ring_r = math.inf if spare <= 0 else notes["ring_r"] * 2 * current * FAST_CURRENT_RATIO / spare
     return {"follower_ma": current * 1e3, "pair_ma": 2 * current * 1e3, "strongest_total_ma": total * 1e3,
             "ring_r_to_fit_ohm": ring_r}
+
+
+# margins on the rows of the limits file
+
+def prediction_errors(spec, path=ERRORS_FILE):
+    """Magnitude of the largest measured prediction error of pout, gain and supply current at each corner."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no table of prediction errors; run tuttle check --errors") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: not a TOML file ({error})") from None
+    errors = {}
+    for corner in spec_corners(spec):
+        entry = table.get(corner.name)
+        if not isinstance(entry, dict):
+            raise ModelError(f"{path}: no errors for corner {corner.name}")
+        for key in ERROR_KEYS:
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{path}: {key} of corner {corner.name} is not a number ({value!r})")
+        errors[corner.name] = {key: abs(float(entry[key])) for key in ERROR_KEYS}
+    return errors
+
+
+@dataclass
+class Slack:
+    """How far each row holds at a corner beyond the measured prediction error there."""
+    corner: str
+    pout_dbm: float
+    pout_floor: float
+    gain_db: float
+    gain_ceiling: float
+    idd_ma: float
+    idd_ceiling: float
+
+    @property
+    def pout(self):
+        return self.pout_dbm - self.pout_floor
+
+    @property
+    def gain(self):
+        return self.gain_ceiling - self.gain_db
+
+    @property
+    def idd(self):
+        return self.idd_ceiling - self.idd_ma
+
+
+def row_slack(design, errors, pout_row, gain_row, ion_row):
+    """Slack of the pout, gain and ion rows at every corner, from the weakest pout, the strongest gain and the current."""
+    rows = level_table(design)
+    table = []
+    for corner in spec_corners(design.spec):
+        mine = [row for row in rows if row.corner == corner.name]
+        idd = currents(design, corner).supply * 1e3
+        error = errors[corner.name]
+        table.append(Slack(
+            corner.name,
+            min(row.pout_dbm for row in mine), pout_row.bound + error["pout_db"],
+            max(row.gain_db for row in mine), gain_row.bound - error["gain_db"],
+            idd, ion_row.bound / (1 + error["idd_pct"] / 100),
+        ))
+    return table
 
 
 # limits

@@ -143,29 +143,38 @@ def predictions(design):
 
 
 def check(design, cells_folder, folder=FOLDER, workers=None):
-    planned = runs(design, cells_folder, folder)
-    for run in planned:
+    return check_designs([(design, cells_folder, folder)], workers)[0]
+
+
+def check_designs(items, workers=None):
+    """Points of every corner and fin for each (design, cells folder, run folder), simulated together."""
+    planned = []
+    for index, (design, cells_folder, folder) in enumerate(items):
+        planned += [(index, run) for run in runs(design, cells_folder, folder)]
+    for _, run in planned:
         # the runner clears only its own outputs, so an old vce.raw must not survive a failed write
         (Path(run.folder) / "vce.raw").unlink(missing_ok=True)
-    predicted = predictions(design)
-    results = ngspice.simulate_all(planned, workers, TIMEOUT_S)
-    points = []
-    for run, result in zip(planned, results):
-        corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)
-        matches = [item for item in predicted if item[0] == corner and math.isclose(item[1], fin, rel_tol=1e-9)]
-        if len(matches) != 1:
-            raise chain.ModelError(f"no prediction of the sizer for {corner} at {fin / 1e9:g} GHz")
-        key = matches[0]
-        if isinstance(result, Exception):
-            points.append(Point(corner, fin, predicted[key], None, str(result), 0.0))
-            continue
-        try:
-            simulated = figures(result, design, fin)
-        except (measure.MeasureError, vce.VceError) as error:
-            points.append(Point(corner, fin, predicted[key], None, str(error), result.seconds))
-            continue
-        points.append(Point(corner, fin, predicted[key], simulated, None, result.seconds))
+    predicted = [predictions(design) for design, _, _ in items]
+    results = ngspice.simulate_all([run for _, run in planned], workers, TIMEOUT_S)
+    points = [[] for _ in items]
+    for (index, run), result in zip(planned, results):
+        points[index].append(point_of(items[index][0], predicted[index], run, result))
     return points
+
+
+def point_of(design, predicted, run, result):
+    corner, fin = run.corner.name, 1 / (run.step * POINTS_PER_PERIOD)
+    matches = [item for item in predicted if item[0] == corner and math.isclose(item[1], fin, rel_tol=1e-9)]
+    if len(matches) != 1:
+        raise chain.ModelError(f"no prediction of the sizer for {corner} at {fin / 1e9:g} GHz")
+    key = matches[0]
+    if isinstance(result, Exception):
+        return Point(corner, fin, predicted[key], None, str(result), 0.0)
+    try:
+        simulated = figures(result, design, fin)
+    except (measure.MeasureError, vce.VceError) as error:
+        return Point(corner, fin, predicted[key], None, str(error), result.seconds)
+    return Point(corner, fin, predicted[key], simulated, None, result.seconds)
 
 
 FIGURES = (
@@ -311,7 +320,12 @@ def main(argv=None):
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("--errors", action="store_true",
+                        help="simulate the default design and the error points of the study at every corner and "
+                             "write the table of the largest prediction errors, from which the sizer takes its margins")
     args = parser.parse_args(argv)
+    if args.errors:
+        return errors_main(args, argv)
 
     try:
         spec = load_spec(project_path(args.spec))
@@ -345,6 +359,23 @@ def main(argv=None):
           f"met, {len(verdicts) - len(simulated)} rows judged elsewhere or stretch")
     print("\n".join(verdict_lines(verdicts)))
     return 1 if gating else 0
+
+
+def errors_main(args, argv):
+    # the study module imports this one, so it is imported on use
+    from tuttle import study
+
+    try:
+        base = load_spec(project_path(args.spec))
+        command = "tuttle check " + " ".join(argv if argv is not None else sys.argv[1:])
+        text, seconds = study.write_errors(base, Path(args.folder) / "errors", args.jobs, chain.ERRORS_FILE,
+                                           command.strip())
+    except (SpecError, Refused, chain.ModelError, study.StudyError) as error:
+        print(f"tuttle check: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    print(f"wrote {chain.ERRORS_FILE.relative_to(ROOT)} in {seconds:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":

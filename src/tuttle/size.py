@@ -9,8 +9,8 @@ from tuttle.chain import ModelError
 from tuttle.devices import (BIAS, FAST_CURRENT_RATIO, MEDIUM, MIN_LENGTH, NARROW, NMOS_UNIT_UA, PMOS_UNIT_UA, SWITCH_L,
                             WIDE, cap_impedance, capacitor, cmim, gate_charge_per_um, gate_drain_charge_per_um, hbt,
                             header_ron_um, header_vsg, mos, nmos_vgs, resistor, rppd, vbe)
-from tuttle.spec import (DESIGN, SPEC, Refused, SpecError, headroom_corners, load_spec, project_path, spec_corners,
-                         typical)
+from tuttle.spec import (DESIGN, SPEC, Refused, SpecError, headroom_corners, limit_row, limit_rows, load_spec,
+                         project_path, spec_corners, typical)
 
 # device choices that the layout is drawn for
 PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
@@ -49,6 +49,10 @@ DEGENERATION_STEP = 25.0
 CENTRING_STEPS = 6
 CENTRING_DB = 0.01
 
+# steps by which the output aim comes down to give up output follower current
+AIM_STEP_DB = 0.05
+AIM_STEPS = 60
+
 # steps of the ATE drive search; the drive is stated to 0.01 dB so that the design file
 # does not move with rounding noise
 DRIVE_STEPS = 8
@@ -65,12 +69,18 @@ class Design:
     notes: dict = field(default_factory=dict)
 
 
-def size(spec):
-    """Device values of every cell for a checked specification."""
+def size(spec, margins=True):
+    """Device values of every cell for a checked specification.
+
+    With `margins`, the pout, gain and ion rows of the limits file are held by the measured
+    prediction error at each corner. The accuracy study sizes without them, because its
+    targets run past those rows on purpose.
+    """
     notes = ate_drive(spec, aims(spec))
     for drop in TAIL_DROPS_V:
         try:
-            return centre_load(spec, {**notes, "tail_drop": drop})
+            design = centre_load(spec, {**notes, "tail_drop": drop})
+            return hold_rows(design, {**notes, "tail_drop": drop}) if margins else design
         except Refused as refusal:
             # a larger drive swings the IF bases further, which closes the VIF window
             if refusal.bound != "bounds.vbc_max_v" or drop == TAIL_DROPS_V[-1]:
@@ -84,6 +94,7 @@ def aims(spec):
         "f_low": f_low, "f_high": f_high, "f_centre": math.sqrt(f_low * f_high),
         **drive_notes(spec, spec["lo.level_dbm"] + NETWORK_LOSS_DB),
         "tail_drop": TAIL_DROPS_V[0],
+        "aim_db": 0.0,
         "mixer_vpp": targets.mixer_vpp(spec["output.pout_dbm"], spec["output.load_ohm"],
                                        spec["output.matching_loss_db"]),
         "lo_amplitude": targets.lo_amplitude(spec["lo.level_dbm"]),
@@ -150,15 +161,59 @@ def build(spec, notes, load):
     return Design(spec, {**cells, "bias_enable": bias}, {**notes, **bias_notes})
 
 
+def hold_rows(design, notes):
+    """Hold the pout, gain and ion rows by the measured prediction error at each corner (R28, R31, R33).
+
+    Only the output followers can give up current, so a current over its margin lowers the
+    output aim step by step, and with it the swing that the followers are sized for, until
+    the current holds or the weakest corner reaches the pout floor or the aim window.
+    """
+    spec = design.spec
+    rows = limit_rows(spec)
+    limits = [limit_row(rows, name, spec) for name in ("pout", "gain", "ion")]
+    errors = chain.prediction_errors(spec)
+    low, _ = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
+    for step in range(AIM_STEPS + 1):
+        if step:
+            design = centre_load(spec, {**notes, "aim_db": -step * AIM_STEP_DB})
+        slack = chain.row_slack(design, errors, *limits)
+        pout = min(slack, key=lambda item: item.pout if math.isfinite(item.pout) else -math.inf)
+        gain = min(slack, key=lambda item: item.gain if math.isfinite(item.gain) else -math.inf)
+        idd = min(slack, key=lambda item: item.idd if math.isfinite(item.idd) else -math.inf)
+        if not pout.pout >= 0:
+            raise Refused("pout row", f"weakest pout {pout.pout_dbm:.2f} dBm at {pout.corner} is under the pout row "
+                          f"of {limits[0].bound:g} dBm plus the measured error of "
+                          f"{pout.pout_floor - limits[0].bound:.2f} dB there ({pout.pout_floor:.2f} dBm)")
+        if not gain.gain >= 0:
+            raise Refused("gain row", f"strongest gain {gain.gain_db:.2f} dB at {gain.corner} is over the gain row "
+                          f"of {limits[1].bound:g} dB less the measured error of "
+                          f"{limits[1].bound - gain.gain_ceiling:.2f} dB there ({gain.gain_ceiling:.2f} dB)")
+        if idd.idd >= 0:
+            return design
+        floor = max(low, pout.pout_floor)
+        if pout.pout_dbm - AIM_STEP_DB < floor or step == AIM_STEPS:
+            edge = (f"the low edge of the aim window, {low:g} dBm" if low >= pout.pout_floor else
+                    f"the pout floor of {pout.pout_floor:.2f} dBm (the pout row of {limits[0].bound:g} dBm plus "
+                    f"the measured error at {pout.corner})")
+            bound = "ion row, output.below_db" if low >= pout.pout_floor else "ion row, pout row"
+            raise Refused(bound, f"{idd.idd_ma:.2f} mA at {idd.corner} is over {idd.idd_ceiling:.2f} mA "
+                          f"(the ion row of {limits[2].bound:g} mA less the measured error there), with the output "
+                          f"{step * AIM_STEP_DB:.2f} dB under its centre and the weakest corner at "
+                          f"{pout.pout_dbm:.2f} dBm at {pout.corner}, against {edge}")
+
+
 def centre_load(spec, notes):
-    """Move RL until the weakest and strongest corners sit symmetric in the aim window (R7, R19)."""
+    """Move RL until the weakest and strongest corners sit symmetric in the aim window (R7, R19).
+
+    A negative aim_db of the notes centres the output that many dB lower.
+    """
     low, high = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
     load = first_load(spec, notes)
     for _ in range(CENTRING_STEPS):
         design = build(spec, notes, load)
         rows = chain.level_table(design)
         weakest, strongest = min(r.pout_dbm for r in rows), max(r.pout_dbm for r in rows)
-        shift = (low + high) / 2 - (weakest + strongest) / 2
+        shift = (low + high) / 2 + notes["aim_db"] - (weakest + strongest) / 2
         drawn = design.values["doubler_core"]["load"]
         load = kit.rppd_ohm(drawn["w"], drawn["l"]) * 10 ** (shift / 20)
         if abs(shift) < CENTRING_DB:
@@ -258,8 +313,9 @@ def output_buffer(spec, notes):
     corner = typical(spec)
     half_load = spec["output.load_ohm"] / 2
     series = half_load
+    swing = notes["mixer_vpp"] * 10 ** (notes["aim_db"] / 20)
     for _ in range(4):
-        output_current = float(eq.follower_bias(notes["mixer_vpp"] / 4, half_load + series,
+        output_current = float(eq.follower_bias(swing / 4, half_load + series,
                                                 spec["choices.follower_k"]))
         output_nx = smallest_nx(output_current, corner)
         series = float(eq.series_match(half_load, output_current, hbt(output_nx, corner), corner.temp))

@@ -195,16 +195,23 @@ def predict(design, row, corner):
     }
 
 
-def simulate_point(design, row, corner, folder):
-    """Render the cells of `design` into `folder` and simulate the schematic at `corner` and the band centre."""
+def render_cells(design, folder, source):
+    """Write the design file of `design` and its rendered cells into `folder`, returning the cells folder."""
     folder = Path(folder)
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     design_file = folder / "design.toml"
-    design_file.write_text(report.design_text(design, f"point {row.point}"))
+    design_file.write_text(report.design_text(design, source))
     values = tomllib.loads(design_file.read_text())
     for cell in netlist.CELLS:
         (cells / f"{cell}.spice").write_text(netlist.render(cell, values, str(design_file)))
+    return cells
+
+
+def simulate_point(design, row, corner, folder):
+    """Render the cells of `design` into `folder` and simulate the schematic at `corner` and the band centre."""
+    folder = Path(folder)
+    cells = render_cells(design, folder, f"point {row.point}")
 
     fin = row.fcenter_ghz * 1e9
     run = check.tran_run("tran", folder, design, check.cells_text(cells), corner, fin)
@@ -220,7 +227,7 @@ def evaluate(row, base_spec, folder, simulate=simulate_point):
     spec = point_spec(base_spec, row)
     try:
         corner = typical_corner(spec, row.vdd_v)
-        design = size.size(spec)
+        design = size.size(spec, margins=False)
         predicted = predict(design, row, corner)
     except Refused as error:
         return Outcome(row, "refused", f"refused on {error}", size_s=time.time() - start)
@@ -443,6 +450,11 @@ def report_text(outcomes, source, command, commit, seconds, workers):
     plural = "s" if workers != 1 else ""
     lines = [DOC_START, "",
              f"Run: `{command}` at commit {commit}, {seconds:.0f} s on {workers} worker{plural}, points from {source}.",
+             "",
+             f"Each point is sized against its own output target and aim window, with its ATE allowed up to "
+             f"{STUDY_PIN_DBM:g} dBm, and without the margins on the pout, gain and ion rows of the limits file, "
+             "because the targets of the study run past those rows on purpose. Each point is driven at the level "
+             "that the sizer states for its LO target.",
              ""]
     lines += table_lines(outcomes) + [""] + summary_lines(outcomes) + ["", DOC_END]
     return "\n".join(lines) + "\n"
@@ -467,6 +479,85 @@ def update_doc(path, text):
     if document[end:end + 1] == "\n":
         end += 1
     Path(path).write_text(document[:start] + text + document[end:])
+
+
+# prediction errors at the corners, run by tuttle check --errors
+
+# study points spread over the output, LO, load and band axes, run beside the default design
+ERROR_POINTS = (3, 7, 14, 22, 27)
+
+# name of each error in the table, the figure it compares and its unit
+ERROR_FIGURES = (("pout_db", "pout_dbm", "dB"), ("gain_db", "gain_db", "dB"), ("idd_pct", "idd_ma", "%"))
+
+
+def error_designs(base, sweep=SWEEP):
+    """The design of the base specification and of each error point, by label."""
+    rows = {row.point: row for row in read_rows(project_path(sweep), base)}
+    missing = [point for point in ERROR_POINTS if point not in rows]
+    if missing:
+        raise StudyError(f"{sweep}: no point {missing[0]}, which tuttle check --errors runs")
+    designs = {"default": size.size(base, margins=False)}
+    for point in ERROR_POINTS:
+        designs[f"point {point}"] = size.size(point_spec(base, rows[point]), margins=False)
+    return designs
+
+
+def run_error(point, key, figure):
+    simulated, predicted = point.simulated[figure], point.predicted[figure]
+    if key == "idd_pct":
+        return 100 * (simulated / predicted - 1)
+    return simulated - predicted
+
+
+def corner_errors(points_by_label):
+    """The largest error magnitude of each figure at each corner, with the design and fin where it fell.
+
+    A failed run leaves the table incomplete, so it is an error rather than a skipped point.
+    """
+    table = {}
+    for label, points in points_by_label.items():
+        for point in points:
+            if point.simulated is None:
+                raise StudyError(f"{label}: the run at {point.corner}, {point.fin / 1e9:g} GHz failed ({point.error})")
+            entry = table.setdefault(point.corner, {})
+            for key, figure, _ in ERROR_FIGURES:
+                value = run_error(point, key, figure)
+                if not math.isfinite(value):
+                    raise StudyError(f"{label}: {key} at {point.corner}, {point.fin / 1e9:g} GHz is {value}")
+                if key not in entry or abs(value) > abs(entry[key][0]):
+                    entry[key] = (value, label, point.fin)
+    return table
+
+
+def errors_text(table, command, commit, runs):
+    lines = ["# Largest prediction errors of the sizer at each corner of the limits file: simulated minus",
+             "# predicted pout and gain in dB, and supply current in % of the prediction, over the default",
+             f"# design and study points {', '.join(map(str, ERROR_POINTS))} at the three fins of each.",
+             f"# Generated by `{command}` at commit {commit} ({runs} runs); do not edit.",
+             f"points = [{', '.join(str(point) for point in ERROR_POINTS)}]"]
+    for corner, entry in table.items():
+        lines += ["", f"[{corner}]"]
+        for key, _, _ in ERROR_FIGURES:
+            value, label, fin = entry[key]
+            lines.append(f'{key} = {value:.3f}  # {label}, {fin / 1e9:.3f} GHz')
+    return "\n".join(lines) + "\n"
+
+
+def write_errors(base, folder, workers, path, command, sweep=SWEEP):
+    """Simulate the error designs at every corner and replace the table at `path` whole."""
+    designs = error_designs(base, sweep)
+    items = []
+    for label, design in designs.items():
+        place = Path(folder) / label.replace(" ", "_")
+        items.append((design, render_cells(design, place, label), place))
+    start = time.time()
+    found = check.check_designs(items, workers)
+    table = corner_errors(dict(zip(designs, found)))
+    text = errors_text(table, command, check.commit(), sum(len(points) for points in found))
+    temporary = Path(path).with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return text, time.time() - start
 
 
 def main(argv=None):
