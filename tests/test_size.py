@@ -803,3 +803,27 @@ def test_the_error_table_covers_every_corner(spec):
     errors = chain.prediction_errors(spec)
     assert sorted(errors) == sorted(CORNERS)
     assert all(value >= 0 for entry in errors.values() for value in entry.values())
+
+
+def test_load_range_lists_each_load_with_its_verdict(monkeypatch, spec):
+    monkeypatch.setattr(size, "size", lambda spec: SimpleNamespace(load=spec["output.load_ohm"]))
+
+    def limits(design):
+        if design.load < 90:
+            raise Refused("ion row, output.below_db", f"{design.load:g} ohm draws too much")
+
+    monkeypatch.setattr(chain, "check_limits", limits)
+    found = size.load_range(spec, [110.0, 80.0, 90.0])
+    assert [(load, refusal is None) for load, refusal in found] == [(110.0, True), (80.0, False), (90.0, True)]
+    lines = size.load_lines(found)
+    assert lines[1] == "load 80 ohm: refused, ion row, output.below_db: 80 ohm draws too much"
+    assert lines[-1] == "accepted DUT loads of those tried: 90 to 110 ohm"
+    assert size.load_lines(found[1:2])[-1] == "accepted DUT loads of those tried: none"
+    gap = [(80.0, None), (90.0, Refused("ion row", "over")), (100.0, None), (110.0, None)]
+    assert size.load_lines(gap[::-1])[-1] == "accepted DUT loads of those tried: 80 to 80 ohm, 100 to 110 ohm"
+
+
+def test_load_range_outside_the_key_range_is_an_error(spec):
+    with pytest.raises(SpecError, match="output.load_ohm = 5 is outside 10 to 1000"):
+        size.load_range(spec, [5.0])
+    assert size.main(["--loads", "100", "90", "5"]) == 2

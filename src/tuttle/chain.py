@@ -632,7 +632,7 @@ class Slack:
 
 
 def row_slack(design, errors, pout_row, gain_row, ion_row):
-    """Slack of the pout, gain and ion rows at every corner, from the weakest pout, the strongest gain and the current."""
+    """Slack of the pout, gain and ion rows at every corner from its weakest pout, strongest gain and current."""
     rows = level_table(design)
     table = []
     for corner in spec_corners(design.spec):

@@ -347,7 +347,8 @@ def main(argv=None):
     print("\n".join(table_lines(points)))
     found = misses(points, spec)
     print()
-    print("misses of the sizer's aims, which do not set the exit status:" if found else "misses of the sizer's aims: none")
+    print("misses of the sizer's aims, which do not set the exit status:" if found
+          else "misses of the sizer's aims: none")
     for line in found:
         print(f"  {line}")
 

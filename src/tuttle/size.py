@@ -9,8 +9,8 @@ from tuttle.chain import ModelError
 from tuttle.devices import (BIAS, FAST_CURRENT_RATIO, MEDIUM, MIN_LENGTH, NARROW, NMOS_UNIT_UA, PMOS_UNIT_UA, SWITCH_L,
                             WIDE, cap_impedance, capacitor, cmim, gate_charge_per_um, gate_drain_charge_per_um, hbt,
                             header_ron_um, header_vsg, mos, nmos_vgs, resistor, rppd, vbe)
-from tuttle.spec import (DESIGN, SPEC, Refused, SpecError, headroom_corners, limit_row, limit_rows, load_spec,
-                         project_path, spec_corners, typical)
+from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Refused, SpecError, headroom_corners, limit_row, limit_rows,
+                         load_spec, project_path, spec_corners, typical)
 
 # device choices that the layout is drawn for
 PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
@@ -495,13 +495,59 @@ def run(spec_file=SPEC, design_file=DESIGN, quiet=False):
     return design
 
 
+def load_range(spec, loads):
+    """(load, None) for each DUT load that the sizer accepts, and (load, refusal) for the others."""
+    found = []
+    for load in loads:
+        try:
+            chain.check_limits(size(with_value(spec, "output.load_ohm", load)))
+        except Refused as refusal:
+            found.append((load, refusal))
+            continue
+        found.append((load, None))
+    return found
+
+
+def with_value(spec, key, value):
+    low, high = SPEC_KEYS[key][1]
+    if not low <= value <= high:
+        raise SpecError(f"{key} = {value:g} is outside {low:g} to {high:g}")
+    return {**spec, key: float(value)}
+
+
+def load_lines(found):
+    """A line for each load, then the spans of accepted loads in rising order."""
+    lines = [f"load {load:g} ohm: " + ("accepted" if refusal is None else f"refused, {refusal}")
+             for load, refusal in found]
+    spans = []
+    previous = None
+    for load, refusal in sorted(found, key=lambda item: item[0]):
+        if refusal is None and previous is None:
+            spans.append([load, load])
+        elif refusal is None:
+            spans[-1][1] = load
+        previous = load if refusal is None else None
+    text = ", ".join(f"{low:g} to {high:g} ohm" for low, high in spans) or "none"
+    lines.append(f"accepted DUT loads of those tried: {text}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tuttle size", description="size xband_source from a specification")
     parser.add_argument("spec", nargs="?", default=SPEC)
     parser.add_argument("-o", "--output", default=DESIGN)
     parser.add_argument("-q", "--quiet", action="store_true")
+    parser.add_argument("--loads", nargs=3, type=float, metavar=("FIRST", "LAST", "STEP"),
+                        help="size the specification at each DUT load from FIRST to LAST ohm and write nothing")
     args = parser.parse_args(argv)
     try:
+        if args.loads:
+            first, last, step = args.loads
+            if not step > 0 or not last >= first:
+                raise SpecError(f"--loads {first:g} {last:g} {step:g} is not a rising range")
+            loads = [round(first + index * step, 6) for index in range(int((last - first) / step + 1e-9) + 1)]
+            print("\n".join(load_lines(load_range(load_spec(project_path(args.spec)), loads))))
+            return 0
         run(args.spec, args.output, args.quiet)
     except SpecError as error:
         print(f"tuttle size: {error}", file=sys.stderr)
