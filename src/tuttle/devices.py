@@ -1,5 +1,6 @@
 import math
 import tomllib
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -34,6 +35,10 @@ SWITCH_L = 0.45
 FAST_CURRENT_RATIO = 1.2
 
 
+class TableError(Exception):
+    """A figure that the HV MOS table lacks, holds garbled or does not span."""
+
+
 # HV MOS table
 
 @lru_cache(maxsize=1)
@@ -42,11 +47,46 @@ def mos_table():
         return tomllib.load(handle)
 
 
+def _numbers(values, label, length=None):
+    """A list of finite numbers from the table, of `length` items when given."""
+    if not isinstance(values, list) or not values:
+        raise TableError(f"{MOS_TABLE.name}: no list {label}")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+        raise TableError(f"{MOS_TABLE.name}: {label} holds an item that is not a number")
+    values = np.array(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{MOS_TABLE.name}: {label} holds an item that is not finite")
+    if length is not None and len(values) != length:
+        raise TableError(f"{MOS_TABLE.name}: {label} has {len(values)} items, not {length}")
+    return values
+
+
+def _rising(values, label):
+    if not np.all(np.diff(values) > 0):
+        raise TableError(f"{MOS_TABLE.name}: {label} does not rise")
+    return values
+
+
+def _inside(value, grid, what):
+    """np.interp clamps at the ends of its grid, so a value off the tabulated span is refused instead."""
+    if not grid[0] <= value <= grid[-1]:
+        raise TableError(f"{MOS_TABLE.name}: {what} {value:.6g} is outside {grid[0]:g} to {grid[-1]:g}")
+    return value
+
+
+@lru_cache(maxsize=None)
+def _temperatures(mos):
+    table = mos_table()
+    temps = sorted({float(key.split("_")[1]) for key in table if key.startswith(mos + "_")})
+    if not temps:
+        raise TableError(f"{MOS_TABLE.name}: no entry of the MOS corner {mos}")
+    return temps
+
+
 def _over_temperature(corner, value_at):
     """A figure of the table at the corner's temperature, interpolated between the tabulated ones."""
-    table = mos_table()
-    temps = sorted({float(key.split("_")[1]) for key in table if key.startswith(corner.mos + "_")})
-    values = [value_at(table[f"{corner.mos}_{temp:g}"]) for temp in temps]
+    temps = _temperatures(corner.mos)
+    values = [value_at(mos_table()[f"{corner.mos}_{temp:g}"]) for temp in temps]
     return float(np.interp(corner.temp, temps, values))
 
 
@@ -57,6 +97,73 @@ def _over_current(corner, field_current, field_value, current):
 
 def nmos_vgs(corner, current_ua):
     return _over_current(corner, "nmos_current_ua", "nmos_vgs_v", current_ua)
+
+
+def pmos_vsg(corner, current_ua):
+    return _over_current(corner, "pmos_current_ua", "pmos_vsg_v", current_ua)
+
+
+@dataclass(frozen=True)
+class MirrorCurves:
+    """Unit diode currents in uA, and for each the current of a unit copy on its gate at each drain voltage."""
+    currents: np.ndarray
+    grid: np.ndarray
+    drain: np.ndarray
+    diode: np.ndarray
+
+
+def mirror_curves(entry, kind):
+    """The mirror curves of `kind` ("nmos" or "pmos") in one table entry, checked item by item."""
+    current_key, drain_key = f"{kind}_current_ua", f"{kind}_drain_ua"
+    diode_key = f"{kind}_vgs_v" if kind == "nmos" else f"{kind}_vsg_v"
+    currents = _rising(_numbers(entry.get(current_key), current_key), current_key)
+    if not np.all(currents > 0):
+        raise TableError(f"{MOS_TABLE.name}: {current_key} holds a current that is not positive")
+    diode_v = _numbers(entry.get(diode_key), diode_key, len(currents))
+    grid = _rising(_numbers(entry.get("mirror_drain_v"), "mirror_drain_v"), "mirror_drain_v")
+    rows = entry.get(drain_key)
+    if not isinstance(rows, list) or len(rows) != len(currents):
+        raise TableError(f"{MOS_TABLE.name}: {drain_key} has no row for each of {current_key}")
+    drain = np.array([_numbers(row, f"{drain_key} row {index + 1}", len(grid)) for index, row in enumerate(rows)])
+    if not np.all(drain > 0):
+        raise TableError(f"{MOS_TABLE.name}: {drain_key} holds a current that is not positive")
+    diode = np.array([np.interp(_inside(voltage, grid, f"{diode_key} item"), grid, row)
+                      for voltage, row in zip(diode_v, drain)])
+    return MirrorCurves(currents, grid, drain, diode)
+
+
+@lru_cache(maxsize=None)
+def _mirror_curves(key, kind):
+    table = mos_table()
+    if key not in table:
+        raise TableError(f"{MOS_TABLE.name}: no entry {key}")
+    return mirror_curves(table[key], kind)
+
+
+def copy_ratio(curves, current_ua, drain_v):
+    """Current of a unit copy at drain_v over that of its diode, interpolated in log current between the diodes."""
+    _inside(current_ua, curves.currents, "diode current in uA")
+    _inside(drain_v, curves.grid, "drain voltage in V")
+    step = min(int(np.searchsorted(curves.grid, drain_v, side="right")), len(curves.grid) - 1)
+    share = (drain_v - curves.grid[step - 1]) / (curves.grid[step] - curves.grid[step - 1])
+    copies = curves.drain[:, step - 1] + share * (curves.drain[:, step] - curves.drain[:, step - 1])
+    return float(np.interp(math.log(current_ua), np.log(curves.currents), copies / curves.diode))
+
+
+def _drain_ratio(corner, kind, current_ua, drain_v):
+    temps = _temperatures(corner.mos)
+    ratios = [copy_ratio(_mirror_curves(f"{corner.mos}_{temp:g}", kind), current_ua, drain_v) for temp in temps]
+    return float(np.interp(corner.temp, temps, ratios))
+
+
+def nmos_drain_ratio(corner, current_ua, vds):
+    """Current of an NMOS mirror copy at vds over that of its diode, whose unit carries current_ua."""
+    return _drain_ratio(corner, "nmos", current_ua, vds)
+
+
+def pmos_drain_ratio(corner, current_ua, vsd):
+    """Current of a PMOS mirror copy at vsd over that of its diode, whose unit carries current_ua."""
+    return _drain_ratio(corner, "pmos", current_ua, vsd)
 
 
 def header_ron_um(corner):
@@ -141,6 +248,23 @@ def _hbt(nx, case, temp):
 
 def vbe(ic, nx, corner):
     return float(eq.vbe(ic, hbt(nx, corner), corner.temp))
+
+
+def hbt_at(nx, corner, temp_c):
+    """npn13G2 of the corner's model case at a junction temperature other than the corner's."""
+    return kit.hbt(corner.case, nx, temp_c)
+
+
+def junction_temperature(nx, ic, vce, corner):
+    """Temperature of an npn13G2 heated through rth of the card by Ic VCE + Ib VBE, with VBE taken unheated."""
+    device = hbt(nx, corner)
+    power = ic * vce + float(eq.base_current(ic, device, corner.temp)) * vbe(ic, nx, corner)
+    return corner.temp + device.rth_k_per_w * power
+
+
+def early_gain(nx, vcb, corner):
+    """Collector current at vcb over that at zero VCB and equal VBE, 1/(1 - VCB/VEF) of the VBIC q1 term."""
+    return 1 / (1 - vcb / hbt(nx, corner).vef_v)
 
 
 def beta(nx, ic, corner):
