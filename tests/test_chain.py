@@ -1,9 +1,11 @@
 import copy
+import dataclasses
 from types import SimpleNamespace
 
 import pytest
 
-from tuttle import chain, devices
+from tuttle import equations as eq
+from tuttle import chain, devices, kit
 from tuttle.spec import Corner, SpecError, corner_of, spec_corners
 
 TT = Corner("tt", "tt", "typ", 3.3, 27.0)
@@ -22,7 +24,15 @@ def test_tail_w_halved_halves_the_tail_reference(design):
     faulted = chain.tail_w_halved(design)
     assert faulted.values["bias_enable"]["tail_mirror"]["w"] == design.values["bias_enable"]["tail_mirror"]["w"] / 2
     clean, halved = chain.currents(design, TT), chain.currents(faulted, TT)
-    assert halved.tail_reference == pytest.approx(clean.tail_reference / 2, rel=1e-12)
+
+    # VTAIL falls with the current, so the halved mirror sits at a larger source-drain voltage
+    # and passes a little more than half; at its diode's voltage it passes half
+    def at_diode_voltage(point):
+        unit = chain.pmos_unit(design, point.feed)
+        return point.tail_reference / point.feed / devices.pmos_drain_ratio(TT, unit, point.drains.tail_mirror)
+
+    assert at_diode_voltage(halved) == pytest.approx(at_diode_voltage(clean) / 2, rel=1e-12)
+    assert clean.tail_reference / 2 < halved.tail_reference < clean.tail_reference / 2 * 1.01
     assert halved.tail < clean.tail
 
 
@@ -75,3 +85,69 @@ def test_table_figures_interpolate_linearly_between_temperatures():
     cold_ron = table["tt_0"]["header_ron_ohm_um"][table["tt_0"]["header_supply_v"].index(3.3)]
     room_ron = table["tt_27"]["header_ron_ohm_um"][table["tt_27"]["header_supply_v"].index(3.3)]
     assert devices.header_ron_um(between) == pytest.approx((cold_ron + room_ron) / 2, rel=1e-9)
+
+
+# branch currents at the drain voltages of the copies
+
+def test_sinks_take_the_table_ratio_at_their_own_drain_voltage(design):
+    point = chain.operating(design, TT)
+    v = design.values
+    unit = point.reference * 1e6 / v["bias_enable"]["reference_diode"]["m"]
+    for current, device, drain in ((point.follower, v["polyphase"]["follower_sink"], point.drains.follower_sink),
+                                   (point.output, v["output_buffer"]["sink"], point.drains.output_sink),
+                                   (point.level, v["bias_enable"]["level_sink"], point.drains.level_sink),
+                                   (point.feed, v["bias_enable"]["pmos_feed"], point.drains.feed)):
+        ideal = point.reference * device["m"] * device["w"] / (v["bias_enable"]["reference_diode"]["m"] * 10.0)
+        assert current == pytest.approx(ideal * devices.nmos_drain_ratio(TT, unit, drain), rel=1e-12)
+        assert current > 1.03 * ideal
+
+    # the follower sink sits one VBE under the ring, the level sink at VIF
+    follower_nx = v["polyphase"]["follower"]["nx"]
+    assert point.drains.follower_sink == pytest.approx(point.ring - devices.vbe(point.follower, follower_nx, TT),
+                                                       abs=1e-6)
+    assert point.drains.level_sink == pytest.approx(point.vif, abs=1e-6)
+    assert point.drains.tail_mirror == pytest.approx(TT.vdd - point.vtail, abs=1e-6)
+
+
+def test_tail_meets_vtail_heated_and_with_the_early_effect(design):
+    point = chain.operating(design, TT)
+    core = design.values["doubler_core"]
+    device = kit.hbt("typ", core["tail"]["nx"], 27.0)
+    resistor = devices.rppd(core["tail_resistor"], TT)
+
+    # the tail is heated by rth (Ic VCE + Ib VBE) with VBE unheated, and at equal VBE it
+    # passes 1/(1 - VCB/VEF) more than at zero VCB
+    vce = point.drains.tail
+    cold = float(eq.vbe(point.tail, device, 27.0))
+    base = float(eq.base_current(point.tail, device, 27.0))
+    heated = 27.0 + 6083.375 * (point.tail * vce + base * cold)
+    assert heated == pytest.approx(39.5, abs=1.0)
+    drop = float(eq.vbe(point.tail * (1 - (vce - cold) / 189), kit.hbt("typ", core["tail"]["nx"], heated), heated))
+    assert drop + (point.tail + base) * resistor == pytest.approx(point.vtail, abs=1e-6)
+
+    # the diode takes what the PMOS mirror gives less the three bases on VTAIL
+    diode = kit.hbt("typ", design.values["bias_enable"]["tail_reference"]["nx"], 27.0)
+    bases = float(eq.base_current(point.tail_diode, diode, 27.0)) + 2 * base
+    assert point.tail_diode == pytest.approx(point.tail_reference - bases, rel=1e-8)
+
+
+def test_currents_of_a_design_before_its_header_and_levels(design):
+    values = copy.deepcopy(design.values)
+    for key in ("header", "level_resistor", "level_offset", "ramp_resistor", "ramp_cap"):
+        del values["bias_enable"][key]
+    partial = dataclasses.replace(design, values=values)
+    point = chain.operating(partial, TT)
+
+    # an unsized header and level resistors drop nothing
+    assert point.vcc_sw == TT.vdd
+    assert point.vlo == TT.vdd
+    assert point.drains.level_sink == pytest.approx(point.vif, abs=1e-12)
+    assert point.vif > chain.operating(design, TT).vif
+    assert point.supply == pytest.approx(chain.currents(design, TT).supply, rel=0.01)
+
+
+def test_mirror_off_the_table_is_a_model_error(design):
+    values = copy.deepcopy(design.values)
+    values["bias_enable"]["pmos_diode"]["m"] = 1
+    with pytest.raises(chain.ModelError, match="leaves the HV MOS table"):
+        chain.currents(dataclasses.replace(design, values=values), TT)

@@ -7,10 +7,11 @@ import numpy as np
 
 from tuttle import equations as eq
 from tuttle import targets
-from tuttle.devices import (FAST_CURRENT_RATIO, SWITCH_L, UNIT_L, UNIT_W, base_capacitance,
-                            base_collector_capacitance, beta, cap_impedance, cmim, drain_capacitance,
-                            follower_input, gate_charge_per_um, hbt, header_ron_um, nmos_vgs, output_resistance,
-                            parallel, rppd, vbe)
+from tuttle.devices import (FAST_CURRENT_RATIO, SWITCH_L, UNIT_L, UNIT_W, TableError, base_capacitance,
+                            base_collector_capacitance, beta, cap_impedance, cmim, drain_capacitance, early_gain,
+                            follower_input, gate_charge_per_um, hbt, hbt_at, header_ron_um, junction_temperature,
+                            nmos_drain_ratio, nmos_vgs, output_resistance, parallel, pmos_drain_ratio, pmos_vsg,
+                            rppd, vbe)
 from tuttle.spec import Corner, Refused, headroom_corners, spec_corners, typical
 
 
@@ -20,18 +21,38 @@ class ModelError(Exception):
 
 # branch currents and DC levels at a corner
 
+# the branches are solved again at the levels that their currents give until
+# no branch current moves by more than this share of itself
+MIRROR_STEPS = 20
+MIRROR_TOLERANCE = 1e-9
+SETTLING = ("feed", "tail_reference", "tail_diode", "tail", "follower", "output", "level")
+
+
+@dataclass
+class Drains:
+    """Drain-source voltages of the mirror copies (source-drain for the PMOS) and the VCE of a tail."""
+    feed: float
+    tail_mirror: float
+    follower_sink: float
+    output_sink: float
+    level_sink: float
+    tail: float
+
+
 @dataclass
 class Currents:
     corner: Corner
     reference: float
     feed: float
     tail_reference: float
+    tail_diode: float
     tail: float
     follower: float
     output: float
     level: float
     switched: float
     supply: float
+    drains: Drains | None
 
 
 @dataclass
@@ -43,12 +64,9 @@ class Operating(Currents):
     ring: float
 
 
-def currents(design, corner):
-    """Branch currents set by the mirrors of bias_enable at `corner`."""
-    v = design.values
-    bias, core, ppf, buf = v["bias_enable"], v["doubler_core"], v["polyphase"], v["output_buffer"]
-
-    # reference current by fixed point on the NMOS diode voltage
+def reference_current(design, corner):
+    """(VDD - VGS)/R_REF by fixed point on the NMOS diode voltage, with the enable switch in series."""
+    bias = design.values["bias_enable"]
     units = bias["reference_diode"]["m"]
     r_ref = rppd(bias["reference_resistor"], corner)
     switch_r = header_ron_um(corner) / bias["enable_switch"]["w"]
@@ -56,27 +74,115 @@ def currents(design, corner):
     for _ in range(8):
         vgs = nmos_vgs(corner, reference * 1e6 / units)
         reference = (corner.vdd - vgs) / (r_ref + switch_r)
+    return reference
 
-    def sink(device):
-        return reference * device["m"] * device["w"] / (units * UNIT_W)
 
-    feed = sink(bias["pmos_feed"])
-    pdiode = bias["pmos_diode"]
-    tail_reference = feed * bias["tail_mirror"]["m"] * bias["tail_mirror"]["w"] / (pdiode["m"] * pdiode["w"])
-    small, large = hbt(1, corner), hbt(core["tail"]["nx"], corner)
-    tail = float(eq.mirror_output(tail_reference, rppd(bias["tail_reference_resistor"], corner),
-                                  rppd(core["tail_resistor"], corner), small.is_a, large.is_a, corner.temp))
-    follower = sink(ppf["follower_sink"])
-    output = sink(buf["sink"])
-    level = sink(bias["level_sink"])
+def currents(design, corner):
+    """Branch currents set by the mirrors of bias_enable at `corner`.
+
+    Each HV MOS copy passes its W ratio of the diode current times the table's
+    ratio at its own drain voltage. The tails follow the tail reference with
+    their self-heating and the Early effect at their VCE. Both depend on levels
+    that the currents set, so the currents are solved again until they settle.
+    """
+    reference = reference_current(design, corner)
+    try:
+        point = branches(design, corner, reference, None)
+        for _ in range(MIRROR_STEPS):
+            previous, point = point, branches(design, corner, reference, point)
+            moved = max(abs(getattr(point, name) / getattr(previous, name) - 1) for name in SETTLING)
+            if moved <= MIRROR_TOLERANCE:
+                return point
+    except TableError as error:
+        raise ModelError(f"a mirror at {corner.name} leaves the HV MOS table ({error})") from None
+    raise ModelError(f"the mirror currents at {corner.name} do not settle in {MIRROR_STEPS} steps")
+
+
+def branches(design, corner, reference, previous):
+    """Branch currents at the drain voltages, temperatures and base currents of `previous`.
+
+    With `previous` None every copy sits at its diode voltage and the tails
+    follow equation (3.36) with no base current, heating or Early effect.
+    """
+    v = design.values
+    bias, core, ppf, buf = v["bias_enable"], v["doubler_core"], v["polyphase"], v["output_buffer"]
+    units = bias["reference_diode"]["m"]
+    unit = reference * 1e6 / units
+    drains = None if previous is None else drain_voltages(design, previous)
+
+    def sink(device, name):
+        ratio = 1.0 if drains is None else nmos_drain_ratio(corner, unit, getattr(drains, name))
+        return reference * device["m"] * device["w"] / (units * UNIT_W) * ratio
+
+    feed = sink(bias["pmos_feed"], "feed")
+    pdiode, mirror = bias["pmos_diode"], bias["tail_mirror"]
+    ratio = 1.0 if drains is None else pmos_drain_ratio(corner, pmos_unit(design, feed), drains.tail_mirror)
+    tail_reference = feed * mirror["m"] * mirror["w"] / (pdiode["m"] * pdiode["w"]) * ratio
+
+    # the tail reference diode takes what the PMOS mirror supplies less its own base and the two tail bases
+    reference_nx, tail_nx = bias["tail_reference"]["nx"], core["tail"]["nx"]
+    if previous is None:
+        tail_diode = tail_reference
+        tail = float(eq.mirror_output(tail_diode, rppd(bias["tail_reference_resistor"], corner),
+                                      rppd(core["tail_resistor"], corner), hbt(reference_nx, corner).is_a,
+                                      hbt(tail_nx, corner).is_a, corner.temp))
+    else:
+        bases = (float(eq.base_current(previous.tail_diode, hbt(reference_nx, corner), corner.temp))
+                 + 2 * float(eq.base_current(previous.tail, hbt(tail_nx, corner), corner.temp)))
+        tail_diode = tail_reference - bases
+        tail = tail_step(design, corner, tail_voltage(design, corner, tail_diode), drains.tail, previous.tail)
+
+    follower = sink(ppf["follower_sink"], "follower_sink")
+    output = sink(buf["sink"], "output_sink")
+    level = sink(bias["level_sink"], "level_sink")
     switched = 2 * tail + 4 * follower + 2 * output + level
     supply = switched + reference + feed + tail_reference
-    return Currents(corner, reference, feed, tail_reference, tail, follower, output, level, switched, supply)
+    return Currents(corner, reference, feed, tail_reference, tail_diode, tail, follower, output, level, switched,
+                    supply, drains)
+
+
+def pmos_unit(design, feed):
+    """Current of one unit of the PMOS diode in uA."""
+    pdiode = design.values["bias_enable"]["pmos_diode"]
+    return feed * 1e6 * UNIT_W / (pdiode["m"] * pdiode["w"])
+
+
+def tail_voltage(design, corner, collector):
+    """VTAIL of the tail reference diode at `collector`, heated by its own power, over its resistor."""
+    bias = design.values["bias_enable"]
+    nx = bias["tail_reference"]["nx"]
+    base = float(eq.base_current(collector, hbt(nx, corner), corner.temp))
+    temperature = junction_temperature(nx, collector, vbe(collector, nx, corner), corner)
+    return (float(eq.vbe(collector, hbt_at(nx, corner, temperature), temperature))
+            + (collector + base) * rppd(bias["tail_reference_resistor"], corner))
+
+
+def tail_step(design, corner, vtail, vce, guess):
+    """One Newton step towards the collector current of a tail at `vtail` and `vce`, from `guess`.
+
+    The tail is heated through rth of the card at the guess, and its VCB gives
+    it the Early gain over the diode-connected reference at the same VBE.
+    """
+    core = design.values["doubler_core"]
+    nx = core["tail"]["nx"]
+    temperature = junction_temperature(nx, guess, vce, corner)
+    heated = hbt_at(nx, corner, temperature)
+    resistor = rppd(core["tail_resistor"], corner)
+    early = 1 / early_gain(nx, vce - vbe(guess, nx, corner), corner)
+    base = float(eq.base_current(guess, hbt(nx, corner), corner.temp))
+    error = float(eq.vbe(guess * early, heated, temperature)) + (guess + base) * resistor - vtail
+
+    # slope of the junction with high injection, re and the resistor, the base current taken in proportion
+    thermal = heated.nf * float(eq.thermal_voltage(temperature))
+    slope = thermal * (1 / guess + 1 / (heated.ikf_a / early + guess)) + heated.re_ohm + resistor * (1 + base / guess)
+    return min(max(guess - error / slope, guess / 2), guess * 2)
 
 
 def switched_supply(design, point):
-    """VCC_SW after the header's drop at the switched current."""
-    header = design.values["bias_enable"]["header"]
+    """VCC_SW after the header's drop at the switched current, or VDD while the header is not sized."""
+    header = design.values["bias_enable"].get("header")
+    if header is None:
+        return point.corner.vdd
     return point.corner.vdd - point.switched * header_ron_um(point.corner) / (header["w"] * header["m"])
 
 
@@ -84,27 +190,52 @@ def level_generator(design, point, vcc_sw):
     """VLO, and the VIF that the level diode gives before its offset resistor.
 
     The quad base current flows through the VLO resistor and the pair base current through the diode.
+    The VLO resistor drops nothing while it is not sized.
     """
     v, corner = design.values, point.corner
     bias, core = v["bias_enable"], v["doubler_core"]
     quad_base = 2 * point.tail / beta(core["quad"]["nx"], point.tail / 2 / core["quad"]["units"], corner)
     pair_base = 2 * point.tail / beta(core["pair"]["nx"], point.tail / core["pair"]["units"], corner)
-    vlo = vcc_sw - rppd(bias["level_resistor"], corner) * (point.level + quad_base + pair_base)
+    resistance = rppd(bias["level_resistor"], corner) if "level_resistor" in bias else 0.0
+    vlo = vcc_sw - resistance * (point.level + quad_base + pair_base)
     return vlo, vlo - vbe(point.level + pair_base, bias["level_diode"]["nx"], corner)
 
 
-def operating(design, corner):
-    v = design.values
+def dc_levels(design, point):
+    """VCC_SW, VLO, VIF, VTAIL and the ring's DC level; the offset resistor drops nothing while it is not sized."""
+    v, corner = design.values, point.corner
     bias, ppf = v["bias_enable"], v["polyphase"]
-    point = currents(design, corner)
     vcc_sw = switched_supply(design, point)
     vlo, diode_level = level_generator(design, point, vcc_sw)
-    vif = diode_level - rppd(bias["level_offset"], corner) * point.level
-    vtail = (vbe(point.tail_reference, 1, corner)
-             + point.tail_reference * rppd(bias["tail_reference_resistor"], corner))
+    offset = rppd(bias["level_offset"], corner) if "level_offset" in bias else 0.0
+    vif = diode_level - offset * point.level
     ring_base = 2 * point.follower / beta(ppf["follower"]["nx"], point.follower, corner)
     ring = vcc_sw - rppd(ppf["ring_bias"], corner) * ring_base
-    return Operating(**vars(point), vcc_sw=vcc_sw, vlo=vlo, vif=vif, vtail=vtail, ring=ring)
+    return {"vcc_sw": vcc_sw, "vlo": vlo, "vif": vif, "vtail": tail_voltage(design, corner, point.tail_diode),
+            "ring": ring}
+
+
+def drain_voltages(design, point):
+    """Drain voltages of the mirror copies and VCE of the tails at the DC levels of `point`."""
+    v, corner = design.values, point.corner
+    core, ppf, buf = v["doubler_core"], v["polyphase"], v["output_buffer"]
+    levels = dc_levels(design, point)
+    emitter = levels["vif"] - vbe(point.tail / core["pair"]["units"], core["pair"]["nx"], corner)
+    tail_base = float(eq.base_current(point.tail, hbt(core["tail"]["nx"], corner), corner.temp))
+    return Drains(
+        feed=corner.vdd - pmos_vsg(corner, pmos_unit(design, point.feed)),
+        tail_mirror=corner.vdd - levels["vtail"],
+        follower_sink=levels["ring"] - vbe(point.follower, ppf["follower"]["nx"], corner),
+        output_sink=(levels["vcc_sw"] - rppd(core["load"], corner) * point.tail
+                     - vbe(point.output, buf["follower"]["nx"], corner)),
+        level_sink=levels["vif"],
+        tail=emitter - (point.tail + tail_base) * rppd(core["tail_resistor"], corner),
+    )
+
+
+def operating(design, corner):
+    point = currents(design, corner)
+    return Operating(**vars(point), **dc_levels(design, point))
 
 
 @dataclass
