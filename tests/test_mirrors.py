@@ -99,7 +99,8 @@ def test_garbled_mirror_curves_raise(name):
 
 def test_intact_entry_gives_curves():
     curves = devices.mirror_curves(entry(), "pmos")
-    assert curves.drain.shape == (len(curves.currents), len(curves.grid))
+    assert len(curves.drain) == len(curves.currents) == len(curves.diode)
+    assert all(len(row) == len(curves.grid) for row in curves.drain)
 
 
 @pytest.mark.parametrize("current, drain", [(40.0, 2.0), (250.0, 2.0), (100.0, 0.4), (100.0, 3.6)])

@@ -1,3 +1,4 @@
+import bisect
 import math
 import tomllib
 from dataclasses import dataclass
@@ -105,11 +106,14 @@ def pmos_vsg(corner, current_ua):
 
 @dataclass(frozen=True)
 class MirrorCurves:
-    """Unit diode currents in uA, and for each the current of a unit copy on its gate at each drain voltage."""
-    currents: np.ndarray
-    grid: np.ndarray
-    drain: np.ndarray
-    diode: np.ndarray
+    """Unit diode currents in uA, and for each the current of a unit copy on its gate at each drain voltage.
+
+    The figures are kept as tuples of floats, since a sizing reads them some ten thousand times.
+    """
+    currents: tuple
+    grid: tuple
+    drain: tuple
+    diode: tuple
 
 
 def mirror_curves(entry, kind):
@@ -127,9 +131,9 @@ def mirror_curves(entry, kind):
     drain = np.array([_numbers(row, f"{drain_key} row {index + 1}", len(grid)) for index, row in enumerate(rows)])
     if not np.all(drain > 0):
         raise TableError(f"{MOS_TABLE.name}: {drain_key} holds a current that is not positive")
-    diode = np.array([np.interp(_inside(voltage, grid, f"{diode_key} item"), grid, row)
-                      for voltage, row in zip(diode_v, drain)])
-    return MirrorCurves(currents, grid, drain, diode)
+    diode = [np.interp(_inside(voltage, grid, f"{diode_key} item"), grid, row) for voltage, row in zip(diode_v, drain)]
+    return MirrorCurves(tuple(map(float, currents)), tuple(map(float, grid)),
+                        tuple(tuple(map(float, row)) for row in drain), tuple(map(float, diode)))
 
 
 @lru_cache(maxsize=None)
@@ -140,14 +144,19 @@ def _mirror_curves(key, kind):
     return mirror_curves(table[key], kind)
 
 
+def _between(x, xs, ys):
+    """Linear interpolation of ys over the rising xs at an x inside them."""
+    step = min(bisect.bisect_right(xs, x), len(xs) - 1)
+    share = (x - xs[step - 1]) / (xs[step] - xs[step - 1])
+    return ys[step - 1] + share * (ys[step] - ys[step - 1])
+
+
 def copy_ratio(curves, current_ua, drain_v):
     """Current of a unit copy at drain_v over that of its diode, interpolated in log current between the diodes."""
     _inside(current_ua, curves.currents, "diode current in uA")
     _inside(drain_v, curves.grid, "drain voltage in V")
-    step = min(int(np.searchsorted(curves.grid, drain_v, side="right")), len(curves.grid) - 1)
-    share = (drain_v - curves.grid[step - 1]) / (curves.grid[step] - curves.grid[step - 1])
-    copies = curves.drain[:, step - 1] + share * (curves.drain[:, step] - curves.drain[:, step - 1])
-    return float(np.interp(math.log(current_ua), np.log(curves.currents), copies / curves.diode))
+    ratios = [_between(drain_v, curves.grid, row) / diode for row, diode in zip(curves.drain, curves.diode)]
+    return _between(math.log(current_ua), [math.log(current) for current in curves.currents], ratios)
 
 
 def _drain_ratio(corner, kind, current_ua, drain_v):
@@ -252,7 +261,13 @@ def vbe(ic, nx, corner):
 
 def hbt_at(nx, corner, temp_c):
     """npn13G2 of the corner's model case at a junction temperature other than the corner's."""
-    return kit.hbt(corner.case, nx, temp_c)
+    return _hbt_at(nx, corner.case, temp_c)
+
+
+# bounded, since every step of a heated device asks at a new temperature
+@lru_cache(maxsize=4096)
+def _hbt_at(nx, case, temp_c):
+    return kit.hbt(case, nx, temp_c)
 
 
 def junction_temperature(nx, ic, vce, corner):
