@@ -371,7 +371,7 @@ ACTING = {
     "source.pin_dbm": -1.0,
     "source.band_ghz": [4.2, 6.0],
     "source.source_ohm": 90.0,
-    "output.pout_dbm": -19.5,
+    "output.pout_dbm": -20.5,
     "output.load_ohm": 110.0,
     "output.matching_loss_db": 5.5,
     "output.below_db": 1.5,
@@ -704,7 +704,7 @@ def slack_of(design, errors):
 def test_a_window_that_reaches_the_row_is_held_by_the_measured_error(tmp_path):
     spec = load_spec(CASES / "window_at_row.toml")
     assert targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])[0] == -22.0
-    measured = tomllib.loads(chain.ERRORS_FILE.read_text())
+    measured = tomllib.loads((ROOT / "src" / "tuttle" / "data" / "prediction_errors.toml").read_text())
     design_file, _ = outputs(tmp_path)
     try:
         design = size.run(CASES / "window_at_row.toml", design_file, quiet=True)
@@ -775,7 +775,7 @@ def test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds(mo
     with pytest.raises(Refused) as refusal:
         size.size(spec)
     assert refusal.value.bound in ("ion row, output.below_db", "ion row, pout row")
-    assert "the ion row of 25 mA" in str(refusal.value) and "against the" in str(refusal.value)
+    assert "the ion row of 25 mA" in str(refusal.value) and "down to the" in str(refusal.value)
 
 
 def test_the_75_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
@@ -784,6 +784,7 @@ def test_the_75_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
     error = capsys.readouterr().err
     assert re.search(r"refused, ion row, (output\.below_db|pout row): \d+\.\d\d mA at \w+ is over \d+\.\d\d mA "
                      r"\(the ion row of 25 mA", error), error
+    assert re.search(r"pout floor of -2\d\.\d\d dBm at \w+ \(the pout row of -22 dBm plus the measured error", error)
     assert not design_file.exists() and not tables_file.exists()
 
 

@@ -49,9 +49,8 @@ DEGENERATION_STEP = 25.0
 CENTRING_STEPS = 6
 CENTRING_DB = 0.01
 
-# steps by which the output aim comes down to give up output follower current
+# resolution in dB of the output aim that gives up output follower current
 AIM_STEP_DB = 0.05
-AIM_STEPS = 60
 
 # steps of the ATE drive search; the drive is stated to 0.01 dB so that the design file
 # does not move with rounding noise
@@ -165,21 +164,20 @@ def hold_rows(design, notes):
     """Hold the pout, gain and ion rows by the measured prediction error at each corner (R28, R31, R33).
 
     Only the output followers can give up current, so a current over its margin lowers the
-    output aim step by step, and with it the swing that the followers are sized for, until
-    the current holds or the weakest corner reaches the pout floor or the aim window.
+    output aim, and with it the swing that the followers are sized for. The aim goes no lower
+    than the room above the pout floor and the aim window allow, and the least lowering that
+    holds the current is found by bisection.
     """
     spec = design.spec
     rows = limit_rows(spec)
     limits = [limit_row(rows, name, spec) for name in ("pout", "gain", "ion")]
     errors = chain.prediction_errors(spec)
     low, _ = targets.window(spec["output.pout_dbm"], spec["output.below_db"], spec["output.above_db"])
-    for step in range(AIM_STEPS + 1):
-        if step:
-            design = centre_load(spec, {**notes, "aim_db": -step * AIM_STEP_DB})
-        slack = chain.row_slack(design, errors, *limits)
-        pout = min(slack, key=lambda item: item.pout if math.isfinite(item.pout) else -math.inf)
-        gain = min(slack, key=lambda item: item.gain if math.isfinite(item.gain) else -math.inf)
-        idd = min(slack, key=lambda item: item.idd if math.isfinite(item.idd) else -math.inf)
+
+    def judged(candidate):
+        slack = chain.row_slack(candidate, errors, *limits)
+        pout, gain, idd = (min(slack, key=lambda item, name=name: finite(getattr(item, name)))
+                           for name in ("pout", "gain", "idd"))
         if not pout.pout >= 0:
             raise Refused("pout row", f"weakest pout {pout.pout_dbm:.2f} dBm at {pout.corner} is under the pout row "
                           f"of {limits[0].bound:g} dBm plus the measured error of "
@@ -188,18 +186,44 @@ def hold_rows(design, notes):
             raise Refused("gain row", f"strongest gain {gain.gain_db:.2f} dB at {gain.corner} is over the gain row "
                           f"of {limits[1].bound:g} dB less the measured error of "
                           f"{limits[1].bound - gain.gain_ceiling:.2f} dB there ({gain.gain_ceiling:.2f} dB)")
-        if idd.idd >= 0:
-            return design
-        floor = max(low, pout.pout_floor)
-        if pout.pout_dbm - AIM_STEP_DB < floor or step == AIM_STEPS:
-            edge = (f"the low edge of the aim window, {low:g} dBm" if low >= pout.pout_floor else
-                    f"the pout floor of {pout.pout_floor:.2f} dBm (the pout row of {limits[0].bound:g} dBm plus "
-                    f"the measured error at {pout.corner})")
-            bound = "ion row, output.below_db" if low >= pout.pout_floor else "ion row, pout row"
-            raise Refused(bound, f"{idd.idd_ma:.2f} mA at {idd.corner} is over {idd.idd_ceiling:.2f} mA "
-                          f"(the ion row of {limits[2].bound:g} mA less the measured error there), with the output "
-                          f"{step * AIM_STEP_DB:.2f} dB under its centre and the weakest corner at "
-                          f"{pout.pout_dbm:.2f} dBm at {pout.corner}, against {edge}")
+        return slack, pout, idd
+
+    slack, pout, idd = judged(design)
+    if idd.idd >= 0:
+        return design
+    weakest = min(slack, key=lambda item: finite(item.pout_dbm))
+    room = min(pout.pout, weakest.pout_dbm - low)
+    window = weakest.pout_dbm - low <= pout.pout
+    deepest, deepest_idd = design, idd
+    if room >= AIM_STEP_DB:
+        deepest = centre_load(spec, {**notes, "aim_db": -room})
+        _, _, deepest_idd = judged(deepest)
+    if not deepest_idd.idd >= 0:
+        edge = (f"the low edge of the aim window, {low:g} dBm, above the pout floor of {pout.pout_floor:.2f} dBm "
+                f"at {pout.corner} (the pout row of {limits[0].bound:g} dBm plus the measured error there)" if window else
+                f"the pout floor of {pout.pout_floor:.2f} dBm at {pout.corner} (the pout row of "
+                f"{limits[0].bound:g} dBm plus the measured error there)")
+        raise Refused("ion row, output.below_db" if window else "ion row, pout row",
+                      f"{deepest_idd.idd_ma:.2f} mA at {deepest_idd.corner} is over {deepest_idd.idd_ceiling:.2f} mA "
+                      f"(the ion row of {limits[2].bound:g} mA less the measured error there), with the output "
+                      f"{max(room, 0):.2f} dB under its centre, down to {edge}")
+
+    # the least lowering that holds the current, within one step
+    holding, failing = -room, 0.0
+    while failing - holding > AIM_STEP_DB:
+        middle = (holding + failing) / 2
+        candidate = centre_load(spec, {**notes, "aim_db": middle})
+        _, _, candidate_idd = judged(candidate)
+        if candidate_idd.idd >= 0:
+            holding, deepest = middle, candidate
+        else:
+            failing = middle
+    return deepest
+
+
+def finite(value):
+    """A value to take the least of, with anything that is not a number first."""
+    return value if math.isfinite(value) else -math.inf
 
 
 def centre_load(spec, notes):

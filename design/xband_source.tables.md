@@ -17,17 +17,17 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | polyphase | if_cap | cmim | 20.1 um x 20.1 um | 609.2 fF |  |
 | polyphase | lo_bias | rppd | W 1 um, L 4.59 um | 1249.2 Ω |  |
 | polyphase | if_bias | rppd | W 1 um, L 4.59 um | 1249.2 Ω |  |
-| polyphase | follower | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 1.700 |
-| polyphase | follower_sink | HV MOS | m 17, ng 1, W 10 um, L 1 um | W 170 um | 1.700 |
-| doubler_core | pair | npn13G2 | Nx 1, le 0.9 um, 2 units, 2 dummies | Nx 1 | 2.000 |
-| doubler_core | quad | npn13G2 | Nx 1, le 0.9 um, 2 units, 4 dummies | Nx 1 | 1.000 |
-| doubler_core | tail | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 2.000 |
-| doubler_core | tail_resistor | rppd | W 4 um, L 2.04 um | 149.7 Ω | 2.000 |
+| polyphase | follower | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 1.796 |
+| polyphase | follower_sink | HV MOS | m 17, ng 1, W 10 um, L 1 um | W 170 um | 1.796 |
+| doubler_core | pair | npn13G2 | Nx 1, le 0.9 um, 2 units, 2 dummies | Nx 1 | 2.007 |
+| doubler_core | quad | npn13G2 | Nx 1, le 0.9 um, 2 units, 4 dummies | Nx 1 | 1.003 |
+| doubler_core | tail | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 2.007 |
+| doubler_core | tail_resistor | rppd | W 4 um, L 2.04 um | 149.7 Ω | 2.007 |
 | doubler_core | degeneration | rppd | W 2 um, L 1.28 um | 200.4 Ω |  |
-| doubler_core | load | rppd | W 4 um, L 0.9 um | 75.8 Ω | 2.000 |
+| doubler_core | load | rppd | W 4 um, L 0.9 um | 75.8 Ω | 2.007 |
 | doubler_core | load_cap | cmim | 8.3 um x 8.3 um | 104.7 fF |  |
-| output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.700 |
-| output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.700 |
+| output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.889 |
+| output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.889 |
 | output_buffer | series | rppd | W 8 um, L 0.77 um | 33.7 Ω |  |
 | output_buffer | coupling | cmim | 36.4 um x 36.4 um | 1993.3 fF |  |
 | bias_enable | inverter_n | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
@@ -38,19 +38,19 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | bias_enable | enable_switch | HV MOS | m 1, ng 1, W 20 um, L 0.45 um | W 20 um | 0.200 |
 | bias_enable | reference_resistor | rppd | W 1 um, L 42.3 um | 10937.6 Ω | 0.200 |
 | bias_enable | reference_diode | HV MOS | m 2, ng 1, W 10 um, L 1 um | W 20 um | 0.200 |
-| bias_enable | pmos_feed | HV MOS | m 2, ng 1, W 10 um, L 1 um | W 20 um | 0.200 |
-| bias_enable | pmos_diode | HV MOS | m 4, ng 1, W 10 um, L 1 um | W 40 um | 0.200 |
-| bias_enable | tail_mirror | HV MOS | m 10, ng 1, W 10 um, L 1 um | W 100 um | 0.500 |
-| bias_enable | tail_reference | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.500 |
-| bias_enable | tail_reference_resistor | rppd | W 2 um, L 4.64 um | 634.6 Ω | 0.500 |
-| bias_enable | level_diode | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.300 |
-| bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.300 |
+| bias_enable | pmos_feed | HV MOS | m 2, ng 1, W 10 um, L 1 um | W 20 um | 0.209 |
+| bias_enable | pmos_diode | HV MOS | m 4, ng 1, W 10 um, L 1 um | W 40 um | 0.209 |
+| bias_enable | tail_mirror | HV MOS | m 10, ng 1, W 10 um, L 1 um | W 100 um | 0.526 |
+| bias_enable | tail_reference | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.526 |
+| bias_enable | tail_reference_resistor | rppd | W 2 um, L 4.64 um | 634.6 Ω | 0.526 |
+| bias_enable | level_diode | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.316 |
+| bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.316 |
 | bias_enable | bias_pull_down | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
 | bias_enable | bias_pull_up | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
-| bias_enable | level_resistor | rppd | W 2 um, L 3.41 um | 475.7 Ω | 0.300 |
-| bias_enable | level_offset | rppd | W 8 um, L 3.1 um | 109.3 Ω | 0.300 |
-| bias_enable | header | HV MOS | m 54, ng 5, W 50 um, L 0.45 um | W 2700 um | 18.500 |
-| bias_enable | ramp_resistor | rppd | W 1 um, L 41.73 um | 10791.1 Ω |  |
+| bias_enable | level_resistor | rppd | W 2 um, L 3.31 um | 462.7 Ω | 0.316 |
+| bias_enable | level_offset | rppd | W 8 um, L 3.14 um | 110.6 Ω | 0.316 |
+| bias_enable | header | HV MOS | m 56, ng 5, W 50 um, L 0.45 um | W 2800 um | 19.291 |
+| bias_enable | ramp_resistor | rppd | W 1 um, L 41.2 um | 10655.0 Ω |  |
 | bias_enable | ramp_cap | cmim | 36.5 um x 36.5 um | 2004.2 fF |  |
 
 ## Branch currents
@@ -59,11 +59,11 @@ Currents in mA at every corner of the specification.
 
 | corner | transconductor tails | four buffer followers | two output followers | bias, reference and level | total |
 |---|---|---|---|---|---|
-| tt | 4.00 | 6.80 | 7.40 | 1.20 | 19.40 |
-| slow_hot | 3.26 | 5.58 | 6.08 | 0.99 | 15.90 |
-| slow_cold | 3.35 | 5.67 | 6.17 | 1.00 | 16.18 |
-| fast_hot | 4.71 | 8.07 | 8.78 | 1.42 | 22.98 |
-| fast_cold | 4.84 | 8.23 | 8.95 | 1.45 | 23.48 |
+| tt | 4.01 | 7.19 | 7.78 | 1.25 | 20.23 |
+| slow_hot | 3.17 | 5.86 | 6.35 | 1.02 | 16.39 |
+| slow_cold | 3.28 | 5.97 | 6.46 | 1.04 | 16.74 |
+| fast_hot | 4.84 | 8.54 | 9.25 | 1.49 | 24.12 |
+| fast_cold | 4.98 | 8.75 | 9.47 | 1.52 | 24.72 |
 
 ## Headroom
 
@@ -71,22 +71,22 @@ VCE and VBC in V of every npn13G2 at the signal peak, at 3.135V_0C_bcs, 3.135V_0
 
 | device | 3.135V_0C_bcs | 3.135V_0C_wcs | 3.135V_85C_bcs | 3.135V_85C_wcs | 3.465V_0C_bcs | 3.465V_0C_wcs | 3.465V_85C_bcs | 3.465V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|
-| XPPF.XQF0 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
-| XPPF.XQF90 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
-| XPPF.XQF180 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
-| XPPF.XQF270 | 1.052 / 0.158 | 1.087 / 0.163 | 0.985 / 0.154 | 1.030 / 0.151 | 1.059 / 0.158 | 1.098 / 0.160 | 0.994 / 0.153 | 1.043 / 0.147 |
-| XCORE.XQ1 | 1.161 / 0.143 | 1.192 / 0.158 | 1.075 / 0.146 | 1.108 / 0.160 | 1.172 / 0.140 | 1.204 / 0.156 | 1.088 / 0.143 | 1.122 / 0.157 |
-| XCORE.XQ2 | 1.161 / 0.143 | 1.192 / 0.158 | 1.075 / 0.146 | 1.108 / 0.160 | 1.172 / 0.140 | 1.204 / 0.156 | 1.088 / 0.143 | 1.122 / 0.157 |
-| XCORE.XQ3 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
-| XCORE.XQ4 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
-| XCORE.XQ5 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
-| XCORE.XQ6 | 0.939 / 0.248 | 0.938 / 0.232 | 0.862 / 0.235 | 0.868 / 0.218 | 0.943 / 0.251 | 0.944 / 0.234 | 0.869 / 0.237 | 0.876 / 0.219 |
-| XCORE.XQ7 | 1.048 / 0.102 | 1.047 / 0.136 | 1.191 / -0.125 | 1.181 / -0.082 | 1.298 / -0.138 | 1.292 / -0.098 | 1.441 / -0.362 | 1.425 / -0.312 |
-| XCORE.XQ8 | 1.048 / 0.102 | 1.047 / 0.136 | 1.191 / -0.125 | 1.181 / -0.082 | 1.298 / -0.138 | 1.292 / -0.098 | 1.441 / -0.362 | 1.425 / -0.312 |
-| XOUT.XQO1 | 1.124 / -0.060 | 1.107 / -0.069 | 1.042 / -0.062 | 1.029 / -0.069 | 1.154 / -0.081 | 1.138 / -0.090 | 1.073 / -0.082 | 1.060 / -0.089 |
-| XOUT.XQO2 | 1.124 / -0.060 | 1.107 / -0.069 | 1.042 / -0.062 | 1.029 / -0.069 | 1.154 / -0.081 | 1.138 / -0.090 | 1.073 / -0.082 | 1.060 / -0.089 |
-| XBIAS.XQTR | 0.860 / 0.000 | 0.871 / 0.000 | 0.786 / 0.000 | 0.798 / 0.000 | 0.866 / 0.000 | 0.877 / 0.000 | 0.792 / 0.000 | 0.805 / 0.000 |
-| XBIAS.XQLV | 0.842 / 0.000 | 0.851 / 0.000 | 0.763 / 0.000 | 0.774 / 0.000 | 0.846 / 0.000 | 0.856 / 0.000 | 0.769 / 0.000 | 0.780 / 0.000 |
+| XPPF.XQF0 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
+| XPPF.XQF90 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
+| XPPF.XQF180 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
+| XPPF.XQF270 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
+| XCORE.XQ1 | 1.165 / 0.140 | 1.195 / 0.154 | 1.079 / 0.143 | 1.111 / 0.155 | 1.177 / 0.137 | 1.208 / 0.151 | 1.093 / 0.140 | 1.126 / 0.152 |
+| XCORE.XQ2 | 1.165 / 0.140 | 1.195 / 0.154 | 1.079 / 0.143 | 1.111 / 0.155 | 1.177 / 0.137 | 1.208 / 0.151 | 1.093 / 0.140 | 1.126 / 0.152 |
+| XCORE.XQ3 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
+| XCORE.XQ4 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
+| XCORE.XQ5 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
+| XCORE.XQ6 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
+| XCORE.XQ7 | 1.037 / 0.121 | 1.048 / 0.147 | 1.181 / -0.108 | 1.185 / -0.077 | 1.278 / -0.110 | 1.286 / -0.079 | 1.422 / -0.338 | 1.424 / -0.301 |
+| XCORE.XQ8 | 1.037 / 0.121 | 1.048 / 0.147 | 1.181 / -0.108 | 1.185 / -0.077 | 1.278 / -0.110 | 1.286 / -0.079 | 1.422 / -0.338 | 1.424 / -0.301 |
+| XOUT.XQO1 | 1.129 / -0.062 | 1.107 / -0.066 | 1.047 / -0.063 | 1.029 / -0.066 | 1.163 / -0.086 | 1.141 / -0.089 | 1.081 / -0.086 | 1.062 / -0.087 |
+| XOUT.XQO2 | 1.129 / -0.062 | 1.107 / -0.066 | 1.047 / -0.063 | 1.029 / -0.066 | 1.163 / -0.086 | 1.141 / -0.089 | 1.081 / -0.086 | 1.062 / -0.087 |
+| XBIAS.XQTR | 0.856 / 0.000 | 0.865 / 0.000 | 0.781 / 0.000 | 0.788 / 0.000 | 0.861 / 0.000 | 0.870 / 0.000 | 0.787 / 0.000 | 0.794 / 0.000 |
+| XBIAS.XQLV | 0.843 / 0.000 | 0.852 / 0.000 | 0.765 / 0.000 | 0.776 / 0.000 | 0.848 / 0.000 | 0.858 / 0.000 | 0.771 / 0.000 | 0.782 / 0.000 |
 
 ## Signal levels
 
@@ -94,21 +94,21 @@ The ATE drive is -0.07 dBm of available differential power, which puts the LO at
 
 | corner | fin GHz | input | ring | LO | LO dBm | IF | dphi deg | switching gain | Gm mS | mixer mVpp | DUT mVpp | pout dBm | gain dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 400 | 340 | 314 | -3.08 | 326 | 103.1 | 0.629 | 5.59 | 249.1 | 122.1 | -17.30 | -17.23 |
-| tt | 5 | 389 | 337 | 311 | -3.17 | 323 | 90.6 | 0.629 | 5.67 | 238.3 | 116.3 | -17.72 | -17.65 |
-| tt | 6 | 380 | 336 | 308 | -3.25 | 320 | 80.5 | 0.629 | 5.61 | 221.2 | 107.2 | -18.42 | -18.35 |
-| slow_hot | 4 | 409 | 353 | 324 | -2.80 | 335 | 92.9 | 0.626 | 4.88 | 231.7 | 104.9 | -18.61 | -18.54 |
-| slow_hot | 5 | 398 | 351 | 320 | -2.90 | 332 | 80.6 | 0.626 | 4.83 | 212.8 | 95.5 | -19.43 | -19.36 |
-| slow_hot | 6 | 390 | 349 | 317 | -3.00 | 329 | 70.9 | 0.626 | 4.69 | 191.0 | 84.7 | -20.47 | -20.40 |
-| slow_cold | 4 | 409 | 353 | 325 | -2.77 | 337 | 93.2 | 0.631 | 5.20 | 249.8 | 115.8 | -17.76 | -17.69 |
-| slow_cold | 5 | 398 | 351 | 322 | -2.86 | 334 | 80.8 | 0.631 | 5.15 | 229.9 | 105.8 | -18.54 | -18.47 |
-| slow_cold | 6 | 390 | 349 | 319 | -2.95 | 332 | 71.1 | 0.631 | 5.01 | 206.6 | 94.2 | -19.55 | -19.48 |
-| fast_hot | 4 | 390 | 326 | 301 | -3.44 | 312 | 113.5 | 0.624 | 5.78 | 234.1 | 120.4 | -17.42 | -17.35 |
-| fast_hot | 5 | 380 | 323 | 298 | -3.52 | 309 | 101.4 | 0.624 | 5.99 | 231.8 | 119.0 | -17.52 | -17.45 |
-| fast_hot | 6 | 371 | 321 | 295 | -3.60 | 307 | 91.2 | 0.624 | 6.04 | 222.6 | 113.7 | -17.91 | -17.84 |
-| fast_cold | 4 | 390 | 326 | 301 | -3.42 | 314 | 113.6 | 0.630 | 6.17 | 253.1 | 132.7 | -16.58 | -16.51 |
-| fast_cold | 5 | 380 | 323 | 299 | -3.50 | 311 | 101.6 | 0.630 | 6.41 | 251.6 | 131.7 | -16.64 | -16.57 |
-| fast_cold | 6 | 371 | 321 | 296 | -3.58 | 309 | 91.4 | 0.630 | 6.48 | 242.1 | 126.3 | -17.00 | -16.93 |
+| tt | 4 | 400 | 340 | 314 | -3.08 | 326 | 103.0 | 0.629 | 5.59 | 249.4 | 122.8 | -17.25 | -17.18 |
+| tt | 5 | 389 | 337 | 311 | -3.16 | 323 | 90.6 | 0.629 | 5.67 | 238.6 | 117.0 | -17.67 | -17.60 |
+| tt | 6 | 380 | 336 | 308 | -3.24 | 321 | 80.5 | 0.629 | 5.61 | 221.5 | 107.9 | -18.37 | -18.30 |
+| slow_hot | 4 | 409 | 353 | 325 | -2.78 | 336 | 92.9 | 0.626 | 4.87 | 231.5 | 105.4 | -18.57 | -18.50 |
+| slow_hot | 5 | 398 | 351 | 321 | -2.88 | 333 | 80.5 | 0.626 | 4.82 | 212.7 | 96.0 | -19.39 | -19.32 |
+| slow_hot | 6 | 390 | 349 | 317 | -2.98 | 330 | 70.8 | 0.626 | 4.68 | 190.9 | 85.2 | -20.42 | -20.35 |
+| slow_cold | 4 | 409 | 353 | 326 | -2.76 | 338 | 93.2 | 0.631 | 5.20 | 249.9 | 116.3 | -17.72 | -17.65 |
+| slow_cold | 5 | 398 | 351 | 322 | -2.85 | 335 | 80.8 | 0.631 | 5.15 | 230.0 | 106.3 | -18.50 | -18.43 |
+| slow_cold | 6 | 390 | 349 | 319 | -2.93 | 332 | 71.1 | 0.631 | 5.00 | 206.7 | 94.6 | -19.51 | -19.44 |
+| fast_hot | 4 | 390 | 326 | 301 | -3.44 | 312 | 113.4 | 0.624 | 5.79 | 234.6 | 121.3 | -17.35 | -17.28 |
+| fast_hot | 5 | 380 | 323 | 298 | -3.52 | 310 | 101.4 | 0.624 | 6.00 | 232.4 | 119.9 | -17.46 | -17.39 |
+| fast_hot | 6 | 371 | 321 | 296 | -3.60 | 307 | 91.2 | 0.624 | 6.05 | 223.1 | 114.6 | -17.85 | -17.78 |
+| fast_cold | 4 | 390 | 326 | 302 | -3.42 | 314 | 113.6 | 0.630 | 6.17 | 253.5 | 133.4 | -16.53 | -16.46 |
+| fast_cold | 5 | 380 | 323 | 299 | -3.50 | 312 | 101.6 | 0.630 | 6.42 | 252.0 | 132.4 | -16.59 | -16.52 |
+| fast_cold | 6 | 371 | 321 | 296 | -3.57 | 309 | 91.4 | 0.630 | 6.49 | 242.4 | 127.0 | -16.96 | -16.89 |
 
 ## Input match
 
@@ -124,7 +124,7 @@ Worst differential Sdd11 on 100 Ω over 9 frequencies of the band at every corne
 
 ## Start-up
 
-The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.396 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
+The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.393 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
 
 | bias line | time constant ns |
 |---|---|
@@ -140,21 +140,21 @@ Predicted pout in dBm with the tail mirror W halved and with the ring resistance
 
 | corner | fin GHz | clean | tail_w_halved | ppf_r_doubled |
 |---|---|---|---|---|
-| tt | 4 | -17.30 | -18.52 | -17.04 |
-| tt | 5 | -17.72 | -18.88 | -18.04 |
-| tt | 6 | -18.42 | -19.59 | -19.07 |
-| slow_hot | 4 | -18.61 | -20.35 | -18.84 |
-| slow_hot | 5 | -19.43 | -21.17 | -20.08 |
-| slow_hot | 6 | -20.47 | -22.28 | -21.28 |
-| slow_cold | 4 | -17.76 | -19.27 | -18.04 |
-| slow_cold | 5 | -18.54 | -20.05 | -19.28 |
-| slow_cold | 6 | -19.55 | -21.14 | -20.49 |
-| fast_hot | 4 | -17.42 | -18.62 | -16.59 |
-| fast_hot | 5 | -17.52 | -18.61 | -17.28 |
-| fast_hot | 6 | -17.91 | -18.96 | -18.09 |
-| fast_cold | 4 | -16.58 | -17.54 | -15.75 |
-| fast_cold | 5 | -16.64 | -17.50 | -16.46 |
-| fast_cold | 6 | -17.00 | -17.82 | -17.29 |
+| tt | 4 | -17.25 | -18.40 | -17.00 |
+| tt | 5 | -17.67 | -18.76 | -17.99 |
+| tt | 6 | -18.37 | -19.47 | -19.01 |
+| slow_hot | 4 | -18.57 | -20.34 | -18.82 |
+| slow_hot | 5 | -19.39 | -21.15 | -20.06 |
+| slow_hot | 6 | -20.42 | -22.26 | -21.27 |
+| slow_cold | 4 | -17.72 | -19.24 | -18.02 |
+| slow_cold | 5 | -18.50 | -20.03 | -19.26 |
+| slow_cold | 6 | -19.51 | -21.11 | -20.47 |
+| fast_hot | 4 | -17.35 | -18.43 | -16.53 |
+| fast_hot | 5 | -17.46 | -18.43 | -17.21 |
+| fast_hot | 6 | -17.85 | -18.79 | -18.02 |
+| fast_cold | 4 | -16.53 | -17.37 | -15.70 |
+| fast_cold | 5 | -16.59 | -17.34 | -16.41 |
+| fast_cold | 6 | -16.96 | -17.67 | -17.23 |
 
 tail_w_halved: caught at slow_hot.
 
@@ -162,5 +162,5 @@ ppf_r_doubled: no corner falls under -22 dBm.
 
 ## Rival: input followers
 
-The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.76 mA for the ring of 325 ohm, 13.52 mA for the pair, and the strongest corner would draw 39.7 mA against 25 mA. The pair fits the budget only with a ring of about 3467 ohm.
+The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.76 mA for the ring of 325 ohm, 13.52 mA for the pair, and the strongest corner would draw 40.9 mA against 25 mA. The pair fits the budget only with a ring of about 19077 ohm.
 
