@@ -14,7 +14,7 @@ from tuttle.spec import Refused, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-SAVED = ROOT / "tests" / "fixtures" / "study_two_points.csv"
+SAVED = ROOT / "tests" / "fixtures" / "study_two_points_01086aa.csv"
 UNPATCHED_SIZE = size.size
 HEADER = "point,pout_dbm,lo_dbm,rload_ohm,fcenter_ghz,vdd_v"
 POINT_7 = "7,-16.49,0.05,109.5,5.103,3.180"
@@ -167,8 +167,10 @@ def test_saved_points_are_written_as_csv_and_table(base, rows, sized_once, tmp_p
         assert record["swing_error_db"] == f"{outcome.error_db('dut_vpp'):.3f}"
         assert float(record["conversion_error_db"]) == pytest.approx(
             float(record["conversion_sim_db"]) - float(record["conversion_pred_db"]), abs=0.0011)
+        # both swings are rounded to 0.01 mVpp and the error to 0.001 dB, which at 70 mVpp and
+        # more allows 0.0018 dB between the written error and one worked from the written swings
         assert float(record["swing_error_db"]) == pytest.approx(
-            20 * math.log10(float(record["swing_sim_mvpp"]) / float(record["swing_pred_mvpp"])), abs=0.001)
+            20 * math.log10(float(record["swing_sim_mvpp"]) / float(record["swing_pred_mvpp"])), abs=0.0018)
 
     # markdown table
     lines = study.table_lines(outcomes)

@@ -35,56 +35,59 @@ The other keys come from `specs/xband_source.toml`. The supply of a point is the
 
 ## Prediction and simulation
 
-The prediction is the level chain of `tuttle.chain` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The simulation uses the testbench of `tuttle check`: the ATE at 0 dBm from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
+The prediction is the level chain of `tuttle.chain` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The ATE of a point may deliver up to 10 dBm, and the point is driven at the level that the sizer states for its LO target. The simulation uses the testbench of `tuttle check`: the ATE at that drive from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
 
 ## Results
 
 <!-- study table: written by tuttle study --doc, do not edit by hand -->
 
-Run: `tuttle study tests/cases/sweep30.csv -j 8 --doc doc/accuracy.md` at commit 1b14dbd, 55 s on 8 workers, points from tests/cases/sweep30.csv.
+Run: `tuttle study -j 7 --doc doc/accuracy.md` at commit 01086aa, 57 s on 7 workers, points from tests/cases/sweep30.csv.
+
+Each point is sized against its own output target and aim window, with its ATE allowed up to 10 dBm, and without the margins on the pout, gain and ion rows of the limits file, because the targets of the study run past those rows on purpose. Each point is driven at the level that the sizer states for its LO target.
 
 | point | pout dBm | LO dBm | load Ω | fc GHz | VDD V | conversion pred dB | sim dB | error dB | swing pred mVpp | sim mVpp | error dB | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | -21.10 | -0.68 | 97.6 | 4.741 | 3.349 | -10.00 | -10.09 | -0.09 | 102.1 | 98.8 | -0.28 | pass |
-| 2 | -17.26 | -0.19 | 114.5 | 5.037 | 3.206 | -5.40 | -5.47 | -0.07 | 171.2 | 165.2 | -0.31 | pass |
-| 3 | -23.67 | -2.46 | 84.7 | 4.974 | 3.324 | -13.19 | -13.30 | -0.11 | 70.3 | 68.0 | -0.29 | pass |
-| 4 | -17.99 | -2.22 | 88.0 | 4.661 | 3.459 | -7.37 | -7.45 | -0.08 | 139.6 | 135.5 | -0.26 | pass |
-| 5 | -19.43 | -1.01 | 115.7 | 4.763 | 3.378 | -7.59 | -7.67 | -0.08 | 134.6 | 130.1 | -0.29 | pass |
-| 6 | -17.66 | -1.24 | 99.9 | 5.071 | 3.233 | -6.35 | -6.43 | -0.08 | 152.9 | 147.5 | -0.31 | pass |
-| 7 | -16.49 | 0.05 | 109.5 | 5.103 | 3.180 | -4.72 | -4.80 | -0.07 | 183.6 | 176.8 | -0.33 | pass |
-| 8 | -21.06 | -0.46 | 110.7 | 4.919 | 3.274 | -9.42 | -9.51 | -0.09 | 108.0 | 104.3 | -0.30 | pass |
-| 9 | -17.53 | -1.71 | 81.4 | 4.890 | 3.405 | -7.19 | -7.27 | -0.08 | 140.9 | 136.4 | -0.29 | pass |
-| 10 | -19.03 | 0.13 | 93.3 | 5.181 | 3.167 | -8.10 | -8.19 | -0.09 | 124.5 | 120.0 | -0.32 | pass |
-| 11 | -23.16 | -1.91 | 91.0 | 5.087 | 3.242 | -12.31 | -12.42 | -0.11 | 77.0 | 74.3 | -0.30 | pass |
-| 12 | -19.93 | 0.56 | 103.9 | 4.717 | 3.197 | -8.61 | -8.70 | -0.09 | 118.8 | 114.7 | -0.31 | pass |
-| 13 | -21.58 | 0.95 | 105.4 | 4.698 | 3.372 | -10.22 | -10.31 | -0.09 | 100.1 | 97.0 | -0.27 | pass |
-| 14 | -18.25 | -2.53 | 112.8 | 4.982 | 3.138 | -6.53 | -6.61 | -0.08 | 150.0 | 144.8 | -0.31 | pass |
-| 15 | -19.56 | 0.79 | 118.1 | 4.781 | 3.291 | -7.61 | -7.69 | -0.08 | 133.3 | 128.8 | -0.30 | pass |
-| 16 | -20.32 | -0.77 | 82.9 | 4.802 | 3.283 | -9.97 | -10.06 | -0.09 | 102.2 | 99.1 | -0.27 | pass |
-| 17 | -22.88 | -1.45 | 93.6 | 4.618 | 3.257 | -12.08 | -12.18 | -0.10 | 80.6 | 78.1 | -0.27 | pass |
-| 18 | -22.62 | -0.53 | 109.0 | 5.133 | 3.395 | -10.98 | -11.08 | -0.10 | 90.1 | 87.2 | -0.28 | pass |
-| 19 | -22.28 | -1.38 | 96.6 | 4.739 | 3.316 | -11.29 | -11.39 | -0.09 | 88.0 | 85.3 | -0.27 | pass |
-| 20 | -21.79 | -1.57 | 89.4 | 4.943 | 3.430 | -11.00 | -11.10 | -0.10 | 90.4 | 87.5 | -0.28 | pass |
-| 21 | -18.44 | 0.65 | 107.0 | 5.157 | 3.246 | -6.83 | -6.91 | -0.08 | 144.5 | 139.5 | -0.31 | pass |
-| 22 | -23.26 | 0.38 | 86.1 | 4.644 | 3.437 | -12.80 | -12.90 | -0.10 | 74.7 | 72.4 | -0.26 | pass |
-| 23 | -22.08 | -2.96 | 117.2 | 5.176 | 3.213 | -10.07 | -10.16 | -0.10 | 98.9 | 95.4 | -0.31 | pass |
-| 24 | -16.96 | -0.96 | 118.7 | 4.838 | 3.307 | -4.99 | -5.06 | -0.06 | 181.4 | 175.5 | -0.28 | pass |
-| 25 | -18.89 | -0.32 | 105.2 | 5.010 | 3.156 | -7.43 | -7.51 | -0.08 | 135.2 | 130.5 | -0.31 | pass |
-| 26 | -23.80 | -1.94 | 94.9 | 4.857 | 3.338 | -12.82 | -12.93 | -0.10 | 73.6 | 71.4 | -0.27 | pass |
-| 27 | -16.25 | -2.75 | 81.1 | 4.879 | 3.175 | -5.93 | -6.01 | -0.08 | 161.1 | 155.2 | -0.32 | pass |
-| 28 | -20.55 | -2.16 | 102.4 | 5.043 | 3.365 | -9.19 | -9.28 | -0.09 | 110.6 | 106.8 | -0.30 | pass |
-| 29 | -16.62 | 0.30 | 87.1 | 4.932 | 3.451 | -5.93 | -6.01 | -0.08 | 162.6 | 157.2 | -0.29 | pass |
-| 30 | -20.02 | -2.62 | 100.9 | 4.637 | 3.411 | -8.81 | -8.90 | -0.09 | 117.7 | 113.9 | -0.28 | pass |
+| 1 | -21.10 | -0.68 | 97.6 | 4.741 | 3.349 | -12.80 | -12.90 | -0.10 | 102.3 | 98.5 | -0.33 | pass |
+| 2 | -17.26 | -0.19 | 114.5 | 5.037 | 3.206 | -8.84 | -8.91 | -0.07 | 170.1 | 163.6 | -0.34 | pass |
+| 3 | -23.67 | -2.46 | 84.7 | 4.974 | 3.324 | -14.28 | -14.38 | -0.10 | 70.6 | 67.9 | -0.34 | pass |
+| 4 | -17.99 | -2.22 | 88.0 | 4.661 | 3.459 | -8.63 | -8.71 | -0.08 | 139.4 | 134.5 | -0.31 | pass |
+| 5 | -19.43 | -1.01 | 115.7 | 4.763 | 3.378 | -10.04 | -10.12 | -0.08 | 135.2 | 130.2 | -0.33 | pass |
+| 6 | -17.66 | -1.24 | 99.9 | 5.071 | 3.233 | -8.77 | -8.85 | -0.08 | 151.6 | 145.9 | -0.34 | pass |
+| 7 | -16.49 | 0.05 | 109.5 | 5.103 | 3.180 | -8.47 | -8.54 | -0.07 | 181.5 | 174.3 | -0.36 | pass |
+| 8 | -21.06 | -0.46 | 110.7 | 4.919 | 3.274 | -12.41 | -12.51 | -0.10 | 109.2 | 105.0 | -0.35 | pass |
+| 9 | -17.53 | -1.71 | 81.4 | 4.890 | 3.405 | -8.94 | -9.03 | -0.08 | 142.1 | 137.0 | -0.32 | pass |
+| 10 | -19.03 | 0.13 | 93.3 | 5.181 | 3.167 | -11.89 | -11.98 | -0.09 | 124.0 | 119.0 | -0.36 | pass |
+| 11 | -23.16 | -1.91 | 91.0 | 5.087 | 3.242 | -14.04 | -14.15 | -0.10 | 76.7 | 73.7 | -0.35 | pass |
+| 12 | -19.93 | 0.56 | 103.9 | 4.717 | 3.197 | -12.61 | -12.70 | -0.09 | 119.3 | 114.6 | -0.35 | pass |
+| 13 | -21.58 | 0.95 | 105.4 | 4.698 | 3.372 | -14.49 | -14.59 | -0.09 | 101.9 | 98.1 | -0.33 | pass |
+| 14 | -18.25 | -2.53 | 112.8 | 4.982 | 3.138 | -7.57 | -7.64 | -0.08 | 150.0 | 144.4 | -0.33 | pass |
+| 15 | -19.56 | 0.79 | 118.1 | 4.781 | 3.291 | -11.80 | -11.89 | -0.09 | 134.9 | 129.7 | -0.35 | pass |
+| 16 | -20.32 | -0.77 | 82.9 | 4.802 | 3.283 | -12.67 | -12.77 | -0.10 | 102.9 | 99.1 | -0.32 | pass |
+| 17 | -22.88 | -1.45 | 93.6 | 4.618 | 3.257 | -14.08 | -14.18 | -0.10 | 80.9 | 77.9 | -0.32 | pass |
+| 18 | -22.62 | -0.53 | 109.0 | 5.133 | 3.395 | -13.95 | -14.05 | -0.10 | 91.4 | 87.9 | -0.34 | pass |
+| 19 | -22.28 | -1.38 | 96.6 | 4.739 | 3.316 | -13.34 | -13.43 | -0.10 | 88.8 | 85.5 | -0.33 | pass |
+| 20 | -21.79 | -1.57 | 89.4 | 4.943 | 3.430 | -12.95 | -13.05 | -0.10 | 91.0 | 87.6 | -0.33 | pass |
+| 21 | -18.44 | 0.65 | 107.0 | 5.157 | 3.246 | -11.13 | -11.21 | -0.08 | 144.0 | 138.4 | -0.35 | pass |
+| 22 | -23.26 | 0.38 | 86.1 | 4.644 | 3.437 | -16.45 | -16.55 | -0.10 | 76.5 | 73.7 | -0.32 | pass |
+| 23 | -22.08 | -2.96 | 117.2 | 5.176 | 3.213 | -10.83 | -10.93 | -0.09 | 97.9 | 94.1 | -0.35 | pass |
+| 24 | -16.96 | -0.96 | 118.7 | 4.838 | 3.307 | -7.53 | -7.60 | -0.07 | 181.6 | 175.2 | -0.31 | pass |
+| 25 | -18.89 | -0.32 | 105.2 | 5.010 | 3.156 | -10.69 | -10.77 | -0.08 | 135.1 | 129.9 | -0.34 | pass |
+| 26 | -23.80 | -1.94 | 94.9 | 4.857 | 3.338 | -14.44 | -14.54 | -0.10 | 73.6 | 70.9 | -0.32 | pass |
+| 27 | -16.25 | -2.75 | 81.1 | 4.879 | 3.175 | -6.67 | -6.76 | -0.08 | 161.6 | 155.0 | -0.36 | pass |
+| 28 | -20.55 | -2.16 | 102.4 | 5.043 | 3.365 | -10.60 | -10.69 | -0.09 | 110.9 | 106.6 | -0.34 | pass |
+| 29 | -16.62 | 0.30 | 87.1 | 4.932 | 3.451 | -9.56 | -9.64 | -0.08 | 166.4 | 160.3 | -0.32 | pass |
+| 30 | -20.02 | -2.62 | 100.9 | 4.637 | 3.411 | -9.60 | -9.69 | -0.09 | 118.4 | 114.0 | -0.33 | pass |
 
 Conversion gain within 1.5 dB: 30 of 30 points.
 DUT swing within 1.5 dB: 30 of 30 points.
 Both within 1.5 dB: 30 of 30 points; the bar is 24, so it is met.
-Largest conversion gain error: -0.11 dB at point 11.
-Largest DUT swing error: -0.33 dB at point 7.
+Largest conversion gain error: -0.10 dB at point 11.
+Largest DUT swing error: -0.36 dB at point 27.
+The simulated LO at the quad bases spans -2.51 to 1.42 dBm over 30 points whose LO targets span -2.96 to 0.95 dBm. It sits +0.43 to +0.48 dB from the target of its point, because the target holds at the weakest corner and fin and the study runs at tt and the band centre.
 
 <!-- end of study table -->
 
-The study was run again at commit 7bd7885, after the sizer was split into modules (`tuttle study -j 6`, 54 s on 6 workers). Every predicted and simulated figure of its CSV file equals the table above to the printed digit.
+The LO target of each point now sets its ATE drive, which spans 0.68 to 3.85 dBm over the 30 points of this run (the drive_dbm column of its CSV file). The simulated LO at the quad bases follows the LO axis with an offset of +0.43 to +0.48 dB, the difference between the weakest corner and fin, where the target holds, and tt at the band centre. The run before the LO target acted (commit 7bd7885) drove every point at 0 dBm and held the IF drive of all 30 points between -2.95 and -2.75 dBm.
 
 ## What limits the prediction
 
@@ -104,19 +107,19 @@ The level chain was changed in three places (commit d3ac4ff):
 - The quad collectors add their cjcp to the load capacitance.
 - The output follower loads the mixer load with the base impedance of equation (3.2), with rb, re and its emitter network, beside its base-collector capacitance. The same function serves the buffer followers of the ring. The test against the AC run reads -0.31 + j1.23 mS.
 
-After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd in the table above). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. A likely cause, not simulated on its own, is the drain capacitance of the output follower sink (0.29 pF at the 49 units of point 7), whose reactance at 10 GHz is near the DUT half. The follower then swings about 40 % of its bias current into it at the largest points, while the chain treats the follower as linear.
+After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd, before the LO target acted). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. A likely cause, not simulated on its own, is the drain capacitance of the output follower sink (0.29 pF at the 49 units of point 7), whose reactance at 10 GHz is near the DUT half. The follower then swings about 40 % of its bias current into it at the largest points, while the chain treats the follower as linear.
 
-The LO level of a point does not change the sized circuit. The quad drive is set by the ATE level and the loss of the termination, ring, buffer followers and coupling, and the sizer reads lo.level_dbm only to start the search for RL, which the centring then moves. The IF drive of all 30 points lies between 637 and 652 mVpp (-2.95 to -2.75 dBm on 100 Ω), and the LO drive predicted for the default specification is -2.7 to -3.5 dBm over the corners against the -1 dBm of the specification. The study therefore tests the switching at the LO that the chain delivers, not at the LO of each point. The finding is listed as `tuttle:sizer:lo_level`.
+Until commit 3de28a1 the LO level of a point did not change the sized circuit, because every point was driven at 0 dBm (design review P3 and R29). The sizer now states the drive that puts the LO at its target at the weakest corner, and a larger drive swings the IF bases further, so the tail resistors of 9 of the 30 points take a drop of 0.25 or 0.2 V instead of 0.3 V to keep a VIF within the VBC bounds (points 2, 7, 10, 12, 13, 15, 21, 24 and 29 at commit 01086aa, sized as in the study).
 
-## Hand calculation at point 22
+## Hand calculation at point 23
 
-Point 22 (pout -23.26 dBm, load 86.1 Ω, band centre 4.644 GHz, 3.437 V) is sized with RL = 45.42 Ω, RD = 200.4 Ω, a 176.7 fF load shunt and a 4 mA tail. With nVT = 1.018 · 25.86 mV and R'D = RD/2 + re/2 = 100.2 + 14.26 = 114.5 Ω, equation (3.17) gives the conversion gain of a hard-switched quad at quadrature and small IF drive:
+Point 23 (pout -22.08 dBm, LO -2.96 dBm, load 117.2 Ω, band centre 5.176 GHz, 3.213 V) has the smallest drive of the run of commit 01086aa (0.68 dBm), so its IF drive stays nearest the linear span of the pair. It is sized with RL = 58.33 Ω, RD = 200.4 Ω, a 136.9 fF load shunt and 1.924 mA in each tail at tt. With nVT = 1.018 · 25.86 mV and R'D = RD/2 + re/2 = 100.2 + 14.26 = 114.5 Ω, equation (3.17) gives the conversion gain of a hard-switched quad at quadrature and small IF drive:
 
-G = 8·RL·IT / (3π·(2nVT + IT·R'D)) = 8 · 45.42 Ω · 4 mA / (3π · (52.7 mV + 458 mV)) = 0.302, or -10.40 dB.
+G = 8·RL·IT / (3π·(2nVT + IT·R'D)) = 8 · 58.33 Ω · 3.848 mA / (3π · (52.7 mV + 440.5 mV)) = 0.386, or -8.26 dB.
 
-The load pole at 2·fin = 9.288 GHz, with the shunt and 13.5 fF of quad collector capacitance, has ωRC = 0.504 and costs 0.98 dB, which gives -11.38 dB. The level chain predicts -12.80 dB and the schematic gives -12.90 dB. The hand figure is an upper bound by 1.5 dB, because the IF drive of 326 mV amplitude is 93 % of the 350 mV linear span of the pair, where the pair compresses, and the hand figure leaves out the transconductor poles and the output follower load.
+The load pole at 2·fin = 10.35 GHz, with the shunt and 13.5 fF of quad collector capacitance, has ωRC = 0.570 and costs 1.22 dB, which gives -9.48 dB. The level chain predicts -10.83 dB and the schematic gives -10.93 dB. The hand figure is an upper bound by 1.4 dB, because the IF drive of 347 mV differential amplitude is 99 % of the 350 mV linear span of the pair, where the pair compresses, and the hand figure leaves out the transconductor poles and the output follower load.
 
-The DUT swing follows from the mixer swing by the match. The series resistor is sized so that it and the follower output resistance 1/gm + re make the DUT half (43.05 Ω), so half of the open-circuit swing reaches the DUT (-6.02 dB). The schematic gives 72.44 mVpp at the DUT for 147.69 mVpp at the mixer load (-6.19 dB), and the level chain 74.65 for 151.20 mVpp (-6.13 dB).
+The DUT swing follows from the mixer swing by the match. The series resistor is sized so that it and the follower output resistance 1/gm + re make the DUT half (58.6 Ω), so half of the open-circuit swing reaches the DUT (-6.02 dB). The schematic gives 94.06 mVpp at the DUT for 194.97 mVpp at the mixer load (-6.33 dB), and the level chain 97.88 for 199.60 mVpp (-6.19 dB).
 
 ## Run times
 
