@@ -828,3 +828,12 @@ def test_load_range_outside_the_key_range_is_an_error(spec):
     with pytest.raises(SpecError, match="output.load_ohm = 5 is outside 10 to 1000"):
         size.load_range(spec, [5.0])
     assert size.main(["--loads", "100", "90", "5"]) == 2
+
+
+def test_a_large_load_takes_a_smaller_tail_drop(monkeypatch, spec):
+    design = size.size({**spec, "output.load_ohm": 400.0})
+    assert design.notes["tail_drop"] < size.TAIL_DROPS_V[0]
+    assert max(row.vbc for row in chain.headroom_table(design)) <= spec["bounds.vbc_max_v"]
+    monkeypatch.setattr(size, "TAIL_DROPS_V", (0.3,))
+    with pytest.raises(Refused, match=r"bounds.vbc_max_v: .* with 0.3 V across the tail resistors"):
+        size.size({**spec, "output.load_ohm": 400.0})

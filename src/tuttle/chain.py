@@ -781,6 +781,15 @@ def row_slack(design, errors, pout_row, gain_row, ion_row):
 
 # limits
 
+def check_vbc(design):
+    """Refuse a design in which an npn13G2 passes the VBC bound at a headroom corner."""
+    bound = design.spec["bounds.vbc_max_v"]
+    for row in headroom_table(design):
+        if not row.vbc <= bound:
+            raise Refused("bounds.vbc_max_v", f"{row.device} reaches VBC = {row.vbc:.3f} V at {row.corner} with "
+                          f"{design.notes['tail_drop']:g} V across the tail resistors")
+
+
 def check_limits(design):
     """Refuse a design whose predictions leave the aim window or pass a bound, naming the bound."""
     spec = design.spec
@@ -803,8 +812,7 @@ def check_limits(design):
     for row in headroom_table(design):
         if not row.vce <= spec["bounds.vce_max_v"]:
             raise Refused("bounds.vce_max_v", f"{row.device} reaches VCE = {row.vce:.3f} V at {row.corner}")
-        if not row.vbc <= spec["bounds.vbc_max_v"]:
-            raise Refused("bounds.vbc_max_v", f"{row.device} reaches VBC = {row.vbc:.3f} V at {row.corner}")
+    check_vbc(design)
     ramp, taus, total = startup(design)
     if not total * 1e9 <= spec["bounds.startup_ns"]:
         raise Refused("bounds.startup_ns", f"ramp {ramp * 1e9:.1f} ns plus five bias time constants is "

@@ -40,7 +40,7 @@ RAMP_CAP = 2e-12
 RAMP_SPAN = 0.8
 
 # drops and margins of the headroom plan, in V; the tail resistors take the first drop of
-# TAIL_DROPS_V for which a VIF keeps the pair and the tails within their VBC bound
+# TAIL_DROPS_V for which every npn13G2 keeps within the VBC bound
 TAIL_DROPS_V = (0.3, 0.25, 0.2, 0.15)
 HEADROOM_MARGIN_V = 0.05
 DEGENERATION_STEP = 25.0
@@ -79,9 +79,10 @@ def size(spec, margins=True):
     for drop in TAIL_DROPS_V:
         try:
             design = centre_load(spec, {**notes, "tail_drop": drop})
+            chain.check_vbc(design)
             return hold_rows(design, {**notes, "tail_drop": drop}) if margins else design
         except Refused as refusal:
-            # a larger drive swings the IF bases further, which closes the VIF window
+            # a larger drive or load swings the bases further, and a smaller tail drop lowers VTAIL
             if refusal.bound != "bounds.vbc_max_v" or drop == TAIL_DROPS_V[-1]:
                 raise
 
