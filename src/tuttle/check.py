@@ -182,7 +182,7 @@ FIGURES = (
     ("lo_dbm", "LO dBm", "{:.2f}"),
     ("conversion_db", "conversion dB", "{:.2f}"),
     ("mixer_vpp", "mixer mVpp", "{:.1f}"),
-    ("idd_ma", "idd mA", "{:.2f}"),
+    ("idd_ma", "idd mA", "{:.3f}"),
     ("vce_max_v", "VCE max V", "{:.3f}"),
 )
 

@@ -1,6 +1,6 @@
 # Sizer and schematic check
 
-`tuttle size` turns a specification (`specs/xband_source.toml` by default) into every device value of xband_source and writes them to `design/xband_source.toml`, together with its tables in `design/xband_source.tables.md`. `tuttle render` renders `cells/*.spice` from the design file, and `tuttle check` simulates the rendered xband_source schematic at the five corners of the specification against the predictions of the sizer. `make run` runs the three in turn.
+`tuttle size` turns a specification (`specs/xband_source.toml` by default) into every device value of xband_source and writes them to `design/xband_source.toml`, together with its tables in `design/xband_source.tables.md`. `tuttle render` renders `cells/*.spice` from the design file, and `tuttle check` simulates the rendered xband_source schematic at the five corners of the specification against the predictions of the sizer and ends with a verdict against the rows of the limits file. `make run` runs the three in turn.
 
 The sizer is split by function. `tuttle.spec` reads and checks the specification and its corners, `tuttle.devices` gives kit device values at a size and corner and snaps drawn sizes to their grids, `tuttle.size` sizes each cell in one function and centres the load, `tuttle.chain` predicts the operating points, signal levels, currents, headroom and start-up at every corner, and `tuttle.report` writes the design file and its tables. The tables begin with the sized values, which give every device with its drawn size, its resistance, capacitance, Nx or total width and its DC current at the typical corner, so that RL or R_REF need not be worked back from the kit.
 
@@ -18,7 +18,7 @@ The four cells and the top cell are rendered from the templates in `src/tuttle/t
 
 The quad and transconductor bases are AC-coupled and biased from one level generator on VCC_SW (R1, R22). A current set by an NMOS mirror flows from VCC_SW through a resistor to VLO, and through an npn13G2 diode and an offset resistor to VIF. VLO follows VCC_SW and sits below it by the allowance of the quad, and VIF sits one VBE and the offset below VLO, so that the transconductor VCE tracks VBE rather than VDD. The ring is biased from VCC_SW through the ring bias resistors, so the buffer followers sit within one ring-bias drop of VDD (R12). Every follower sinks into an HV NMOS mirror, and no npn13G2 current source sits under a follower.
 
-The reference current is (VDD − VGS)/R_REF through the NMOS diode. The NMOS mirrors set the follower sinks and the level current. A PMOS mirror side, fed by one NMOS copy, drives the tail mirror, which feeds the npn13G2 tail reference. The tails copy that reference by equation (3.36). The reference therefore takes most of the supply, and the fast corners draw about 20 % more than the typical.
+The reference current is (VDD − VGS)/R_REF through the NMOS diode. The NMOS mirrors set the follower sinks and the level current. A PMOS mirror side, fed by one NMOS copy, drives the tail mirror, which feeds the npn13G2 tail reference. The tails copy that reference, with the tail reference resistor set by equation (3.36). The reference therefore takes most of the supply, and the fast corners draw about 20 % more than the typical.
 
 When EN is low the header is off, VCC_SW is held at VSS, VBN and VTAIL are pulled down and the PMOS mirror gates are pulled up. The order of the pull-downs on EN falling (S1) is not designed yet and is listed as `tuttle:review:en_fall`.
 
@@ -29,14 +29,16 @@ Each value comes from one rule. The thesis is "Design of a Built-In Test Equipme
 | Value | Rule | Function |
 |---|---|---|
 | RD/2 | linear-span rule, equation (3.19), 0.35 V over 4 mA, rounded up to a 25 Ω step, which gives 100 Ω as in the thesis | `tuttle.size.degeneration_half` |
-| tail resistors | 0.3 V drop at the current of one tail, half the tail current (headroom budget, section 3.4.1) | `tuttle.size.doubler_core` |
-| RL | first from equation (3.20), then moved until the weakest and strongest predicted pout over the corners and the band sit symmetric in the aim window (R7, R19) | `tuttle.size.first_load`, `tuttle.size.centre_load` |
+| tail resistors | 0.3 V drop at the current of one tail, half the tail current (headroom budget, section 3.4.1), lowered in 50 mV steps to 0.15 V while an npn13G2 passes the VBC bound at a headroom corner or no VIF keeps the pair and the tails within it | `tuttle.size.size`, `tuttle.size.doubler_core` |
+| RL | first from equation (3.20), then moved until the weakest and strongest predicted pout over the corners and the band sit symmetric in the aim window (R7, R19), or lower by the output aim of the current margin | `tuttle.size.first_load`, `tuttle.size.centre_load` |
+| ATE drive | the level that puts the LO at the quad bases at `lo.level_dbm` at the weakest corner and fin, at most `pin_dbm` (R29, R32) | `tuttle.size.ate_drive` |
+| output aim | lowered by bisection, with the output follower current, while the supply current at a corner is over the ion row less its measured error (R28, R33) | `tuttle.size.hold_rows` |
 | load shunt | 20 GHz pole with RL (section 3.4.3) | `tuttle.size.doubler_core` |
 | ring R and C | C = 100 fF, R from equation (3.21) at the band centre | `tuttle.size.polyphase` |
 | input coupling and ring bias | reactance one tenth, and bias resistance ten times, the ring input impedance of equation (3.22) at the band edge | `tuttle.size.polyphase` |
 | base coupling and bias | coupling 20 times the base capacitance, corner 20 times below the band | `tuttle.size.polyphase` |
-| buffer follower current | equation (3.1) with K = 7, driving the coupling and base at the upper band edge | `tuttle.size.polyphase` |
-| output follower current | equation (3.1) with K = 7, driving the series resistor and the DUT half with the target mixer swing | `tuttle.size.output_buffer` |
+| buffer follower current | equation (3.1) with K = 7 at the ATE drive, driving the coupling and base at the upper band edge | `tuttle.size.polyphase` |
+| output follower current | equation (3.1) with K = 7, driving the series resistor and the DUT half with the target mixer swing, less the output aim | `tuttle.size.output_buffer` |
 | series resistors | 50 Ω − (1/gm + re) with re from the model card (R6) | `tuttle.size.output_buffer` |
 | output coupling | reactance one tenth of the DUT load at 2·f_low | `tuttle.size.output_buffer` |
 | follower Nx | smallest Nx whose IKF/2 carries 1.2 times the current | `tuttle.size.smallest_nx` |
@@ -50,13 +52,50 @@ The HV MOS figures (VGS of the unit NMOS mirror device, its drain capacitance, t
 
 ## Predictions
 
-The level chain is computed from pin_dbm at every corner and at 4, 5 and 6 GHz (`tuttle.chain.level_table`, which calls `tuttle.chain.levels` for each corner and frequency). The input network (source, termination, coupling, ring bias, ring and the four follower inputs of equation (3.2)) is solved by nodal analysis (`tuttle.chain.ring_voltages`), so the termination loaded by the ring and the phase error of the ring at the band edges are included. The buffer followers see the coupling capacitor in series with the base load, in parallel with the sink drain capacitance (`tuttle.chain.base_network`), and their drive at the bases is given by `tuttle.chain.base_drive`. The Gilbert cell is solved quasi-statically over one period by `tuttle.chain.doubler_current`. The degenerated pair and each quad pair are solved with the VBE law of the model card, including high injection (IKF) and re, and the 2·fin part of the output current is taken. This reduces to equations (3.15) and (2.13) for hard switching, and the switching gain of equation (3.18) is listed beside it. The transconductor poles of equation (3.12), the load pole and the output follower with its series resistor, coupling capacitor and sink capacitance (`tuttle.chain.output_stage`) complete the chain.
+The level chain is computed from the ATE drive that the sizer states (section LO drive) at every corner and at 4, 5 and 6 GHz (`tuttle.chain.level_table`, which calls `tuttle.chain.levels` for each corner and frequency). The input network (source, termination, coupling, ring bias, ring and the four follower inputs of equation (3.2)) is solved by nodal analysis (`tuttle.chain.ring_voltages`), so the termination loaded by the ring and the phase error of the ring at the band edges are included. The buffer followers see the coupling capacitor in series with the base load, in parallel with the sink drain capacitance (`tuttle.chain.base_network`), and their drive at the bases is given by `tuttle.chain.base_drive`. The Gilbert cell is solved quasi-statically over one period by `tuttle.chain.doubler_current`. The degenerated pair and each quad pair are solved with the VBE law of the model card, including high injection (IKF) and re, and the 2·fin part of the output current is taken. This reduces to equations (3.15) and (2.13) for hard switching, and the switching gain of equation (3.18) is listed beside it. The transconductor poles of equation (3.12), the load pole and the output follower with its series resistor, coupling capacitor and sink capacitance (`tuttle.chain.output_stage`) complete the chain.
 
-The headroom table (`tuttle.chain.headroom_table`, one corner at a time by `tuttle.chain.headroom`) gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants (`tuttle.chain.startup`) exceeds the start-up bound. A missing VIF is refused by `tuttle.size.level_offset_resistor` while the level resistors are sized, and the other bounds by `tuttle.chain.check_limits` on the sized design. Three sizes are refused while the cells are sized: a follower current that no Nx up to 8 carries (`tuttle.size.smallest_nx`), buffer followers that leave no VCE for the VCC_SW ramp (`tuttle.size.ramp`) and a resistor shorter than 0.5 µm at 16 µm of width (`tuttle.devices.resistor`). A malformed specification is an error that names the key (`tuttle.spec.check_spec`). Nothing is written in either case.
+### Branch currents
 
-The planted faults of R9 are predicted at every corner by `tuttle.chain.fault_table`, which runs the level chain on a transformed copy of the design rather than on flags inside the physics. `tuttle.chain.tail_w_halved` halves the tail mirror W in a copy of the design values, and `tuttle.chain.ppf_r_doubled` draws each ring resistor as two rppd in series. With the tail mirror W halved the pout falls by 0.8 to 1.9 dB and crosses -22 dBm at slow_hot and 6 GHz only (-22.35 dBm at commit d3ac4ff). With the ring resistance doubled no corner falls under -22 dBm (weakest -21.33 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
+The branch currents are predicted by `tuttle.chain.currents`. The reference current is (VDD − VGS)/R_REF through the NMOS diode and the enable switch. Each HV NMOS and HV PMOS mirror copy passes its W ratio of the diode current times the ratio of a unit copy to its diode at the drain-source voltage of the copy. `tuttle.devices.nmos_drain_ratio` and `tuttle.devices.pmos_drain_ratio` read that ratio from `src/tuttle/data/hv_mos.toml`, where `python -m tuttle.characterise` tabulates a unit copy on the gate of each unit diode (50 to 200 µA for the NMOS, 25 to 200 µA for the PMOS) at drain-source voltages of 0.5 to 3.5 V. The buffer follower sinks sit at the follower emitters, the output sinks at the output follower emitters, the level sink at VIF, the NMOS copy that feeds the PMOS diode at VBP and the tail mirror at VDD − VTAIL. An NMOS copy therefore runs about 4 % above its W ratio for each volt of drain voltage above its diode, and a PMOS copy about 0.7 %.
 
-The rival design of the thesis, an input follower pair driving the ring, needs 6.8 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 38.9 mA against the 25 mA limit (`tuttle.chain.rival`). It fits only with a ring of about 2.1 kΩ, whose input pole would then fall well inside the band. It is reported by the sizer and not built.
+The tail reference diode takes the PMOS mirror current less its own base current and the base currents of the two tails. Each tail is solved against VTAIL with the VBE law of the model card (IKF, re and rb), its self-heating through rth of the card at Ic·VCE and the forward Early gain 1/(1 − VCB/VEF) with VEF of the card. The tail reference diode is heated at Ic·VBE. The drain voltages, VTAIL and the tail VCE depend on the currents, so the branches are solved again until no branch current moves by more than 1e-9 of itself. An unsized header or level resistor drops nothing, so that `tuttle.size.bias_enable` can size the header and the level resistors from these currents. A copy whose diode current or drain voltage lies outside the table is refused as a prediction error, and a garbled table entry raises `tuttle.devices.TableError`.
+
+The terms below were found by adding them to the previous model one at a time, in the order of the table, for the default design sized at commit 5bc2aed (a script kept outside the repository switched each term off). The NMOS term includes the larger feed of the PMOS side and therefore the larger tail reference.
+
+| Term | tt (mA) | fast_cold (mA) |
+|---|---|---|
+| W ratios and equation (3.36), as at commit 0f076f2 | 19.400 | 23.480 |
+| tails by the VBE law of the card instead of equation (3.36) | −0.210 | −0.224 |
+| NMOS copies at their own drain voltage | +0.987 | +1.355 |
+| PMOS tail mirror at its own drain voltage | +0.029 | +0.040 |
+| base currents of the tail reference and the tails | −0.046 | −0.026 |
+| self-heating of the tails and the tail reference | +0.065 | +0.098 |
+| Early effect of the tails | +0.001 | +0.001 |
+| predicted total | 20.226 | 24.724 |
+
+The table below compares the predicted total (`tuttle.chain.current_table`, the idd of the level table) with the mean supply current of `tuttle check -j 7` at commit 01086aa. The prediction does not depend on fin, and the simulated current moves by at most 0.01 mA over the three fins of a corner.
+
+| Corner | idd predicted (mA) | idd simulated (mA) | Error (%) |
+|---|---|---|---|
+| tt | 20.23 | 20.22 | -0.05 |
+| slow_hot | 16.39 | 16.40 | +0.06 |
+| slow_cold | 16.74 | 16.76 | +0.12 |
+| fast_hot | 24.12 | 24.13 | +0.04 |
+| fast_cold | 24.72 | 24.74 | +0.08 |
+
+An operating-point run of the cells of commit 5bc2aed at zero drive, with a 0 V source in series with the drain of every mirror copy and the collector of every tail and follower (a script kept outside the repository), gives a supply current within 0.01 % of these means. The drive moves the mean supply current by less than 0.01 %, so no large-signal term is included. The same operating points agree with every predicted branch current within 0.35 %. The largest branch errors are those of the tail reference diode (+0.33 %) and the tails (+0.34 %) at slow_hot, because the prediction takes the base currents on VTAIL unheated.
+
+### Input match
+
+The input match is predicted from the same nodal solution of the input network (`tuttle.chain.input_reflection`), as the differential reflection Sdd11 on the 100 Ω of the source, and the tables give the worst of nine frequencies across the band at every corner (`tuttle.chain.match_table`). The default design is predicted at -13.6 dB at fast_hot and 6 GHz, its worst point, and an ac run of the rendered schematic at that corner and frequency reads -13.60 dB (`test_input_match_against_an_ac_run_of_the_schematic`, which holds the two within 0.5 dB). The other corners are predicted at -13.7 to -15.5 dB.
+
+### Headroom and refusals
+
+The headroom table (`tuttle.chain.headroom_table`, one corner at a time by `tuttle.chain.headroom`) gives VCE and VBC of every npn13G2 at the signal peak at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs, from the DC levels of each corner plus the largest swing over the band. The sizer refuses a specification when the aim window cannot hold the corner spread, when the LO target needs more drive than `pin_dbm`, when a row of the limits file cannot hold its margin (section Margins on the specification rows), when a current exceeds the limit, when a VCE or VBC exceeds its limit, when no VIF satisfies both VBC limits, or when the ramp plus five bias time constants (`tuttle.chain.startup`) exceeds the start-up bound. A missing VIF is refused by `tuttle.size.level_offset_resistor` while the level resistors are sized, and the other bounds by `tuttle.chain.check_limits` on the sized design. Three sizes are refused while the cells are sized: a follower current that no Nx up to 8 carries (`tuttle.size.smallest_nx`), buffer followers that leave no VCE for the VCC_SW ramp (`tuttle.size.ramp`) and a resistor shorter than 0.5 µm at 16 µm of width (`tuttle.devices.resistor`). A malformed specification is an error that names the key (`tuttle.spec.check_spec`). Nothing is written in either case.
+
+The planted faults of R9 are predicted at every corner by `tuttle.chain.fault_table`, which runs the level chain on a transformed copy of the design rather than on flags inside the physics. `tuttle.chain.tail_w_halved` halves the tail mirror W in a copy of the design values, and `tuttle.chain.ppf_r_doubled` draws each ring resistor as two rppd in series. With the tail mirror W halved the pout crosses -22 dBm at slow_hot and 6 GHz only (-22.26 dBm in the tables of commit eb034ec). With the ring resistance doubled no corner falls under -22 dBm (weakest -21.27 dBm), because a balanced quad keeps producing 2·fin at any I/Q phase (thesis, section 2.4 and equation (2.13)).
+
+The rival design of the thesis, an input follower pair driving the ring, needs 6.76 mA a follower by equation (3.1) for the 325 Ω ring, which takes the strongest corner to 40.9 mA against the 25 mA limit (`tuttle.chain.rival`, tables of commit eb034ec). The default design leaves 0.28 mA under the limit at fast_cold, so the pair would fit only with a ring of about 19 kΩ, whose input pole would fall well inside the band. It is reported by the sizer and not built.
 
 ## Schematic check
 
