@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture, and rows R14 to R24 the findings of the first landing of doubler_core. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated. Rows P1 to P3 come from the project runs.
+This table tracks the findings against the plan of the X-band test source. Each row gives the failing case, its severity, the fix adopted in the plan and the test or run that covers it. A row whose part is not built yet says so and names the part that will cover it. Rows R1 to R13 are the findings of the design review of the architecture, rows R14 to R24 the findings of the first landing of doubler_core, and rows R25 to R35 the findings of the review of the sizer. Row S1 comes from a second reading of the plan and specification, in which nothing was simulated. Rows P1 to P3 come from the project runs.
 
 Findings
 --------
@@ -19,7 +19,7 @@ Findings
      - high
      - Quad bases driven through followers from the ring sit two VBE below it. The quad then sees about 1.65 V of VCE at tt and 1.72 V at slow_cold, and the transconductor with its tail gets 1.3 V instead of 2.2 V and saturates.
      - The buffers are AC-coupled into the quad and transconductor bases through cmim, and each set of bases is biased from its own level on VCC_SW. The sizer tabulates VCE and VBC of every npn13G2 at both supplies, both temperatures and both model extremes.
-     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.447 V and 0.251 V), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.408 V over the five corners on the schematic (Sizer and schematic check, section Schematic check, commit d3ac4ff). vce_on after extraction waits for the tran bench (release 2).
+     - Covered on the schematic. The sizer AC-couples both sets of bases and biases them from the VBE-tracking level generator on VCC_SW. Its headroom table gives VCE and VBC of every npn13G2 at 3.135 and 3.465 V, 0 and 85 °C, bcs and wcs (largest 1.424 V and 0.251 V in the tables of commit eb034ec), and the tests test_headroom_lists_every_npn_of_the_netlist and test_headroom_table_holds_every_device_within_its_limits hold it. tuttle check reads at most 1.412 V over the five corners on the schematic (Sizer and schematic check, section Schematic check, commit 891fa01). vce_on after extraction waits for the tran bench (release 2).
    * - R2
      - high
      - A bias-first enable turns the tails on before the AC-coupled base levels have charged (4 ns or more), so the quad holds about 3.2 V of VCE for several ns. Feeding the levels from VDD instead forward-biases a base-collector junction and draws about 0.5 mA when off.
@@ -141,6 +141,76 @@ Findings
      - On EN low, the bias and enable cell must discharge VCC_SW while the follower sinks still conduct, and pull the bias lines down after that. The startup bench must run through EN falling and a quick re-enable, and the VCE checker must report the VCE magnitude and the reverse VBE.
      - Not covered yet. The bias_enable cell and the startup bench are not built, and the case is listed in the pending list as ``tuttle:review:en_fall``.
 
+Findings of the review of the sizer
+-----------------------------------
+
+The tests named below were run on the code of the commits given, and each case handed over by the review was first seen failing on the code before its fix (commit 0f076f2 for R28, R30, R31 and R33, commit 9fbb75d for R29 and R32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - high
+     - On EN falling at fast_hot, the tail pull-down cuts VTAIL within 2 ns while the header gate takes 12 ns to rise, so VCC_SW stays near 3.4 V with the tails off. XQ7 and XQ8 reach 2.48 V of VCE, above 1.5 V from 10.8 to 27.8 ns.
+     - The tails and the sinks keep conducting until VCC_SW has fallen below about 0.3 V, with the order taken from VCC_SW rather than from a delay.
+     - Not covered yet. The enable order of bias_enable and the startup bench through EN falling are not built (``tuttle:review:en_fall``, ``tuttle:cell:bias_enable``).
+   * - R26
+     - high
+     - The output follower sinks are cut before VCC_SW falls, and the output coupling capacitors then hold the follower emitters at 2.82 V with no discharge path, so XQO1 and XQO2 sit at VBE = VCE = -2.82 V while disabled.
+     - As R25, and every coupling capacitor has a discharge path while disabled.
+     - Not covered yet, as R25. The VCE checker reports the largest signed VCE, so it does not catch this case yet.
+   * - R27
+     - medium
+     - On EN rising, VCC_SW is pulled to -0.17 to -0.24 V through the Miller capacitor, and the ring nodes to -0.37 V at slow_cold.
+     - No node goes more than 0.1 V below VSS on either edge.
+     - Not covered yet. The schematic start-up run of the sizer report shows -0.18 V on VCC_SW (``tuttle:cell:bias_enable``).
+   * - R28
+     - high
+     - The sizer predicts the supply current 4 to 5 % low and holds only the 25 mA bound. A specification with a 75 Ω DUT is accepted at 24.69 mA and simulates 26.04 mA at fast_cold.
+     - The current prediction includes the output conductance of the mirrors and holds 2 %, and the sizer holds the ion row by its measured error at each corner.
+     - Covered. The HV MOS copies are taken at their own drain voltage from the characterisation table and the tails by the VBE law of the card with self-heating, and tuttle check at commit 891fa01 reads the supply current within 0.08 % of the prediction at the five corners (Sizer and schematic check, section Branch currents). test_the_75_ohm_dut_is_refused_with_both_bounds holds the refusal of ``tests/cases/size/load_75_ohm.toml`` with the ion row, the window edge and the pout floor named, and tests/test_mirrors.py checks the table read-outs by hand.
+   * - R29
+     - medium
+     - ``lo.level_dbm`` is accepted and does nothing. +2 and -6 dBm give design files identical to the default.
+     - The sizer states the ATE level that the LO target needs and refuses a target beyond ``pin_dbm``. A key that acts on nothing is refused.
+     - Covered. test_lo_level_sets_the_ate_drive, test_lo_target_beyond_the_ate_is_refused_with_both_figures and test_lo_target_just_inside_the_ate_is_sized hold the drive, and test_every_key_of_the_specification_acts changes each key of the specification and requires a different design file or a refusal. The accuracy study of commit 01086aa reads the simulated LO at -2.51 to 1.42 dBm over targets of -2.96 to 0.95 dBm.
+   * - R30
+     - high
+     - tuttle check exits 0 when the simulated supply current is over the 25 mA row, because it lists the misses of its aims and of the limits rows together and fails on neither.
+     - The check ends with one verdict line a row of the limits file and exits non-zero on a row that it simulates and misses.
+     - Covered. test_check_exits_on_a_simulated_row_that_is_missed runs the ion row at 24.99 and 25.01 mA, and the verdict tests of tests/test_check.py take the worst corner in either order, fail a value that is not a number, leave a row without its run or fin unjudged, and name the bench of each row that the check does not simulate. A limits file without a row that the check needs is an error naming it.
+   * - R31
+     - high
+     - A specification near the default with a -21 dBm target and a 3.5 mA tail is accepted with its weakest corner predicted at -21.52 dBm, inside an aim window that reaches the row, and simulates -22.22 dBm.
+     - The sizer holds the weakest corner above the pout row and the strongest under the gain row by its measured prediction error at that corner, whatever the window.
+     - Covered. ``tests/cases/size/window_at_row.toml`` is refused on the pout row at -21.44 dBm against a floor of -21.20 dBm (test_a_window_that_reaches_the_row_is_held_by_the_measured_error), and the margin tests take unequal errors at two corners in both orders for the pout and the gain rows.
+   * - R32
+     - high
+     - Through the input network alone the LO cannot exceed about 0 dBm at an S11 of -12 dB, so the study points that ask for more would be refused.
+     - The LO target is realised by the ATE level that the sizer states, and the study drives each point at that level.
+     - Covered. The study allows its ATE up to 10 dBm and meets the bar on 30 of 30 points at commit 01086aa. A larger drive closes the VIF window, so the tail drop steps down to 0.15 V (test_a_larger_drive_takes_a_smaller_tail_drop). The predicted Sdd11 of the unchanged network is compared with an ac run of the schematic (test_input_match_against_an_ac_run_of_the_schematic, -13.60 dB at fast_hot and 6 GHz).
+   * - R33
+     - high
+     - With the default tail current only the output followers can give up current, so a 24 mA aim and the pout floor hold together only for DUT loads of about 98 Ω and more.
+     - The current margin is the measured prediction error. A specification that cannot hold both margins is refused with both bounds, and the accepted load range is stated.
+     - Covered. A current over its margin lowers the output aim and the output followers by bisection (test_a_current_over_its_margin_lowers_the_output_until_it_holds), and a current that the output cannot give up is refused with both bounds (test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds). The default specification accepts DUT loads from 92 to 540 Ω (``tuttle size --loads`` at commit eb034ec, Sizer and schematic check, section Margins on the specification rows).
+   * - R34
+     - high
+     - Row margins applied whatever the window leave little of the study's output axis usable, so many points would be refused or sized alike.
+     - Row margins apply to a specification sized against the limits file, and the study sizes each point against its own target and window.
+     - Covered. The study sizes without the margins and its report says so, and test_point_spec_sets_output_lo_load_and_band holds the study point specification.
+   * - R35
+     - medium
+     - The accuracy study runs at tt only, where the worst swing error is 0.33 dB, while slow_hot at 6 GHz runs 0.72 dB high.
+     - The prediction error at each corner is measured by tuttle check on a fixed set of study points at five corners and three frequencies, kept as a generated table.
+     - Covered. ``tuttle check --errors`` writes ``src/tuttle/data/prediction_errors.toml`` (90 runs at commit 1db3195, largest pout error -0.80 dB at slow_hot). The table is not regenerated in CI. test_corner_errors_keep_the_largest_magnitude_in_either_order, test_a_failed_run_leaves_no_error_table and test_missing_or_garbled_errors_are_an_error cover its generator and its reader.
+
 Findings from the project runs
 ------------------------------
 
@@ -167,4 +237,4 @@ Findings from the project runs
      - medium
      - The sizer does not realise lo.level_dbm. The quad drive is set by the ATE level and the loss of the termination, ring, buffer followers and coupling, and lo.level_dbm only starts the search for RL, which the centring then moves. The default specification asks for -1 dBm, and the level chain predicts -2.7 to -3.5 dBm over the corners. Over the 30 points of the accuracy study, whose LO level spans -3 to +1 dBm, the simulated IF drive stays between -2.95 and -2.75 dBm.
      - The sizer must either set the quad drive to lo.level_dbm, within what 0 dBm from the ATE can give through the input network, or refuse the level with its bound. Both change the polyphase sizing.
-     - Not covered yet. Listed as ``tuttle:sizer:lo_level``.
+     - Covered by R29 and R32: the sizer states the ATE drive that the LO target needs (commit 3de28a1).
