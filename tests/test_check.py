@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 import re
@@ -298,6 +299,13 @@ def test_a_failed_run_leaves_its_rows_not_judged(rows):
     judged = {item.row.name: item for item in items}
     assert judged["pout"].status == "not judged" and "slow_hot, 5 GHz failed" in judged["pout"].text
     assert judged["pout"].gates and not judged["hd3"].gates
+
+
+def test_a_row_without_any_run_is_not_judged(rows):
+    result = check.judge(rows["ion"], [])
+    assert (result.status, result.text, result.gates) == ("not judged", "no run at 4 GHz", True)
+    unconditioned = dataclasses.replace(rows["ion"], at={})
+    assert check.judge(unconditioned, []).text == "no run"
 
 
 def test_a_row_at_a_fin_without_a_run_is_not_judged(rows):

@@ -1,7 +1,6 @@
 import copy
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from tuttle.devices import (FAST_CURRENT_RATIO, SWITCH_L, UNIT_L, UNIT_W, TableE
                             follower_input, gate_charge_per_um, hbt, hbt_at, header_ron_um, junction_temperature,
                             nmos_drain_ratio, nmos_vgs, output_resistance, parallel, pmos_drain_ratio, pmos_vsg,
                             rppd, vbe)
-from tuttle.spec import Corner, Refused, headroom_corners, spec_corners, typical
+from tuttle.spec import Corner, Refused, headroom_corners, read_toml, spec_corners, typical
 
 
 class ModelError(Exception):
@@ -718,13 +717,7 @@ def rival(design):
 
 def prediction_errors(spec, path=ERRORS_FILE):
     """Magnitude of the largest measured prediction error of pout, gain and supply current at each corner."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no table of prediction errors; run tuttle check --errors") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not a TOML file ({error})") from None
+    table = read_toml(path, "no table of prediction errors; run tuttle check --errors", ModelError)
     errors = {}
     for corner in spec_corners(spec):
         entry = table.get(corner.name)

@@ -135,7 +135,7 @@ def predictions(design):
             "gain_db": row.gain_db,
             "conversion_db": 20 * math.log10(row.mixer / row.if_),
             "mixer_vpp": row.mixer_vpp * 1e3,
-            "lo_dbm": report.level_dbm(row.lo, LO_OHM),
+            "lo_dbm": measure.power_dbm(row.lo, LO_OHM),
             "idd_ma": row.idd_ma,
             "vce_max_v": vce_by_corner[row.corner],
         }
@@ -254,11 +254,10 @@ def row_fins(row):
 
 def judge(row, points):
     """The verdict of one row over the points at its fins, from its worst simulated value."""
+    bench = row.figure.split(".")[0]
     if row.samples is not None:
-        return Verdict(row, "not simulated", f"{row.samples} mismatch samples, judged by the "
-                       f"{row.figure.split('.')[0]} bench")
+        return Verdict(row, "not simulated", f"{row.samples} mismatch samples, judged by the {bench} bench")
     if row.figure not in JUDGED:
-        bench = row.figure.split(".")[0]
         where = "the layout of xband_source" if bench == "xband_source" else f"the {bench} bench"
         return Verdict(row, "not simulated", f"judged by {where}")
     other = sorted(set(row.at) - {"fin"})
@@ -269,6 +268,8 @@ def judge(row, points):
     missing = [fin for fin in fins if not any(math.isclose(point.fin, fin) for point in points)]
     if missing:
         return Verdict(row, "not judged", f"no run at {missing[0] / 1e9:g} GHz")
+    if not found:
+        return Verdict(row, "not judged", "no run")
     failed = [point for point in found if point.simulated is None]
     if failed:
         return Verdict(row, "not judged", f"the run at {failed[0].corner}, {failed[0].fin / 1e9:g} GHz failed")

@@ -1,6 +1,4 @@
-import math
-
-from tuttle import chain, netlist
+from tuttle import chain, measure, netlist
 from tuttle.devices import cmim, rppd
 from tuttle.spec import headroom_corners, limit_row, limit_rows, typical
 
@@ -146,7 +144,7 @@ def levels_section(design):
     header = ["corner", "fin GHz", "input", "ring", "LO", "LO dBm", "IF", "dphi deg", "switching gain", "Gm mS",
               "mixer mVpp", "DUT mVpp", "pout dBm", "gain dB"]
     rows = [[r.corner, f"{r.fin / 1e9:g}", f"{r.input * 1e3:.0f}", f"{2 * r.ring * 1e3:.0f}", f"{r.lo * 1e3:.0f}",
-             f"{level_dbm(r.lo):.2f}", f"{r.if_ * 1e3:.0f}", f"{r.dphi:.1f}", f"{r.switching:.3f}",
+             f"{measure.power_dbm(r.lo, 100.0):.2f}", f"{r.if_ * 1e3:.0f}", f"{r.dphi:.1f}", f"{r.switching:.3f}",
              f"{r.gm * 1e3:.2f}", f"{r.mixer_vpp * 1e3:.1f}", f"{r.dut_vpp * 1e3:.1f}", f"{r.pout_dbm:.2f}",
              f"{r.gain_db:.2f}"]
             for r in chain.level_table(design)]
@@ -161,10 +159,6 @@ def levels_section(design):
             "Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on "
             "100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.", "",
             markdown_table(header, rows)]
-
-
-def level_dbm(amplitude, load_ohm=100.0):
-    return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
 
 
 def match_section(design):

@@ -200,10 +200,9 @@ def hold_rows(design, notes):
         deepest = centre_load(spec, {**notes, "aim_db": -room})
         _, _, deepest_idd = judged(deepest)
     if not deepest_idd.idd >= 0:
-        edge = (f"the low edge of the aim window, {low:g} dBm, above the pout floor of {pout.pout_floor:.2f} dBm "
-                f"at {pout.corner} (the pout row of {limits[0].bound:g} dBm plus the measured error there)" if window else
-                f"the pout floor of {pout.pout_floor:.2f} dBm at {pout.corner} (the pout row of "
-                f"{limits[0].bound:g} dBm plus the measured error there)")
+        floor = (f"the pout floor of {pout.pout_floor:.2f} dBm at {pout.corner} (the pout row of "
+                 f"{limits[0].bound:g} dBm plus the measured error there)")
+        edge = f"the low edge of the aim window, {low:g} dBm, above {floor}" if window else floor
         raise Refused("ion row, output.below_db" if window else "ion row, pout row",
                       f"{deepest_idd.idd_ma:.2f} mA at {deepest_idd.corner} is over {deepest_idd.idd_ceiling:.2f} mA "
                       f"(the ion row of {limits[2].bound:g} mA less the measured error there), with the output "

@@ -58,16 +58,20 @@ def project_path(path):
 
 # reading
 
-def load_spec(path):
-    path = Path(path)
+def read_toml(path, missing, error=SpecError):
+    """The table of a TOML file, or `error` naming the path when it is missing or garbled."""
     try:
         with open(path, "rb") as handle:
-            raw = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise SpecError(f"{path}: no such specification") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not a TOML file ({error})") from None
-    return check_spec(raw, path)
+        raise error(f"{path}: {missing}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not a TOML file ({problem})") from None
+
+
+def load_spec(path):
+    path = Path(path)
+    return check_spec(read_toml(path, "no such specification"), path)
 
 
 def _keys(table, prefix=""):
@@ -170,13 +174,7 @@ class LimitRow:
 def limit_rows(spec):
     """The rows of the limits file of `spec` by name, in the order of the file."""
     path = ROOT / spec["limits"]
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not a TOML file ({error})") from None
+    table = read_toml(path, "no such limits file")
     rows = {}
     for entry in table.get("spec", []):
         name = entry.get("name") if isinstance(entry, dict) else None

@@ -188,7 +188,7 @@ def predict(design, row, corner):
         "dut_vpp": levels.dut_vpp * 1e3,
         "mixer_vpp": levels.mixer_vpp * 1e3,
         "if_vpp": 2 * levels.if_ * 1e3,
-        "lo_dbm": report.level_dbm(levels.lo, check.LO_OHM),
+        "lo_dbm": measure.power_dbm(levels.lo, check.LO_OHM),
         "drive_dbm": design.notes["drive_dbm"],
         "pout_dbm": levels.pout_dbm,
         "idd_ma": levels.idd_ma,
