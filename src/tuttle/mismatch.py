@@ -1,0 +1,562 @@
+import contextlib
+import dataclasses
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from tuttle import kit
+
+# corner library, section, subcircuit and device letter of each device kind, in the
+# typical sections with mismatch modelling
+KINDS = {
+    "npn13G2": ("cornerHBT.lib", "hbt_typ_mismatch", "npn13g2", "q"),
+    "rppd": ("cornerRES.lib", "res_typ_mismatch", "rppd", "n"),
+    "cmim": ("cornerCAP.lib", "cap_typ_mismatch", "cap_cmim", "c"),
+    "sg13_hv_nmos": ("cornerMOShv.lib", "mos_tt_mismatch", "sg13_hv_nmos", "n"),
+    "sg13_hv_pmos": ("cornerMOShv.lib", "mos_tt_mismatch", "sg13_hv_pmos", "n"),
+}
+
+# r3_cmc defaults where the rppd card leaves a parameter out; sw_mmgeo = 0 gives
+# the mismatch terms the lengths handed to r3_cmc rather than the effective ones
+R3_CMC_DEFAULTS = {**kit.R3_CMC_DEFAULTS, "sw_mmgeo": 0.0}
+
+# trapezoid points per quarter turn of the polar integral, and the bisection steps
+MIN_POINTS = 512
+MAX_POINTS = 1 << 16
+BISECTION_STEPS = 200
+
+# below this ratio of the minor to the major sigma, the residue is taken as one-dimensional
+FLAT_RATIO = 1e-6
+
+
+class MismatchError(ValueError):
+    """A mismatch figure of the kit that cannot be read, or an input that cannot be used."""
+
+
+@dataclasses.dataclass(frozen=True)
+class DeviceSigma:
+    """The quantities that the kit varies in one device, each with its sigma.
+
+    `sigmas` maps each quantity to its sigma: "vth" in volts, "area",
+    "resistance", "capacitance" and "current_factor" relative to the nominal.
+    """
+
+    kind: str
+    sigmas: dict
+
+
+# expressions with functions and conditionals
+
+_FUNCTIONS = {
+    "sqrt": math.sqrt, "floor": math.floor, "ceil": math.ceil,
+    "abs": abs, "max": max, "min": min, "exp": math.exp,
+}
+_GROUP = re.compile(r"([a-z_]\w*)?\(([^()]*)\)")
+_GAUSS = re.compile(r"(a?gauss)\((.*)\)")
+
+
+def _strip(text):
+    text = text.strip().lower()
+    if text[:1] in "'{" and text[-1:] in "'}":
+        text = text[1:-1].strip()
+    return text
+
+
+def _simple(text, lookup):
+    if "?" in text:
+        condition, rest = text.split("?", 1)
+        if ":" not in rest:
+            raise kit.KitError(f"conditional '{text}' has no ':'")
+        chosen, other = rest.split(":", 1)
+        return _simple(chosen if _simple(condition, lookup) else other, lookup)
+    return kit.evaluate(text, lookup)
+
+
+def _value(text, scope):
+    """Evaluate a SPICE expression in `scope`, with a ? b : c and the functions of ngspice that the kit uses.
+
+    Each innermost parenthesis or function call is evaluated and replaced by a
+    placeholder name, until the rest is plain arithmetic for kit.evaluate.
+    """
+    text = _strip(text)
+    held = {}
+
+    def lookup(name):
+        return held[name] if name in held else scope(name)
+
+    while match := _GROUP.search(text):
+        name, inner = match.groups()
+        if name is None:
+            result = _simple(inner, lookup)
+        elif name in _FUNCTIONS:
+            arguments = [_simple(argument, lookup) for argument in inner.split(",")]
+            try:
+                result = float(_FUNCTIONS[name](*arguments))
+            except (ValueError, TypeError, OverflowError) as error:
+                raise kit.KitError(f"{name}() in '{text}': {error}") from None
+        else:
+            raise kit.KitError(f"function {name}() in '{text}' is not known")
+        placeholder = f"held_{len(held)}_"
+        held[placeholder] = result
+        text = text[:match.start()] + placeholder + text[match.end():]
+    return _simple(text, lookup)
+
+
+def _arguments(text):
+    """Split a function's argument list at the commas outside parentheses."""
+    parts, depth, start = [], 0, 0
+    for index, character in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if character == "," and depth == 0:
+            parts.append(text[start:index])
+            start = index + 1
+    return parts + [text[start:]]
+
+
+@dataclasses.dataclass(frozen=True)
+class _Spread:
+    nominal: float
+    sigma: float
+
+
+def _spread(text, scope):
+    """Nominal value and absolute sigma of an agauss() or gauss() expression.
+
+    In ngspice, agauss(nominal, deviation, n) has the sigma deviation/n and
+    gauss(nominal, deviation, n) the sigma nominal*deviation/n, and both give
+    the nominal where n is zero (checked in ngspice 45 with 2000 instances).
+    A bare parameter name is followed to its expression.
+    """
+    text = _strip(text)
+    seen = set()
+    while re.fullmatch(r"[a-z_]\w*", text) and text not in seen:
+        seen.add(text)
+        text = _strip(_expression(scope, text))
+    match = _GAUSS.fullmatch(text)
+    if match is None:
+        raise kit.KitError(f"'{text}' is not an agauss() or gauss() draw")
+    parts = _arguments(match.group(2))
+    if len(parts) != 3:
+        raise kit.KitError(f"'{text}' does not have three arguments")
+    nominal, deviation, count = (_value(part, scope) for part in parts)
+    if count == 0:
+        return _Spread(nominal, 0.0)
+    if match.group(1) == "gauss":
+        deviation *= nominal
+    return _Spread(nominal, abs(deviation / count))
+
+
+def _expression(scope, name):
+    while scope is not None:
+        if name in scope.expressions:
+            return scope.expressions[name]
+        scope = scope.parent
+    raise kit.KitError(f"unknown parameter '{name}'")
+
+
+# kit subcircuits
+
+
+class _KitDevice(NamedTuple):
+    element: kit.Instance
+    scope: kit.Scope
+    model: kit.Model | None
+
+
+def _top_params(lines, path):
+    """The .param values of a file outside its subcircuits and sections."""
+    params, depth = {}, 0
+    for line in lines:
+        fields = line.text.split()
+        if fields[0] == ".subckt" or fields[0] == ".lib" and len(fields) == 2:
+            depth += 1
+        elif fields[0] in (".ends", ".endl"):
+            depth -= 1
+        elif fields[0] == ".param" and depth == 0:
+            params.update(kit._split_param_line(line, path))
+    return params
+
+
+def _body(lines, name):
+    start = next((index for index, line in enumerate(lines)
+                  if line.text.split()[:2] == [".subckt", name]), None)
+    if start is None:
+        return None
+    end = next((index for index in range(start + 1, len(lines))
+                if lines[index].text.split(None, 1)[0] == ".ends"), None)
+    if end is None:
+        raise kit.KitError(f"subcircuit {name} has no .ends")
+    return lines[start:end]
+
+
+def _branches(body, scope, path):
+    """The lines of a subcircuit body that its .if, .elseif and .else lines select."""
+    chosen = []
+    # one entry per open .if: whether its enclosing branch is active and whether a branch was taken
+    stack = []
+    active = True
+    for line in body:
+        keyword, _, rest = line.text.partition(" ")
+        if keyword == ".if":
+            taken = active and bool(_value(rest, scope))
+            stack.append((active, taken))
+            active = taken
+        elif keyword in (".elseif", ".else", ".endif"):
+            if not stack:
+                raise kit.KitError(f"{path}:{line.number}: {keyword} without .if")
+            outer, taken = stack[-1]
+            if keyword == ".endif":
+                stack.pop()
+                active = outer
+            else:
+                active = outer and not taken and (keyword == ".else" or bool(_value(rest, scope)))
+                stack[-1] = (outer, taken or active)
+        elif active:
+            chosen.append(line)
+    if stack:
+        raise kit.KitError(f"{path}: .if without .endif")
+    return chosen
+
+
+def _kit_device(kind, values, folder=None):
+    """The device line, its scope and model card of one kit subcircuit instance.
+
+    The subcircuit is looked up in the files that the kind's mismatch section
+    includes, with the .param values of the section and of those files, the
+    defaults of the .subckt line and its .param lines, and `values` (SI units)
+    on top. The .if structure of the subcircuit is followed with these values.
+    """
+    library, section_name, name, letter = KINDS[kind]
+    folder = Path(folder) if folder is not None else kit.models_folder()
+    section = kit.corner_section(folder, library, section_name)
+    params = dict(section.params)
+    found = None
+    for include in section.includes:
+        path = folder / include
+        lines = kit._logical_lines(path)
+        params.update(_top_params(lines, path))
+        body = _body(lines, name)
+        if body is not None and found is None:
+            found = path, body
+    if found is None:
+        raise kit.KitError(f"subcircuit {name} not found in {', '.join(section.includes)}")
+    path, body = found
+
+    top = kit.Scope({}, "the simulator", values={"temper": 27.0})
+    corner = kit.Scope(params, f"{section.where} and its files", parent=top)
+    header = body[0].text
+    first = kit._ASSIGNMENT.search(header)
+    defaults = kit._assignments(header[first.start():], path, body[0]) if first else {}
+    for line in body[1:]:
+        if line.text.startswith(".param"):
+            defaults.update(kit._split_param_line(line, path))
+    where = f"subcircuit {name} in {path.name}"
+    scope = kit.Scope(defaults, where, parent=corner, values=values)
+
+    lines = _branches(body[1:], scope, path)
+    models = {model.name: model for model in
+              (kit._read_model(line, path) for line in lines if line.text.startswith(".model"))}
+    elements = [kit._read_instance(line, path) for line in lines
+                if line.text[0] == letter and not line.text.startswith(".")]
+    if len(elements) != 1:
+        raise kit.KitError(f"{where} selects {len(elements)} devices named {letter}..., not one")
+    element = elements[0]
+    return _KitDevice(element, scope, models.get(element.model))
+
+
+@contextlib.contextmanager
+def _reading(kind, figure):
+    """Turn a failure to read one figure into a MismatchError naming the device kind and the figure."""
+    try:
+        yield
+    except MismatchError:
+        raise
+    except (kit.KitError, ValueError, ArithmeticError) as error:
+        raise MismatchError(f"{kind} {figure}: {error}") from None
+
+
+def _instance_text(device, name):
+    if name not in device.element.params:
+        raise kit.KitError(f"device {device.element.name} has no parameter '{name}'")
+    return device.element.params[name]
+
+
+def _positive(kind, **sizes):
+    for name, size in sizes.items():
+        if not (isinstance(size, (int, float)) and not isinstance(size, bool) and math.isfinite(size) and size > 0):
+            raise MismatchError(f"{kind}: {name} must be a positive number, not {size!r}")
+
+
+# npn13G2
+
+
+def npn_area_sigma(folder=None):
+    """Relative sigma of the area factor that the npn13G2 subcircuit passes to its VBIC device.
+
+    The kit draws qarea once for each subcircuit instance, whatever its Nx or m.
+    """
+    with _reading("npn13G2", "qarea"):
+        device = _kit_device("npn13G2", {}, folder)
+        draw = _spread(_instance_text(device, "area"), device.scope)
+        return draw.sigma / draw.nominal
+
+
+def npn_vbe_sigma(nf, temp_c, folder=None):
+    """VBE offset in V per sigma of the npn13G2 area factor, at equal collector current.
+
+    The area scales the VBIC saturation current, so the junction voltage moves by
+    nf*VT*ln(area). The small-signal form nf*VT*sigma is returned. The drops in
+    re and rb, which scale as 1/area, the area scaling of ikf and rth are left
+    out. For a diode-connected Nx = 1 device over 2000 draws in ngspice 45 the
+    sigma of VBE was 2.73 mV at 10 uA and 5.69 mV at 1 mA, against 2.63 mV
+    from this function with the card's nf at 27 C.
+    """
+    return nf * kit.BOLTZMANN_OVER_CHARGE * (temp_c + kit.ZERO_CELSIUS) * npn_area_sigma(folder)
+
+
+# rppd
+
+
+def rppd_sigma(w_um, l_um, folder=None):
+    """Relative sigma of the two-terminal resistance of one rppd of drawn width and length in um.
+
+    The rppd subcircuit hands r3_cmc the width w + 0.006 um (its weff) and the
+    length l (its leff with b = 0), and r3_cmc with sw_mman = 1 shifts, per
+    standard deviation nsmm_*:
+    rsh by the factor exp(0.01*smm_rsh/sqrt(m*len*wid)),
+    the effective width by smm_w/sqrt(m*len) um,
+    the effective length by smm_l/sqrt(m*wid) um.
+    With sw_mmgeo = 0 (the r3_cmc default, not set by the card) len and wid
+    are the lengths handed to r3_cmc, which then adds xw (and nwxw) to the width
+    and xl (and xlw) to the length. The three terms are added in root-sum-square
+    and scaled by the body's share of the resistance, because the contacts
+    (rc = rzspec/w per end) do not vary. The share is taken at the typical sheet
+    resistance and 27 C, without the bias and self-heating terms of r3_cmc.
+
+    The kit draws each nsmm_* as gauss(1, 1, 1), with a mean of 1, so every
+    instance is shifted by one sigma on average. That shift is common to all
+    instances of one size and cancels in a matched pair of them.
+
+    For 10000 rppd of 4 um by 0.9 um in ngspice 45 (res_typ_mismatch), the
+    sigma of the resistance was 0.775 % of the nominal, against 0.770 % from
+    this function.
+    """
+    _positive("rppd", w_um=w_um, l_um=l_um)
+    with _reading("rppd", "subcircuit"):
+        device = _kit_device("rppd", {"w": w_um * 1e-6, "l": l_um * 1e-6}, folder)
+        element, scope, model = device
+    if model is None:
+        raise MismatchError(f"rppd {element.model}: the model card of device {element.name} is not found")
+
+    def card(name):
+        with _reading("rppd", name):
+            return kit.model_value(model, scope, name, R3_CMC_DEFAULTS.get(name))
+
+    def given(name, default=None):
+        with _reading("rppd", name):
+            return kit.instance_value(element, scope, name, default)
+
+    def deviations(name):
+        with _reading("rppd", name):
+            return _spread(_instance_text(device, name), scope).sigma
+
+    if given("sw_mman", 0.0) != 1:
+        raise MismatchError(f"rppd sw_mman: device {element.name} does not switch on mismatch analysis")
+    width = given("w") * 1e6
+    length = given("l") * 1e6
+    multiplier = given("m", 1.0)
+    ends = [end for end in (given("c1", 0.0), given("c2", 0.0)) if end > 0]
+    weff = width + card("xw") + card("nwxw") / width
+    leff = length + 0.5 * len(ends) * (card("xl") + card("xlw") / width)
+    wid, span = (weff, leff) if card("sw_mmgeo") else (width, length)
+
+    sheet = 0.01 * card("smm_rsh") * deviations("nsmm_rsh") / math.sqrt(multiplier * span * wid)
+    narrow = card("smm_w") * deviations("nsmm_w") / math.sqrt(multiplier * span) / weff
+    short = card("smm_l") * deviations("nsmm_l") / math.sqrt(multiplier * wid) / leff
+    body = card("rsh") * leff / weff
+    contacts = sum((card("rc") + card("rcw") / width) / end for end in ends)
+    return math.sqrt(sheet ** 2 + narrow ** 2 + short ** 2) * body / (body + contacts)
+
+
+# cap_cmim
+
+
+def cmim_sigma(w_um, l_um, folder=None):
+    """Relative sigma of the capacitance of one cap_cmim of plate width and length in um.
+
+    The subcircuit multiplies its capacitor by scale = 1 + (cap_carea_mm - 1)/sqrt(l*w*1e12)
+    and the ngspice capacitor multiplies its whole capacitance, sidewall (CJSW)
+    term included, by scale (captemp.c, checked in ngspice 45), so the relative
+    sigma of scale is that of the capacitance. The 55 mohm series resistor does not vary.
+    """
+    _positive("cmim", w_um=w_um, l_um=l_um)
+    with _reading("cmim", "cap_carea_mm"):
+        device = _kit_device("cmim", {"w": w_um * 1e-6, "l": l_um * 1e-6}, folder)
+        draw = _spread("cap_carea_mm", device.scope)
+        scale = _instance_text(device, "scale")
+
+        def scaled(area):
+            return _value(scale, kit.Scope({}, device.scope.where, device.scope, {"cap_carea_mm": area}))
+
+        nominal = scaled(draw.nominal)
+        return abs(scaled(draw.nominal + draw.sigma) - nominal) / nominal
+
+
+# HV MOS
+
+
+@dataclasses.dataclass(frozen=True)
+class MosSigma:
+    vth_v: float
+    current_factor: float
+
+
+def hv_mos_sigma(kind, w_um, l_um, ng, m, folder=None):
+    """Sigma of the threshold in V and relative sigma of the current factor of sg13_hv_nmos or sg13_hv_pmos.
+
+    `kind` is "nmos" or "pmos"; w_um is the total width. The delvto and factuo
+    draws of the PSP device are read from the branch of the subcircuit's .if
+    structure that applies (rfmode = 0, as = 0, ng odd or even), which scales
+    them by 1/sqrt(m*l*w*1e12). The width and length draws (dw_mm and dl_mm,
+    not scaled with area) are not included.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise MismatchError(f"HV MOS kind {kind!r} is not nmos or pmos")
+    name = f"sg13_hv_{kind}"
+    _positive(name, w_um=w_um, l_um=l_um, ng=ng, m=m)
+    with _reading(name, "subcircuit"):
+        device = _kit_device(name, {"w": w_um * 1e-6, "l": l_um * 1e-6, "ng": float(ng), "m": float(m)}, folder)
+    with _reading(name, "delvto"):
+        threshold = _spread(_instance_text(device, "delvto"), device.scope).sigma
+    with _reading(name, "factuo"):
+        factor = _spread(_instance_text(device, "factuo"), device.scope)
+    return MosSigma(threshold, factor.sigma / factor.nominal)
+
+
+# devices of the design file
+
+
+def device_sigma(kind, values, folder=None):
+    """The kit's mismatch sigmas of one device of the design file.
+
+    The kinds are npn13G2 ({nx, le, units}), rppd ({w, l, series}), cmim
+    ({w, l}), sg13_hv_nmos and sg13_hv_pmos ({w, l, ng, m}), with sizes in um.
+    An npn13G2 keeps the sigma of one draw at any units, because the cells place
+    its units as m of one instance. An rppd of `series` equal parts in series
+    has independent parts, so its sigma falls by sqrt(series).
+    """
+    required = {
+        "npn13G2": ("nx",), "rppd": ("w", "l"), "cmim": ("w", "l"),
+        "sg13_hv_nmos": ("w", "l", "ng", "m"), "sg13_hv_pmos": ("w", "l", "ng", "m"),
+    }
+    if kind not in required:
+        raise MismatchError(f"device kind {kind!r} is not one of {', '.join(required)}")
+    missing = [key for key in required[kind] if key not in values]
+    if missing:
+        raise MismatchError(f"{kind}: the device values lack {', '.join(missing)}")
+    if kind == "npn13G2":
+        _positive(kind, nx=values["nx"])
+        return DeviceSigma(kind, {"area": npn_area_sigma(folder)})
+    if kind == "rppd":
+        series = values.get("series", 1)
+        _positive(kind, series=series)
+        return DeviceSigma(kind, {"resistance": rppd_sigma(values["w"], values["l"], folder) / math.sqrt(series)})
+    if kind == "cmim":
+        return DeviceSigma(kind, {"capacitance": cmim_sigma(values["w"], values["l"], folder)})
+    mos = hv_mos_sigma(kind.rsplit("_", 1)[1], values["w"], values["l"], values["ng"], values["m"], folder)
+    return DeviceSigma(kind, {"vth": mos.vth_v, "current_factor": mos.current_factor})
+
+
+# statistics of the fin residue
+
+
+def _phasors(phasors):
+    try:
+        items = np.array(list(phasors), dtype=complex)
+    except (TypeError, ValueError):
+        raise MismatchError("the phasors must be complex numbers") from None
+    if items.ndim != 1 or items.size == 0:
+        raise MismatchError("the phasor list is empty")
+    if not np.all(np.isfinite(items)):
+        raise MismatchError("a phasor is not finite")
+    return items
+
+
+def residue_rms(phasors):
+    """RMS magnitude of the residue, sqrt(sum |p|^2)."""
+    return float(np.sqrt(np.sum(np.abs(_phasors(phasors)) ** 2)))
+
+
+def _axes(items):
+    """Standard deviations along the major and minor axes of the residue."""
+    parts = np.stack([items.real, items.imag])
+    covariance = parts @ parts.T
+    minor, major = np.clip(np.linalg.eigvalsh(covariance), 0.0, None)
+    return math.sqrt(major), math.sqrt(minor)
+
+
+def magnitude_cdf(v, major, minor):
+    """P(|residue| < v) for a Gaussian residue with the axis sigmas major >= minor.
+
+    The polar integral 1/(2 pi s1 s2) * integral of (1 - exp(-v^2 g/2))/g over theta,
+    g = cos^2/s1^2 + sin^2/s2^2, is taken in the angle psi of the plane scaled
+    to unit sigmas (tan theta = s2/s1 tan psi), where it reads
+    1/(2 pi) * integral of 1 - exp(-v^2/(2 h^2)) over psi, h^2 = s1^2 cos^2 + s2^2 sin^2.
+    That integrand stays smooth as s2 falls. It is summed by the midpoint rule
+    over a quarter turn, with more points as v falls below s1. Below FLAT_RATIO
+    the half-normal form erf(v/(s1 sqrt 2)) is used.
+    """
+    if v <= 0:
+        return 0.0
+    if minor <= FLAT_RATIO * major:
+        return math.erf(v / (major * math.sqrt(2)))
+    points = int(min(MAX_POINTS, max(MIN_POINTS, 64 * major / v)))
+    psi = (np.arange(points) + 0.5) * (math.pi / 2 / points)
+    h2 = (major * np.cos(psi)) ** 2 + (minor * np.sin(psi)) ** 2
+    return float(np.mean(-np.expm1(-v * v / (2 * h2))))
+
+
+def worst_of(phasors, samples=40, probability=0.5):
+    """Residue magnitude that the largest of `samples` independent draws exceeds with `probability`.
+
+    The residue is sum(p_i x_i) with independent standard normal x_i, a
+    two-dimensional Gaussian. CDF(v)**samples = 1 - probability is solved by
+    bisection on magnitude_cdf.
+    """
+    items = _phasors(phasors)
+    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 1:
+        raise MismatchError(f"samples must be a whole number of at least 1, not {samples!r}")
+    if not (isinstance(probability, (int, float)) and 0 < probability < 1):
+        raise MismatchError(f"probability must lie between 0 and 1, not {probability!r}")
+    major, minor = _axes(items)
+    if major == 0:
+        return 0.0
+    target = math.exp(math.log1p(-probability) / samples)
+
+    low, high = 0.0, major
+    for _ in range(BISECTION_STEPS):
+        if magnitude_cdf(high, major, minor) >= target:
+            break
+        low, high = high, 2 * high
+    else:
+        raise MismatchError(f"no magnitude found below {high:g} for {samples} samples at {probability}")
+    for _ in range(BISECTION_STEPS):
+        middle = 0.5 * (low + high)
+        if magnitude_cdf(middle, major, minor) < target:
+            low = middle
+        else:
+            high = middle
+        if high - low <= 1e-12 * high:
+            break
+    return 0.5 * (low + high)
+
+
+def hd1_dbc(second_amplitude, residue):
+    """Fin residue relative to the second-harmonic carrier in dBc, 20*log10(residue/second_amplitude)."""
+    for name, amount in (("second_amplitude", second_amplitude), ("residue", residue)):
+        if not (isinstance(amount, (int, float)) and math.isfinite(amount) and amount > 0):
+            raise MismatchError(f"{name} must be a positive finite number, not {amount!r}")
+    return 20 * math.log10(residue / second_amplitude)
