@@ -262,8 +262,8 @@ def test_rms_refuses_bad_input():
 
 
 def test_hd1_dbc():
-    assert mismatch.hd1_dbc(0.1, 0.001) == pytest.approx(-40)
-    assert mismatch.hd1_dbc(0.001, 0.1) == pytest.approx(40)
+    assert mismatch.hd1_dbc(0.1, 0.001) == pytest.approx(40)
+    assert mismatch.hd1_dbc(0.001, 0.1) == pytest.approx(-40)
 
 
 @pytest.mark.parametrize("bad", [0.0, -1e-6, math.nan, math.inf])

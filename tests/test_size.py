@@ -388,6 +388,7 @@ ACTING = {
     "choices.tail_current_ma": 3.8,
     "choices.degeneration_span_v": 0.45,
     "choices.load_pole_ghz": 25.0,
+    "choices.highpass_ghz": 25.0,
     "choices.ring_c_ff": 120.0,
     "choices.follower_k": 6.0,
 }

@@ -232,11 +232,17 @@ def drain_voltages(design, point):
         feed=corner.vdd - pmos_vsg(corner, pmos_unit(design, point.feed)),
         tail_mirror=corner.vdd - levels["vtail"],
         follower_sink=levels["ring"] - vbe(point.follower, ppf["follower"]["nx"], corner),
-        output_sink=(levels["vcc_sw"] - rppd(core["load"], corner) * point.tail
-                     - vbe(point.output, buf["follower"]["nx"], corner)),
+        output_sink=output_base(design, point, levels["vcc_sw"]) - vbe(point.output, buf["follower"]["nx"], corner),
         level_sink=levels["vif"],
         tail=emitter - (point.tail + tail_base) * rppd(core["tail_resistor"], corner),
     )
+
+
+def output_base(design, point, vcc_sw):
+    """DC level of the output follower bases, fed from VCC_SW through the high-pass resistors."""
+    corner, v = point.corner, design.values
+    base = float(eq.base_current(point.output, hbt(v["output_buffer"]["follower"]["nx"], corner), corner.temp))
+    return vcc_sw - base * rppd(v["doubler_core"]["highpass_resistor"], corner)
 
 
 def operating(design, corner):
@@ -300,6 +306,9 @@ class Levels:
     idd_ma: float
     out_amplitude: float
     emitter_amplitude: float
+    collector: float
+    highpass_db: float
+    rejection_db: float
 
 
 @dataclass
@@ -323,7 +332,7 @@ def base_network(design, point, fin):
     base_bias = rppd(ppf["lo_bias"], corner)
     lo_base = quad_base_load(core["quad"], point.tail, corner)
     pair_unit = point.tail / core["pair"]["units"]
-    transconductor = eq.transconductor(pair_unit, rppd(core["degeneration"], corner) / 2 * core["pair"]["units"],
+    transconductor = eq.transconductor(pair_unit, degeneration(core, corner, fin) / 2 * core["pair"]["units"],
                                        1.0, hbt(core["pair"]["nx"], corner), corner.temp, fin)
     omega = 2 * math.pi * fin
     z_pi = transconductor.r_pi / (1 + 1j * omega * transconductor.r_pi * transconductor.c_pi)
@@ -382,12 +391,31 @@ def base_drive(design, point, fin, ring, bases):
     return base["p0"] - base["p180"], base["p90"] - base["p270"]
 
 
-def output_stage(design, point, fin, second):
-    """Mixer and DUT amplitudes from the 2 fin current, with the load, its pole and the output follower."""
+def degeneration(core, corner, fin):
+    """Magnitude of RD in series with its DC block at `fin`."""
+    return abs(rppd(core["degeneration"], corner) + cap_impedance(cmim(core["degeneration_cap"], corner), fin))
+
+
+@dataclass
+class Output:
+    collector: float
+    mixer: float
+    dut: float
+    highpass: complex
+    transfer: complex
+
+
+def output_stage(design, point, fin, second, harmonic=2):
+    """Amplitudes at the quad collectors, at the output follower bases and at the DUT for a current `second`.
+
+    The load with its pole drives the fin high-pass, whose shunt resistor and the follower
+    input load the follower base. `harmonic` times fin is the frequency of the current.
+    """
     v, spec, corner = design.values, design.spec, point.corner
     core, buf = v["doubler_core"], v["output_buffer"]
+    freq = harmonic * fin
 
-    # load at 2 fin with the quad collectors, substrate included
+    # load with the quad collectors, substrate included
     quad_device = hbt(core["quad"]["nx"], corner)
     load = rppd(core["load"], corner)
     out_nx = buf["follower"]["nx"]
@@ -398,13 +426,25 @@ def output_stage(design, point, fin, second):
     half = spec["output.load_ohm"] / 2
     r_out = output_resistance(out_nx, point.output, corner)
     series = rppd(buf["series"], corner)
-    branch = half + series + cap_impedance(cmim(buf["coupling"], corner), 2 * fin)
-    emitter = parallel(branch, cap_impedance(drain_capacitance(corner, buf["sink"]), 2 * fin))
+    branch = half + series + cap_impedance(cmim(buf["coupling"], corner), freq)
+    emitter = parallel(branch, cap_impedance(drain_capacitance(corner, buf["sink"]), freq))
 
-    # the follower base loads RL with its emitter network
-    z_load = parallel(load, cap_impedance(c_load, 2 * fin), follower_input(out_nx, point.output, emitter, corner, 2 * fin))
-    mixer = second * abs(z_load)
-    return mixer, mixer * abs(emitter / (emitter + r_out) * half / branch)
+    # the high-pass into the follower base, which loads the collector through it
+    base = parallel(rppd(core["highpass_resistor"], corner),
+                    follower_input(out_nx, point.output, emitter, corner, freq))
+    highpass_branch = cap_impedance(cmim(core["highpass_cap"], corner), freq) + base
+    highpass = base / highpass_branch
+    z_load = parallel(load, cap_impedance(c_load, freq), highpass_branch)
+    collector = second * abs(z_load)
+    mixer = collector * abs(highpass)
+    dut = mixer * abs(emitter / (emitter + r_out) * half / branch)
+    return Output(collector, mixer, dut, highpass, z_load * highpass)
+
+
+def fin_rejection(design, point, fin):
+    """dB by which the load and the high-pass favour 2 fin over fin at the follower base, for equal currents."""
+    second, first = (output_stage(design, point, fin, 1.0, harmonic) for harmonic in (2, 1))
+    return 20 * math.log10(second.mixer / first.mixer)
 
 
 def levels(design, point, fin):
@@ -419,22 +459,57 @@ def levels(design, point, fin):
     transconductor = bases.transconductor
     quad_device = hbt(core["quad"]["nx"], corner)
     pole = abs(transconductor.gm_at_freq / transconductor.gm_dc)
-    second = pole * doubler_current(abs(if_), abs(lo), dphi, point.tail, rppd(core["degeneration"], corner),
+    second = pole * doubler_current(abs(if_), abs(lo), dphi, point.tail, degeneration(core, corner, fin),
                                     hbt(core["pair"]["nx"], corner), quad_device, core["pair"]["units"],
                                     core["quad"]["units"], corner.temp)
     switching = float(eq.switching_gain(abs(lo), float(eq.switching_scale(quad_device.nf, corner.temp))))
 
-    mixer, dut = output_stage(design, point, fin, second)
+    stage = output_stage(design, point, fin, second)
+    mixer, dut = stage.mixer, stage.dut
     pout = 10 * math.log10(dut ** 2 / (2 * spec["output.load_ohm"]) / 1e-3)
     rd_half_eff = transconductor.rd_eff
     emitter_amplitude = abs(if_) / 2 * rd_half_eff / (rd_half_eff + 1 / transconductor.gm)
-    dc_offset = mixer * abs(math.cos(dphi))
+    # the DC part of a drive off quadrature stays at the collectors, behind the high-pass
+    dc_offset = stage.collector * abs(math.cos(dphi))
     return Levels(
         corner=corner.name, fin=fin, input=abs(ring["inp"] - ring["inn"]), ring=abs(ring["p0"]), lo=abs(lo),
         if_=abs(if_), dphi=math.degrees(dphi), gm=second / abs(if_), switching=switching, mixer=mixer,
         pout_dbm=pout, gain_db=pout - design.notes["drive_dbm"], mixer_vpp=2 * mixer, dut_vpp=2 * dut,
-        idd_ma=point.supply * 1e3, out_amplitude=(mixer + dc_offset) / 2, emitter_amplitude=emitter_amplitude,
+        idd_ma=point.supply * 1e3, out_amplitude=(stage.collector + dc_offset) / 2,
+        emitter_amplitude=emitter_amplitude, collector=stage.collector,
+        highpass_db=20 * math.log10(abs(stage.highpass)), rejection_db=fin_rejection(design, point, fin),
     )
+
+
+# drive and load of the core testbench
+
+CORE_BENCH_FIN = 5e9
+
+
+def core_bench(design):
+    """Base drive, DC levels and branch currents at tt and 5 GHz for the core testbench (R23).
+
+    The levels are given below VCC_SW, which the testbench takes from VDD.
+    """
+    corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
+    point = operating(design, corner)
+    row = levels(design, point, CORE_BENCH_FIN)
+    return {
+        "fin_ghz": CORE_BENCH_FIN / 1e9,
+        "lo_v": row.lo,
+        "if_v": row.if_,
+        "if_phase_deg": row.dphi,
+        "lo_below_v": point.vcc_sw - point.vlo,
+        "if_below_v": point.vcc_sw - point.vif,
+        "tail_ma": point.tail * 1e3,
+        "output_ma": point.output * 1e3,
+        "dut_half_ohm": design.spec["output.load_ohm"] / 2,
+    }
+
+
+def bench_values(design):
+    """The device values of `design` with the core testbench's drive, as the design file holds them."""
+    return {**design.values, "core_bench": {key: round(value, 4) for key, value in core_bench(design).items()}}
 
 
 # frequencies of the band at which the input match is predicted
@@ -499,25 +574,24 @@ NEWTON_STEPS = 40
 NEWTON_TOLERANCE_V = 1e-9
 
 
-def _junction(current, ikf, nvt):
-    """Intrinsic VBE with VBIC high injection, up to a constant: nf VT ln(Ic (1 + Ic/IKF))."""
-    return nvt * np.log(current * (1 + current / ikf))
+def _pair_split(drive, first, second, resistance, ikf, nvt, v_if):
+    """Current of the first transconductor half, whose tail is `first`, when the halves share first + second.
 
-
-def _junction_slope(current, ikf, nvt):
-    return nvt * (1 / current + 1 / (ikf + current))
-
-
-def _pair_split(drive, tail, resistance, ikf, nvt, v_if):
-    """Current x through RD of the degenerated pair, whose halves carry tail + x and tail - x."""
-    x = drive / (resistance + 2 * nvt / tail)
+    The halves carry a and first + second - a, with a - first through RD. Solved for u
+    with a = (first + second)/(1 + exp(-u)), which stays well conditioned when a strong
+    drive or a small tail current switches the pair fully.
+    """
+    total = first + second
+    start = np.clip(first + drive / (resistance + 2 * nvt / total * 2), 0.01 * total, 0.99 * total)
+    u = np.log(start / (total - start))
     for _ in range(NEWTON_STEPS):
-        x = np.clip(x, -0.999 * tail, 0.999 * tail)
-        error = _junction(tail + x, ikf, nvt) - _junction(tail - x, ikf, nvt) + x * resistance - drive
-        slope = _junction_slope(tail + x, ikf, nvt) + _junction_slope(tail - x, ikf, nvt) + resistance
-        x = x - error / slope
+        a = total / (1 + np.exp(-u))
+        slope_a = a * (total - a) / total
+        error = nvt * u + nvt * np.log((ikf + a) / (ikf + total - a)) + (a - first) * resistance - drive
+        slope = nvt + slope_a * (nvt * (1 / (ikf + a) + 1 / (ikf + total - a)) + resistance)
+        u = u - np.clip(error / slope, -2.0, 2.0)
         if np.max(np.abs(error)) < NEWTON_TOLERANCE_V:
-            return x
+            return total / (1 + np.exp(-u))
     raise ModelError(f"no solution of the transconductor pair at {v_if * 1e3:.0f} mV")
 
 
@@ -539,27 +613,75 @@ def _quad_split(current, lo, ikf, nvt, re, v_lo):
     raise ModelError(f"no solution of the switching quad at {v_lo * 1e3:.0f} mV")
 
 
-def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_units, temp_c):
-    """2*fin differential output current of the Gilbert cell, quasi-static.
+@dataclass
+class Offsets:
+    """What one device of the Gilbert cell moves, for the mismatch budget.
 
-    Each transconductor half carries `tail` from its own source, so with x
-    through RD the devices carry tail + x and tail - x, and each quad pair
-    splits its half by its LO voltage. Both use the card's high injection
-    (IKF) and emitter resistance re, which the small-signal forms of equations
-    (3.14) and (3.17) and the tanh of equation (3.18) leave out. For hard
-    switching at quadrature the result tends to 8/(3 pi) Gm v_if of equation (3.15).
+    VBE offsets in V are the lower VBE that a device needs at equal current; tail
+    currents are the additions in A to each half's tail.
     """
+    pair: tuple = (0.0, 0.0)
+    quad: tuple = (0.0, 0.0, 0.0, 0.0)
+    tails: tuple = (0.0, 0.0)
+
+
+BLOCK_STEPS = 80
+
+
+def gilbert_currents(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_units, temp_c, offsets=None,
+                     blocked=False):
+    """Fin and 2 fin phasors of the differential output current of the Gilbert cell, quasi-static.
+
+    Each transconductor half carries its own tail current, and the halves exchange a
+    current through RD. With `blocked` the degeneration has a DC block, so the exchange
+    has no DC part, and the block takes whatever DC voltage that needs. Each quad pair
+    splits its half by its LO voltage. Both use the card's high injection (IKF) and
+    emitter resistance re. `offsets` moves single devices (see Offsets), which is how a
+    mismatch leaves fin at the output; the quad pairs are XQ3/XQ4 on EX1 and XQ6/XQ5 on EX2.
+    """
+    offsets = offsets or Offsets()
     theta = 2 * math.pi * (np.arange(SAMPLES) + 0.5) / SAMPLES
     vt = float(eq.thermal_voltage(temp_c))
     pair_nvt, quad_nvt = pair.nf * vt, quad.nf * vt
     quad_ikf, quad_re = quad.ikf_a * quad_units, quad.re_ohm / quad_units
-    drive = v_if * np.sin(theta + dphi)
-    x = _pair_split(drive, tail, rd + 2 * (pair.re_ohm / pair_units), pair.ikf_a * pair_units, pair_nvt, v_if)
+    first, second = tail + offsets.tails[0], tail + offsets.tails[1]
+    resistance = rd + 2 * (pair.re_ohm / pair_units)
+    drive = v_if * np.sin(theta + dphi) + offsets.pair[0] - offsets.pair[1]
+
+    def split(shift):
+        return _pair_split(drive + shift, first, second, resistance, pair.ikf_a * pair_units, pair_nvt, v_if)
+
+    if blocked:
+        # the DC voltage on the block that leaves each half with its own tail current on average
+        low, high = -v_if - 1.0, v_if + 1.0
+        for _ in range(BLOCK_STEPS):
+            middle = (low + high) / 2
+            if np.mean(split(middle)) < first:
+                low = middle
+            else:
+                high = middle
+        one = split((low + high) / 2)
+    else:
+        one = split(0.0)
+    two = first + second - one
+
     lo = v_lo * np.sin(theta)
-    first = _quad_split(tail + x, lo, quad_ikf, quad_nvt, quad_re, v_lo)
-    second = _quad_split(tail - x, -lo, quad_ikf, quad_nvt, quad_re, v_lo)
-    differential = (tail + x) * first + (tail - x) * second
-    return 2 * abs(np.mean(differential * np.exp(-2j * theta)))
+    q3, q4, q5, q6 = offsets.quad
+    share_one = _quad_split(one, lo + q3 - q4, quad_ikf, quad_nvt, quad_re, v_lo)
+    share_two = _quad_split(two, -lo + q6 - q5, quad_ikf, quad_nvt, quad_re, v_lo)
+    differential = one * share_one + two * share_two
+    return 2 * np.mean(differential * np.exp(-1j * theta)), 2 * np.mean(differential * np.exp(-2j * theta))
+
+
+def doubler_current(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_units, temp_c):
+    """2*fin differential output current of the Gilbert cell, quasi-static (see gilbert_currents).
+
+    For hard switching at quadrature the result tends to 8/(3 pi) Gm v_if of equation (3.15).
+    The DC block of the degeneration changes nothing here, because the nominal cell has
+    no DC exchange between the halves.
+    """
+    _, second = gilbert_currents(v_if, v_lo, dphi, tail, rd, pair, quad, pair_units, quad_units, temp_c)
+    return abs(second)
 
 
 # headroom
@@ -599,16 +721,18 @@ def headroom(design, corner):
     vcc = point.vcc_sw
     follower_e = point.ring - vbe(point.follower, ppf["follower"]["nx"], corner)
     out_dc = vcc - rppd(core["load"], corner) * point.tail
+    base_dc = output_base(design, point, vcc)
+    follower_swing = max(row.mixer for row in rows) / 2
     common_high, common_low = point.vlo + lo - drops.quad_full, point.vlo - drops.quad_half
     e1 = point.vif - drops.pair
     tail_e = point.tail * rppd(core["tail_resistor"], corner)
-    output_e = out_dc - vbe(point.output, buf["follower"]["nx"], corner)
+    output_e = base_dc - vbe(point.output, buf["follower"]["nx"], corner)
     values = {
         "buffer follower": (vcc - follower_e + ring, point.ring + ring - vcc),
         "transconductor": (common_high - (e1 - emitter), point.vif + if_ - common_low),
         "quad": (out_dc + out - common_low, point.vlo + lo - (out_dc - out)),
         "tail": (e1 + emitter - tail_e, point.vtail - (e1 - emitter)),
-        "output follower": (vcc - output_e + out, out_dc + out - vcc),
+        "output follower": (vcc - output_e + follower_swing, base_dc + follower_swing - vcc),
         "tail reference": (point.vtail - point.tail_reference * rppd(bias["tail_reference_resistor"], corner), 0.0),
         "level diode": (vbe(point.level, bias["level_diode"]["nx"], corner), 0.0),
     }

@@ -555,8 +555,283 @@ def worst_of(phasors, samples=40, probability=0.5):
 
 
 def hd1_dbc(second_amplitude, residue):
-    """Fin residue relative to the second-harmonic carrier in dBc, 20*log10(residue/second_amplitude)."""
+    """The 2 fin carrier over the fin residue in dBc, as the hd1 rows count it."""
     for name, amount in (("second_amplitude", second_amplitude), ("residue", residue)):
         if not (isinstance(amount, (int, float)) and math.isfinite(amount) and amount > 0):
             raise MismatchError(f"{name} must be a positive finite number, not {amount!r}")
-    return 20 * math.log10(residue / second_amplitude)
+    return 20 * math.log10(second_amplitude / residue)
+
+
+# budget of doubler_core
+
+# schematic names of the doubler_core devices by design key, as the template places them
+CORE_DEVICES = {
+    "load": ("XRL1", "XRL2"),
+    "load_cap": ("XCL1", "XCL2"),
+    "highpass_cap": ("XCH1", "XCH2"),
+    "highpass_resistor": ("XRH1", "XRH2"),
+    "quad": ("XQ3", "XQ4", "XQ5", "XQ6"),
+    "pair": ("XQ1", "XQ2"),
+    "degeneration": ("XRD",),
+    "degeneration_cap": ("XCD",),
+    "tail": ("XQ7", "XQ8"),
+    "tail_resistor": ("XRT1", "XRT2"),
+}
+NPN_KEYS = ("quad", "pair", "tail")
+CAP_KEYS = ("load_cap", "highpass_cap", "degeneration_cap")
+
+# why a device with no first-order path leaves no fin at the output
+NO_PATH = {
+    "load": "carries no fin in the balanced cell",
+    "load_cap": "carries no fin in the balanced cell",
+    "highpass_cap": "carries no fin in the balanced cell",
+    "highpass_resistor": "sets a DC level only",
+    "degeneration": "one device in the differential path",
+    "degeneration_cap": "one device in the differential path",
+}
+
+BUDGET_SAMPLES = 40
+
+
+@dataclasses.dataclass
+class Contribution:
+    device: str
+    kind: str
+    sigma: float
+    moves: str
+    phasor: complex
+
+
+@dataclasses.dataclass
+class Budget:
+    """Fin residue at the core outputs for one sigma of each device, and its statistics.
+
+    Amplitudes are differential peaks in V at the output follower bases.
+    """
+    contributions: list
+    second: float
+    samples: int
+
+    @property
+    def rms(self):
+        return residue_rms([item.phasor for item in self.contributions])
+
+    @property
+    def worst(self):
+        return worst_of([item.phasor for item in self.contributions], self.samples)
+
+    @property
+    def hd1_rms_dbc(self):
+        return hd1_dbc(self.second, self.rms)
+
+    @property
+    def hd1_worst_dbc(self):
+        return hd1_dbc(self.second, self.worst)
+
+
+def core_kind(key):
+    if key in NPN_KEYS:
+        return "npn13G2"
+    return "cmim" if key in CAP_KEYS else "rppd"
+
+
+def scaled_card(card, area):
+    """An npn13G2 card at `area` times its own area, as the VBIC area factor scales it.
+
+    Saturation and base currents, IKF and the junction capacitances grow with the area;
+    re, rb and rth fall with it.
+    """
+    grow = ("is_a", "is_tnom_a", "ibei_a", "ibei_tnom_a", "iben_a", "iben_tnom_a", "ikf_a", "ikf_tnom_a",
+            "cje_f", "cjc_f", "cbeo_f", "cbco_f", "cjep_f", "cjcp_f")
+    fall = ("re_ohm", "re_tnom_ohm", "rbx_ohm", "rbx_tnom_ohm", "rbi_ohm", "rbi_tnom_ohm", "rth_k_per_w")
+    return dataclasses.replace(card, **{name: getattr(card, name) * area for name in grow},
+                               **{name: getattr(card, name) / area for name in fall})
+
+
+def vbe_offset(card, current, temp_c, area):
+    """Lower VBE in V of a device at `area` times its area, at equal collector current, unheated."""
+    from tuttle import equations as eq
+
+    return float(eq.vbe(current, card, temp_c) - eq.vbe(current, scaled_card(card, area), temp_c))
+
+
+def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
+    """Fin residue that one sigma of each doubler_core device leaves at the core outputs, at tt and 5 GHz.
+
+    The kit draws one factor for each instance (R24). An npn13G2 moves its VBE at its
+    own current; a tail resistor moves its tail current. The quasi-static Gilbert cell of
+    tuttle.chain turns each move into a fin current, and the load with the high-pass
+    carries it to the follower bases. The cell is driven at the level chain's drive.
+    """
+    from tuttle import chain
+    from tuttle.devices import hbt, rppd
+    from tuttle.spec import spec_corners
+
+    core = design.values["doubler_core"]
+    corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
+    point = chain.operating(design, corner)
+    fin = chain.CORE_BENCH_FIN
+    bases = chain.base_network(design, point, fin)
+    ring = chain.ring_voltages(design, point, fin, bases)
+    lo, if_ = chain.base_drive(design, point, fin, ring, bases)
+    transconductor = bases.transconductor
+    pole = abs(transconductor.gm_at_freq / transconductor.gm_dc)
+    drive = (abs(if_) * pole, abs(lo), float(np.angle(if_ / lo)))
+    pair, quad, tail = (hbt(core[key]["nx"], corner) for key in NPN_KEYS[1::-1] + ("tail",))
+    pair_units, quad_units = core["pair"]["units"], core["quad"]["units"]
+    cell = (drive[0], drive[1], drive[2], point.tail, chain.degeneration(core, corner, fin), pair, quad,
+            pair_units, quad_units, corner.temp)
+    blocked = "degeneration_cap" in core
+    transfer = chain.output_stage(design, point, fin, 1.0, harmonic=1).transfer
+    second = chain.levels(design, point, fin).mixer
+
+    # tail current per volt of tail VBE offset and per relative change of its resistor
+    resistor = rppd(core["tail_resistor"], corner)
+    vt = float(chain.eq.thermal_voltage(corner.temp))
+    tail_loop = resistor + tail.re_ohm + tail.nf * vt / point.tail
+
+    currents = {"quad": point.tail / 2 / quad_units, "pair": point.tail / pair_units, "tail": point.tail}
+    contributions = []
+    for key, names in CORE_DEVICES.items():
+        if key not in core:
+            continue
+        kind = core_kind(key)
+        sigma = next(iter(device_sigma(kind, core[key], folder).sigmas.values()))
+        for index, name in enumerate(names):
+            offsets = chain.Offsets()
+            if kind == "npn13G2":
+                card = {"quad": quad, "pair": pair, "tail": tail}[key]
+                offset = vbe_offset(card, currents[key], corner.temp, 1 + sigma)
+                moves = f"VBE {offset * 1e3:.2f} mV"
+                if key == "tail":
+                    shift = offset / tail_loop
+                    offsets = chain.Offsets(tails=tuple(shift if k == index else 0.0 for k in range(2)))
+                    moves += f", tail {shift * 1e6:.2f} uA"
+                elif key == "pair":
+                    offsets = chain.Offsets(pair=tuple(offset if k == index else 0.0 for k in range(2)))
+                else:
+                    offsets = chain.Offsets(quad=tuple(offset if k == index else 0.0 for k in range(4)))
+            elif key == "tail_resistor":
+                shift = -point.tail * sigma * resistor / tail_loop
+                offsets = chain.Offsets(tails=tuple(shift if k == index else 0.0 for k in range(2)))
+                moves = f"tail {shift * 1e6:.2f} uA"
+            else:
+                contributions.append(Contribution(name, kind, sigma, NO_PATH[key], 0j))
+                continue
+            first, _ = chain.gilbert_currents(*cell, offsets=offsets, blocked=blocked)
+            contributions.append(Contribution(name, kind, sigma, moves, complex(first * transfer)))
+    return Budget(contributions, second, samples)
+
+
+# second methods: a simulation for each device at +1 sigma, and drawn samples
+
+BENCH_STOP_PERIODS = 52
+BENCH_POINTS = 64
+BENCH_VECTORS = ["v(outp)", "v(outn)", "i(vcc)"]
+CORE_INCLUDE = ".include ../cells/doubler_core.spice"
+
+
+def bench_body(design, core_text):
+    """The core testbench rendered for `design`, with `core_text` in place of the cell and no control block."""
+    from tuttle import netlist
+
+    from tuttle import chain
+
+    text = netlist.render("core_tran", chain.bench_values(design), "design", "sp")
+    if CORE_INCLUDE not in text or ".control" not in text:
+        raise MismatchError("the core testbench template has no cell include or no control block")
+    lines = text.split("\n", 1)[1]
+    lines = lines[:lines.index(".control")]
+    return lines.replace(CORE_INCLUDE, core_text.strip())
+
+
+def perturbed(core_text, name, kind, change):
+    """The doubler_core netlist with device `name` moved by `change` ohm or farad, in series or in parallel."""
+    pattern = re.compile(rf"^{re.escape(name)} (\S+) (\S+) (.*)$", re.M)
+    found = pattern.search(core_text)
+    if found is None:
+        raise MismatchError(f"doubler_core has no device {name}")
+    plus, minus, rest = found.groups()
+    if kind == "rppd":
+        inner = f"{minus}_MM_{name}"
+        lines = f"{name} {plus} {inner} {rest}\nR_MM_{name} {inner} {minus} {change:.6g}"
+    elif kind == "cmim":
+        lines = f"{found.group(0)}\nC_MM_{name} {plus} {minus} {change:.6g}"
+    else:
+        raise MismatchError(f"{name}: a {kind} is moved by an alter line, not in the netlist")
+    return core_text[:found.start()] + lines + core_text[found.end():]
+
+
+def device_runs(design, folder, core_text, budget, workers=None):
+    """Fin residue phasor of one simulation for each device at +1 sigma, less the nominal run's, at tt.
+
+    Returns {device: phasor} in V at the core outputs. A run that fails raises MismatchError.
+    """
+    from tuttle import measure, ngspice
+    from tuttle.devices import cmim, rppd
+    from tuttle.spec import spec_corners
+
+    core = design.values["doubler_core"]
+    corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
+    limits = ngspice.corners()["tt"]
+    fin = chain_fin()
+    period = 1 / fin
+    runs = {"nominal": ngspice.Run("nominal", Path(folder) / "nominal", bench_body(design, core_text), limits,
+                                   BENCH_STOP_PERIODS * period, period / BENCH_POINTS, list(BENCH_VECTORS))}
+    keys = {name: key for key, names in CORE_DEVICES.items() for name in names}
+    for item in budget.contributions:
+        key = keys[item.device]
+        values = core[key]
+        if item.kind == "npn13G2":
+            text, setup = core_text, [f"alter @q.xdut.{item.device.lower()}.qnpn13g2[area] = {1 + item.sigma:.6g}"]
+        elif item.kind == "rppd":
+            text, setup = perturbed(core_text, item.device, "rppd", item.sigma * rppd(values, corner)), []
+        else:
+            text, setup = perturbed(core_text, item.device, "cmim", item.sigma * cmim(values, corner)), []
+        runs[item.device] = ngspice.Run(item.device, Path(folder) / item.device, bench_body(design, text), limits,
+                                        BENCH_STOP_PERIODS * period, period / BENCH_POINTS, list(BENCH_VECTORS),
+                                        setup=setup)
+    results = dict(zip(runs, ngspice.simulate_all(list(runs.values()), workers)))
+    tones = {}
+    for name, result in results.items():
+        if isinstance(result, Exception):
+            raise MismatchError(f"the run of {name} failed: {result}")
+        try:
+            settled = measure.settled_tones(result.times, result["v(outp)"] - result["v(outn)"], fin,
+                                            measure.WINDOW_PERIODS, (1, 2))
+        except measure.MeasureError as error:
+            raise MismatchError(f"the run of {name} cannot be read: {error}") from None
+        tones[name] = settled.tones
+    nominal = tones.pop("nominal")
+    return {name: complex(tone[1] - nominal[1]) for name, tone in tones.items()}, abs(nominal[2])
+
+
+def sample_runs(design, folder, core_text, samples=BUDGET_SAMPLES, workers=None, first_seed=1):
+    """hd1 in dBc, 2 fin and fin amplitudes of `samples` runs with every device drawn, seeds from `first_seed`."""
+    from tuttle import measure, ngspice
+
+    limits = ngspice.corners()["tt"]
+    fin = chain_fin()
+    period = 1 / fin
+    body = bench_body(design, core_text)
+    runs = [ngspice.Run(f"sample_{seed}", Path(folder) / f"sample_{seed}", body, limits, BENCH_STOP_PERIODS * period,
+                        period / BENCH_POINTS, list(BENCH_VECTORS), seed=seed, mismatch=True)
+            for seed in range(first_seed, first_seed + samples)]
+    figures = []
+    for run, result in zip(runs, ngspice.simulate_all(runs, workers)):
+        if isinstance(result, Exception):
+            raise MismatchError(f"the run of {run.name} failed: {result}")
+        try:
+            settled = measure.settled_tones(result.times, result["v(outp)"] - result["v(outn)"], fin,
+                                            measure.WINDOW_PERIODS, (1, 2))
+        except measure.MeasureError as error:
+            raise MismatchError(f"the run of {run.name} cannot be read: {error}") from None
+        second, first = abs(settled.tones[2]), abs(settled.tones[1])
+        figures.append((hd1_dbc(second, first), second, first))
+    return figures
+
+
+def chain_fin():
+    from tuttle import chain
+
+    return chain.CORE_BENCH_FIN

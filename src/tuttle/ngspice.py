@@ -75,6 +75,8 @@ class Run:
     `body` holds the circuit and its sources, without models and without a
     .control block. `control` lines run right after tran, on the plot that
     holds every node of the transient, so a `write` there saves them all.
+    `setup` lines run before tran (an alter of one device, say). With
+    `mismatch` the kit's mismatch libraries draw every device at `seed`.
     """
 
     name: str
@@ -89,6 +91,8 @@ class Run:
     start: float = 0.0
     linearize: bool = True
     control: list = field(default_factory=list)
+    setup: list = field(default_factory=list)
+    mismatch: bool = False
 
 
 @dataclass
@@ -198,10 +202,11 @@ def corners(path=LIMITS):
     return table
 
 
-def header(corner, seed=1, params=None):
+def header(corner, seed=1, params=None, mismatch=False):
     """Model, seed, temperature and parameter lines of a deck at `corner`.
 
-    `params` adds parameters to those of the corner or replaces them.
+    `params` adds parameters to those of the corner or replaces them. With
+    `mismatch` the mismatch sections of the libraries are taken.
     """
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
         raise SetupError(f"corner {corner.name}: seed {seed!r} is not a positive integer")
@@ -211,11 +216,12 @@ def header(corner, seed=1, params=None):
     # cornerMOSlv and cornerDIO are left out: the hv MOS, npn13G2, rppd and
     # cap_cmim models load without them, and no cell holds an LV MOS or a diode
     models = models_folder()
+    drawn = "_mismatch" if mismatch else ""
     libraries = [
-        ("cornerMOShv.lib", f"mos_{corner.process}"),
-        ("cornerRES.lib", f"res_{corner.res}"),
-        ("cornerCAP.lib", f"cap_{corner.cap}"),
-        ("cornerHBT.lib", f"hbt_{corner.hbt}"),
+        ("cornerMOShv.lib", f"mos_{corner.process}{drawn}"),
+        ("cornerRES.lib", f"res_{corner.res}{drawn}"),
+        ("cornerCAP.lib", f"cap_{corner.cap}{drawn}"),
+        ("cornerHBT.lib", f"hbt_{corner.hbt}{drawn}"),
     ]
     lines = []
     for library, section in libraries:
@@ -286,19 +292,22 @@ def deck(run):
     check_run(run)
     vectors = " ".join(run.vectors)
     step = spice_number(run.step)
-    commands = [f"tran {step} {spice_number(run.stop)} {spice_number(run.start)} {step}", *run.control]
+    for line in run.setup:
+        if not isinstance(line, str) or "\n" in line or not line.strip():
+            raise SetupError(f"run {run.name!r}: setup line {line!r} is not one plain command")
+    commands = [*run.setup, f"tran {step} {spice_number(run.stop)} {spice_number(run.start)} {step}", *run.control]
     if run.linearize:
         commands.append(f"linearize {vectors}")
     commands.append(f"wrdata {data_name(run)} {vectors}")
-    return compose(run.name, run.corner, run.seed, run.params, run.body, commands)
+    return compose(run.name, run.corner, run.seed, run.params, run.body, commands, run.mismatch)
 
 
-def compose(name, corner, seed, params, body, commands):
+def compose(name, corner, seed, params, body, commands, mismatch=False):
     """A deck of `body` at `corner` whose control block runs `commands` on one thread, then quits."""
     lines = [".control", "set num_threads = 1", "set numdgt = 10", *commands, "quit", ".endc", ".end"]
     return (
         title(name, corner, params)
-        + header(corner, seed, params)
+        + header(corner, seed, params, mismatch)
         + body.rstrip("\n")
         + "\n"
         + "\n".join(lines)

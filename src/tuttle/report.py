@@ -69,6 +69,10 @@ def design_text(design, spec_file):
                 lines += ["", f"[{cell}.{key}]"] + [f"{name} = {format_value(item)}" for name, item in value.items()]
             else:
                 lines.append(f"{key} = {{{inner}}}")
+    lines += ["", "# drive and load of benches/core_tran.sp at tt: differential peak amplitudes in V at the",
+              "# quad and transconductor bases, the IF phase against the LO, the base levels below VCC_SW",
+              "# in V, and the current of one tail and of one output follower in mA", "[core_bench]"]
+    lines += [f"{key} = {format_value(value)}" for key, value in chain.bench_values(design)["core_bench"].items()]
     return "\n".join(lines) + "\n"
 
 

@@ -14,8 +14,10 @@ from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Refused, SpecError, headroom_c
 
 # device choices that the layout is drawn for
 PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
+# the quad and the tails at half the current density of the thesis, where the kit's area
+# mismatch moves VBE least (Mismatch budget, section Devices)
 QUAD = {"nx": 1, "le": 0.9, "units": 2, "dummies": 4}
-TAIL_NX = 2
+TAIL_NX = 4
 LE = 0.9
 FOLLOWER_NX = (1, 2, 4, 8)
 HEADER_FINGER_W = 50.0
@@ -34,6 +36,11 @@ RING_RATIO = 10.0
 # resistor behind it sets a corner this many times below the band
 COUPLING_RATIO = 20.0
 CORNER_RATIO = 20.0
+
+# the degeneration's DC block is this many times below RD at the low band edge, and the
+# fin high-pass shunt resistor is this many times RL
+DEGENERATION_CAP_RATIO = 4.0
+HIGHPASS_SHUNT_RATIO = 1.0
 
 # Miller capacitor of the header that sets the VCC_SW slope, and the 10 to 90 % span of the ramp
 RAMP_CAP = 2e-12
@@ -264,10 +271,21 @@ def first_load(spec, notes):
 
 
 def doubler_core(spec, load, tail_drop):
-    """Transconductor, tails, quad and the load at `load` ohm with its pole, and `tail_drop` V on the tails."""
+    """Transconductor, tails, quad, the load at `load` ohm with its pole, the fin high-pass, and `tail_drop` V on the tails.
+
+    The degeneration is blocked at DC, so that each transconductor half carries its own
+    tail current and the pair's VBE mismatch leaves no DC difference for the quad to
+    turn into fin. The first-order high-pass between the load and the output follower
+    bases passes 2 fin and attenuates fin (R21). Its shunt resistor biases the follower
+    bases from VCC_SW.
+    """
     tail_current = spec["choices.tail_current_ma"] * 1e-3
     rd_half = degeneration_half(spec)
     tail_resistor = tail_drop / (tail_current / 2)
+    f_low = spec["source.band_ghz"][0] * 1e9
+    block = 1 / (2 * math.pi * f_low * 2 * rd_half / DEGENERATION_CAP_RATIO)
+    shunt = HIGHPASS_SHUNT_RATIO * load
+    highpass = 1 / (2 * math.pi * spec["choices.highpass_ghz"] * 1e9 * shunt)
     core = {
         "tail_current_ma": spec["choices.tail_current_ma"],
         "tail_current_max_ma": round(spec["choices.tail_current_ma"] * FAST_CURRENT_RATIO, 3),
@@ -276,8 +294,11 @@ def doubler_core(spec, load, tail_drop):
         "tail": {"nx": TAIL_NX, "le": LE},
         "tail_resistor": resistor(tail_resistor, MEDIUM),
         "degeneration": resistor(2 * rd_half, NARROW),
+        "degeneration_cap": capacitor(block),
         "load": resistor(load, MEDIUM),
         "load_cap": capacitor(float(eq.load_capacitance(load, spec["choices.load_pole_ghz"] * 1e9))),
+        "highpass_cap": capacitor(highpass),
+        "highpass_resistor": resistor(shunt, MEDIUM),
     }
     return core, {"rd_half": rd_half, "tail_resistor": tail_resistor}
 

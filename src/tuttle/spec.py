@@ -32,6 +32,7 @@ SPEC_KEYS = {
     "choices.tail_current_ma": (float, (0.1, 50.0)),
     "choices.degeneration_span_v": (float, (0.01, 2.0)),
     "choices.load_pole_ghz": (float, (1.0, 200.0)),
+    "choices.highpass_ghz": (float, (1.0, 200.0)),
     "choices.ring_c_ff": (float, (10.0, 10000.0)),
     "choices.follower_k": (float, (1.0, 50.0)),
 }

@@ -13,21 +13,24 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | polyphase | ring_bias | rppd | W 1 um, L 9.72 um | 2567.2 Ω |  |
 | polyphase | ring_r | rppd | W 2 um, L 2.24 um | 324.5 Ω |  |
 | polyphase | ring_c | cmim | 8.1 um x 8.1 um | 99.7 fF |  |
-| polyphase | lo_cap | cmim | 20.1 um x 20.1 um | 609.2 fF |  |
-| polyphase | if_cap | cmim | 20.1 um x 20.1 um | 609.2 fF |  |
-| polyphase | lo_bias | rppd | W 1 um, L 4.59 um | 1249.2 Ω |  |
-| polyphase | if_bias | rppd | W 1 um, L 4.59 um | 1249.2 Ω |  |
-| polyphase | follower | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 1.796 |
-| polyphase | follower_sink | HV MOS | m 17, ng 1, W 10 um, L 1 um | W 170 um | 1.796 |
-| doubler_core | pair | npn13G2 | Nx 1, le 0.9 um, 2 units, 2 dummies | Nx 1 | 2.007 |
-| doubler_core | quad | npn13G2 | Nx 1, le 0.9 um, 2 units, 4 dummies | Nx 1 | 1.003 |
-| doubler_core | tail | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 2.007 |
-| doubler_core | tail_resistor | rppd | W 4 um, L 2.04 um | 149.7 Ω | 2.007 |
-| doubler_core | degeneration | rppd | W 2 um, L 1.28 um | 200.4 Ω |  |
-| doubler_core | load | rppd | W 4 um, L 0.9 um | 75.8 Ω | 2.007 |
-| doubler_core | load_cap | cmim | 8.3 um x 8.3 um | 104.7 fF |  |
-| output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.889 |
-| output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.889 |
+| polyphase | lo_cap | cmim | 18.5 um x 18.5 um | 516.3 fF |  |
+| polyphase | if_cap | cmim | 18.5 um x 18.5 um | 516.3 fF |  |
+| polyphase | lo_bias | rppd | W 1 um, L 5.45 um | 1470.2 Ω |  |
+| polyphase | if_bias | rppd | W 1 um, L 5.45 um | 1470.2 Ω |  |
+| polyphase | follower | npn13G2 | Nx 2, le 0.9 um | Nx 2 | 1.480 |
+| polyphase | follower_sink | HV MOS | m 14, ng 1, W 10 um, L 1 um | W 140 um | 1.480 |
+| doubler_core | pair | npn13G2 | Nx 1, le 0.9 um, 2 units, 2 dummies | Nx 1 | 1.253 |
+| doubler_core | quad | npn13G2 | Nx 1, le 0.9 um, 2 units, 4 dummies | Nx 1 | 0.626 |
+| doubler_core | tail | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 1.253 |
+| doubler_core | tail_resistor | rppd | W 4 um, L 3.43 um | 239.8 Ω | 1.253 |
+| doubler_core | degeneration | rppd | W 2 um, L 0.5 um | 99.6 Ω |  |
+| doubler_core | degeneration_cap | rppd | W 32.5 um, L 32.5 um | 262.1 Ω |  |
+| doubler_core | load | rppd | W 4 um, L 2.11 um | 154.2 Ω | 1.253 |
+| doubler_core | load_cap | cmim | 3.3 um x 3.3 um | 16.9 fF |  |
+| doubler_core | highpass_cap | rppd | W 5.8 um, L 5.8 um | 271.5 Ω |  |
+| doubler_core | highpass_resistor | rppd | W 4 um, L 2.11 um | 154.2 Ω |  |
+| output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.911 |
+| output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.911 |
 | output_buffer | series | rppd | W 8 um, L 0.77 um | 33.7 Ω |  |
 | output_buffer | coupling | cmim | 36.4 um x 36.4 um | 1993.3 fF |  |
 | bias_enable | inverter_n | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
@@ -40,17 +43,17 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | bias_enable | reference_diode | HV MOS | m 2, ng 1, W 10 um, L 1 um | W 20 um | 0.200 |
 | bias_enable | pmos_feed | HV MOS | m 2, ng 1, W 10 um, L 1 um | W 20 um | 0.209 |
 | bias_enable | pmos_diode | HV MOS | m 4, ng 1, W 10 um, L 1 um | W 40 um | 0.209 |
-| bias_enable | tail_mirror | HV MOS | m 10, ng 1, W 10 um, L 1 um | W 100 um | 0.526 |
-| bias_enable | tail_reference | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.526 |
-| bias_enable | tail_reference_resistor | rppd | W 2 um, L 4.64 um | 634.6 Ω | 0.526 |
-| bias_enable | level_diode | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.316 |
-| bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.316 |
+| bias_enable | tail_mirror | HV MOS | m 6, ng 1, W 10 um, L 1 um | W 60 um | 0.315 |
+| bias_enable | tail_reference | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.315 |
+| bias_enable | tail_reference_resistor | rppd | W 2 um, L 7.15 um | 959.0 Ω | 0.315 |
+| bias_enable | level_diode | npn13G2 | Nx 1, le 0.9 um | Nx 1 | 0.314 |
+| bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.314 |
 | bias_enable | bias_pull_down | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
 | bias_enable | bias_pull_up | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
-| bias_enable | level_resistor | rppd | W 2 um, L 3.31 um | 462.7 Ω | 0.316 |
-| bias_enable | level_offset | rppd | W 8 um, L 3.14 um | 110.6 Ω | 0.316 |
-| bias_enable | header | HV MOS | m 56, ng 5, W 50 um, L 0.45 um | W 2800 um | 19.291 |
-| bias_enable | ramp_resistor | rppd | W 1 um, L 41.2 um | 10655.0 Ω |  |
+| bias_enable | level_resistor | rppd | W 2 um, L 6.8 um | 913.7 Ω | 0.314 |
+| bias_enable | level_offset | rppd | W 8 um, L 0.65 um | 29.8 Ω | 0.314 |
+| bias_enable | header | HV MOS | m 48, ng 5, W 50 um, L 0.45 um | W 2400 um | 16.561 |
+| bias_enable | ramp_resistor | rppd | W 1 um, L 39.72 um | 10274.7 Ω |  |
 | bias_enable | ramp_cap | cmim | 36.5 um x 36.5 um | 2004.2 fF |  |
 
 ## Branch currents
@@ -59,11 +62,11 @@ Currents in mA at every corner of the specification.
 
 | corner | transconductor tails | four buffer followers | two output followers | bias, reference and level | total |
 |---|---|---|---|---|---|
-| tt | 4.01 | 7.19 | 7.78 | 1.25 | 20.23 |
-| slow_hot | 3.17 | 5.86 | 6.35 | 1.02 | 16.39 |
-| slow_cold | 3.28 | 5.97 | 6.46 | 1.04 | 16.74 |
-| fast_hot | 4.84 | 8.54 | 9.25 | 1.49 | 24.12 |
-| fast_cold | 4.98 | 8.75 | 9.47 | 1.52 | 24.72 |
+| tt | 2.51 | 5.92 | 7.82 | 1.04 | 17.28 |
+| slow_hot | 2.02 | 4.83 | 6.38 | 0.85 | 14.07 |
+| slow_cold | 2.07 | 4.92 | 6.49 | 0.86 | 14.34 |
+| fast_hot | 3.00 | 7.04 | 9.30 | 1.24 | 20.57 |
+| fast_cold | 3.06 | 7.21 | 9.53 | 1.26 | 21.06 |
 
 ## Headroom
 
@@ -71,44 +74,44 @@ VCE and VBC in V of every npn13G2 at the signal peak, at 3.135V_0C_bcs, 3.135V_0
 
 | device | 3.135V_0C_bcs | 3.135V_0C_wcs | 3.135V_85C_bcs | 3.135V_85C_wcs | 3.465V_0C_bcs | 3.465V_0C_wcs | 3.465V_85C_bcs | 3.465V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|
-| XPPF.XQF0 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
-| XPPF.XQF90 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
-| XPPF.XQF180 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
-| XPPF.XQF270 | 1.055 / 0.158 | 1.091 / 0.162 | 0.988 / 0.154 | 1.034 / 0.150 | 1.063 / 0.157 | 1.103 / 0.159 | 0.999 / 0.152 | 1.049 / 0.145 |
-| XCORE.XQ1 | 1.165 / 0.140 | 1.195 / 0.154 | 1.079 / 0.143 | 1.111 / 0.155 | 1.177 / 0.137 | 1.208 / 0.151 | 1.093 / 0.140 | 1.126 / 0.152 |
-| XCORE.XQ2 | 1.165 / 0.140 | 1.195 / 0.154 | 1.079 / 0.143 | 1.111 / 0.155 | 1.177 / 0.137 | 1.208 / 0.151 | 1.093 / 0.140 | 1.126 / 0.152 |
-| XCORE.XQ3 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
-| XCORE.XQ4 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
-| XCORE.XQ5 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
-| XCORE.XQ6 | 0.941 / 0.247 | 0.942 / 0.228 | 0.864 / 0.234 | 0.872 / 0.214 | 0.944 / 0.251 | 0.948 / 0.229 | 0.870 / 0.238 | 0.881 / 0.215 |
-| XCORE.XQ7 | 1.037 / 0.121 | 1.048 / 0.147 | 1.181 / -0.108 | 1.185 / -0.077 | 1.278 / -0.110 | 1.286 / -0.079 | 1.422 / -0.338 | 1.424 / -0.301 |
-| XCORE.XQ8 | 1.037 / 0.121 | 1.048 / 0.147 | 1.181 / -0.108 | 1.185 / -0.077 | 1.278 / -0.110 | 1.286 / -0.079 | 1.422 / -0.338 | 1.424 / -0.301 |
-| XOUT.XQO1 | 1.129 / -0.062 | 1.107 / -0.066 | 1.047 / -0.063 | 1.029 / -0.066 | 1.163 / -0.086 | 1.141 / -0.089 | 1.081 / -0.086 | 1.062 / -0.087 |
-| XOUT.XQO2 | 1.129 / -0.062 | 1.107 / -0.066 | 1.047 / -0.063 | 1.029 / -0.066 | 1.163 / -0.086 | 1.141 / -0.089 | 1.081 / -0.086 | 1.062 / -0.087 |
-| XBIAS.XQTR | 0.856 / 0.000 | 0.865 / 0.000 | 0.781 / 0.000 | 0.788 / 0.000 | 0.861 / 0.000 | 0.870 / 0.000 | 0.787 / 0.000 | 0.794 / 0.000 |
+| XPPF.XQF0 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
+| XPPF.XQF90 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
+| XPPF.XQF180 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
+| XPPF.XQF270 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
+| XCORE.XQ1 | 1.117 / 0.146 | 1.146 / 0.159 | 1.026 / 0.145 | 1.056 / 0.157 | 1.127 / 0.145 | 1.157 / 0.158 | 1.038 / 0.145 | 1.069 / 0.156 |
+| XCORE.XQ2 | 1.117 / 0.146 | 1.146 / 0.159 | 1.026 / 0.145 | 1.056 / 0.157 | 1.127 / 0.145 | 1.157 / 0.158 | 1.038 / 0.145 | 1.069 / 0.156 |
+| XCORE.XQ3 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
+| XCORE.XQ4 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
+| XCORE.XQ5 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
+| XCORE.XQ6 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
+| XCORE.XQ7 | 0.931 / 0.136 | 0.938 / 0.156 | 1.069 / -0.104 | 1.068 / -0.076 | 1.163 / -0.084 | 1.168 / -0.060 | 1.302 / -0.323 | 1.298 / -0.291 |
+| XCORE.XQ8 | 0.931 / 0.136 | 0.938 / 0.156 | 1.069 / -0.104 | 1.068 / -0.076 | 1.163 / -0.084 | 1.168 / -0.060 | 1.302 / -0.323 | 1.298 / -0.291 |
+| XOUT.XQO1 | 0.948 / 0.056 | 0.964 / 0.057 | 0.874 / 0.051 | 0.892 / 0.052 | 0.961 / 0.061 | 0.980 / 0.063 | 0.887 / 0.055 | 0.908 / 0.057 |
+| XOUT.XQO2 | 0.948 / 0.056 | 0.964 / 0.057 | 0.874 / 0.051 | 0.892 / 0.052 | 0.961 / 0.061 | 0.980 / 0.063 | 0.887 / 0.055 | 0.908 / 0.057 |
+| XBIAS.XQTR | 0.839 / 0.000 | 0.846 / 0.000 | 0.760 / 0.000 | 0.767 / 0.000 | 0.844 / 0.000 | 0.851 / 0.000 | 0.765 / 0.000 | 0.772 / 0.000 |
 | XBIAS.XQLV | 0.843 / 0.000 | 0.852 / 0.000 | 0.765 / 0.000 | 0.776 / 0.000 | 0.848 / 0.000 | 0.858 / 0.000 | 0.771 / 0.000 | 0.782 / 0.000 |
 
 ## Signal levels
 
-The ATE drive is -0.07 dBm of available differential power, which puts the LO at the quad bases at its target of -3.6 dBm at the weakest corner and fin (fast_hot, 6 GHz). The specification allows the ATE up to 0 dBm. From that drive through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on 100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.
+The ATE drive is -0.10 dBm of available differential power, which puts the LO at the quad bases at its target of -3.6 dBm at the weakest corner and fin (fast_hot, 6 GHz). The specification allows the ATE up to 0 dBm. From that drive through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on 100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.
 
 | corner | fin GHz | input | ring | LO | LO dBm | IF | dphi deg | switching gain | Gm mS | mixer mVpp | DUT mVpp | pout dBm | gain dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 400 | 340 | 314 | -3.08 | 326 | 103.0 | 0.629 | 5.59 | 249.4 | 122.8 | -17.25 | -17.18 |
-| tt | 5 | 389 | 337 | 311 | -3.16 | 323 | 90.6 | 0.629 | 5.67 | 238.6 | 117.0 | -17.67 | -17.60 |
-| tt | 6 | 380 | 336 | 308 | -3.24 | 321 | 80.5 | 0.629 | 5.61 | 221.5 | 107.9 | -18.37 | -18.30 |
-| slow_hot | 4 | 409 | 353 | 325 | -2.78 | 336 | 92.9 | 0.626 | 4.87 | 231.5 | 105.4 | -18.57 | -18.50 |
-| slow_hot | 5 | 398 | 351 | 321 | -2.88 | 333 | 80.5 | 0.626 | 4.82 | 212.7 | 96.0 | -19.39 | -19.32 |
-| slow_hot | 6 | 390 | 349 | 317 | -2.98 | 330 | 70.8 | 0.626 | 4.68 | 190.9 | 85.2 | -20.42 | -20.35 |
-| slow_cold | 4 | 409 | 353 | 326 | -2.76 | 338 | 93.2 | 0.631 | 5.20 | 249.9 | 116.3 | -17.72 | -17.65 |
-| slow_cold | 5 | 398 | 351 | 322 | -2.85 | 335 | 80.8 | 0.631 | 5.15 | 230.0 | 106.3 | -18.50 | -18.43 |
-| slow_cold | 6 | 390 | 349 | 319 | -2.93 | 332 | 71.1 | 0.631 | 5.00 | 206.7 | 94.6 | -19.51 | -19.44 |
-| fast_hot | 4 | 390 | 326 | 301 | -3.44 | 312 | 113.4 | 0.624 | 5.79 | 234.6 | 121.3 | -17.35 | -17.28 |
-| fast_hot | 5 | 380 | 323 | 298 | -3.52 | 310 | 101.4 | 0.624 | 6.00 | 232.4 | 119.9 | -17.46 | -17.39 |
-| fast_hot | 6 | 371 | 321 | 296 | -3.60 | 307 | 91.2 | 0.624 | 6.05 | 223.1 | 114.6 | -17.85 | -17.78 |
-| fast_cold | 4 | 390 | 326 | 302 | -3.42 | 314 | 113.6 | 0.630 | 6.17 | 253.5 | 133.4 | -16.53 | -16.46 |
-| fast_cold | 5 | 380 | 323 | 299 | -3.50 | 312 | 101.6 | 0.630 | 6.42 | 252.0 | 132.4 | -16.59 | -16.52 |
-| fast_cold | 6 | 371 | 321 | 296 | -3.57 | 309 | 91.4 | 0.630 | 6.49 | 242.4 | 127.0 | -16.96 | -16.89 |
+| tt | 4 | 399 | 339 | 313 | -3.09 | 324 | 102.8 | 0.629 | 7.10 | 203.6 | 100.3 | -19.01 | -18.91 |
+| tt | 5 | 388 | 336 | 311 | -3.17 | 321 | 90.3 | 0.629 | 7.30 | 230.2 | 112.9 | -17.98 | -17.88 |
+| tt | 6 | 379 | 334 | 308 | -3.24 | 319 | 80.2 | 0.629 | 7.23 | 241.1 | 117.5 | -17.63 | -17.53 |
+| slow_hot | 4 | 408 | 352 | 324 | -2.80 | 334 | 92.7 | 0.626 | 5.76 | 201.8 | 91.9 | -19.76 | -19.66 |
+| slow_hot | 5 | 397 | 350 | 321 | -2.89 | 331 | 80.2 | 0.626 | 5.71 | 214.8 | 97.0 | -19.29 | -19.19 |
+| slow_hot | 6 | 389 | 348 | 317 | -2.98 | 328 | 70.5 | 0.626 | 5.50 | 214.8 | 95.9 | -19.39 | -19.29 |
+| slow_cold | 4 | 408 | 352 | 325 | -2.77 | 336 | 92.9 | 0.631 | 6.21 | 217.6 | 101.3 | -18.92 | -18.82 |
+| slow_cold | 5 | 397 | 350 | 322 | -2.85 | 333 | 80.5 | 0.631 | 6.16 | 232.3 | 107.4 | -18.41 | -18.31 |
+| slow_cold | 6 | 389 | 348 | 319 | -2.93 | 331 | 70.7 | 0.631 | 5.93 | 232.6 | 106.6 | -18.48 | -18.38 |
+| fast_hot | 4 | 388 | 324 | 300 | -3.45 | 310 | 113.3 | 0.624 | 7.53 | 170.1 | 88.0 | -20.14 | -20.04 |
+| fast_hot | 5 | 378 | 322 | 298 | -3.53 | 308 | 101.2 | 0.624 | 7.99 | 202.8 | 104.7 | -18.63 | -18.53 |
+| fast_hot | 6 | 369 | 320 | 295 | -3.60 | 305 | 90.9 | 0.624 | 8.15 | 223.0 | 114.6 | -17.85 | -17.75 |
+| fast_cold | 4 | 389 | 325 | 301 | -3.43 | 312 | 113.4 | 0.630 | 8.18 | 185.0 | 97.4 | -19.26 | -19.16 |
+| fast_cold | 5 | 379 | 322 | 299 | -3.50 | 310 | 101.4 | 0.630 | 8.73 | 221.7 | 116.6 | -17.70 | -17.60 |
+| fast_cold | 6 | 370 | 320 | 296 | -3.57 | 307 | 91.1 | 0.630 | 8.92 | 244.5 | 128.2 | -16.88 | -16.78 |
 
 ## Input match
 
@@ -124,15 +127,15 @@ Worst differential Sdd11 on 100 Ω over 9 frequencies of the band at every corne
 
 ## Start-up
 
-The VCC_SW ramp (10 to 90 %) is 35.8 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.393 V of lag allowed). With five of the longest bias time constant it takes 71.7 ns, against 150 ns.
+The VCC_SW ramp (10 to 90 %) is 32.9 ns. The header gate falls through the ramp resistor to its plateau of 2.34 V, and that current charges the Miller capacitor from the gate to VCC_SW, the gate-drain charge of the header and its gate-source charge as the VSG grows. The slope keeps the buffer follower VCE within the limit while the ring bias lags by its time constant (0.403 V of lag allowed). With five of the longest bias time constant it takes 65.9 ns, against 150 ns.
 
 | bias line | time constant ns |
 |---|---|
 | ring bias | 3.98 |
 | LO base bias | 0.80 |
 | IF base bias | 0.80 |
-| VBN line | 7.17 |
-| VTAIL line | 0.03 |
+| VBN line | 6.59 |
+| VTAIL line | 0.06 |
 
 ## Planted faults
 
@@ -140,27 +143,27 @@ Predicted pout in dBm with the tail mirror W halved and with the ring resistance
 
 | corner | fin GHz | clean | tail_w_halved | ppf_r_doubled |
 |---|---|---|---|---|
-| tt | 4 | -17.25 | -18.40 | -17.00 |
-| tt | 5 | -17.67 | -18.76 | -17.99 |
-| tt | 6 | -18.37 | -19.47 | -19.01 |
-| slow_hot | 4 | -18.57 | -20.34 | -18.82 |
-| slow_hot | 5 | -19.39 | -21.15 | -20.06 |
-| slow_hot | 6 | -20.42 | -22.26 | -21.27 |
-| slow_cold | 4 | -17.72 | -19.24 | -18.02 |
-| slow_cold | 5 | -18.50 | -20.03 | -19.26 |
-| slow_cold | 6 | -19.51 | -21.11 | -20.47 |
-| fast_hot | 4 | -17.35 | -18.43 | -16.53 |
-| fast_hot | 5 | -17.46 | -18.43 | -17.21 |
-| fast_hot | 6 | -17.85 | -18.79 | -18.02 |
-| fast_cold | 4 | -16.53 | -17.37 | -15.70 |
-| fast_cold | 5 | -16.59 | -17.34 | -16.41 |
-| fast_cold | 6 | -16.96 | -17.67 | -17.23 |
+| tt | 4 | -19.01 | -23.56 | -19.30 |
+| tt | 5 | -17.98 | -22.52 | -19.28 |
+| tt | 6 | -17.63 | -22.17 | -19.57 |
+| slow_hot | 4 | -19.76 | -24.54 | -20.94 |
+| slow_hot | 5 | -19.29 | -24.07 | -21.31 |
+| slow_hot | 6 | -19.39 | -24.19 | -21.84 |
+| slow_cold | 4 | -18.92 | -23.82 | -20.20 |
+| slow_cold | 5 | -18.41 | -23.31 | -20.61 |
+| slow_cold | 6 | -18.48 | -23.39 | -21.19 |
+| fast_hot | 4 | -20.14 | -24.32 | -19.43 |
+| fast_hot | 5 | -18.63 | -22.72 | -18.87 |
+| fast_hot | 6 | -17.85 | -21.90 | -18.79 |
+| fast_cold | 4 | -19.26 | -23.57 | -18.56 |
+| fast_cold | 5 | -17.70 | -21.94 | -18.04 |
+| fast_cold | 6 | -16.88 | -21.09 | -17.98 |
 
-tail_w_halved: caught at slow_hot.
+tail_w_halved: caught at fast_cold, fast_hot, slow_cold, slow_hot, tt.
 
 ppf_r_doubled: no corner falls under -22 dBm.
 
 ## Rival: input followers
 
-The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.76 mA for the ring of 325 ohm, 13.52 mA for the pair, and the strongest corner would draw 40.9 mA against 25 mA. The pair fits the budget only with a ring of about 19077 ohm.
+The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.74 mA for the ring of 325 ohm, 13.47 mA for the pair, and the strongest corner would draw 37.2 mA against 25 mA. The pair fits the budget only with a ring of about 1334 ohm.
 
