@@ -341,17 +341,28 @@ def test_window_limit_edges(step_db):
             figures_of(times, differential)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="the settling check reads the 2*fin bin only, so a fin tone that is still "
-    "decaying passes and hd1_dbc is read unsettled (core_tran with its drive started at "
-    "the sine crest gave a fin bin falling 2.4 dB a window while 2*fin agreed to 0.0013 dB)",
-)
 def test_a_decaying_fin_tone_fails_the_window_check():
+    # core_tran with its drive started at the sine crest gave a fin bin falling 2.4 dB a
+    # window while 2*fin agreed to 0.0013 dB
     times = run_times()
     differential = cosine(times, 0.14, 2) + 0.02 * np.exp(-times / 11.5e-9) * np.cos(2 * np.pi * FIN * times)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="fin tone moved"):
         figures_of(times, differential)
+
+
+@pytest.mark.parametrize("dbc, settled", [(49.9, False), (50.1, True)])
+def test_the_fin_tone_may_move_up_to_its_limit(dbc, settled):
+    # a fin tone that steps between the windows by dbc below the 2*fin tone
+    times = run_times()
+    _, later = last_windows(len(times), WINDOW_PERIODS)
+    step = np.zeros_like(times)
+    step[later] = 0.14 * 10 ** (-dbc / 20)
+    differential = cosine(times, 0.14, 2) + (0.01 + step) * np.cos(2 * np.pi * FIN * times)
+    if settled:
+        assert figures_of(times, differential)["hd1_dbc"] > 0
+    else:
+        with pytest.raises(MeasureError, match="fin tone moved"):
+            figures_of(times, differential)
 
 
 # grid against the bench

@@ -272,3 +272,147 @@ def test_hd1_dbc_refuses_bad_input(bad):
         mismatch.hd1_dbc(bad, 0.01)
     with pytest.raises(MismatchError, match="residue"):
         mismatch.hd1_dbc(0.1, bad)
+
+
+# budget of doubler_core
+
+def phasors_of(budget):
+    return {item.device: item.phasor for item in budget.contributions}
+
+
+@pytest.fixture(scope="module")
+def budget(design):
+    return mismatch.core_budget(design)
+
+
+def test_budget_lists_every_core_device_of_the_template(design, budget):
+    from tuttle import netlist
+
+    text = netlist.render("doubler_core", design.values, "design")
+    drawn = {line.split()[0] for line in text.splitlines() if line.startswith("X")}
+    dummies = {name for name in drawn if name.startswith(("XQD", "XPD"))}
+    assert {item.device for item in budget.contributions} == drawn - dummies
+
+
+def test_balanced_cell_leaves_no_fin(design):
+    from tuttle import chain
+    from tuttle.devices import hbt
+    from tuttle.spec import spec_corners
+
+    corner = spec_corners(design.spec)[0]
+    device = hbt(1, corner)
+    for blocked in (False, True):
+        first, second = chain.gilbert_currents(0.3, 0.3, math.pi / 2, 1.25e-3, 100.0, device, device, 2, 2, 27.0,
+                                               blocked=blocked)
+        assert abs(first) < 1e-9 * abs(second)
+
+
+def test_block_takes_up_the_pair_offset_and_not_the_tail_offset(design):
+    from tuttle import chain
+    from tuttle.devices import hbt
+    from tuttle.spec import spec_corners
+
+    device = hbt(1, spec_corners(design.spec)[0])
+    cell = (0.3, 0.3, math.pi / 2, 1.25e-3, 100.0, device, device, 2, 2, 27.0)
+    pair = chain.Offsets(pair=(3e-3, 0.0))
+    tail = chain.Offsets(tails=(10e-6, 0.0))
+    open_pair, _ = chain.gilbert_currents(*cell, offsets=pair)
+    blocked_pair, _ = chain.gilbert_currents(*cell, offsets=pair, blocked=True)
+    blocked_tail, _ = chain.gilbert_currents(*cell, offsets=tail, blocked=True)
+    assert abs(open_pair) > 10e-6
+    assert abs(blocked_pair) < 1e-3 * abs(open_pair)
+    assert abs(blocked_tail) > 5e-6
+
+
+def test_tail_offsets_of_either_half_leave_opposite_fin(design):
+    from tuttle import chain
+    from tuttle.devices import hbt
+    from tuttle.spec import spec_corners
+
+    device = hbt(1, spec_corners(design.spec)[0])
+    cell = (0.3, 0.3, math.pi / 2, 1.25e-3, 100.0, device, device, 2, 2, 27.0)
+    one, _ = chain.gilbert_currents(*cell, offsets=chain.Offsets(tails=(10e-6, 0.0)), blocked=True)
+    two, _ = chain.gilbert_currents(*cell, offsets=chain.Offsets(tails=(0.0, 10e-6)), blocked=True)
+    assert one == pytest.approx(-two, rel=1e-3)
+
+
+def test_tail_resistor_by_hand(design, budget):
+    # A hard-switched quad turns a DC difference of the halves' currents into 4/pi
+    # of it at fin. The hand figure leaves out the 2 fin part that the unequal halves
+    # give the exchange current through RD, which the quad also turns into fin; at
+    # b2e5ae4 the budget read 0.516 mVpp against 0.393 mVpp by hand and 0.505 mVpp
+    # from a run at +1 sigma, so the bounds catch a factor of 2.
+    from tuttle import chain
+    from tuttle.devices import hbt, rppd
+    from tuttle.spec import spec_corners
+
+    core = design.values["doubler_core"]
+    corner = spec_corners(design.spec)[0]
+    point = chain.operating(design, corner)
+    tail = hbt(core["tail"]["nx"], corner)
+    resistor = rppd(core["tail_resistor"], corner)
+    loop = resistor + tail.re_ohm + tail.nf * 0.025865 / point.tail
+    shift = point.tail * mismatch.rppd_sigma(core["tail_resistor"]["w"], core["tail_resistor"]["l"]) * resistor / loop
+    transfer = abs(chain.output_stage(design, point, chain.CORE_BENCH_FIN, 1.0, harmonic=1).transfer)
+    square = 4 / math.pi * shift * transfer
+    found = abs(phasors_of(budget)["XRT1"])
+    assert 0.75 * square < found < 1.5 * square
+
+
+def test_budget_against_one_run_at_plus_one_sigma(design, budget, tmp_path):
+    # tuttle mismatch --simulate at commit b2e5ae4 gave 0.505 mVpp for XRT1 and 1.484 for XQ3
+    # against 0.516 and 1.209 of the budget, whose quad contribution is 20 % low
+    from tuttle import netlist
+
+    core_text = netlist.render("doubler_core", design.values, "design")
+    picked = mismatch.Budget([item for item in budget.contributions if item.device in ("XRT1", "XQ3")],
+                             budget.second, budget.samples)
+    simulated, second = mismatch.device_runs(design, tmp_path, core_text, picked, workers=3)
+    assert second == pytest.approx(budget.second, rel=0.05)
+    assert abs(simulated["XRT1"]) == pytest.approx(abs(phasors_of(budget)["XRT1"]), rel=0.1)
+    assert abs(simulated["XQ3"]) == pytest.approx(abs(phasors_of(budget)["XQ3"]), rel=0.35)
+
+
+def test_budget_of_unequal_devices_in_either_order():
+    big = mismatch.Contribution("XQ7", "npn13G2", 0.1, "", 2e-3 + 0j)
+    small = mismatch.Contribution("XRT1", "rppd", 0.004, "", 0.5e-3j)
+    one = mismatch.Budget([big, small], 0.1, 40)
+    two = mismatch.Budget([small, big], 0.1, 40)
+    assert one.worst == pytest.approx(two.worst, rel=1e-9)
+    assert one.hd1_worst_dbc == pytest.approx(two.hd1_worst_dbc, rel=1e-9)
+    alone = mismatch.Budget([big], 0.1, 40)
+    assert alone.worst < one.worst < alone.worst * 1.1
+
+
+def test_budget_names_a_device_without_a_kit_figure(design, models):
+    garble(models, "sg13g2_hbt_mod_mismatch.lib", ".param qarea='agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))'", "")
+    with pytest.raises(MismatchError, match="npn13G2"):
+        mismatch.core_budget(design, folder=models)
+
+
+def test_perturbed_moves_one_device(design):
+    from tuttle import netlist
+
+    text = netlist.render("doubler_core", design.values, "design")
+    series = mismatch.perturbed(text, "XRT1", "rppd", 0.7)
+    assert "XRT1 T1 VSS_MM_XRT1 VSS rppd" in series and "R_MM_XRT1 VSS_MM_XRT1 VSS 0.7" in series
+    parallel = mismatch.perturbed(text, "XCH1", "cmim", 1e-16)
+    assert "C_MM_XCH1 OUTP LP 1e-16" in parallel
+    with pytest.raises(MismatchError, match="XRT9"):
+        mismatch.perturbed(text, "XRT9", "rppd", 0.7)
+    with pytest.raises(MismatchError, match="alter"):
+        mismatch.perturbed(text, "XQ3", "npn13G2", 0.1)
+
+
+def test_common_tail_rearranges_the_tails(design):
+    from tuttle import netlist
+    from tuttle.spec import spec_corners
+
+    core = design.values["doubler_core"]
+    text = netlist.render("doubler_core", {**design.values, "doubler_core": {
+        key: value for key, value in core.items() if key != "degeneration_cap"}}, "design")
+    changed = mismatch.common_tail(text, core, spec_corners(design.spec)[0])
+    assert "XQ8 " not in changed and "XRT2 " not in changed
+    assert "XQ7 TC VTAIL T1 VSS npn13G2" in changed and "XRD1 E1 TC" in changed and "XRD2 E2 TC" in changed
+    with pytest.raises(MismatchError, match="rearrange"):
+        mismatch.common_tail(text.replace("XQ8 ", "XQ9 "), core, spec_corners(design.spec)[0])

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from tuttle import vce
-from tuttle.vce import Device, VceError, device_peaks, devices, largest_vce, read_netlist, read_raw
+from tuttle.vce import Device, VceError, device_peaks, devices, largest_vbc, largest_vce, read_netlist, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vce"
@@ -424,3 +424,26 @@ def test_a_resistor_divider_gives_the_vce_worked_by_hand(tmp_path, capsys):
     assert re.match(r"xcell\.xq  m 2  nx 2  c xcell\.c  e xcell\.e  vce 1\.40000\d V at 0\.001 s$", out.splitlines()[0])
     peak = largest_vce(devices((CASES / "divider.sp").read_text()), *read_raw(tmp_path / "vce.raw"))
     assert peak.time == pytest.approx(DIVIDER_TIME, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_larger_forward_vbc_of_two_devices_wins_in_either_order(order):
+    voltages = {"b": np.full_like(TIMES, 2.5), "c1": np.full_like(TIMES, 2.3),
+                "c2": 2.5 - pulse(TIMES, 0.35, 7e-9), "e": np.zeros_like(TIMES)}
+    pair = [Device("q1", 1.0, 1.0, "c1", "e", "b"), Device("q2", 1.0, 1.0, "c2", "e", "b")][::order]
+    peak = largest_vbc(pair, TIMES, voltages)
+    assert peak.device.name == "q2"
+    assert peak.vce == pytest.approx(0.35, abs=1e-12)
+    assert peak.time == pytest.approx(7e-9, abs=1e-18)
+
+
+def test_vbc_needs_the_base_net():
+    voltages = {"c": np.full_like(TIMES, 2.0), "e": np.zeros_like(TIMES)}
+    with pytest.raises(VceError, match="q: no base net"):
+        largest_vbc([Device("q", 1.0, 1.0, "c", "e")], TIMES, voltages)
+
+
+def test_devices_read_the_base_net():
+    text = "base nets\nX1 c1 b1 e1 0 npn13G2 Nx=1\n"
+    (device,) = devices(text)
+    assert (device.collector, device.base, device.emitter) == ("c1", "b1", "e1")

@@ -239,10 +239,13 @@ def drain_voltages(design, point):
 
 
 def output_base(design, point, vcc_sw):
-    """DC level of the output follower bases, fed from VCC_SW through the high-pass resistors."""
+    """DC level of the output follower bases, fed from VCC_SW through the high-pass resistors or the load."""
     corner, v = point.corner, design.values
+    core = v["doubler_core"]
+    if "highpass_resistor" not in core:
+        return vcc_sw - rppd(core["load"], corner) * point.tail
     base = float(eq.base_current(point.output, hbt(v["output_buffer"]["follower"]["nx"], corner), corner.temp))
-    return vcc_sw - base * rppd(v["doubler_core"]["highpass_resistor"], corner)
+    return vcc_sw - base * rppd(core["highpass_resistor"], corner)
 
 
 def operating(design, corner):
@@ -392,8 +395,14 @@ def base_drive(design, point, fin, ring, bases):
 
 
 def degeneration(core, corner, fin):
-    """Magnitude of RD in series with its DC block at `fin`."""
-    return abs(rppd(core["degeneration"], corner) + cap_impedance(cmim(core["degeneration_cap"], corner), fin))
+    """Magnitude of RD in series with its DC block at `fin`, or of RD alone in a core without the block."""
+    block = cap_impedance(cmim(core["degeneration_cap"], corner), fin) if "degeneration_cap" in core else 0.0
+    return abs(rppd(core["degeneration"], corner) + block)
+
+
+# wiring capacitance of each load net (LP, LN) of doubler_core, from the extraction of
+# its layout (Layout report, section Wiring capacitance)
+LOAD_WIRING_F = 33e-15
 
 
 @dataclass
@@ -420,7 +429,7 @@ def output_stage(design, point, fin, second, harmonic=2):
     load = rppd(core["load"], corner)
     out_nx = buf["follower"]["nx"]
     collector_c = 2 * core["quad"]["units"] * (base_collector_capacitance(quad_device) + quad_device.cjcp_f)
-    c_load = cmim(core["load_cap"], corner) + collector_c
+    c_load = cmim(core["load_cap"], corner) + collector_c + LOAD_WIRING_F
 
     # output follower and match into the DUT half
     half = spec["output.load_ohm"] / 2
@@ -430,9 +439,12 @@ def output_stage(design, point, fin, second, harmonic=2):
     emitter = parallel(branch, cap_impedance(drain_capacitance(corner, buf["sink"]), freq))
 
     # the high-pass into the follower base, which loads the collector through it
-    base = parallel(rppd(core["highpass_resistor"], corner),
-                    follower_input(out_nx, point.output, emitter, corner, freq))
-    highpass_branch = cap_impedance(cmim(core["highpass_cap"], corner), freq) + base
+    follower = follower_input(out_nx, point.output, emitter, corner, freq)
+    if "highpass_cap" in core:
+        base = parallel(rppd(core["highpass_resistor"], corner), follower)
+        highpass_branch = cap_impedance(cmim(core["highpass_cap"], corner), freq) + base
+    else:
+        base = highpass_branch = follower
     highpass = base / highpass_branch
     z_load = parallel(load, cap_impedance(c_load, freq), highpass_branch)
     collector = second * abs(z_load)

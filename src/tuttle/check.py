@@ -71,7 +71,8 @@ def testbench(design, fin):
 def tran_run(name, folder, design, body_cells, corner, fin):
     """One settled run of the xband_source schematic at `corner` and `fin`, writing every VCE net."""
     body = body_cells + testbench(design, fin)
-    nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter)} - {"0"})
+    nets = sorted({net for device in vce.devices(body) for net in (device.collector, device.emitter, device.base)}
+                  - {"0"})
     return ngspice.Run(
         name=name, folder=Path(folder), body=body, corner=corner,
         stop=(SETTLE_PERIODS + 2 * WINDOW_PERIODS) / fin, step=1 / fin / POINTS_PER_PERIOD, vectors=list(OUTPUTS),
@@ -108,6 +109,7 @@ def figures(result, design, fin):
     raw_times, voltages = vce.read_raw(Path(result.run.folder) / "vce.raw")
     body = result.run.body
     largest = vce.largest_vce(vce.devices(body), raw_times, voltages)
+    forward = vce.largest_vbc(vce.devices(body), raw_times, voltages)
     return {
         "pout_dbm": pout,
         "gain_db": pout - design.notes["drive_dbm"],
@@ -121,6 +123,8 @@ def figures(result, design, fin):
         "idd_ma": measure.mean_current(times[later], result["i(vdd)"][later], fin, WINDOW_PERIODS) * 1e3,
         "vce_max_v": largest.vce,
         "vce_device": largest.device.name,
+        "vbc_max_v": forward.vce,
+        "vbc_device": forward.device.name,
     }
 
 

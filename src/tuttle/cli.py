@@ -7,6 +7,7 @@ COMMANDS = {
     "render": ("render cells/*.spice from the design file", "tuttle.netlist"),
     "check": ("simulate the xband_source schematic against the predictions", "tuttle.check"),
     "study": ("compare predicted and simulated gain and swing over the points of a study file", "tuttle.study"),
+    "mismatch": ("budget the fin residue of doubler_core under mismatch, and study its levers", "tuttle.mismatch"),
 }
 
 

@@ -13,6 +13,9 @@ POINTS_PER_PERIOD = 64
 
 LOAD_OHMS = 100.0
 WINDOW_LIMIT_DB = 0.05
+# the fin tone may move between the two windows by at most this far below the 2*fin tone,
+# which moves an hd1 of 26 dBc by under 0.5 dB
+FIN_SETTLING_DBC = 50.0
 
 POUT_FLOOR_DBM = -22.0
 FINAL_NS = 50.0
@@ -216,7 +219,8 @@ def settled_tones(times, values, fin, periods, harmonics, limit_db=WINDOW_LIMIT_
 
     `tones` maps each harmonic asked for to its complex amplitude in the later
     window. The earlier window is measured only to check that the 2*fin power
-    has settled to within `limit_db`. A 2*fin amplitude under DEAD_AMPLITUDE in
+    has settled to within `limit_db`, and that the fin tone has moved by no more than
+    FIN_SETTLING_DBC below the 2*fin tone, so that hd1 is read settled. A 2*fin amplitude under DEAD_AMPLITUDE in
     the later window is a dead output, and in the earlier one a run that has not
     settled. The points a period are taken from the time grid.
     """
@@ -247,6 +251,13 @@ def settled_tones(times, values, fin, periods, harmonics, limit_db=WINDOW_LIMIT_
         raise MeasureError(
             f"2*fin power of the last window differs from the one before by "
             f"{window_db:+.4f} dB, over the {limit_db:g} dB limit; the run has not settled"
+        )
+    early_first = tone(times[earlier], values[earlier], fin, periods, 1)
+    moved = abs(tone(times[later], values[later], fin, periods, 1) - early_first)
+    if moved > abs(late_second) * 10 ** (-FIN_SETTLING_DBC / 20):
+        raise MeasureError(
+            f"the fin tone moved by {20 * math.log10(abs(late_second) / moved):.1f} dBc between the last two "
+            f"windows, more than the {FIN_SETTLING_DBC:g} dBc limit allows; the run has not settled"
         )
     return SettledTones(tones, window_db)
 

@@ -835,3 +835,224 @@ def chain_fin():
     from tuttle import chain
 
     return chain.CORE_BENCH_FIN
+
+
+# study of the levers
+
+THESIS = {"choices.tail_current_ma": 4.0, "choices.degeneration_span_v": 0.35, "choices.load_pole_ghz": 20.0}
+
+
+@dataclasses.dataclass(frozen=True)
+class Variant:
+    name: str
+    about: str
+    changes: dict
+    variant: dict
+    common_tail: bool = False
+
+
+VARIANTS = (
+    Variant("thesis", "thesis choices (4 mA tails of Nx 2, 0.35 V span, 20 GHz load pole), no block, no high-pass",
+            THESIS, {"highpass": False, "block": False, "tail_nx": 2}),
+    Variant("thesis_highpass", "thesis choices with the fin high-pass", THESIS, {"block": False, "tail_nx": 2}),
+    Variant("chosen", "the chosen core", {}, {}),
+    Variant("no_highpass", "the chosen core without the fin high-pass", {}, {"highpass": False}),
+    Variant("no_block", "the chosen core without the DC block", {}, {"block": False}),
+    Variant("common_tail", "the chosen core without the block, one tail of twice the size for both halves and "
+            "RD split around it", {}, {"block": False}, common_tail=True),
+    Variant("quad_small", "the chosen core with quad devices of one Nx 1 unit", {},
+            {"quad": {"nx": 1, "le": 0.9, "units": 1, "dummies": 4}}),
+    Variant("quad_large", "the chosen core with quad devices of two Nx 2 units, and the LO target 0.1 dB lower "
+            "because the ATE cannot reach -3.6 dBm at their load", {"lo.level_dbm": -3.7},
+            {"quad": {"nx": 2, "le": 0.9, "units": 2, "dummies": 4}}),
+)
+
+
+def common_tail(core_text, core, corner):
+    """The core netlist with one tail, of both tails' size and half their resistor, and RD split around it."""
+    from tuttle.devices import MEDIUM, NARROW, resistor, rppd
+
+    half_rd = resistor(rppd(core["degeneration"], corner) / 2, NARROW)
+    half_rt = resistor(rppd(core["tail_resistor"], corner) / 2, MEDIUM)
+    tail = core["tail"]
+    lines = [line for line in core_text.splitlines() if not line.startswith(("XQ7 ", "XQ8 ", "XRT1 ", "XRT2 ", "XRD "))]
+    if len(lines) != len(core_text.splitlines()) - 5:
+        raise MismatchError("doubler_core lacks a tail, a tail resistor or RD to rearrange")
+    added = [
+        f"XRD1 E1 TC VSS rppd w={half_rd['w']:g}e-6 l={half_rd['l']:g}e-6",
+        f"XRD2 E2 TC VSS rppd w={half_rd['w']:g}e-6 l={half_rd['l']:g}e-6",
+        f"XQ7 TC VTAIL T1 VSS npn13G2 Nx={tail['nx']} le={tail['le']:g}e-6 we=0.07e-6 m=2",
+        f"XRT1 T1 VSS VSS rppd w={half_rt['w']:g}e-6 l={half_rt['l']:g}e-6",
+    ]
+    end = lines.index(".ends doubler_core")
+    return "\n".join(lines[:end] + added + [""] + lines[end:]) + "\n"
+
+
+@dataclasses.dataclass
+class StudyRow:
+    variant: Variant
+    note: str
+    predicted_hd1: float
+    worst_hd1: float
+    median_hd1: float
+    weakest: str
+    mixer_predicted: float
+    mixer_simulated: float
+    idd_predicted: float
+    idd_simulated: float
+    vce_predicted: float
+    vce_simulated: float
+    vbc_predicted: float
+    vbc_simulated: float
+
+
+def size_variant(spec, item):
+    """The sized design of a variant, with margins where the sizer accepts it and without them otherwise."""
+    from tuttle import size
+    from tuttle.spec import Refused
+
+    changed = {**spec, **item.changes}
+    try:
+        return size.size(changed, variant=item.variant), ""
+    except Refused as refusal:
+        note = f"sized without margins, refused with them on {refusal}"
+    try:
+        return size.size(changed, margins=False, variant=item.variant), note
+    except Refused as refusal:
+        return None, f"refused by the sizer on {refusal}"
+
+
+def study_variant(spec, item, folder, workers=None, samples=BUDGET_SAMPLES):
+    from tuttle import chain, check, netlist
+    from tuttle.spec import spec_corners
+
+    design, note = size_variant(spec, item)
+    if design is None:
+        return StudyRow(item, note, *([math.nan] * 3), "", *([math.nan] * 8))
+    folder = Path(folder) / item.name
+    tt = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
+    core_text = netlist.render("doubler_core", design.values, item.name)
+    predicted = math.nan
+    if item.common_tail:
+        core_text = common_tail(core_text, design.values["doubler_core"], tt)
+    else:
+        predicted = core_budget(design, samples).hd1_worst_dbc
+    figures = sample_runs(design, folder / "samples", core_text, samples, workers)
+    hd1 = sorted(figure[0] for figure in figures)
+
+    cells = folder / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
+    for cell in netlist.CELLS:
+        text = core_text if cell == "doubler_core" else netlist.render(cell, design.values, item.name)
+        (cells / f"{cell}.spice").write_text(text)
+    points = check.check_designs([(design, cells, folder / "check")], workers)[0]
+    failed = [point for point in points if point.simulated is None]
+    if failed:
+        raise MismatchError(f"{item.name}: the run at {failed[0].corner}, {failed[0].fin / 1e9:g} GHz failed: "
+                            f"{failed[0].error}")
+    weakest = min(points, key=lambda point: point.predicted["mixer_vpp"])
+    headroom = [row for corner in spec_corners(design.spec) for row in chain.headroom(design, corner)]
+    return StudyRow(
+        item, note, predicted, hd1[0], hd1[len(hd1) // 2], f"{weakest.corner}, {weakest.fin / 1e9:g} GHz",
+        weakest.predicted["mixer_vpp"], weakest.simulated["mixer_vpp"],
+        max(point.predicted["idd_ma"] for point in points), max(point.simulated["idd_ma"] for point in points),
+        max(row.vce for row in headroom), max(point.simulated["vce_max_v"] for point in points),
+        max(row.vbc for row in headroom), max(point.simulated["vbc_max_v"] for point in points),
+    )
+
+
+def study_lines(rows):
+    def number(value, digits, missing="not simulated"):
+        return missing if not math.isfinite(value) else f"{value:.{digits}f}"
+
+    lines = ["| variant | hd1 worst of 40 dBc, predicted | simulated | median | weakest point | "
+             "2 fin at the followers mVpp, predicted | simulated | idd mA, predicted | simulated | "
+             "VCE V, predicted | simulated | VBC V, predicted | simulated |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = [number(row.predicted_hd1, 1, "not predicted"), number(row.worst_hd1, 1), number(row.median_hd1, 1),
+                 row.weakest or "none", number(row.mixer_predicted, 1), number(row.mixer_simulated, 1),
+                 number(row.idd_predicted, 2), number(row.idd_simulated, 2), number(row.vce_predicted, 3),
+                 number(row.vce_simulated, 3), number(row.vbc_predicted, 3), number(row.vbc_simulated, 3)]
+        lines.append(f"| {row.variant.name} | " + " | ".join(cells) + " |")
+    lines.append("")
+    lines += [f"- {row.variant.name}: {row.variant.about}" + (f"; {row.note}" if row.note else "") for row in rows]
+    return lines
+
+
+# command
+
+def budget_lines(budget, simulated=None):
+    header = "| device | kind | sigma % | one sigma moves | fin mVpp, budget |"
+    rule = "|---|---|---|---|---|"
+    if simulated is not None:
+        header += " fin mVpp, one run at +1 sigma |"
+        rule += "---|"
+    lines = [header, rule]
+    for item in budget.contributions:
+        line = (f"| {item.device} | {item.kind} | {item.sigma * 100:.3f} | {item.moves} | "
+                f"{2e3 * abs(item.phasor):.3f} |")
+        if simulated is not None:
+            line += f" {2e3 * abs(simulated[item.device]):.3f} |"
+        lines.append(line)
+    return lines
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+
+    from tuttle import netlist, ngspice, size
+    from tuttle.chain import ModelError
+    from tuttle.spec import SPEC, Refused, SpecError, load_spec, project_path
+
+    parser = argparse.ArgumentParser(prog="tuttle mismatch",
+                                     description="fin residue budget of doubler_core under the kit's mismatch")
+    parser.add_argument("spec", nargs="?", default=SPEC)
+    parser.add_argument("--simulate", action="store_true",
+                        help="compare with one run for each device at +1 sigma and with 40 drawn samples")
+    parser.add_argument("--study", action="store_true", help="size and simulate the variants of the core")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("--folder", default="build/mismatch")
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        spec = load_spec(project_path(args.spec))
+        design = size.size(spec)
+        budget = core_budget(design)
+        folder = project_path(args.folder)
+        simulated = None
+        lines = []
+        if args.simulate:
+            core_text = netlist.render("doubler_core", design.values, args.spec)
+            simulated, second = device_runs(design, folder / "devices", core_text, budget, args.jobs)
+            figures = sample_runs(design, folder / "samples", core_text, BUDGET_SAMPLES, args.jobs)
+            worst = min(figures, key=lambda figure: figure[0])
+            lines += [
+                "",
+                f"2 fin at the core outputs: {2e3 * budget.second:.1f} mVpp predicted, {2e3 * second:.1f} mVpp simulated",
+                f"worst of {BUDGET_SAMPLES} from the budget: {2e3 * budget.worst:.2f} mVpp, hd1 {budget.hd1_worst_dbc:.1f} dBc",
+                f"worst of {BUDGET_SAMPLES} from the runs at +1 sigma: "
+                f"{2e3 * worst_of(list(simulated.values())):.2f} mVpp, "
+                f"hd1 {hd1_dbc(second, worst_of(list(simulated.values()))):.1f} dBc",
+                f"worst of {BUDGET_SAMPLES} drawn samples (seeds 1 to {BUDGET_SAMPLES}): {2e3 * worst[2]:.2f} mVpp, "
+                f"hd1 {worst[0]:.1f} dBc",
+            ]
+        print("\n".join(budget_lines(budget, simulated)))
+        print(f"\nrms {2e3 * budget.rms:.2f} mVpp, hd1 {budget.hd1_rms_dbc:.1f} dBc; median of the worst of "
+              f"{budget.samples} samples {2e3 * budget.worst:.2f} mVpp, hd1 {budget.hd1_worst_dbc:.1f} dBc, "
+              f"against {2e3 * budget.second:.1f} mVpp of 2 fin")
+        if lines:
+            print("\n".join(lines))
+        if args.study:
+            rows = [study_variant(spec, item, folder / "study", args.jobs) for item in VARIANTS]
+            print("\n" + "\n".join(study_lines(rows)))
+    except (SpecError, MismatchError) as error:
+        print(f"tuttle mismatch: {error}", file=sys.stderr)
+        return 2
+    except (Refused, ModelError, ngspice.NgspiceError) as error:
+        print(f"tuttle mismatch: {error}", file=sys.stderr)
+        return 1
+    print(f"\n{time.time() - start:.0f} s")
+    return 0

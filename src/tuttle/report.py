@@ -146,11 +146,11 @@ def headroom_section(design):
 
 def levels_section(design):
     header = ["corner", "fin GHz", "input", "ring", "LO", "LO dBm", "IF", "dphi deg", "switching gain", "Gm mS",
-              "mixer mVpp", "DUT mVpp", "pout dBm", "gain dB"]
+              "load mVpp", "high-pass dB", "fin rejection dB", "mixer mVpp", "DUT mVpp", "pout dBm", "gain dB"]
     rows = [[r.corner, f"{r.fin / 1e9:g}", f"{r.input * 1e3:.0f}", f"{2 * r.ring * 1e3:.0f}", f"{r.lo * 1e3:.0f}",
              f"{measure.power_dbm(r.lo, 100.0):.2f}", f"{r.if_ * 1e3:.0f}", f"{r.dphi:.1f}", f"{r.switching:.3f}",
-             f"{r.gm * 1e3:.2f}", f"{r.mixer_vpp * 1e3:.1f}", f"{r.dut_vpp * 1e3:.1f}", f"{r.pout_dbm:.2f}",
-             f"{r.gain_db:.2f}"]
+             f"{r.gm * 1e3:.2f}", f"{2 * r.collector * 1e3:.1f}", f"{r.highpass_db:.2f}", f"{r.rejection_db:.2f}",
+             f"{r.mixer_vpp * 1e3:.1f}", f"{r.dut_vpp * 1e3:.1f}", f"{r.pout_dbm:.2f}", f"{r.gain_db:.2f}"]
             for r in chain.level_table(design)]
     spec, notes = design.spec, design.notes
     corner, fin = notes["lo_weakest"]
@@ -159,7 +159,9 @@ def levels_section(design):
             f"the quad bases at its target of {spec['lo.level_dbm']:g} dBm at the weakest corner and fin "
             f"({corner}, {fin / 1e9:g} GHz). The specification allows the ATE up to {spec['source.pin_dbm']:g} dBm. "
             "From that drive through every stage: the input after the termination and the ring load, the ring "
-            "output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. "
+            "output, the LO and IF at the bases after the followers and the coupling, the 2·fin swing at the "
+            "load, the loss of the fin high-pass at 2·fin, the rejection of fin against 2·fin that the load and "
+            "the high-pass give together, the mixer output at the output follower bases and the DUT. "
             "Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on "
             "100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.", "",
             markdown_table(header, rows)]

@@ -18,6 +18,9 @@ PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
 # mismatch moves VBE least (Mismatch budget, section Devices)
 QUAD = {"nx": 1, "le": 0.9, "units": 2, "dummies": 4}
 TAIL_NX = 4
+
+# the chosen core; the mismatch study sizes others for comparison (Mismatch study)
+VARIANT = {"highpass": True, "block": True, "tail_nx": TAIL_NX, "quad": QUAD}
 LE = 0.9
 FOLLOWER_NX = (1, 2, 4, 8)
 HEADER_FINGER_W = 50.0
@@ -75,14 +78,15 @@ class Design:
     notes: dict = field(default_factory=dict)
 
 
-def size(spec, margins=True):
+def size(spec, margins=True, variant=None):
     """Device values of every cell for a checked specification.
 
     With `margins`, the pout, gain and ion rows of the limits file are held by the measured
     prediction error at each corner. The accuracy study sizes without them, because its
-    targets run past those rows on purpose.
+    targets run past those rows on purpose. `variant` changes the core's topology and
+    device choices from VARIANT, for the mismatch study.
     """
-    notes = ate_drive(spec, aims(spec))
+    notes = ate_drive(spec, {**aims(spec), "variant": {**VARIANT, **(variant or {})}})
     for drop in TAIL_DROPS_V:
         try:
             design = centre_load(spec, {**notes, "tail_drop": drop})
@@ -152,7 +156,7 @@ def weakest_lo(spec, notes):
 
 def signal_cells(spec, notes, load):
     """The signal cells with the load resistor at `load` ohm, and the notes of their sizing."""
-    core, core_notes = doubler_core(spec, load, notes["tail_drop"])
+    core, core_notes = doubler_core(spec, load, notes["tail_drop"], notes["variant"])
     notes = {**notes, **core_notes}
     ppf, ppf_notes = polyphase(spec, notes)
     notes.update(ppf_notes)
@@ -270,14 +274,15 @@ def first_load(spec, notes):
                                   corner.temp, pair.re_ohm / PAIR["units"]))
 
 
-def doubler_core(spec, load, tail_drop):
+def doubler_core(spec, load, tail_drop, variant=VARIANT):
     """Transconductor, tails, quad, the load at `load` ohm with its pole, the fin high-pass, and `tail_drop` V on the tails.
 
     The degeneration is blocked at DC, so that each transconductor half carries its own
     tail current and the pair's VBE mismatch leaves no DC difference for the quad to
     turn into fin. The first-order high-pass between the load and the output follower
     bases passes 2 fin and attenuates fin (R21). Its shunt resistor biases the follower
-    bases from VCC_SW.
+    bases from VCC_SW. `variant` can leave out the block or the high-pass and
+    change the tail and quad devices.
     """
     tail_current = spec["choices.tail_current_ma"] * 1e-3
     rd_half = degeneration_half(spec)
@@ -290,8 +295,8 @@ def doubler_core(spec, load, tail_drop):
         "tail_current_ma": spec["choices.tail_current_ma"],
         "tail_current_max_ma": round(spec["choices.tail_current_ma"] * FAST_CURRENT_RATIO, 3),
         "pair": dict(PAIR),
-        "quad": dict(QUAD),
-        "tail": {"nx": TAIL_NX, "le": LE},
+        "quad": dict(variant["quad"]),
+        "tail": {"nx": variant["tail_nx"], "le": LE},
         "tail_resistor": resistor(tail_resistor, MEDIUM),
         "degeneration": resistor(2 * rd_half, NARROW),
         "degeneration_cap": capacitor(block),
@@ -300,6 +305,10 @@ def doubler_core(spec, load, tail_drop):
         "highpass_cap": capacitor(highpass),
         "highpass_resistor": resistor(shunt, MEDIUM),
     }
+    if not variant["block"]:
+        del core["degeneration_cap"]
+    if not variant["highpass"]:
+        del core["highpass_cap"], core["highpass_resistor"]
     return core, {"rd_half": rd_half, "tail_resistor": tail_resistor}
 
 
@@ -318,7 +327,7 @@ def polyphase(spec, notes):
 
     # coupling into the bases: the quad takes two devices a node, the pair one degenerated device
     half = spec["choices.tail_current_ma"] * 1e-3 / 2
-    lo_load = chain.quad_base_load(QUAD, half, corner)
+    lo_load = chain.quad_base_load(notes["variant"]["quad"], half, corner)
     if_load = chain.pair_base_load(PAIR, half, notes["rd_half"], corner)
     base_load = max(lo_load, if_load)
     coupling = COUPLING_RATIO * base_load
@@ -411,7 +420,7 @@ def bias_mirrors(spec, core):
     # tail reference: equation (3.36) solved for R1 so that the tails take half the tail current each
     half = core["tail_current_ma"] * 1e-3 / 2
     tail_reference = half / TAIL_REFERENCE_RATIO
-    small, large = hbt(1, corner), hbt(TAIL_NX, corner)
+    small, large = hbt(1, corner), hbt(core["tail"]["nx"], corner)
     r2 = kit.rppd_ohm(core["tail_resistor"]["w"], core["tail_resistor"]["l"])
     vt = eq.thermal_voltage(corner.temp)
     r1 = (half * r2 - vt * math.log(tail_reference * large.is_a / (half * small.is_a))) / tail_reference

@@ -483,8 +483,9 @@ def update_doc(path, text):
 
 # prediction errors at the corners, run by tuttle check --errors
 
-# study points spread over the output, LO, load and band axes, run beside the default design
-ERROR_POINTS = (3, 7, 14, 22, 27)
+# study points spread over the output, LO, load and band axes, run beside the default design;
+# 2 and 20 stand for 7 and 22, which the sizer refuses since the core was resized for mismatch
+ERROR_POINTS = (2, 3, 14, 20, 27)
 
 # name of each error in the table, the figure it compares and its unit
 ERROR_FIGURES = (("pout_db", "pout_dbm", "dB"), ("gain_db", "gain_db", "dB"), ("idd_pct", "idd_ma", "%"))

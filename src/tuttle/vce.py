@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +47,7 @@ class Device:
     nx: float
     collector: str
     emitter: str
+    base: str = field(default="", compare=False)
 
 
 @dataclass(frozen=True)
@@ -200,7 +201,7 @@ def devices(netlist_text, top=None):
     Without `top` the instances outside any subcircuit are the top level, as in
     a deck. With `top` the body of that subcircuit is, and its ports keep their
     own names. Each device carries the product of m along its path, its nx and
-    its collector and emitter nets; ground is "0".
+    its collector, emitter and base nets; ground is "0".
     """
     instances, cells, globals_ = _parse(netlist_text)
     if top is not None:
@@ -228,8 +229,8 @@ def devices(netlist_text, top=None):
                         f"{len(PINS)} ({' '.join(PINS)})"
                     )
                 nx = _number(instance.params["nx"], f"nx of {name}") if "nx" in instance.params else 1.0
-                collector, _, emitter, _ = (net(node) for node in instance.nodes)
-                found.append(Device(name, multiplier * own, nx, collector, emitter))
+                collector, base, emitter, _ = (net(node) for node in instance.nodes)
+                found.append(Device(name, multiplier * own, nx, collector, emitter, base))
             elif instance.cell in cells:
                 cell = cells[instance.cell]
                 if instance.cell in path:
@@ -349,10 +350,11 @@ def read_raw(path):
 
 # peaks
 
-def device_peaks(device_list, times, voltages_by_net):
+def device_peaks(device_list, times, voltages_by_net, terminals=("collector", "emitter")):
     """The largest VCE of each device and its time, in the order of the list.
 
-    Of equal values the earliest time is taken.
+    Of equal values the earliest time is taken. `terminals` names the two nets whose
+    difference is taken, ("base", "collector") for VBC.
     """
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or len(times) < 1:
@@ -377,9 +379,12 @@ def device_peaks(device_list, times, voltages_by_net):
             raise VceError(f"{device.name}: net {net} holds values that are not finite")
         return values
 
+    plus, minus = terminals
     peaks = []
     for device in device_list:
-        vce = voltage(device, "collector", device.collector) - voltage(device, "emitter", device.emitter)
+        if not getattr(device, plus) or not getattr(device, minus):
+            raise VceError(f"{device.name}: no {plus if not getattr(device, plus) else minus} net")
+        vce = voltage(device, plus, getattr(device, plus)) - voltage(device, minus, getattr(device, minus))
         index = int(np.argmax(vce))
         peaks.append(Peak(device, float(vce[index]), float(times[index])))
     return peaks
@@ -398,6 +403,11 @@ def worst(peaks):
 
 def largest_vce(device_list, times, voltages_by_net):
     return worst(device_peaks(device_list, times, voltages_by_net))
+
+
+def largest_vbc(device_list, times, voltages_by_net):
+    """The peak with the largest forward VBC, held in the peak's vce field."""
+    return worst(device_peaks(device_list, times, voltages_by_net, ("base", "collector")))
 
 
 # command line

@@ -17,12 +17,13 @@ The package installs the command `tuttle` in `.venv/bin`:
 |---|---|
 | `tuttle size [SPEC] [-o DESIGN]` | sizes a specification and writes the design file and its tables (`design/xband_source.tables.md`). The design file states the ATE drive that puts the LO at its target, which every testbench uses. A malformed specification is an error naming the key (exit status 2), a specification that cannot be met is refused with the bound that fails (exit status 1), and a prediction that does not converge is reported as such (exit status 3). Nothing is written in these cases |
 | `tuttle size [SPEC] --loads FIRST LAST STEP` | sizes the specification at each DUT load of the range, writes nothing, and prints each verdict and the spans of accepted loads |
-| `tuttle render [DESIGN] [FOLDER]` | renders every cell from the design file |
+| `tuttle render [DESIGN] [FOLDER]` | renders every cell from the design file, and the core testbench `benches/core_tran.sp` (into FOLDER when one is given) with the drive and load that the design file states |
 | `tuttle check [-j N]` | simulates the xband_source schematic at the five corners of the specification and at 4, 5 and 6 GHz, and prints predicted against simulated output power, LO level, conversion gain, mixer swing, supply current and largest VCE. The misses of the sizer's own aims are listed apart and do not set the exit status. It ends with one line for each row of the limits file: the bound, the worst simulated value with its corner and fin, and pass or fail, or the bench that will judge a row that it does not simulate. It exits with status 1 when a row that it simulates is missed or cannot be judged, and with status 2 when the specification or the limits file cannot be used |
 | `tuttle check --errors [-j N]` | sizes the default specification and five study points, simulates each at the five corners and three frequencies, and writes the largest pout, gain and supply-current errors of the sizer at each corner to `src/tuttle/data/prediction_errors.toml`, from which the sizer takes its margins on the pout, gain and ion rows |
+| `tuttle mismatch [--simulate] [--study] [-j N]` | prints the mismatch budget of `doubler_core`: the kit's sigma of each device, what one sigma moves, the fin residue that it leaves at the core outputs, their root sum of squares and the median of the worst of 40 samples as hd1. `--simulate` adds one run for each device at +1 sigma and 40 drawn samples on the schematic, and `--study` sizes and simulates the variants of the core that `doc/mismatch.md` compares |
 | `tuttle study [FILE] [-j N] [--doc DOC]` | sizes, renders and simulates each point of a study file (default `tests/cases/sweep30.csv`) at the typical corner and compares the predicted conversion gain and DUT swing with the simulated ones. A bad study file is an error naming the line and column (exit status 2). It exits with status 1 when fewer than 24 of 30 points (80 %) hold both figures within 1.5 dB |
 
-`doc/sizer.md` describes the circuit, the sizing rules, the predictions and the check results, and `doc/accuracy.md` the accuracy study.
+`doc/sizer.md` describes the circuit, the sizing rules, the predictions and the check results, `doc/accuracy.md` the accuracy study and `doc/mismatch.md` the mismatch budget, the study of its levers and the core mismatch row.
 
 Both commands create `.venv` with Python 3.11 and install the package on first use. `.ci/run` also installs the Debian packages that the flow calls and then runs `make test`.
 
@@ -56,7 +57,7 @@ The layout checks of the project (`python -m tuttle.layout.checks`) print one li
 
 ## VCE checker
 
-`python -m tuttle.vce NETLIST DATA [--limit V]` lists every npn13G2 of a netlist with its multiplier, its collector and emitter nets and its largest VCE over an ngspice raw file, and prints `vce_max_v`. Without arguments it runs as a sign-off post step: it reads the run's deck in `SIGNOFF_DIR`, which must include `SIGNOFF_NETLIST`, and `vce.raw` beside it. The core testbench writes `vce.raw`, and the project row `core_vce` holds its largest VCE to 1.5 V on the extracted core at five corners. A netlist without npn13G2, a device whose nets are missing from the data, and data that cannot be parsed are errors, and no figure is printed.
+`python -m tuttle.vce NETLIST DATA [--limit V]` lists every npn13G2 of a netlist with its multiplier, its collector and emitter nets and its largest VCE over an ngspice raw file, and prints `vce_max_v`. Without arguments it runs as a sign-off post step: it reads the run's deck in `SIGNOFF_DIR`, which must include `SIGNOFF_NETLIST`, and `vce.raw` beside it. The core testbench writes `vce.raw`, and the project row `core_vce` holds its largest VCE to 1.5 V on the extracted core at five corners. The project row `out_hd1_mc` holds hd1 at the core outputs to at least 26 dBc in each of 40 fixed-seed mismatch samples at tt. A netlist without npn13G2, a device whose nets are missing from the data, and data that cannot be parsed are errors, and no figure is printed.
 
 ## Repository
 
@@ -64,12 +65,12 @@ The layout checks of the project (`python -m tuttle.layout.checks`) print one li
 |---|---|
 | `specs/` | specifications read by the sizer |
 | `design/` | device values and sizing tables, generated by `tuttle size` |
-| `src/tuttle/` | the Python package: `kit` (model-card reader), `equations`, `targets`, `spec`, `devices`, `size`, `chain`, `report`, `netlist` with its templates, `ngspice`, `measure`, `vce`, `check`, `study`, `characterise` and `layout` |
+| `src/tuttle/` | the Python package: `kit` (model-card reader), `equations`, `targets`, `spec`, `devices`, `size`, `chain`, `report`, `netlist` with its templates, `ngspice`, `measure`, `vce`, `check`, `study`, `mismatch`, `characterise` and `layout` |
 | `src/tuttle/data/` | HV MOS figures for the sizer, generated by `python -m tuttle.characterise`, and the prediction errors at the corners, generated by `tuttle check --errors` |
 | `cells/` | generated schematics, committed with the name of their generator |
-| `benches/` | sign-off testbenches |
+| `benches/` | sign-off testbenches, generated by `tuttle render` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest, with its own inputs in `tests/cases/` (the study points `sweep30.csv` and their generator `sweep30.py` among them) |
 | `tests/faults/` | patches of the planted layout faults, applied by the sign-off to a copy of the project |
 | `tests/fixtures/` | files written by other programs and read by the tests, with their origin |
-| `doc/` | design review, sizer report, accuracy study, layout report and core testbench report |
+| `doc/` | design review, sizer report, accuracy study, mismatch study, layout report and core testbench report |

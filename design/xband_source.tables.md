@@ -25,10 +25,10 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | doubler_core | tail_resistor | rppd | W 4 um, L 3.43 um | 239.8 Ω | 1.253 |
 | doubler_core | degeneration | rppd | W 2 um, L 0.5 um | 99.6 Ω |  |
 | doubler_core | degeneration_cap | rppd | W 32.5 um, L 32.5 um | 262.1 Ω |  |
-| doubler_core | load | rppd | W 4 um, L 2.11 um | 154.2 Ω | 1.253 |
-| doubler_core | load_cap | cmim | 3.3 um x 3.3 um | 16.9 fF |  |
-| doubler_core | highpass_cap | rppd | W 5.8 um, L 5.8 um | 271.5 Ω |  |
-| doubler_core | highpass_resistor | rppd | W 4 um, L 2.11 um | 154.2 Ω |  |
+| doubler_core | load | rppd | W 4 um, L 2.06 um | 151.0 Ω | 1.253 |
+| doubler_core | load_cap | cmim | 3.4 um x 3.4 um | 17.9 fF |  |
+| doubler_core | highpass_cap | rppd | W 6.8 um, L 6.8 um | 269.8 Ω |  |
+| doubler_core | highpass_resistor | rppd | W 4 um, L 2.06 um | 151.0 Ω |  |
 | output_buffer | follower | npn13G2 | Nx 4, le 0.9 um | Nx 4 | 3.911 |
 | output_buffer | sink | HV MOS | m 37, ng 1, W 10 um, L 1 um | W 370 um | 3.911 |
 | output_buffer | series | rppd | W 8 um, L 0.77 um | 33.7 Ω |  |
@@ -50,8 +50,8 @@ Every device of the design file with its drawn size, its resistance, capacitance
 | bias_enable | level_sink | HV MOS | m 3, ng 1, W 10 um, L 1 um | W 30 um | 0.314 |
 | bias_enable | bias_pull_down | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
 | bias_enable | bias_pull_up | HV MOS | m 1, ng 1, W 2 um, L 0.45 um | W 2 um |  |
-| bias_enable | level_resistor | rppd | W 2 um, L 6.8 um | 913.7 Ω | 0.314 |
-| bias_enable | level_offset | rppd | W 8 um, L 0.65 um | 29.8 Ω | 0.314 |
+| bias_enable | level_resistor | rppd | W 2 um, L 5.97 um | 806.5 Ω | 0.314 |
+| bias_enable | level_offset | rppd | W 8 um, L 2.24 um | 81.4 Ω | 0.314 |
 | bias_enable | header | HV MOS | m 48, ng 5, W 50 um, L 0.45 um | W 2400 um | 16.561 |
 | bias_enable | ramp_resistor | rppd | W 1 um, L 39.72 um | 10274.7 Ω |  |
 | bias_enable | ramp_cap | cmim | 36.5 um x 36.5 um | 2004.2 fF |  |
@@ -62,11 +62,11 @@ Currents in mA at every corner of the specification.
 
 | corner | transconductor tails | four buffer followers | two output followers | bias, reference and level | total |
 |---|---|---|---|---|---|
-| tt | 2.51 | 5.92 | 7.82 | 1.04 | 17.28 |
+| tt | 2.51 | 5.92 | 7.82 | 1.04 | 17.29 |
 | slow_hot | 2.02 | 4.83 | 6.38 | 0.85 | 14.07 |
 | slow_cold | 2.07 | 4.92 | 6.49 | 0.86 | 14.34 |
 | fast_hot | 3.00 | 7.04 | 9.30 | 1.24 | 20.57 |
-| fast_cold | 3.06 | 7.21 | 9.53 | 1.26 | 21.06 |
+| fast_cold | 3.06 | 7.21 | 9.53 | 1.26 | 21.07 |
 
 ## Headroom
 
@@ -78,40 +78,40 @@ VCE and VBC in V of every npn13G2 at the signal peak, at 3.135V_0C_bcs, 3.135V_0
 | XPPF.XQF90 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
 | XPPF.XQF180 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
 | XPPF.XQF270 | 1.044 / 0.158 | 1.077 / 0.164 | 0.975 / 0.155 | 1.016 / 0.155 | 1.051 / 0.158 | 1.087 / 0.162 | 0.984 / 0.154 | 1.029 / 0.151 |
-| XCORE.XQ1 | 1.117 / 0.146 | 1.146 / 0.159 | 1.026 / 0.145 | 1.056 / 0.157 | 1.127 / 0.145 | 1.157 / 0.158 | 1.038 / 0.145 | 1.069 / 0.156 |
-| XCORE.XQ2 | 1.117 / 0.146 | 1.146 / 0.159 | 1.026 / 0.145 | 1.056 / 0.157 | 1.127 / 0.145 | 1.157 / 0.158 | 1.038 / 0.145 | 1.069 / 0.156 |
-| XCORE.XQ3 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
-| XCORE.XQ4 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
-| XCORE.XQ5 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
-| XCORE.XQ6 | 1.125 / 0.254 | 1.086 / 0.209 | 1.033 / 0.235 | 1.007 / 0.192 | 1.160 / 0.258 | 1.120 / 0.210 | 1.068 / 0.238 | 1.041 / 0.190 |
-| XCORE.XQ7 | 0.931 / 0.136 | 0.938 / 0.156 | 1.069 / -0.104 | 1.068 / -0.076 | 1.163 / -0.084 | 1.168 / -0.060 | 1.302 / -0.323 | 1.298 / -0.291 |
-| XCORE.XQ8 | 0.931 / 0.136 | 0.938 / 0.156 | 1.069 / -0.104 | 1.068 / -0.076 | 1.163 / -0.084 | 1.168 / -0.060 | 1.302 / -0.323 | 1.298 / -0.291 |
-| XOUT.XQO1 | 0.948 / 0.056 | 0.964 / 0.057 | 0.874 / 0.051 | 0.892 / 0.052 | 0.961 / 0.061 | 0.980 / 0.063 | 0.887 / 0.055 | 0.908 / 0.057 |
-| XOUT.XQO2 | 0.948 / 0.056 | 0.964 / 0.057 | 0.874 / 0.051 | 0.892 / 0.052 | 0.961 / 0.061 | 0.980 / 0.063 | 0.887 / 0.055 | 0.908 / 0.057 |
+| XCORE.XQ1 | 1.132 / 0.131 | 1.161 / 0.144 | 1.042 / 0.130 | 1.071 / 0.142 | 1.145 / 0.128 | 1.174 / 0.141 | 1.056 / 0.127 | 1.086 / 0.139 |
+| XCORE.XQ2 | 1.132 / 0.131 | 1.161 / 0.144 | 1.042 / 0.130 | 1.071 / 0.142 | 1.145 / 0.128 | 1.174 / 0.141 | 1.056 / 0.127 | 1.086 / 0.139 |
+| XCORE.XQ3 | 1.066 / 0.251 | 1.030 / 0.208 | 0.977 / 0.235 | 0.951 / 0.192 | 1.094 / 0.257 | 1.056 / 0.210 | 1.004 / 0.239 | 0.978 / 0.192 |
+| XCORE.XQ4 | 1.066 / 0.251 | 1.030 / 0.208 | 0.977 / 0.235 | 0.951 / 0.192 | 1.094 / 0.257 | 1.056 / 0.210 | 1.004 / 0.239 | 0.978 / 0.192 |
+| XCORE.XQ5 | 1.066 / 0.251 | 1.030 / 0.208 | 0.977 / 0.235 | 0.951 / 0.192 | 1.094 / 0.257 | 1.056 / 0.210 | 1.004 / 0.239 | 0.978 / 0.192 |
+| XCORE.XQ6 | 1.066 / 0.251 | 1.030 / 0.208 | 0.977 / 0.235 | 0.951 / 0.192 | 1.094 / 0.257 | 1.056 / 0.210 | 1.004 / 0.239 | 0.978 / 0.192 |
+| XCORE.XQ7 | 0.948 / 0.120 | 0.955 / 0.140 | 1.085 / -0.120 | 1.085 / -0.094 | 1.182 / -0.103 | 1.187 / -0.079 | 1.321 / -0.342 | 1.317 / -0.310 |
+| XCORE.XQ8 | 0.948 / 0.120 | 0.955 / 0.140 | 1.085 / -0.120 | 1.085 / -0.094 | 1.182 / -0.103 | 1.187 / -0.079 | 1.321 / -0.342 | 1.317 / -0.310 |
+| XOUT.XQO1 | 0.947 / 0.055 | 0.962 / 0.055 | 0.873 / 0.050 | 0.890 / 0.050 | 0.960 / 0.060 | 0.978 / 0.061 | 0.886 / 0.054 | 0.906 / 0.055 |
+| XOUT.XQO2 | 0.947 / 0.055 | 0.962 / 0.055 | 0.873 / 0.050 | 0.890 / 0.050 | 0.960 / 0.060 | 0.978 / 0.061 | 0.886 / 0.054 | 0.906 / 0.055 |
 | XBIAS.XQTR | 0.839 / 0.000 | 0.846 / 0.000 | 0.760 / 0.000 | 0.767 / 0.000 | 0.844 / 0.000 | 0.851 / 0.000 | 0.765 / 0.000 | 0.772 / 0.000 |
 | XBIAS.XQLV | 0.843 / 0.000 | 0.852 / 0.000 | 0.765 / 0.000 | 0.776 / 0.000 | 0.848 / 0.000 | 0.858 / 0.000 | 0.771 / 0.000 | 0.782 / 0.000 |
 
 ## Signal levels
 
-The ATE drive is -0.10 dBm of available differential power, which puts the LO at the quad bases at its target of -3.6 dBm at the weakest corner and fin (fast_hot, 6 GHz). The specification allows the ATE up to 0 dBm. From that drive through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the mixer and the DUT. Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on 100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.
+The ATE drive is -0.10 dBm of available differential power, which puts the LO at the quad bases at its target of -3.6 dBm at the weakest corner and fin (fast_hot, 6 GHz). The specification allows the ATE up to 0 dBm. From that drive through every stage: the input after the termination and the ring load, the ring output, the LO and IF at the bases after the followers and the coupling, the 2·fin swing at the load, the loss of the fin high-pass at 2·fin, the rejection of fin against 2·fin that the load and the high-pass give together, the mixer output at the output follower bases and the DUT. Amplitudes are differential peaks in mV, swings peak to peak, and the LO level in dBm is taken on 100 Ω; dphi is the IF phase against the LO. The gain is pout over the drive.
 
-| corner | fin GHz | input | ring | LO | LO dBm | IF | dphi deg | switching gain | Gm mS | mixer mVpp | DUT mVpp | pout dBm | gain dB |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 399 | 339 | 313 | -3.09 | 324 | 102.8 | 0.629 | 7.10 | 203.6 | 100.3 | -19.01 | -18.91 |
-| tt | 5 | 388 | 336 | 311 | -3.17 | 321 | 90.3 | 0.629 | 7.30 | 230.2 | 112.9 | -17.98 | -17.88 |
-| tt | 6 | 379 | 334 | 308 | -3.24 | 319 | 80.2 | 0.629 | 7.23 | 241.1 | 117.5 | -17.63 | -17.53 |
-| slow_hot | 4 | 408 | 352 | 324 | -2.80 | 334 | 92.7 | 0.626 | 5.76 | 201.8 | 91.9 | -19.76 | -19.66 |
-| slow_hot | 5 | 397 | 350 | 321 | -2.89 | 331 | 80.2 | 0.626 | 5.71 | 214.8 | 97.0 | -19.29 | -19.19 |
-| slow_hot | 6 | 389 | 348 | 317 | -2.98 | 328 | 70.5 | 0.626 | 5.50 | 214.8 | 95.9 | -19.39 | -19.29 |
-| slow_cold | 4 | 408 | 352 | 325 | -2.77 | 336 | 92.9 | 0.631 | 6.21 | 217.6 | 101.3 | -18.92 | -18.82 |
-| slow_cold | 5 | 397 | 350 | 322 | -2.85 | 333 | 80.5 | 0.631 | 6.16 | 232.3 | 107.4 | -18.41 | -18.31 |
-| slow_cold | 6 | 389 | 348 | 319 | -2.93 | 331 | 70.7 | 0.631 | 5.93 | 232.6 | 106.6 | -18.48 | -18.38 |
-| fast_hot | 4 | 388 | 324 | 300 | -3.45 | 310 | 113.3 | 0.624 | 7.53 | 170.1 | 88.0 | -20.14 | -20.04 |
-| fast_hot | 5 | 378 | 322 | 298 | -3.53 | 308 | 101.2 | 0.624 | 7.99 | 202.8 | 104.7 | -18.63 | -18.53 |
-| fast_hot | 6 | 369 | 320 | 295 | -3.60 | 305 | 90.9 | 0.624 | 8.15 | 223.0 | 114.6 | -17.85 | -17.75 |
-| fast_cold | 4 | 389 | 325 | 301 | -3.43 | 312 | 113.4 | 0.630 | 8.18 | 185.0 | 97.4 | -19.26 | -19.16 |
-| fast_cold | 5 | 379 | 322 | 299 | -3.50 | 310 | 101.4 | 0.630 | 8.73 | 221.7 | 116.6 | -17.70 | -17.60 |
-| fast_cold | 6 | 370 | 320 | 296 | -3.57 | 307 | 91.1 | 0.630 | 8.92 | 244.5 | 128.2 | -16.88 | -16.78 |
+| corner | fin GHz | input | ring | LO | LO dBm | IF | dphi deg | switching gain | Gm mS | load mVpp | high-pass dB | fin rejection dB | mixer mVpp | DUT mVpp | pout dBm | gain dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 399 | 339 | 313 | -3.09 | 324 | 102.8 | 0.629 | 7.10 | 462.1 | -6.74 | 2.93 | 212.6 | 104.7 | -18.63 | -18.53 |
+| tt | 5 | 388 | 336 | 311 | -3.17 | 321 | 90.3 | 0.629 | 7.30 | 426.8 | -5.41 | 2.21 | 229.0 | 112.3 | -18.02 | -17.92 |
+| tt | 6 | 379 | 334 | 308 | -3.24 | 319 | 80.2 | 0.629 | 7.23 | 386.0 | -4.47 | 1.63 | 230.8 | 112.5 | -18.01 | -17.91 |
+| slow_hot | 4 | 408 | 352 | 324 | -2.80 | 334 | 92.7 | 0.626 | 5.76 | 393.7 | -5.68 | 2.38 | 204.7 | 93.2 | -19.64 | -19.54 |
+| slow_hot | 5 | 397 | 350 | 321 | -2.89 | 331 | 80.2 | 0.626 | 5.71 | 350.3 | -4.52 | 1.66 | 208.1 | 94.0 | -19.57 | -19.47 |
+| slow_hot | 6 | 389 | 348 | 317 | -2.98 | 328 | 70.5 | 0.626 | 5.50 | 308.8 | -3.75 | 1.08 | 200.5 | 89.5 | -19.99 | -19.89 |
+| slow_cold | 4 | 408 | 352 | 325 | -2.77 | 336 | 92.9 | 0.631 | 6.21 | 425.1 | -5.68 | 2.40 | 221.0 | 102.9 | -18.78 | -18.68 |
+| slow_cold | 5 | 397 | 350 | 322 | -2.85 | 333 | 80.5 | 0.631 | 6.16 | 378.8 | -4.51 | 1.68 | 225.4 | 104.2 | -18.67 | -18.57 |
+| slow_cold | 6 | 389 | 348 | 319 | -2.93 | 331 | 70.7 | 0.631 | 5.93 | 333.8 | -3.72 | 1.11 | 217.5 | 99.6 | -19.06 | -18.96 |
+| fast_hot | 4 | 388 | 324 | 300 | -3.45 | 310 | 113.3 | 0.624 | 7.53 | 461.6 | -8.02 | 3.49 | 183.3 | 94.8 | -19.49 | -19.39 |
+| fast_hot | 5 | 378 | 322 | 298 | -3.53 | 308 | 101.2 | 0.624 | 7.99 | 441.3 | -6.53 | 2.80 | 208.0 | 107.4 | -18.41 | -18.31 |
+| fast_hot | 6 | 369 | 320 | 295 | -3.60 | 305 | 90.9 | 0.624 | 8.15 | 410.9 | -5.45 | 2.21 | 219.4 | 112.8 | -17.99 | -17.89 |
+| fast_cold | 4 | 389 | 325 | 301 | -3.43 | 312 | 113.4 | 0.630 | 8.19 | 503.8 | -8.04 | 3.50 | 199.6 | 105.1 | -18.60 | -18.50 |
+| fast_cold | 5 | 379 | 322 | 299 | -3.50 | 310 | 101.4 | 0.630 | 8.73 | 483.9 | -6.55 | 2.81 | 227.7 | 119.7 | -17.47 | -17.37 |
+| fast_cold | 6 | 370 | 320 | 296 | -3.57 | 307 | 91.1 | 0.630 | 8.92 | 451.5 | -5.45 | 2.22 | 241.0 | 126.3 | -17.00 | -16.90 |
 
 ## Input match
 
@@ -143,27 +143,27 @@ Predicted pout in dBm with the tail mirror W halved and with the ring resistance
 
 | corner | fin GHz | clean | tail_w_halved | ppf_r_doubled |
 |---|---|---|---|---|
-| tt | 4 | -19.01 | -23.56 | -19.30 |
-| tt | 5 | -17.98 | -22.52 | -19.28 |
-| tt | 6 | -17.63 | -22.17 | -19.57 |
-| slow_hot | 4 | -19.76 | -24.54 | -20.94 |
-| slow_hot | 5 | -19.29 | -24.07 | -21.31 |
-| slow_hot | 6 | -19.39 | -24.19 | -21.84 |
-| slow_cold | 4 | -18.92 | -23.82 | -20.20 |
-| slow_cold | 5 | -18.41 | -23.31 | -20.61 |
-| slow_cold | 6 | -18.48 | -23.39 | -21.19 |
-| fast_hot | 4 | -20.14 | -24.32 | -19.43 |
-| fast_hot | 5 | -18.63 | -22.72 | -18.87 |
-| fast_hot | 6 | -17.85 | -21.90 | -18.79 |
-| fast_cold | 4 | -19.26 | -23.57 | -18.56 |
-| fast_cold | 5 | -17.70 | -21.94 | -18.04 |
-| fast_cold | 6 | -16.88 | -21.09 | -17.98 |
+| tt | 4 | -18.63 | -23.18 | -18.92 |
+| tt | 5 | -18.02 | -22.56 | -19.32 |
+| tt | 6 | -18.01 | -22.55 | -19.95 |
+| slow_hot | 4 | -19.64 | -24.41 | -20.82 |
+| slow_hot | 5 | -19.57 | -24.35 | -21.58 |
+| slow_hot | 6 | -19.99 | -24.79 | -22.44 |
+| slow_cold | 4 | -18.78 | -23.68 | -20.07 |
+| slow_cold | 5 | -18.67 | -23.57 | -20.87 |
+| slow_cold | 6 | -19.06 | -23.97 | -21.78 |
+| fast_hot | 4 | -19.49 | -23.67 | -18.78 |
+| fast_hot | 5 | -18.41 | -22.50 | -18.65 |
+| fast_hot | 6 | -17.99 | -22.04 | -18.93 |
+| fast_cold | 4 | -18.60 | -22.91 | -17.90 |
+| fast_cold | 5 | -17.47 | -21.71 | -17.80 |
+| fast_cold | 6 | -17.00 | -21.22 | -18.11 |
 
 tail_w_halved: caught at fast_cold, fast_hot, slow_cold, slow_hot, tt.
 
-ppf_r_doubled: no corner falls under -22 dBm.
+ppf_r_doubled: caught at slow_hot.
 
 ## Rival: input followers
 
-The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.74 mA for the ring of 325 ohm, 13.47 mA for the pair, and the strongest corner would draw 37.2 mA against 25 mA. The pair fits the budget only with a ring of about 1334 ohm.
+The thesis drives the ring through an input follower pair (section 3.5). By equation (3.1) each follower needs 6.74 mA for the ring of 325 ohm, 13.47 mA for the pair, and the strongest corner would draw 37.2 mA against 25 mA. The pair fits the budget only with a ring of about 1335 ohm.
 
