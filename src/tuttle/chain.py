@@ -248,6 +248,11 @@ def output_base(design, point, vcc_sw):
     return vcc_sw - base * rppd(core["highpass_resistor"], corner)
 
 
+def schematic(design):
+    """The design as its schematic stands, without the wiring of the layout that the sizer counts."""
+    return dataclasses.replace(design, notes={**design.notes, "load_wiring_f": 0.0})
+
+
 def operating(design, corner):
     point = currents(design, corner)
     return Operating(**vars(point), **dc_levels(design, point))
@@ -400,11 +405,6 @@ def degeneration(core, corner, fin):
     return abs(rppd(core["degeneration"], corner) + block)
 
 
-# wiring capacitance of each load net (LP, LN) of doubler_core, from the extraction of
-# its layout (Layout report, section Wiring capacitance)
-LOAD_WIRING_F = 33e-15
-
-
 @dataclass
 class Output:
     collector: float
@@ -429,7 +429,7 @@ def output_stage(design, point, fin, second, harmonic=2):
     load = rppd(core["load"], corner)
     out_nx = buf["follower"]["nx"]
     collector_c = 2 * core["quad"]["units"] * (base_collector_capacitance(quad_device) + quad_device.cjcp_f)
-    c_load = cmim(core["load_cap"], corner) + collector_c + LOAD_WIRING_F
+    c_load = cmim(core["load_cap"], corner) + collector_c + design.notes.get("load_wiring_f", 0.0)
 
     # output follower and match into the DUT half
     half = spec["output.load_ohm"] / 2

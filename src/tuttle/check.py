@@ -129,6 +129,8 @@ def figures(result, design, fin):
 
 
 def predictions(design):
+    """Predictions of the sizer for the schematic, which lacks the wiring of the layout."""
+    design = chain.schematic(design)
     table = {}
     vce_by_corner = {}
     for corner in spec_corners(design.spec):

@@ -661,12 +661,14 @@ def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
     The kit draws one factor for each instance (R24). An npn13G2 moves its VBE at its
     own current; a tail resistor moves its tail current. The quasi-static Gilbert cell of
     tuttle.chain turns each move into a fin current, and the load with the high-pass
-    carries it to the follower bases. The cell is driven at the level chain's drive.
+    carries it to the follower bases. The cell is driven at the level chain's drive, and
+    the load is taken as the schematic has it, without the wiring of the layout.
     """
     from tuttle import chain
     from tuttle.devices import hbt, rppd
     from tuttle.spec import spec_corners
 
+    design = chain.schematic(design)
     core = design.values["doubler_core"]
     corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
     point = chain.operating(design, corner)
@@ -951,7 +953,7 @@ def study_variant(spec, item, folder, workers=None, samples=BUDGET_SAMPLES):
         raise MismatchError(f"{item.name}: the run at {failed[0].corner}, {failed[0].fin / 1e9:g} GHz failed: "
                             f"{failed[0].error}")
     weakest = min(points, key=lambda point: point.predicted["mixer_vpp"])
-    headroom = [row for corner in spec_corners(design.spec) for row in chain.headroom(design, corner)]
+    headroom = [row for corner in spec_corners(design.spec) for row in chain.headroom(chain.schematic(design), corner)]
     return StudyRow(
         item, note, predicted, hd1[0], hd1[len(hd1) // 2], f"{weakest.corner}, {weakest.fin / 1e9:g} GHz",
         weakest.predicted["mixer_vpp"], weakest.simulated["mixer_vpp"],

@@ -12,6 +12,10 @@ from tuttle.devices import (BIAS, FAST_CURRENT_RATIO, MEDIUM, MIN_LENGTH, NARROW
 from tuttle.spec import (DESIGN, SPEC, SPEC_KEYS, Refused, SpecError, headroom_corners, limit_row, limit_rows,
                          load_spec, project_path, spec_corners, typical)
 
+# wiring capacitance of each load net (LP, LN) of doubler_core in its extracted layout (Layout
+# report, section Capacitance balance), which the level chain adds to the load when sizing
+LOAD_WIRING_F = 33e-15
+
 # device choices that the layout is drawn for
 PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
 # the quad and the tails at half the current density of the thesis, where the kit's area
@@ -106,6 +110,7 @@ def aims(spec):
         **drive_notes(spec, spec["lo.level_dbm"] + NETWORK_LOSS_DB),
         "tail_drop": TAIL_DROPS_V[0],
         "aim_db": 0.0,
+        "load_wiring_f": LOAD_WIRING_F,
         "mixer_vpp": targets.mixer_vpp(spec["output.pout_dbm"], spec["output.load_ohm"],
                                        spec["output.matching_loss_db"]),
         "lo_amplitude": targets.lo_amplitude(spec["lo.level_dbm"]),

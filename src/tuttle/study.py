@@ -181,6 +181,7 @@ def typical_corner(spec, vdd):
 
 
 def predict(design, row, corner):
+    design = chain.schematic(design)
     point = chain.currents(design, corner_of(corner))
     levels = chain.levels(design, point, row.fcenter_ghz * 1e9)
     return {
