@@ -145,13 +145,13 @@ def test_tail_meets_vtail_heated_and_with_the_early_effect(design):
     device = kit.hbt("typ", core["tail"]["nx"], 27.0)
     resistor = devices.rppd(core["tail_resistor"], TT)
 
-    # the tail is heated by rth (Ic VCE + Ib VBE) with VBE unheated, and at equal VBE it
-    # passes 1/(1 - VCB/VEF) more than at zero VCB
+    # the tail is heated by rth (Ic VCE + Ib VBE) with VBE unheated, rth being 3260 K/W on
+    # the Nx 4 card, and at equal VBE it passes 1/(1 - VCB/VEF) more than at zero VCB
     vce = point.drains.tail
     cold = float(eq.vbe(point.tail, device, 27.0))
     base = float(eq.base_current(point.tail, device, 27.0))
-    heated = 27.0 + 6083.375 * (point.tail * vce + base * cold)
-    assert heated == pytest.approx(39.5, abs=1.0)
+    heated = 27.0 + 3260.0 * (point.tail * vce + base * cold)
+    assert heated == pytest.approx(31.0, abs=1.0)
     drop = float(eq.vbe(point.tail * (1 - (vce - cold) / 189), kit.hbt("typ", core["tail"]["nx"], heated), heated))
     assert drop + (point.tail + base) * resistor == pytest.approx(point.vtail, abs=1e-6)
 

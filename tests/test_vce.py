@@ -115,9 +115,13 @@ def test_the_core_bench_lists_its_reference_and_every_core_device():
     text, read = read_netlist(ROOT / "benches" / "core_tran.sp")
     assert (ROOT / "cells" / "doubler_core.spice").resolve() in read
     found = {device.name: device for device in devices(text)}
-    assert found["xqref"] == Device("xqref", 1.0, 2.0, "vtail", "tref")
-    assert found["xdut.xq3"] == Device("xdut.xq3", 2.0, 1.0, "outp", "xdut.ex1")
-    assert found["xdut.xq7"] == Device("xdut.xq7", 1.0, 2.0, "xdut.e1", "xdut.t1")
+    core = {f"xdut.xq{index}" for index in range(1, 9)} | {f"xdut.xqd{index}" for index in range(1, 5)}
+    assert set(found) == core | {"xdut.xpd1", "xdut.xpd2", "xqref", "xqo1", "xqo2"}
+    assert found["xqref"] == Device("xqref", 1.0, 4.0, "vtail", "tref")
+    assert found["xdut.xq3"] == Device("xdut.xq3", 2.0, 1.0, "xdut.lp", "xdut.ex1")
+    assert found["xdut.xq7"] == Device("xdut.xq7", 1.0, 4.0, "xdut.e1", "xdut.t1")
+    assert found["xqo1"] == Device("xqo1", 1.0, 4.0, "vcf", "ep")
+    assert found["xqo2"] == Device("xqo2", 1.0, 4.0, "vcf", "en")
 
 
 def test_the_core_bench_writes_every_net_that_the_checker_reads():
