@@ -174,7 +174,7 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - The sizer predicts the supply current 4 to 5 % low and holds only the 25 mA bound. A specification with a 75 Ω DUT is accepted at 24.69 mA and simulates 26.04 mA at fast_cold.
      - The current prediction includes the output conductance of the mirrors and holds 2 %, and the sizer holds the ion row by its measured error at each corner.
-     - Covered. The HV MOS copies are taken at their own drain voltage from the characterisation table and the tails by the VBE law of the card with self-heating, and tuttle check at commit 891fa01 reads the supply current within 0.08 % of the prediction at the five corners (Sizer and schematic check, section Branch currents). test_the_75_ohm_dut_is_refused_with_both_bounds holds the refusal of ``tests/cases/size/load_75_ohm.toml`` with the ion row, the window edge and the pout floor named, and tests/test_mirrors.py checks the table read-outs by hand.
+     - Covered. The HV MOS copies are taken at their own drain voltage from the characterisation table and the tails by the VBE law of the card with self-heating, and tuttle check at commit 891fa01 reads the supply current within 0.08 % of the prediction at the five corners (Sizer and schematic check, section Branch currents). test_the_46_ohm_dut_is_refused_with_both_bounds holds the refusal of ``tests/cases/size/load_46_ohm.toml`` with the ion row, the window edge and the pout floor named (the 75 Ω DUT is accepted from commit b2e5ae4 on, whose tails take 2.5 mA), and tests/test_mirrors.py checks the table read-outs by hand.
    * - R29
      - medium
      - ``lo.level_dbm`` is accepted and does nothing. +2 and -6 dBm give design files identical to the default.
@@ -189,7 +189,7 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - A specification near the default with a -21 dBm target and a 3.5 mA tail is accepted with its weakest corner predicted at -21.52 dBm, inside an aim window that reaches the row, and simulates -22.22 dBm.
      - The sizer holds the weakest corner above the pout row and the strongest under the gain row by its measured prediction error at that corner, whatever the window.
-     - Covered. ``tests/cases/size/window_at_row.toml`` is refused on the pout row at -21.44 dBm against a floor of -21.20 dBm (test_a_window_that_reaches_the_row_is_held_by_the_measured_error), and the margin tests take unequal errors at two corners in both orders for the pout and the gain rows.
+     - Covered. ``tests/cases/size/window_at_row.toml`` is refused on the pout row at -21.44 dBm against a floor of -21.20 dBm (test_a_window_that_reaches_the_row_is_held_by_the_measured_error). From commit b2e5ae4 on it is sized with its weakest pout at -21.07 dBm at fast_hot, above the floor of -21.59 dBm there. The margin tests take unequal errors at two corners in both orders for the pout and the gain rows.
    * - R32
      - high
      - Through the input network alone the LO cannot exceed about 0 dBm at an S11 of -12 dB, so the study points that ask for more would be refused.

@@ -71,7 +71,7 @@ MALFORMED = [
     pytest.param([("pout_dbm = -20.0", "pout_dbm = true")], "output.pout_dbm", id="pout as boolean"),
     pytest.param([("pout_dbm = -20.0", "pout_dbm = nan")], "output.pout_dbm", id="pout not a number"),
     pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [4e9, 6e9]")], "source.band_ghz", id="band in Hz"),
-    pytest.param([("tail_current_ma = 4.0", "tail_current_ma = 0.004")], "choices.tail_current_ma",
+    pytest.param([("tail_current_ma = 2.5", "tail_current_ma = 0.0025")], "choices.tail_current_ma",
                  id="tail current in A"),
     pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [6.0, 4.0]")], "source.band_ghz", id="band falls"),
     pytest.param([("band_ghz = [4.0, 6.0]", "band_ghz = [5.0, 5.0]")], "source.band_ghz", id="band flat"),
@@ -393,31 +393,73 @@ ACTING = {
     "choices.follower_k": 6.0,
 }
 
+# the corner of the limits file that is moved from 85 C to 50 C, by its place among those at 85 C
+LIMITS_AT_50_C = {"slow_hot": 1, "fast_hot": 2}
 
-def test_every_key_of_the_specification_acts(tmp_path, spec, design):
-    limits = (ROOT / spec["limits"]).read_text().replace("temp = 85\n", "temp = 50\n", 1)
-    (tmp_path / "limits.toml").write_text(limits)
-    changes = {**ACTING, "limits": str(tmp_path / "limits.toml")}
-    assert set(changes) == set(SPEC_KEYS)
-    idle = []
-    for key, value in changes.items():
-        try:
-            changed = size.size({**spec, key: value})
-            chain.check_limits(changed)
-        except Refused:
-            continue
-        if report.design_text(changed, SPEC) == report.design_text(design, SPEC):
-            idle.append(key)
-    assert idle == []
+# The hot end of the temperature range and the slow_hot corner set no sized value at
+# b2e5ae4. These cases stay in as listed misses, and a case beside each shows that its key
+# still acts through another value.
+IDLE_HOT_END = pytest.mark.xfail(strict=True, reason=(
+    "idle at b2e5ae4: supply.temp_c = [0, 95] gives the default design file, because the level resistor, the "
+    "VIF window and the ramp bind at the 0 C headroom corners, and the header width that the drop bound needs at "
+    "3.465V_95C_wcs (2389 um) stays within the 48 fingers of 85 C (2393 um)"))
+IDLE_SLOW_HOT = pytest.mark.xfail(strict=True, reason=(
+    "idle at b2e5ae4: slow_hot at 50 C gives the default design file, because the weakest pout and LO fall at "
+    "fast_hot, the strongest pout at fast_cold, and the header is set at a headroom corner"))
+ACTING_CASES = [
+    *(pytest.param(key, value, id=key, marks=IDLE_HOT_END if key == "supply.temp_c" else ())
+      for key, value in ACTING.items()),
+    pytest.param("supply.temp_c", [-10.0, 85.0], id="supply.temp_c, cold end"),
+    pytest.param("limits", "slow_hot", id="limits, slow_hot", marks=IDLE_SLOW_HOT),
+    pytest.param("limits", "fast_hot", id="limits, fast_hot"),
+]
+
+
+def test_every_key_of_the_specification_has_an_acting_value():
+    assert {case.values[0] for case in ACTING_CASES} == set(SPEC_KEYS)
+
+
+@pytest.mark.parametrize("key, value", ACTING_CASES)
+def test_every_key_of_the_specification_acts(tmp_path, spec, design, key, value):
+    if key == "limits":
+        parts = (ROOT / spec["limits"]).read_text().split("temp = 85\n")
+        moved = LIMITS_AT_50_C[value]
+        text = "temp = 85\n".join(parts[:moved]) + "temp = 50\n" + "temp = 85\n".join(parts[moved:])
+        (tmp_path / "limits.toml").write_text(text)
+        value = str(tmp_path / "limits.toml")
+    try:
+        changed = size.size({**spec, key: value})
+        chain.check_limits(changed)
+    except Refused:
+        return
+    assert report.design_text(changed, SPEC) != report.design_text(design, SPEC)
 
 
 def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     row = row_at(levels, "tt", 5e9)
     corner = spec_corners(design.spec)[0]
     assert corner.name == "tt"
-    buffer = design.values["output_buffer"]
+    core, buffer = design.values["doubler_core"], design.values["output_buffer"]
     current = chain.operating(design, corner).output
     omega = 2 * math.pi * 2 * row.fin
+
+    # the 2 fin current I2 = Gm VIF flows into RL beside CL, the quad collectors (two
+    # units of cjc + cjep + cbco + cjcp each side) and the high-pass branch 1/(j w CH) + RH,
+    # so Vc = I2 |RL || 1/(j w (CL + Cq)) || (1/(j w CH) + RH)|, and the follower base
+    # takes Vm = Vc |RH/(RH + 1/(j w CH))|. The follower input, about -j1.5 kohm beside RH,
+    # is left out. In the chain it raises Vc by 0.13 dB and takes 0.24 dB more in the
+    # high-pass, so the allowance is 0.3 dB
+    quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
+    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
+    load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
+                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f))
+    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
+    block = 1 / (1j * omega * kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0))
+    collector = row.gm * row.if_ / abs(1 / load + 1j * omega * load_cap + 1 / (block + shunt))
+    base = collector * abs(shunt / (shunt + block))
+    assert 20 * math.log10(row.collector / collector) == pytest.approx(0.0, abs=0.3)
+    assert 20 * math.log10(row.mixer / base) == pytest.approx(0.0, abs=0.3)
+    assert row.highpass_db == pytest.approx(20 * math.log10(row.mixer / row.collector), abs=1e-9)
 
     # follower output resistance ro = 1/gm + re of the npn13G2 card at its Nx, with
     # gm = Io/(nf VT) (1 + Io/IKF)/(1 + 2 Io/IKF)
@@ -426,7 +468,7 @@ def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     gm = current / (device.nf * vt) * (1 + current / device.ikf_a) / (1 + 2 * current / device.ikf_a)
     ro = 1 / gm + device.re_ohm
 
-    # each half of the differential mixer swing Vm drives ro, the series rppd, the
+    # each half of the differential swing Vm at the follower bases drives ro, the series rppd, the
     # coupling cmim and the 50 ohm DUT half in series, so the DUT takes
     # Vdut = Vm 50/|ro + Rs + 1/(j w C) + 50| differentially, and P = Vdut^2/(2 100 ohm);
     # the drain capacitance of the sink is left out, so the allowance is 0.3 dB
@@ -515,15 +557,18 @@ def test_output_follower_vce_by_hand(design):
     core, buffer = design.values["doubler_core"], design.values["output_buffer"]
     point = chain.operating(design, corner)
 
-    # the follower base sits at the load, VCC_SW - RL Itail, its emitter one VBE
-    # lower, and the emitter swings by the single-ended mixer amplitude, so at the
-    # emitter trough VCE = VCC_SW - (VCC_SW - RL Itail - VBE) + swing and
-    # VBC = (VCC_SW - RL Itail + swing) - VCC_SW
-    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "bcs", 85.0)
-    vbe = eq.vbe(point.output, kit.hbt("bcs", buffer["follower"]["nx"], 85.0), 85.0)
-    swing = max(chain.levels(design, point, fin).out_amplitude for fin in FINS)
-    vce_hand = point.vcc_sw - (point.vcc_sw - load * point.tail - vbe) + swing
-    vbc_hand = point.vcc_sw - load * point.tail + swing - point.vcc_sw
+    # the follower base hangs from VCC_SW through the high-pass resistor RH, so it sits
+    # at VCC_SW - RH Ib, its emitter one VBE lower, and both swing by the single-ended
+    # amplitude Vm/2 that passes the high-pass (the DC offset of the collectors stays
+    # behind CH), so at the emitter trough VCE = VCC_SW - (VCC_SW - RH Ib - VBE - Vm/2)
+    # and at the base crest VBC = (VCC_SW - RH Ib + Vm/2) - VCC_SW
+    device = kit.hbt("bcs", buffer["follower"]["nx"], 85.0)
+    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "bcs", 85.0)
+    base = eq.base_current(point.output, device, 85.0)
+    vbe = eq.vbe(point.output, device, 85.0)
+    swing = max(chain.levels(design, point, fin).mixer for fin in FINS) / 2
+    vce_hand = point.vcc_sw - (point.vcc_sw - shunt * base - vbe - swing)
+    vbc_hand = point.vcc_sw - shunt * base + swing - point.vcc_sw
     assert_group(design, corner, "output follower", ["XOUT.XQO1", "XOUT.XQO2"], vce_hand, vbc_hand)
 
 
@@ -716,18 +761,18 @@ def test_a_window_that_reaches_the_row_is_held_by_the_measured_error(tmp_path):
         assert row.pout_dbm >= -22.0 + abs(measured[row.corner]["pout_db"])
 
 
-@pytest.mark.parametrize("order", ["slow_hot first", "fast_cold first"])
+@pytest.mark.parametrize("order", ["fast_hot first", "fast_cold first"])
 def test_each_corner_is_held_by_its_own_error(monkeypatch, spec, design, order):
     weakest = min(chain.level_table(design), key=lambda row: row.pout_dbm)
-    assert weakest.corner == "slow_hot"
+    assert weakest.corner == "fast_hot"
     large, small = (weakest.pout_dbm + 22.0 + 0.05, 0.1, 0.5), (0.1, 0.1, 0.5)
-    errors = errors_with(spec, slow_hot=large, fast_cold=small) if order == "slow_hot first" else errors_with(
-        spec, fast_cold=large, slow_hot=small)
+    errors = errors_with(spec, fast_hot=large, fast_cold=small) if order == "fast_hot first" else errors_with(
+        spec, fast_cold=large, fast_hot=small)
     monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
-    if order == "slow_hot first":
+    if order == "fast_hot first":
         with pytest.raises(Refused) as refusal:
             size.size(spec)
-        assert refusal.value.bound == "pout row" and "at slow_hot" in str(refusal.value)
+        assert refusal.value.bound == "pout row" and "at fast_hot" in str(refusal.value)
     else:
         assert min(item.pout for item in slack_of(size.size(spec), errors)) >= 0
 
@@ -779,9 +824,9 @@ def test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds(mo
     assert "the ion row of 25 mA" in str(refusal.value) and "down to the" in str(refusal.value)
 
 
-def test_the_75_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
+def test_the_46_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
     design_file, tables_file = outputs(tmp_path)
-    assert size.main([str(CASES / "load_75_ohm.toml"), "-o", str(design_file), "-q"]) == 1
+    assert size.main([str(CASES / "load_46_ohm.toml"), "-o", str(design_file), "-q"]) == 1
     error = capsys.readouterr().err
     assert re.search(r"refused, ion row, (output\.below_db|pout row): \d+\.\d\d mA at \w+ is over \d+\.\d\d mA "
                      r"\(the ion row of 25 mA", error), error
@@ -832,9 +877,9 @@ def test_load_range_outside_the_key_range_is_an_error(spec):
 
 
 def test_a_large_load_takes_a_smaller_tail_drop(monkeypatch, spec):
-    design = size.size({**spec, "output.load_ohm": 400.0})
+    design = size.size({**spec, "output.load_ohm": 250.0})
     assert design.notes["tail_drop"] < size.TAIL_DROPS_V[0]
     assert max(row.vbc for row in chain.headroom_table(design)) <= spec["bounds.vbc_max_v"]
     monkeypatch.setattr(size, "TAIL_DROPS_V", (0.3,))
     with pytest.raises(Refused, match=r"bounds.vbc_max_v: .* with 0.3 V across the tail resistors"):
-        size.size({**spec, "output.load_ohm": 400.0})
+        size.size({**spec, "output.load_ohm": 250.0})

@@ -1,5 +1,5 @@
-# A specification near the default whose aim window reaches the pout row: a -21 dBm target
-# with 1 dB below it, and a 3.5 mA tail (design review R31).
+# The specification of design review R31, whose aim window reaches the pout row: a -21 dBm
+# target with 1 dB below it, and a 3.5 mA tail. The other choices are those of the default.
 
 limits = "signoff/xband_source.limits.toml"
 
@@ -37,10 +37,11 @@ vbc_max_v = 0.3
 startup_ns = 150.0
 header_drop_v = 0.05
 
-# starting choices of the thesis
+# choices of the default with the tail current of R31
 [choices]
 tail_current_ma = 3.5
-degeneration_span_v = 0.35
-load_pole_ghz = 20.0
+degeneration_span_v = 0.125
+load_pole_ghz = 60.0
+highpass_ghz = 20.0
 ring_c_ff = 100.0
 follower_k = 7.0

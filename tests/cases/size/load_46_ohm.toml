@@ -1,5 +1,6 @@
-# The default specification with a 75 ohm differential DUT, as a new user would try it
-# (design review R28 and R33).
+# The default specification with a 46 ohm differential DUT, whose supply current stays over
+# the ion row less its margin with the output at the low edge of its aim window (design
+# review R28 and R33).
 
 limits = "signoff/xband_source.limits.toml"
 
@@ -12,7 +13,7 @@ source_ohm = 100.0
 # DUT and the output targets
 [output]
 pout_dbm = -20.0
-load_ohm = 75.0
+load_ohm = 46.0
 matching_loss_db = 6.0
 below_db = 1.0
 above_db = 4.0
@@ -37,10 +38,11 @@ vbc_max_v = 0.3
 startup_ns = 150.0
 header_drop_v = 0.05
 
-# starting choices of the thesis
+# choices of the default
 [choices]
-tail_current_ma = 4.0
-degeneration_span_v = 0.35
-load_pole_ghz = 20.0
+tail_current_ma = 2.5
+degeneration_span_v = 0.125
+load_pole_ghz = 60.0
+highpass_ghz = 20.0
 ring_c_ff = 100.0
 follower_k = 7.0

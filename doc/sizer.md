@@ -131,7 +131,9 @@ The default design holds every margin without a lowered aim. Its slack is 0.78 d
 
 The DUT loads that the default specification accepts were found by `tuttle size --loads` at commit eb034ec, from 60 to 200 Ω in 5 Ω steps, from 88 to 96 Ω in 1 Ω steps and from 200 to 1000 Ω in 20 Ω steps. Every load from 92 to 540 Ω of those tried is accepted. Below 92 Ω the output followers draw more than the ion row less its margin at fast_cold, even with the output lowered to the low edge of the aim window (25.00 mA against 24.98 mA at 91 Ω). From 560 Ω the output follower XQO1 passes 1.5 V of VCE at 3.465 V and 0 °C.
 
-The 75 Ω specification of the design review (`tests/cases/size/load_75_ohm.toml`) is refused with 25.52 mA at fast_cold against 24.98 mA, with the output lowered by 0.52 dB to the low edge of the aim window (-21 dBm), above the pout floor of -21.20 dBm at slow_hot. The specification with a window that reaches the pout row (`tests/cases/size/window_at_row.toml`) is refused with its weakest pout at -21.44 dBm at slow_hot against the floor of -21.20 dBm. Both were accepted at commit 0f076f2, the second with its weakest corner predicted at -21.52 dBm, and both tests fail there.
+The 75 Ω specification of the design review was refused with 25.52 mA at fast_cold against 24.98 mA, with the output lowered by 0.52 dB to the low edge of the aim window (-21 dBm), above the pout floor of -21.20 dBm at slow_hot. The specification with a window that reaches the pout row (`tests/cases/size/window_at_row.toml`) was refused with its weakest pout at -21.44 dBm at slow_hot against the floor of -21.20 dBm. Both were accepted at commit 0f076f2, the second with its weakest corner predicted at -21.52 dBm, and both tests fail there.
+
+From commit b2e5ae4 on, whose tails take 2.5 mA in place of 4 mA, both are sized with the error table above. The 75 Ω specification draws 22.37 mA at fast_cold. The window specification, which takes the choices of the default beside its 3.5 mA tail, has its weakest pout at -21.07 dBm at fast_hot against a floor of -21.59 dBm there. The refusal with the ion row and the window edge is held by the default specification with a 46 Ω DUT (`tests/cases/size/load_46_ohm.toml`), which is refused with 25.20 mA at fast_cold against 24.98 mA, with the output lowered by 0.77 dB to the low edge of the aim window.
 
 ## Schematic check
 
