@@ -14,7 +14,7 @@ from tuttle.spec import Refused, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-SAVED = ROOT / "tests" / "fixtures" / "study_two_points_01086aa.csv"
+SAVED = ROOT / "tests" / "fixtures" / "study_two_points_b2e5ae4.csv"
 UNPATCHED_SIZE = size.size
 HEADER = "point,pout_dbm,lo_dbm,rload_ohm,fcenter_ghz,vdd_v"
 POINT_7 = "7,-16.49,0.05,109.5,5.103,3.180"
@@ -127,9 +127,9 @@ def test_saved_points_are_compared_and_counted(base, rows, sized_once, tmp_path)
     progressed = []
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(calls), progress=progressed.append)
 
-    assert [outcome.row.point for outcome in outcomes] == [7, 22]
-    assert [outcome.row.point for outcome in progressed] == [7, 22]
-    assert calls == [(7, "tt", 3.18, tmp_path / "point_7"), (22, "tt", 3.437, tmp_path / "point_22")]
+    assert [outcome.row.point for outcome in outcomes] == [2, 20]
+    assert [outcome.row.point for outcome in progressed] == [2, 20]
+    assert calls == [(2, "tt", 3.206, tmp_path / "point_2"), (20, "tt", 3.43, tmp_path / "point_20")]
     for outcome in outcomes:
         figures, seconds = saved[outcome.row.point]
         assert outcome.simulated == figures
@@ -158,7 +158,7 @@ def test_saved_points_are_written_as_csv_and_table(base, rows, sized_once, tmp_p
     text = study.csv_text(outcomes)
     assert text.splitlines()[0] == ",".join(study.CSV_COLUMNS)
     records = csv_records(text)
-    assert [record["point"] for record in records] == ["7", "22"]
+    assert [record["point"] for record in records] == ["2", "20"]
     kept = study.COLUMNS + ("status", "reason", "sim_s") + tuple(SAVED_FIGURES)
     for record, outcome in zip(records, outcomes):
         assert {column: record[column] for column in kept} == {column: saved[outcome.row.point][column]
@@ -261,13 +261,13 @@ def test_simulated_figure_that_is_not_a_number_is_a_miss(base, rows, sized_once,
 def test_simulated_swing_of_zero_is_kept_as_a_miss(base, rows, sized_once, tmp_path):
     def simulate(design, row, corner, folder):
         figures = study.predict(design, row, corner)
-        if row.point == 22:
+        if row.point == 20:
             figures["dut_vpp"] = 0.0
         return figures, 0.0
 
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=simulate)
 
-    assert [outcome.row.point for outcome in outcomes] == [7, 22]
+    assert [outcome.row.point for outcome in outcomes] == [2, 20]
     assert outcomes[1].status in ("miss", "failed")
     assert study.counts(outcomes).both == 1
 
@@ -281,8 +281,8 @@ def test_refused_point_is_kept_as_a_miss(base, sized_once, tmp_path):
     calls = []
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(calls))
 
-    assert [outcome.row.point for outcome in outcomes] == [7, 31]
-    assert [call[0] for call in calls] == [7]
+    assert [outcome.row.point for outcome in outcomes] == [2, 7]
+    assert [call[0] for call in calls] == [2]
     outcome = outcomes[1]
     assert outcome.status == "refused"
     assert outcome.reason.startswith(f"refused on {refusal.value.bound}: ")
@@ -294,9 +294,9 @@ def test_refused_point_is_kept_as_a_miss(base, sized_once, tmp_path):
     assert not found.met
     assert study.largest(outcomes, "conversion_db") is outcomes[0]
     assert table_cells(study.table_lines(outcomes)[3])[-1] == "refused (miss)"
-    assert f"- point 31: refused, {outcome.reason}" in study.summary_lines(outcomes)
+    assert f"- point 7: refused, {outcome.reason}" in study.summary_lines(outcomes)
     record = csv_records(study.csv_text(outcomes))[1]
-    assert (record["point"], record["status"], record["reason"]) == ("31", "refused", outcome.reason)
+    assert (record["point"], record["status"], record["reason"]) == ("7", "refused", outcome.reason)
     assert record["conversion_error_db"] == record["swing_error_db"] == ""
 
 
@@ -325,7 +325,7 @@ def test_unexpected_error_of_one_point_is_kept(monkeypatch, base, rows, sized_on
     monkeypatch.setattr(chain, "currents", currents)
     outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay())
 
-    assert [outcome.row.point for outcome in outcomes] == [7, 22]
+    assert [outcome.row.point for outcome in outcomes] == [2, 20]
     assert [outcome.status for outcome in outcomes] == ["failed", "failed"]
     assert outcomes[0].reason == "sizing failed: ValueError: math domain error"
     assert study.counts(outcomes).both == 0
@@ -334,14 +334,14 @@ def test_unexpected_error_of_one_point_is_kept(monkeypatch, base, rows, sized_on
 # failed points
 
 @pytest.mark.parametrize("error", [
-    ngspice.SimulationError("point_22: ngspice exited with status 1"),
+    ngspice.SimulationError("point_20: ngspice exited with status 1"),
     measure.MeasureError("the two windows differ by 0.20 dB"),
     vce.VceError("xq7: net xdut.c7 is missing from the data"),
 ], ids=["ngspice", "measure", "vce"])
 def test_failed_simulation_is_kept_as_a_miss(base, rows, sized_once, tmp_path, error):
-    outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(failures={22: error}))
+    outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(failures={20: error}))
 
-    assert [outcome.row.point for outcome in outcomes] == [7, 22]
+    assert [outcome.row.point for outcome in outcomes] == [2, 20]
     outcome = outcomes[1]
     assert outcome.status == "failed"
     assert outcome.reason == f"simulation failed: {error}"
@@ -352,7 +352,7 @@ def test_failed_simulation_is_kept_as_a_miss(base, rows, sized_once, tmp_path, e
     assert found == study.Counts(points=2, conversion=1, swing=1, both=1, needed=2)
     assert not found.met
     assert table_cells(study.table_lines(outcomes)[3])[-1] == "failed (miss)"
-    assert f"- point 22: failed, {outcome.reason}" in study.summary_lines(outcomes)
+    assert f"- point 20: failed, {outcome.reason}" in study.summary_lines(outcomes)
     assert [record["status"] for record in csv_records(study.csv_text(outcomes))] == ["pass", "failed"]
 
 
@@ -369,8 +369,8 @@ def test_failed_sizing_is_kept_as_a_miss(monkeypatch, base, rows, tmp_path):
 
 
 def test_reason_with_quotes_and_commas_reads_back(base, rows, sized_once, tmp_path):
-    error = ngspice.SimulationError('point_22: Error: vector "v(outp)" not found, run stopped')
-    outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(failures={22: error}))
+    error = ngspice.SimulationError('point_20: Error: vector "v(outp)" not found, run stopped')
+    outcomes = study.study(rows, base, tmp_path, workers=1, simulate=replay(failures={20: error}))
 
     records = csv_records(study.csv_text(outcomes))
 
@@ -387,10 +387,10 @@ def test_workers_must_be_a_positive_integer(base, rows, tmp_path, workers):
 def test_point_spec_sets_output_lo_load_and_band(base, rows):
     spec = study.point_spec(base, rows[0])
 
-    assert spec["output.pout_dbm"] == -16.49
-    assert spec["lo.level_dbm"] == 0.05
-    assert spec["output.load_ohm"] == 109.5
-    assert spec["source.band_ghz"] == pytest.approx([4.103, 6.103], abs=1e-12)
+    assert spec["output.pout_dbm"] == -17.26
+    assert spec["lo.level_dbm"] == -0.19
+    assert spec["output.load_ohm"] == 114.5
+    assert spec["source.band_ghz"] == pytest.approx([4.037, 6.037], abs=1e-12)
     assert spec["source.pin_dbm"] == study.STUDY_PIN_DBM
     changed = {"output.pout_dbm", "lo.level_dbm", "output.load_ohm", "source.band_ghz", "source.pin_dbm"}
     assert {key: value for key, value in spec.items() if key not in changed} == {
@@ -401,8 +401,8 @@ def test_point_spec_sets_output_lo_load_and_band(base, rows):
 # reading study files
 
 def test_rows_keep_their_file_line(rows):
-    assert [(row.line, row.point) for row in rows] == [(3, 7), (4, 22)]
-    assert rows[0] == study.Row(3, 7, -16.49, 0.05, 109.5, 5.103, 3.18)
+    assert [(row.line, row.point) for row in rows] == [(3, 2), (4, 20)]
+    assert rows[0] == study.Row(3, 2, -17.26, -0.19, 114.5, 5.037, 3.206)
 
 
 def bad_file(tmp_path, text):
@@ -665,7 +665,7 @@ def test_sweep_is_a_latin_hypercube(column):
     ([(0.1, 1.51), (0.1, 0.2)], 1),
 ], ids=["met", "conversion below the bar", "swing below the bar"])
 def test_command_fails_below_the_bar(monkeypatch, tmp_path, capsys, errors, status):
-    outcomes = [compared(point, *pair) for point, pair in zip((7, 22), errors)]
+    outcomes = [compared(point, *pair) for point, pair in zip((2, 20), errors)]
     monkeypatch.setattr(study, "study", lambda rows, base, folder, workers, progress=None: outcomes)
     folder = tmp_path / "study"
 
@@ -738,3 +738,11 @@ def test_the_error_text_reads_back_as_the_margins_of_the_sizer(base, tmp_path):
 def test_error_points_are_points_of_the_sweep(base):
     rows = {row.point for row in study.read_rows(ROOT / study.SWEEP, base)}
     assert set(study.ERROR_POINTS) <= rows and len(study.ERROR_POINTS) == 5
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "study.ERROR_POINTS holds points 7 and 22, which the sizer refuses from b2e5ae4 on (7 on bounds.vbc_max_v, "
+    "22 on an rppd size), so tuttle check --errors stops at point 7 and writes no error table"))
+def test_every_error_point_is_sized(base):
+    designs = study.error_designs(base)
+    assert sorted(designs) == sorted(["default", *(f"point {point}" for point in study.ERROR_POINTS)])
