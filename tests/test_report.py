@@ -44,9 +44,6 @@ def template_kinds(cell):
     return kinds
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "report.CAPACITORS lacks degeneration_cap and highpass_cap, which doubler_core.spice.j2 draws as cap_cmim, so the "
-    "tables file lists both as rppd with a resistance (262.1 and 271.5 ohm at b2e5ae4)"))
 def test_every_device_has_one_row_of_the_kind_its_template_draws(design, rows):
     expected = {(cell, key) for cell in netlist.SIZED_CELLS
                 for key, value in design.values[cell].items() if isinstance(value, dict)}

@@ -740,9 +740,6 @@ def test_error_points_are_points_of_the_sweep(base):
     assert set(study.ERROR_POINTS) <= rows and len(study.ERROR_POINTS) == 5
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "study.ERROR_POINTS holds points 7 and 22, which the sizer refuses from b2e5ae4 on (7 on bounds.vbc_max_v, "
-    "22 on an rppd size), so tuttle check --errors stops at point 7 and writes no error table"))
 def test_every_error_point_is_sized(base):
     designs = study.error_designs(base)
     assert sorted(designs) == sorted(["default", *(f"point {point}" for point in study.ERROR_POINTS)])

@@ -400,9 +400,13 @@ def base_drive(design, point, fin, ring, bases):
 
 
 def degeneration(core, corner, fin):
-    """Magnitude of RD in series with its DC block at `fin`, or of RD alone in a core without the block."""
-    block = cap_impedance(cmim(core["degeneration_cap"], corner), fin) if "degeneration_cap" in core else 0.0
-    return abs(rppd(core["degeneration"], corner) + block)
+    """Magnitude of RD and its DC block at `fin`: two halves of RD and two caps in series, or RD alone.
+
+    A core with the block draws `degeneration` and `degeneration_cap` twice each.
+    """
+    if "degeneration_cap" not in core:
+        return abs(rppd(core["degeneration"], corner))
+    return abs(2 * rppd(core["degeneration"], corner) + 2 * cap_impedance(cmim(core["degeneration_cap"], corner), fin))
 
 
 @dataclass

@@ -564,7 +564,8 @@ def hd1_dbc(second_amplitude, residue):
 
 # budget of doubler_core
 
-# schematic names of the doubler_core devices by design key, as the template places them
+# schematic names of the doubler_core devices by design key, as the template places them in a
+# core without the DC block; core_devices gives them for either core
 CORE_DEVICES = {
     "load": ("XRL1", "XRL2"),
     "load_cap": ("XCL1", "XCL2"),
@@ -577,6 +578,8 @@ CORE_DEVICES = {
     "tail": ("XQ7", "XQ8"),
     "tail_resistor": ("XRT1", "XRT2"),
 }
+BLOCKED_DEGENERATION = {"degeneration": ("XRD1", "XRD2"), "degeneration_cap": ("XCD1", "XCD2"),
+                        "degeneration_bias": ("XRDM",)}
 NPN_KEYS = ("quad", "pair", "tail")
 CAP_KEYS = ("load_cap", "highpass_cap", "degeneration_cap")
 
@@ -586,8 +589,9 @@ NO_PATH = {
     "load_cap": "carries no fin in the balanced cell",
     "highpass_cap": "carries no fin in the balanced cell",
     "highpass_resistor": "sets a DC level only",
-    "degeneration": "one device in the differential path",
-    "degeneration_cap": "one device in the differential path",
+    "degeneration": "in series in the one exchange path of the halves",
+    "degeneration_cap": "in series in the one exchange path of the halves",
+    "degeneration_bias": "holds a node that the differential signal leaves at rest",
 }
 
 BUDGET_SAMPLES = 40
@@ -627,6 +631,13 @@ class Budget:
     @property
     def hd1_worst_dbc(self):
         return hd1_dbc(self.second, self.worst)
+
+
+def core_devices(core):
+    """Schematic names of the devices of `core` by design key."""
+    if "degeneration_cap" in core:
+        return {**CORE_DEVICES, **BLOCKED_DEGENERATION}
+    return CORE_DEVICES
 
 
 def core_kind(key):
@@ -694,7 +705,7 @@ def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
 
     currents = {"quad": point.tail / 2 / quad_units, "pair": point.tail / pair_units, "tail": point.tail}
     contributions = []
-    for key, names in CORE_DEVICES.items():
+    for key, names in core_devices(core).items():
         if key not in core:
             continue
         kind = core_kind(key)
@@ -780,7 +791,7 @@ def device_runs(design, folder, core_text, budget, workers=None):
     period = 1 / fin
     runs = {"nominal": ngspice.Run("nominal", Path(folder) / "nominal", bench_body(design, core_text), limits,
                                    BENCH_STOP_PERIODS * period, period / BENCH_POINTS, list(BENCH_VECTORS))}
-    keys = {name: key for key, names in CORE_DEVICES.items() for name in names}
+    keys = {name: key for key, names in core_devices(core).items() for name in names}
     for item in budget.contributions:
         key = keys[item.device]
         values = core[key]

@@ -3,7 +3,8 @@ from tuttle.devices import cmim, rppd
 from tuttle.spec import headroom_corners, limit_row, limit_rows, typical
 
 # cmim devices by key; every other device of width and length is an rppd
-CAPACITORS = {"input_cap", "ring_c", "lo_cap", "if_cap", "load_cap", "coupling", "ramp_cap"}
+CAPACITORS = {"input_cap", "ring_c", "lo_cap", "if_cap", "load_cap", "coupling", "ramp_cap", "degeneration_cap",
+              "highpass_cap"}
 
 # DC current of one device, in A, from the branch currents of an operating point;
 # devices that carry no DC current, or only a base current, are left out

@@ -46,7 +46,11 @@ CORNER_RATIO = 20.0
 
 # the degeneration's DC block is this many times below RD at the low band edge, and the
 # fin high-pass shunt resistor is this many times RL
-DEGENERATION_CAP_RATIO = 4.0
+DEGENERATION_CAP_RATIO = 2.0
+
+# time constant of the middle node of the DC block with its bias resistor, which sets the
+# DC level of that node alone, because the differential signal leaves it at rest
+BLOCK_BIAS_S = 5e-9
 HIGHPASS_SHUNT_RATIO = 1.0
 
 # Miller capacitor of the header that sets the VCC_SW slope, and the 10 to 90 % span of the ramp
@@ -294,6 +298,7 @@ def doubler_core(spec, load, tail_drop, variant=VARIANT):
     tail_resistor = tail_drop / (tail_current / 2)
     f_low = spec["source.band_ghz"][0] * 1e9
     block = 1 / (2 * math.pi * f_low * 2 * rd_half / DEGENERATION_CAP_RATIO)
+    # the block is two caps of twice its value in series, each between a half of RD and the middle node
     shunt = HIGHPASS_SHUNT_RATIO * load
     highpass = 1 / (2 * math.pi * spec["choices.highpass_ghz"] * 1e9 * shunt)
     core = {
@@ -303,15 +308,16 @@ def doubler_core(spec, load, tail_drop, variant=VARIANT):
         "quad": dict(variant["quad"]),
         "tail": {"nx": variant["tail_nx"], "le": LE},
         "tail_resistor": resistor(tail_resistor, MEDIUM),
-        "degeneration": resistor(2 * rd_half, NARROW),
-        "degeneration_cap": capacitor(block),
+        "degeneration": resistor(rd_half if variant["block"] else 2 * rd_half, NARROW),
+        "degeneration_cap": capacitor(2 * block),
+        "degeneration_bias": resistor(BLOCK_BIAS_S / (4 * block), BIAS),
         "load": resistor(load, MEDIUM),
         "load_cap": capacitor(float(eq.load_capacitance(load, spec["choices.load_pole_ghz"] * 1e9))),
         "highpass_cap": capacitor(highpass),
         "highpass_resistor": resistor(shunt, MEDIUM),
     }
     if not variant["block"]:
-        del core["degeneration_cap"]
+        del core["degeneration_cap"], core["degeneration_bias"]
     if not variant["highpass"]:
         del core["highpass_cap"], core["highpass_resistor"]
     return core, {"rd_half": rd_half, "tail_resistor": tail_resistor}
