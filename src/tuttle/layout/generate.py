@@ -63,8 +63,34 @@ METAL2_SPACE = 0.21
 RISER_STEP = 1.5
 RISER_SHIELD = 3.0
 
+# height of the Metal2 landing that an emitter strap takes from an emitter pin
+EMITTER_LANDING = 1.4
+
 # length by which a bus of a differential pair runs on past its outermost tap
 BUS_OVERRUN = 2.0
+
+# least gap between the pSD rings of matched units that do not share their ring (pSD.b with margin)
+NPN_APART = 0.4
+
+# spaces around the passive devices, in um
+COLUMN_GAP = 1.3
+TAIL_CLEARANCE = 0.5
+CAP_CLEARANCE = 1.0
+FEED_CLEARANCE = 0.3
+
+# Metal2 to Metal2 space next to a wire wider than 0.39 um
+WIDE_SPACE = 0.24
+
+# TopMetal1 tabs: the kit's least TopMetal1 width for a landing, the tab width and its reach into a plate
+TOP_LANDING = 1.64
+TAB_WIDTH = 2.1
+TAB_REACH = 1.0
+
+# width of a Metal5 feed to a bottom plate
+FEED_WIDTH = 1.6
+
+# widest stub or strap that a via array may ask for, in um
+MAX_STUB = 10.0
 
 
 def nm(value):
@@ -81,6 +107,10 @@ def snap_up(value, step=PLACE_GRID_UM):
 
 def snap_down(value, step=PLACE_GRID_UM):
     return math.floor(round(value / step, 6)) * step
+
+
+def snap_nearest(value, step=PLACE_GRID_UM):
+    return round(round(value / step) * step, 6)
 
 
 def run_pcells():
@@ -136,6 +166,10 @@ class Device:
     @property
     def bbox(self):
         return self.map(self.record["bbox"])
+
+    @property
+    def xc(self):
+        return self.bbox.xc
 
 
 class Tracks:
@@ -212,8 +246,9 @@ class Vias:
             space = dense
         return columns, rows, space
 
-    def cuts(self, lower, upper, width, height):
-        columns, rows, _ = self.array(lower, upper, width, height)
+    @classmethod
+    def cuts(cls, lower, upper, width, height):
+        columns, rows, _ = cls.array(lower, upper, width, height)
         return columns * rows
 
     def draw(self, layout, cell, name, x, y):
@@ -252,6 +287,21 @@ def rated(current, layer):
     return math.ceil(round(width / 0.01, 6)) * 0.01
 
 
+def carrying(current, layer, arrays=()):
+    """Least width in um, on a 10 nm step, of a wire on `layer` that carries `current` mA with MARGIN.
+
+    Each entry of `arrays` is a via array on the wire as (lower, upper, across, current), where `across`
+    is the width of the wire it crosses in um. The wire is widened until every such array carries its
+    current with MARGIN too, because a narrow wire holds too few cuts at small currents."""
+    width = rated(current, layer)
+    while not all(Vias.cuts(lower, upper, nm(width), nm(across)) * CUT_CURRENT[lower, upper] >= MARGIN * load - 1e-9
+                  for lower, upper, across, load in arrays):
+        width = round(width + 0.01, 2)
+        if width > MAX_STUB:
+            raise ValueError(f"no wire on {layer} up to {MAX_STUB} um holds the via arrays for {current:.2f} mA")
+    return width
+
+
 def stack(edge, entries, sense):
     """Centres and widths of buses laid GAP apart from `edge`, upwards for sense +1 and downwards for -1."""
     buses = {}
@@ -270,7 +320,7 @@ class Currents:
         if not self.total > 0:
             raise ValueError(f"tail_current_max_ma = {self.total} is not a current")
         self.tail = self.total / 2
-        self.output = self.total / 2
+        self.load = self.total / 2
         self.pair_unit = self.tail / int(core["pair"]["units"])
 
         # a quad device conducts for half of each period, so it averages half of its tail
@@ -309,13 +359,33 @@ class Ratings:
         return "\n".join(lines) + "\n"
 
 
+def centre_offset(record):
+    return (record["bbox"][0] + record["bbox"][2]) / 2
+
+
+def column_pitch(*records):
+    """Column pitch of the matched rows: the widest unit shares its pSD ring with its neighbours.
+
+    A narrower unit on the same pitch must either share its ring too or stand clear of its neighbours,
+    because rings that only just miss each other leave a pSD notch."""
+    widths = [record["bbox"][2] - record["bbox"][0] for record in records]
+    pitch = snap_up(max(widths) - NPN_RING)
+    for width in widths:
+        gap = pitch - width
+        shared = gap <= -NPN_RING + PLACE_GRID_UM + 1e-9
+        if not shared and gap < NPN_APART - 1e-9:
+            raise ValueError(f"a {width:.2f} um unit on the {pitch:.2f} um pitch leaves a {gap:.2f} um gap between rings")
+    return pitch
+
+
 class Floorplan:
     """Device places and routing channels of doubler_core, in um, with the quad's lower emitter row at y = 0.
 
-    The left-right mirror maps the layout onto itself with the IF side and the output swapped
-    (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, OUTP with
-    OUTN). The LO nets map onto themselves, so LOP and LON are given the same buses, stubs and
-    shields in mirror order about the middle channel.
+    The left-right mirror maps the layout onto itself with the IF side and the outputs swapped
+    (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, LP with LN,
+    OUTP with OUTN). The LO nets map onto themselves, so LOP and LON are given the same buses, stubs
+    and shields in mirror order about the middle channel. A device whose mirror image falls between
+    two placement grid points is placed on the nearer one, at most 0.05 um from the image.
     """
 
     def __init__(self, records, netlist, design):
@@ -329,6 +399,11 @@ class Floorplan:
         self.g56 = Tracks("t1m5", "TopMetal1", "Metal5")
         self.place()
 
+    def grids(self, lower, upper):
+        """The track grids of every via layer from `lower` up to `upper`."""
+        grids = [self.g12, self.g23, self.g34, self.g45, self.g56]
+        return grids[ORDER.index(lower):ORDER.index(upper)]
+
     def add(self, name, record, x, y, transform="R0", role=None):
         for value in (x, y):
             if abs(value / PLACE_GRID_UM - round(value / PLACE_GRID_UM)) > 1e-6:
@@ -337,6 +412,12 @@ class Floorplan:
         device.name, device.template, device.role = name, record, role
         self.devices[name] = device
         return device
+
+    def add_mirrored(self, names, record, x, y, role):
+        """Two devices of one record, the second at the mirror image of the first about the centre."""
+        mirrored = snap_nearest(2 * self.centre - x - 2 * centre_offset(self.records[record]))
+        self.add(names[0], record, x, y, "R0", role)
+        self.add(names[1], record, mirrored, y, "R0", role)
 
     def nets(self, name):
         return dict(zip("CBE", self.netlist[name][:3]))
@@ -356,8 +437,9 @@ class Floorplan:
         npn = self.records["npn_quad"]
         top = npn["bbox"][3]
         emitter = npn["pins"]["E"]["box"]
-        self.pitch_x = snap_up(npn["bbox"][2] - npn["bbox"][0] - NPN_RING)
+        self.pitch_x = column_pitch(npn, self.records["npn_pair"])
         self.pitch_mid = snap_up(2 * top - NPN_RING)
+        self.loads = (self.nets("XQ3")["C"], self.nets("XQ4")["C"])
 
         # quad rows ABBA over BAAB, dummies at the row ends
         upper = ["XQ3", "XQ4", "XQ6", "XQ5"] * (quad_units // 2)
@@ -376,18 +458,20 @@ class Floorplan:
                 role = QUAD_A if self.nets(name)["B"] == self.nets("XQ3")["B"] else QUAD_B
                 self.add(f"{name}.{unit}", "npn_quad", x, y, transform, role)
                 self.quad[row].append(f"{name}.{unit}")
-        self.centre = (self.columns + 1) * self.pitch_x / 2
+        self.centre = (self.columns + 1) * self.pitch_x / 2 + centre_offset(npn)
 
-        # middle channel: each row's two output buses, the far one of each row in the middle
-        width = rated(self.currents.output / 2, "Metal2")
+        # middle channel: each row's two load buses, the far one of each row in the middle
+        positive, negative = self.loads
+        width = rated(self.currents.load / 2, "Metal2")
         low = emitter[3] + METAL2_SPACE
         high = self.pitch_mid + emitter[1] - METAL2_SPACE
         height = 4 * width + 3 * GAP
         if height > high - low + 1e-9:
-            raise ValueError(f"the middle channel holds {high - low:.2f} um, the output buses need {height:.2f} um")
-        order = [("mid_lower_OUTP", width), ("mid_lower_OUTN", width), ("mid_upper_OUTP", width), ("mid_upper_OUTN", width)]
+            raise ValueError(f"the middle channel holds {high - low:.2f} um, the load buses need {height:.2f} um")
+        order = [(f"mid_lower_{positive}", width), (f"mid_lower_{negative}", width),
+                 (f"mid_upper_{positive}", width), (f"mid_upper_{negative}", width)]
         self.middle, _ = stack(snap_down((low + high - height) / 2, 0.01), order, 1)
-        self.middle_far = {"lower": "mid_lower_OUTN", "upper": "mid_upper_OUTP"}
+        self.middle_far = {"lower": f"mid_lower_{negative}", "upper": f"mid_upper_{positive}"}
 
         # LO channels: shield, near bus, far bus, shield; the near bus is LOP above the quad and LON below it
         start = snap_up(self.pitch_mid - emitter[1] + METAL2_SPACE, 0.01)
@@ -398,26 +482,11 @@ class Floorplan:
         self.lower, edge = stack(start, [("shield_quad", SHIELD), ("low_LON", BASE_BUS), ("low_LOP", BASE_BUS),
                                          ("shield_lo", SHIELD), ("low_EX1", ex), ("low_EX2", ex), ("shield_ex", SHIELD)], -1)
 
-        # pair row below the channel, interdigitated with a dummy at each end
-        # the emitter buses must lie over field alone, so the pair outline starts below the channel
-        self.y_pair = snap_down(edge - self.records["npn_pair"]["bbox"][3])
-        half = ["XQ1", "XQ2"] * (pair_units // 2)
-        first = (self.columns - 2 * pair_units) / 2
-        self.pair, self.pair_row = [], []
-        for k, name in enumerate([None, *half, *half[::-1], None]):
-            x = (k + first) * self.pitch_x
-            if name is None:
-                dummy = self.dummy("XPD")
-                self.add(dummy, "npn_pair", x, self.y_pair, "R0", DUMMY)
-                self.pair_row.append(dummy)
-                continue
-            unit = sum(1 for other in self.devices if other.startswith(name + "."))
-            self.add(f"{name}.{unit}", "npn_pair", x, self.y_pair, "R0", PAIR)
-            self.pair.append(f"{name}.{unit}")
-            self.pair_row.append(f"{name}.{unit}")
+        self.place_pair(edge, pair_units)
 
         # IF channel below the pair
-        start = snap_down(self.y_pair + emitter[1] - METAL2_SPACE, 0.01)
+        pair_emitter = self.records["npn_pair"]["pins"]["E"]["box"]
+        start = snap_down(self.y_pair + pair_emitter[1] - METAL2_SPACE, 0.01)
         self.below_pair, _ = stack(start, [("shield_pair", SHIELD), ("IFP", BASE_BUS), ("IFN", BASE_BUS),
                                            ("shield_if", SHIELD)], -1)
 
@@ -429,26 +498,51 @@ class Floorplan:
                               self.ring_inner.x1 + NPN_RING, self.ring_inner.y1 + NPN_RING)
 
         self.place_tails()
+        self.place_degeneration_cap()
         self.place_loads()
+        self.place_highpass()
+
+    def place_pair(self, edge, units):
+        """Pair row below the channel, interdigitated with a dummy at each end, its units on the quad columns.
+
+        The emitter buses must lie over field alone, so the pair outline starts below the channel."""
+        record = self.records["npn_pair"]
+        self.y_pair = snap_down(edge - record["bbox"][3])
+        half = ["XQ1", "XQ2"] * (units // 2)
+        first = (self.columns - 2 * units) / 2
+        shift = centre_offset(self.records["npn_quad"]) - centre_offset(record)
+        self.pair, self.pair_row = [], []
+        for k, name in enumerate([None, *half, *half[::-1], None]):
+            x = snap_nearest((k + first) * self.pitch_x + shift)
+            if name is None:
+                dummy = self.dummy("XPD")
+                self.add(dummy, "npn_pair", x, self.y_pair, "R0", DUMMY)
+                self.pair_row.append(dummy)
+                continue
+            unit = sum(1 for other in self.devices if other.startswith(name + "."))
+            self.add(f"{name}.{unit}", "npn_pair", x, self.y_pair, "R0", PAIR)
+            self.pair.append(f"{name}.{unit}")
+            self.pair_row.append(f"{name}.{unit}")
 
     def place_tails(self):
         centre = self.centre
         branch = rated(self.currents.tail, "Metal2")
         self.branch, edge = stack(self.ring_outer.y0 - GAP, [("shield_ring", SHIELD), ("E1", branch), ("E2", branch),
                                                               ("shield_tail", SHIELD)], -1)
+
+        # degeneration upright on the axis; the cap's feed leaves the branch bus between the first two pair
+        # straps right of the axis, where it keeps clear of the degeneration's TopMetal1 landing
+        degeneration = self.records["rppd_degeneration"]
+        self.cap_feed_x = centre + 3 * self.pitch_x / 4
+        x = snap_nearest(centre - centre_offset(degeneration))
+        self.add("XRD", "rppd_degeneration", x, snap_down(edge - GAP - degeneration["bbox"][3]), "R0", RESISTOR)
+
+        # tails either side, clear of the degeneration
         tail = self.records["npn_tail"]
         self.y_tail = snap_down(edge - GAP - tail["bbox"][3])
-        width = tail["pins"]["E"]["box"][2] + tail["pins"]["E"]["box"][0]
-        offset = snap_down(centre - 6.5 - width / 2)
-        self.add("XQ7", "npn_tail", offset, self.y_tail, "R0", TAIL)
-        self.add("XQ8", "npn_tail", 2 * centre - offset, self.y_tail, "MY", TAIL)
-
-        # degeneration turned a quarter so that its ends face E1 and E2
-        degeneration = self.records["rppd_degeneration"]
-        span = degeneration["bbox"][2]
-        x = snap_down(centre + (degeneration["pins"]["B"]["box"][3] + degeneration["pins"]["A"]["box"][1]) / 2)
-        y = snap_down(edge - GAP - span)
-        self.add("XRD", "rppd_degeneration", x, y, "R90", RESISTOR)
+        x = snap_down(self.devices["XRD"].bbox.x0 - TAIL_CLEARANCE - tail["bbox"][2])
+        self.add_mirrored(("XQ7", "XQ8"), "npn_tail", x, self.y_tail, TAIL)
+        self.vtail = self.devices["XQ7"].pin("B").y0 - GAP - BASE_BUS / 2
 
         # tail resistors beside the tails, the landing on their upper end level with the tail emitter
         resistor = self.records["rppd_tail"]
@@ -456,370 +550,546 @@ class Floorplan:
         emitter = tail["pins"]["E"]["box"]
         y = snap_down(self.y_tail + (emitter[1] + emitter[3]) / 2 - branch / 2 - end[1])
         x = snap_down(self.devices["XQ7"].bbox.x0 - 0.5 - resistor["bbox"][2])
-        self.add("XRT1", "rppd_tail", x, y, "R0", RESISTOR)
-        self.add("XRT2", "rppd_tail", 2 * centre - x - (resistor["bbox"][2] + resistor["bbox"][0]), y, "R0", RESISTOR)
+        self.add_mirrored(("XRT1", "XRT2"), "rppd_tail", x, y, RESISTOR)
+
+        # VSS rail under the lower ends of the tail resistors
+        rail = rated(self.currents.total, "Metal2")
+        rail_top = min(self.devices[name].pin("A").y1 for name in ("XRT1", "XRT2"))
+        if rail_top > self.vtail - BASE_BUS / 2 - GAP:
+            raise ValueError("the tail resistors end above the VTAIL bus, so the VSS rail cannot take their lower ends")
+        self.vss_rail = (rail_top - rail / 2, rail)
+
+    def place_degeneration_cap(self):
+        cap = self.records["cmim_degeneration"]
+        plate = cap["pins"]["bottom"]["box"]
+        y = snap_down(self.vss_rail[0] - self.vss_rail[1] / 2 - CAP_CLEARANCE - plate[3])
+        self.add("XCD", "cmim_degeneration", snap_nearest(self.centre - centre_offset(cap)), y, "R0", CAPACITOR)
 
     def place_loads(self):
         centre = self.centre
-        out = rated(self.currents.output, "Metal2")
+        out = rated(self.currents.load, "Metal2")
         load = self.records["rppd_load"]
         end = load["pins"]["A"]["box"]
 
-        # output bus above the ring, its landing reaching up to the top of the lower load end
+        # load buses above the ring, each landing reaching up to the top of the lower load end
         y = snap_up(self.ring_outer.y1 + GAP + out - end[3])
         gap = 1.4
         body = end[2] + end[0]
-        x = snap_down(centre - gap / 2 - body)
-        self.add("XRL1", "rppd_load", x, y, "R0", RESISTOR)
-        self.add("XRL2", "rppd_load", 2 * centre - x - body, y, "R0", RESISTOR)
+        self.add_mirrored(("XRL1", "XRL2"), "rppd_load", snap_down(centre - gap / 2 - body), y, RESISTOR)
         self.out_y = self.devices["XRL1"].pin("A").y1 - out / 2
 
         # supply rail from the lower edge of the upper load end upwards
         rail = rated(self.currents.total, "Metal2")
         self.vcc_rail = (self.devices["XRL1"].pin("B").y0 + rail / 2, rail)
 
+        # load caps over the load resistors, so that the top plate drops onto the lower end's landing
         cap = self.records["cmim_load"]
-        mim = cap["shapes"]["MIM"][0]
         plate = cap["pins"]["bottom"]["box"]
         y = snap_up(self.vcc_rail[0] + rail / 2 - plate[1] + 0.6)
-        x = snap_down(self.devices["XRL1"].bbox.x0 - 1.3 - plate[2])
-        self.add("XCL1", "cmim_load", x, y, "R0", CAPACITOR)
-        self.add("XCL2", "cmim_load", 2 * centre - x - (mim[2] + mim[0]), y, "R0", CAPACITOR)
+        x = snap_nearest(self.devices["XRL1"].xc - centre_offset(cap))
+        self.add_mirrored(("XCL1", "XCL2"), "cmim_load", x, y, CAPACITOR)
+
+    def place_highpass(self):
+        """High-pass resistors standing on the supply rail outside the load caps, their caps outside them.
+
+        Each cap's top plate is centred on the landing over the resistor's upper end where the rail
+        allows, so that a level TopMetal1 tab joins them."""
+        rail_top = self.vcc_rail[0] + self.vcc_rail[1] / 2
+        resistor = self.records["rppd_highpass"]
+        x = snap_down(self.devices["XCL1"].bbox.x0 - COLUMN_GAP - resistor["bbox"][2])
+        self.add_mirrored(("XRH1", "XRH2"), "rppd_highpass", x, snap_down(rail_top - resistor["pins"]["A"]["box"][3]),
+                          RESISTOR)
+        landing = self.devices["XRH1"].pin("B").y0 + TOP_LANDING / 2
+
+        cap = self.records["cmim_highpass"]
+        plate, top = cap["pins"]["bottom"]["box"], cap["pins"]["top"]["box"]
+        y = snap_up(max(rail_top + 0.6 - plate[1], landing - (top[1] + top[3]) / 2))
+        x = snap_down(self.devices["XRH1"].bbox.x0 - COLUMN_GAP - plate[2])
+        self.add_mirrored(("XCH1", "XCH2"), "cmim_highpass", x, y, CAPACITOR)
 
 
-def route(plan, dsn, vias, ratings):
-    g12, g23, g34, g45, g56 = plan.g12, plan.g23, plan.g34, plan.g45, plan.g56
-    dev = plan.devices
-    amps = plan.currents
-    steps = []
-    reach = defaultdict(set)
-    spans = {}
+class Router:
+    """Routing steps on the floorplan's tracks, replayed on the laygo2 grids once every track is known."""
 
-    def wire(tracks, v, h0, h1):
-        steps.append(("route", tracks, v, h0, h1))
+    def __init__(self, plan, dsn, vias, ratings):
+        self.plan, self.dsn, self.vias, self.ratings = plan, dsn, vias, ratings
+        self.dev, self.amps = plan.devices, plan.currents
+        self.steps = []
+        self.reach = defaultdict(set)
+        self.spans = {}
+        self.outputs = {}
 
-    def via(tracks, v, h, path=None, current=0.0):
-        steps.append(("via", tracks, v, h))
+    def nets(self, device):
+        return self.plan.nets(device.name.split(".")[0])
+
+    def wire(self, tracks, v, h0, h1):
+        self.steps.append(("route", tracks, v, h0, h1))
+
+    def hwire(self, tracks, h, v0, v1):
+        self.steps.append(("hroute", tracks, h, v0, v1))
+
+    def via(self, tracks, v, h, path=None, current=0.0):
+        self.steps.append(("via", tracks, v, h))
         if path:
             layers = tuple(sorted((tracks.vlayer, tracks.hlayer), key=ORDER.index))
-            count = vias.cuts(*layers, tracks.vertical[v][1], tracks.horizontal[h][1])
-            ratings.cuts(path, layers, count, current)
+            count = self.vias.cuts(*layers, tracks.vertical[v][1], tracks.horizontal[h][1])
+            self.ratings.cuts(path, layers, count, current)
 
-    def hwire(tracks, h, v0, v1):
-        steps.append(("hroute", tracks, h, v0, v1))
-
-    def tap(tracks, v, start, own, far, path=None, current=0.0):
+    def tap(self, tracks, v, start, own, far, path=None, current=0.0):
         """A stub from `start` across both buses of a pair to the far one, with a via on its own bus.
 
         A stub that ends on the far bus without a via gets a landing of the same size in metal,
         so that the stubs of both nets couple alike to the pair."""
-        wire(tracks, v, start, far)
-        via(tracks, v, own, path, current)
+        self.wire(tracks, v, start, far)
+        self.via(tracks, v, own, path, current)
         if own != far:
             (x, width), (y, height) = tracks.vertical[v], tracks.horizontal[far]
-            rect(tracks.vlayer, Box((x - width / 2) / NM, (y - height / 2) / NM, (x + width / 2) / NM, (y + height / 2) / NM))
+            self.rect(tracks.vlayer, Box((x - width / 2) / NM, (y - height / 2) / NM, (x + width / 2) / NM, (y + height / 2) / NM))
 
-    def channel(buses, *grids):
+    def column(self, name, x, y, width, height, lower, upper):
+        """Via arrays from `lower` up to `upper`, each on a landing of width x height um centred at (x, y)."""
+        for tracks in self.plan.grids(lower, upper):
+            tracks.v(name, x, width)
+            tracks.h(name, y, height)
+            self.via(tracks, name, name)
+
+    def tab(self, landing, plate):
+        """TopMetal1 from a landing into the middle of a top plate, level first and then upright if need be."""
+        x = plate.xc
+        self.rect("TopMetal1", Box(min(landing.x0, x - TAB_WIDTH / 2), landing.y0, max(landing.x1, x + TAB_WIDTH / 2), landing.y1))
+        if landing.y0 < plate.y0 + TAB_REACH or landing.y1 > plate.y1 - TAB_REACH:
+            self.rect("TopMetal1", Box(x - TAB_WIDTH / 2, min(landing.y0, plate.yc), x + TAB_WIDTH / 2, max(landing.y1, plate.yc)))
+        self.cover(plate)
+
+    def cover(self, plate):
+        """The PCell draws only a TopVia1 landing as the top plate of a small cap, narrower than the kit's
+        least TopMetal1 width, so such a plate is covered by a square as wide as a tab."""
+        if min(plate.x1 - plate.x0, plate.y1 - plate.y0) < TOP_LANDING - 1e-9:
+            half = TAB_WIDTH / 2
+            self.rect("TopMetal1", Box(plate.xc - half, plate.yc - half, plate.xc + half, plate.yc + half))
+
+    def channel(self, buses, *grids):
         for name, (y, width) in buses.items():
             for tracks in grids:
                 tracks.h(name, y, width)
 
-    def rect(layer, box):
-        dsn.append(Rect(xy=np.array([[nm(box.x0), nm(box.y0)], [nm(box.x1), nm(box.y1)]]), layer=[layer, "drawing"]))
+    def rect(self, layer, box):
+        self.dsn.append(Rect(xy=np.array([[nm(box.x0), nm(box.y0)], [nm(box.x1), nm(box.y1)]]), layer=[layer, "drawing"]))
 
-    def label(net, layer, x, y):
-        dsn.append(Text(xy=np.array([on_grid(x), on_grid(y)]), layer=[layer, "text"], text=net, name=f"label_{net}"))
+    def label(self, net, layer, x, y):
+        self.dsn.append(Text(xy=np.array([on_grid(x), on_grid(y)]), layer=[layer, "text"], text=net, name=f"label_{net}"))
 
-    quad_lower = [dev[name] for name in plan.quad["lower"]]
-    quad_upper = [dev[name] for name in plan.quad["upper"]]
-    columns = len(quad_lower)
-    netname = lambda device: plan.nets(device.name.split(".")[0])
-    left, right = quad_lower[0].x, quad_lower[-1].x
-    ring_left = plan.ring_outer.x0 + NPN_RING / 2
-    ring_right = plan.ring_outer.x1 - NPN_RING / 2
-    g12.v("ring_left", ring_left, 0.7)
-    g12.v("ring_right", ring_right, 0.7)
+    def bus_y(self, h):
+        return (self.plan.g12.horizontal.get(h) or self.plan.g23.horizontal[h])[0] / NM
 
-    # middle channel: every collector stub reaches the far bus of its row so that all are alike
-    channel(plan.middle, g12, g23)
-    stub = rated(amps.quad_unit, "Metal1")
-    g12.h("quad_lower_C", quad_lower[1].pin("C").yc, 0.24)
-    g12.h("quad_upper_C", quad_upper[1].pin("C").yc, 0.24)
-    for k in range(1, columns - 1):
-        for row, device in (("lower", quad_lower[k]), ("upper", quad_upper[k])):
+    def finish(self, buses):
+        """Builds the grids, draws each Metal2 bus over its span or its taps, and replays the steps."""
+        plan = self.plan
+        for step in self.steps:
+            if step[0] in ("route", "via"):
+                tracks, v = step[1], step[2]
+                for h in step[3:]:
+                    self.reach[h].add(tracks.vertical[v][0])
+        for tracks in (plan.g12, plan.g23, plan.g34, plan.g45, plan.g56):
+            tracks.build(self.vias)
+
+        for h in buses:
+            if h in self.spans:
+                xs = [on_grid(self.spans[h][0]), on_grid(self.spans[h][1])]
+            else:
+                xs = sorted(self.reach[h])
+            if len(xs) < 2:
+                raise ValueError(f"the bus {h} has fewer than two taps")
+            y, width = plan.g12.horizontal.get(h) or plan.g23.horizontal[h]
+            self.dsn.append(Rect(xy=np.array([[xs[0], y], [xs[-1], y]]), layer=["Metal2", "drawing"], vextension=width // 2, netname=h))
+
+        for step in self.steps:
+            kind, tracks = step[0], step[1]
+            if kind == "route":
+                self.dsn.route(grid=tracks.grid, mn=[tracks.mn(step[2], step[3]), tracks.mn(step[2], step[4])])
+            elif kind == "hroute":
+                self.dsn.route(grid=tracks.grid, mn=[tracks.mn(step[3], step[2]), tracks.mn(step[4], step[2])])
+            else:
+                self.dsn.via(grid=tracks.grid, mn=tracks.mn(step[2], step[3]))
+
+
+def quad_rows(r):
+    return [r.dev[name] for name in r.plan.quad["lower"]], [r.dev[name] for name in r.plan.quad["upper"]]
+
+
+def route_quad_collectors(r):
+    """Middle channel: every collector stub reaches the far bus of its row so that all are alike."""
+    plan, amps, g12 = r.plan, r.amps, r.plan.g12
+    lower, upper = quad_rows(r)
+    r.channel(plan.middle, g12, plan.g23)
+    bus = plan.middle[f"mid_lower_{plan.loads[0]}"][1]
+    stub = carrying(amps.quad_unit, "Metal1", [("Metal1", "Metal2", bus, amps.quad_unit)])
+    g12.h("quad_lower_C", lower[1].pin("C").yc, 0.24)
+    g12.h("quad_upper_C", upper[1].pin("C").yc, 0.24)
+    for k in range(1, len(lower) - 1):
+        for row, device in (("lower", lower[k]), ("upper", upper[k])):
             name = f"c_{row}_{k}"
-            g12.v(name, device.x, stub)
-            tap(g12, name, f"quad_{row}_C", f"mid_{row}_{netname(device)['C']}", plan.middle_far[row],
-                "quad collector to output bus", amps.quad_unit)
-    ratings.wire("quad collector stubs", "Metal1", stub, amps.quad_unit)
-    width = plan.middle["mid_lower_OUTP"][1]
-    ratings.wire("output buses between the quad rows", "Metal2", width, amps.output / 2)
+            g12.v(name, device.xc, stub)
+            r.tap(g12, name, f"quad_{row}_C", f"mid_{row}_{r.nets(device)['C']}", plan.middle_far[row],
+                  "quad collector to load bus", amps.quad_unit)
+    r.ratings.wire("quad collector stubs", "Metal1", stub, amps.quad_unit)
+    r.ratings.wire("load buses between the quad rows", "Metal2", bus, amps.load / 2)
 
-    # LO channels, every base stub reaching the far LO bus
-    channel(plan.top, g12, g23)
-    channel(plan.lower, g12, g23)
-    g12.h("quad_upper_B", quad_upper[1].pin("B").yc, 0.24)
-    g12.h("quad_lower_B", quad_lower[1].pin("B").yc, 0.24)
-    for k in range(1, columns - 1):
-        for row, device, prefix, far in (("upper", quad_upper[k], "top", "top_LON"), ("lower", quad_lower[k], "low", "low_LOP")):
+
+def route_quad_bases(r):
+    """LO channels, every base stub reaching the far LO bus."""
+    plan, g12 = r.plan, r.plan.g12
+    lower, upper = quad_rows(r)
+    r.channel(plan.top, g12, plan.g23)
+    r.channel(plan.lower, g12, plan.g23)
+    g12.h("quad_upper_B", upper[1].pin("B").yc, 0.24)
+    g12.h("quad_lower_B", lower[1].pin("B").yc, 0.24)
+    for k in range(1, len(lower) - 1):
+        for row, device, prefix, far in (("upper", upper[k], "top", "top_LON"), ("lower", lower[k], "low", "low_LOP")):
             name = f"b_{row}_{k}"
-            g12.v(name, device.x, BASE_STUB)
-            tap(g12, name, f"quad_{row}_B", f"{prefix}_{netname(device)['B']}", far)
+            g12.v(name, device.xc, BASE_STUB)
+            r.tap(g12, name, f"quad_{row}_B", f"{prefix}_{r.nets(device)['B']}", far)
 
-    # quad emitters: one Metal3 strap a column from the upper row to the far emitter bus
-    strap = rated(2 * amps.quad_unit, "Metal3")
-    g23.h("quad_upper_E", quad_upper[1].y, 1.4)
-    g23.h("quad_lower_E", quad_lower[1].y, 1.4)
-    for k in range(1, columns - 1):
-        nets = {netname(quad_upper[k])["E"], netname(quad_lower[k])["E"]}
+
+def route_quad_emitters(r):
+    """One Metal3 strap a column from the upper row to the far emitter bus."""
+    amps, g23 = r.amps, r.plan.g23
+    lower, upper = quad_rows(r)
+    bus = r.plan.lower["low_EX1"][1]
+    strap = carrying(2 * amps.quad_unit, "Metal3", [("Metal2", "Metal3", EMITTER_LANDING, amps.quad_unit),
+                                                     ("Metal2", "Metal3", bus, 2 * amps.quad_unit)])
+    g23.h("quad_upper_E", upper[1].y, EMITTER_LANDING)
+    g23.h("quad_lower_E", lower[1].y, EMITTER_LANDING)
+    for k in range(1, len(lower) - 1):
+        nets = {r.nets(upper[k])["E"], r.nets(lower[k])["E"]}
         if len(nets) != 1:
             raise ValueError(f"column {k} of the quad mixes emitter nets {nets}")
         net = nets.pop()
         name = f"e_{k}"
-        g23.v(name, quad_lower[k].x, strap)
-        via(g23, name, "quad_upper_E", "quad emitter to strap", amps.quad_unit)
-        via(g23, name, "quad_lower_E", "quad emitter to strap", amps.quad_unit)
-        tap(g23, name, "quad_upper_E", f"low_{net}", "low_EX2", "quad emitter strap to EX bus", 2 * amps.quad_unit)
-    ratings.wire("quad emitter straps", "Metal3", strap, 2 * amps.quad_unit)
-    ratings.wire("EX1 and EX2 buses", "Metal2", plan.lower["low_EX1"][1], amps.tail)
+        g23.v(name, lower[k].xc, strap)
+        r.via(g23, name, "quad_upper_E", "quad emitter to strap", amps.quad_unit)
+        r.via(g23, name, "quad_lower_E", "quad emitter to strap", amps.quad_unit)
+        r.tap(g23, name, "quad_upper_E", f"low_{net}", "low_EX2", "quad emitter strap to EX bus", 2 * amps.quad_unit)
+    r.ratings.wire("quad emitter straps", "Metal3", strap, 2 * amps.quad_unit)
+    r.ratings.wire("EX1 and EX2 buses", "Metal2", bus, amps.tail)
 
-    # pair collectors up to the far emitter bus, bases down to the far IF bus
-    pair = [dev[name] for name in plan.pair]
-    pair_stub = rated(amps.pair_unit, "Metal1")
+
+def route_pair(r):
+    """Pair collectors up to the far emitter bus, bases down to the far IF bus, emitters across the ring."""
+    plan, amps, g12, g23 = r.plan, r.amps, r.plan.g12, r.plan.g23
+    pair = [r.dev[name] for name in plan.pair]
+    stub = carrying(amps.pair_unit, "Metal1", [("Metal1", "Metal2", plan.lower["low_EX1"][1], amps.pair_unit)])
     g12.h("pair_C", pair[0].pin("C").yc, 0.24)
     g12.h("pair_B", pair[0].pin("B").yc, 0.24)
-    channel(plan.below_pair, g12, g23)
+    r.channel(plan.below_pair, g12, g23)
     for k, device in enumerate(pair):
-        nets = netname(device)
-        g12.v(f"pc_{k}", device.x, pair_stub)
-        tap(g12, f"pc_{k}", "pair_C", f"low_{nets['C']}", "low_EX1", "pair collector to EX bus", amps.pair_unit)
-        g12.v(f"pb_{k}", device.x, BASE_STUB)
-        tap(g12, f"pb_{k}", "pair_B", nets["B"], "IFN")
-    ratings.wire("pair collector stubs", "Metal1", pair_stub, amps.pair_unit)
+        nets = r.nets(device)
+        g12.v(f"pc_{k}", device.xc, stub)
+        r.tap(g12, f"pc_{k}", "pair_C", f"low_{nets['C']}", "low_EX1", "pair collector to EX bus", amps.pair_unit)
+        g12.v(f"pb_{k}", device.xc, BASE_STUB)
+        r.tap(g12, f"pb_{k}", "pair_B", nets["B"], "IFN")
+    r.ratings.wire("pair collector stubs", "Metal1", stub, amps.pair_unit)
 
-    # pair emitters down across the ring to the far branch bus
-    pair_strap = rated(amps.pair_unit, "Metal3")
-    g23.h("pair_E", pair[0].y, 1.4)
-    channel(plan.branch, g12, g23)
+    # emitters down across the ring to the far branch bus
+    r.pair_strap = carrying(amps.pair_unit, "Metal3", [("Metal2", "Metal3", EMITTER_LANDING, amps.pair_unit),
+                                                       ("Metal2", "Metal3", plan.branch["E1"][1], amps.pair_unit)])
+    g23.h("pair_E", pair[0].y, EMITTER_LANDING)
+    r.channel(plan.branch, g12, g23)
     for k, device in enumerate(pair):
-        net = netname(device)["E"]
-        g23.v(f"pe_{k}", device.x, pair_strap)
-        via(g23, f"pe_{k}", "pair_E", "pair emitter to strap", amps.pair_unit)
-        tap(g23, f"pe_{k}", "pair_E", net, "E2", "pair emitter strap to E bus", amps.pair_unit)
-    ratings.wire("pair emitter straps", "Metal3", pair_strap, amps.pair_unit)
-    ratings.wire("E1 and E2 buses", "Metal2", plan.branch["E1"][1], amps.tail)
+        net = r.nets(device)["E"]
+        g23.v(f"pe_{k}", device.xc, r.pair_strap)
+        r.via(g23, f"pe_{k}", "pair_E", "pair emitter to strap", amps.pair_unit)
+        r.tap(g23, f"pe_{k}", "pair_E", net, "E2", "pair emitter strap to E bus", amps.pair_unit)
+    r.ratings.wire("pair emitter straps", "Metal3", r.pair_strap, amps.pair_unit)
+    r.ratings.wire("E1 and E2 buses", "Metal2", plan.branch["E1"][1], amps.tail)
 
-    # risers over the dummy columns: the output in the middle, LOP and LON either side of it
-    riser = rated(amps.output, "Metal3")
-    out_y = plan.out_y
-    out = rated(amps.output, "Metal2")
-    for net in ("OUTP", "OUTN"):
-        g12.h(f"top_{net}", out_y, out)
-        g23.h(f"top_{net}", out_y, out)
-    g23.v("OUTP", left, riser)
-    g23.v("OUTN", right, riser)
-    for net in ("OUTP", "OUTN"):
-        tap(g23, net, f"top_{net}", f"mid_lower_{net}", "mid_lower_OUTP", "output bus to riser", amps.output / 2)
-        via(g23, net, f"mid_upper_{net}", "output bus to riser", amps.output / 2)
-        via(g23, net, f"top_{net}", "riser to load bus", amps.output)
-    ratings.wire("output risers", "Metal3", riser, amps.output)
-    ratings.wire("output buses at the loads", "Metal2", out, amps.output)
+    first, last = pair[0].xc, pair[-1].xc
+    r.pair_reach = (first - r.pair_strap / 2, last + r.pair_strap / 2)
+    for name in ("low_EX1", "low_EX2"):
+        r.spans[name] = (first - stub / 2 - BUS_OVERRUN, last + stub / 2 + BUS_OVERRUN)
+    for name in ("IFP", "IFN"):
+        r.spans[name] = (first - BASE_STUB / 2 - BUS_OVERRUN, last + BASE_STUB / 2 + BUS_OVERRUN)
+
+
+def route_risers(r):
+    """Risers over the dummy columns: the load in the middle, LOP and LON either side of it."""
+    plan, amps, g12, g23 = r.plan, r.amps, r.plan.g12, r.plan.g23
+    lower, _ = quad_rows(r)
+    left, right = lower[0].xc, lower[-1].xc
+    out = rated(amps.load, "Metal2")
+    middle = plan.middle[f"mid_lower_{plan.loads[0]}"][1]
+    riser = carrying(amps.load, "Metal3", [("Metal2", "Metal3", middle, amps.load / 2), ("Metal2", "Metal3", out, amps.load)])
+    positive = plan.loads[0]
+    r.risers = dict(zip(plan.loads, (left, right)))
+    for net, x in r.risers.items():
+        g12.h(f"top_{net}", plan.out_y, out)
+        g23.h(f"top_{net}", plan.out_y, out)
+        g23.v(net, x, riser)
+        r.tap(g23, net, f"top_{net}", f"mid_lower_{net}", f"mid_lower_{positive}", "load bus to riser", amps.load / 2)
+        r.via(g23, net, f"mid_upper_{net}", "load bus to riser", amps.load / 2)
+        r.via(g23, net, f"top_{net}", "riser to load bus", amps.load)
+    r.ratings.wire("load risers", "Metal3", riser, amps.load)
+    r.ratings.wire("load buses at the resistors", "Metal2", out, amps.load)
+
     lo_risers = {"LOP_left": left - RISER_STEP, "LON_left": left + RISER_STEP,
                  "LON_right": right - RISER_STEP, "LOP_right": right + RISER_STEP}
     for name, x in lo_risers.items():
         net = name.split("_")[0]
         g23.v(name, x, BASE_BUS)
-        tap(g23, name, "low_LOP", f"top_{net}", "top_LON")
+        r.tap(g23, name, "low_LOP", f"top_{net}", "top_LON")
         if net == "LOP":
-            via(g23, name, "low_LOP")
+            r.via(g23, name, "low_LOP")
         else:
-            tap(g23, name, "top_LON", "low_LON", "low_LOP")
+            r.tap(g23, name, "top_LON", "low_LON", "low_LOP")
 
-    # Metal3 shields outside the LO risers, so that LOP and LON see alike surroundings
+
+def route_shields(r):
+    """Metal3 shields outside the LO risers, so that LOP and LON see alike surroundings, and the Metal2 shields."""
+    plan, g12, g23 = r.plan, r.plan.g12, r.plan.g23
+    lower, _ = quad_rows(r)
+    left, right = lower[0].xc, lower[-1].xc
     for side, x in (("left", left), ("right", right)):
         for sense in (-1, 1):
             name = f"shield_{side}_{sense:+d}"
             g23.v(name, x + sense * RISER_SHIELD, SHIELD)
-            wire(g23, name, "shield_lo", "shield_top_outer")
+            r.wire(g23, name, "shield_lo", "shield_top_outer")
             for bus in ("shield_lo", "shield_quad", "shield_top_inner", "shield_top_outer"):
-                via(g23, name, bus)
+                r.via(g23, name, bus)
 
     # buses of one pair share their span
     lo_span = (left - RISER_SHIELD - SHIELD / 2, right + RISER_SHIELD + SHIELD / 2)
-    for name in plan.middle:
-        spans[name] = lo_span
-    for name in ("top_LOP", "top_LON", "low_LOP", "low_LON"):
-        spans[name] = lo_span
-    first, last = pair[0].x, pair[-1].x
-    for name in ("low_EX1", "low_EX2"):
-        spans[name] = (first - pair_stub / 2 - BUS_OVERRUN, last + pair_stub / 2 + BUS_OVERRUN)
-    for name in ("IFP", "IFN"):
-        spans[name] = (first - BASE_STUB / 2 - BUS_OVERRUN, last + BASE_STUB / 2 + BUS_OVERRUN)
+    for name in (*plan.middle, "top_LOP", "top_LON", "low_LOP", "low_LON"):
+        r.spans[name] = lo_span
 
-    # shields tied to the ring sides
+    # Metal2 shields tied to the ring sides
+    g12.v("ring_left", plan.ring_outer.x0 + NPN_RING / 2, 0.7)
+    g12.v("ring_right", plan.ring_outer.x1 - NPN_RING / 2, 0.7)
     shields = [name for buses in (plan.top, plan.lower, plan.below_pair, plan.branch) for name in buses if name.startswith("shield")]
     for name in shields:
-        spans[name] = (ring_left, ring_right)
-        via(g12, "ring_left", name)
-        via(g12, "ring_right", name)
+        r.spans[name] = (plan.ring_outer.x0 + NPN_RING / 2, plan.ring_outer.x1 - NPN_RING / 2)
+        r.via(g12, "ring_left", name)
+        r.via(g12, "ring_right", name)
 
-    # tails
-    q7, q8 = dev["XQ7"], dev["XQ8"]
-    tail_stub = rated(amps.tail, "Metal1")
+
+def route_tails(r):
+    """Tail collectors up to their branch bus, bases on VTAIL, emitters over to the tail resistors."""
+    plan, amps, g12 = r.plan, r.amps, r.plan.g12
+    q7, q8 = r.dev["XQ7"], r.dev["XQ8"]
+    stub = carrying(amps.tail, "Metal1", [("Metal1", "Metal2", plan.branch["E1"][1], amps.tail)])
     g12.h("tail_C", q7.pin("C").yc, 0.24)
     g12.h("tail_B", q7.pin("B").yc, 0.24)
-    vtail = q7.pin("B").y0 - GAP - BASE_BUS / 2
-    g12.h("VTAIL", vtail, BASE_BUS)
+    g12.h("VTAIL", plan.vtail, BASE_BUS)
     for device in (q7, q8):
-        nets = netname(device)
         name = f"tc_{device.name}"
-        g12.v(name, device.pin("C").xc, tail_stub)
-        tap(g12, name, "tail_C", nets["C"], "E1", "tail collector to E bus", amps.tail)
+        g12.v(name, device.pin("C").xc, stub)
+        r.tap(g12, name, "tail_C", r.nets(device)["C"], "E1", "tail collector to E bus", amps.tail)
         name = f"tb_{device.name}"
         g12.v(name, device.pin("B").xc, BASE_STUB)
-        wire(g12, name, "tail_B", "VTAIL")
-        via(g12, name, "VTAIL")
-    ratings.wire("tail collector stubs", "Metal1", tail_stub, amps.tail)
-    # the branch buses run on past their outer taps, so that no tap sees the end of one bus only
-    spans["E1"] = spans["E2"] = (min(q7.pin("C").xc - tail_stub / 2, first - pair_strap / 2) - BUS_OVERRUN,
-                                 max(q8.pin("C").xc + tail_stub / 2, last + pair_strap / 2) + BUS_OVERRUN)
+        r.wire(g12, name, "tail_B", "VTAIL")
+        r.via(g12, name, "VTAIL")
+    r.ratings.wire("tail collector stubs", "Metal1", stub, amps.tail)
 
-    # degeneration ends up to E1 and E2; the resistor carries signal current only
-    rd = dev["XRD"]
-    ends = {plan.netlist["XRD"][0]: rd.pin("B"), plan.netlist["XRD"][1]: rd.pin("A")}
-    g12.h("rd_end", rd.pin("A").yc, 0.3)
-    for net, end in ends.items():
-        name = f"rd_{net}"
-        g12.v(name, end.xc, end.x1 - end.x0)
-        tap(g12, name, "rd_end", net, "E1")
+    # the branch buses run on past their outer taps, so that no tap sees the end of one bus only
+    first, last = r.pair_reach
+    r.spans["E1"] = r.spans["E2"] = (min(q7.pin("C").xc - stub / 2, first) - BUS_OVERRUN,
+                                     max(q8.pin("C").xc + stub / 2, last) + BUS_OVERRUN)
 
     # tail resistors: upper end to the tail emitter, lower end on the VSS rail; landings reach outwards
-    rail = rated(amps.total, "Metal2")
-    rail_top = min(dev[name].pin("A").y1 for name in ("XRT1", "XRT2"))
-    if rail_top > vtail - BASE_BUS / 2 - GAP:
-        raise ValueError("the tail resistors end above the VTAIL bus, so the VSS rail cannot take their lower ends")
-    rail_y = rail_top - rail / 2
-    g12.h("VSS", rail_y, rail)
+    g12.h("VSS", *plan.vss_rail)
     branch = rated(amps.tail, "Metal2")
     for resistor, tail in (("XRT1", q7), ("XRT2", q8)):
-        body = dev[resistor]
-        upper_end = body.pin("B")
-        end_width = upper_end.x1 - upper_end.x0
-        emitter_net = netname(tail)["E"]
+        upper_end = r.dev[resistor].pin("B")
+        emitter_net = r.nets(tail)["E"]
         g12.h(emitter_net, upper_end.y0 + branch / 2, branch)
-        g12.v(resistor, upper_end.xc, end_width)
+        g12.v(resistor, upper_end.xc, upper_end.x1 - upper_end.x0)
         g12.v(f"{tail.name}_E", tail.pin("E").xc, 1.0)
-        via(g12, resistor, emitter_net, "tail resistor upper end", amps.tail)
-        hwire(g12, emitter_net, resistor, f"{tail.name}_E")
-        via(g12, resistor, "VSS", "tail resistor lower end to VSS rail", amps.tail)
-    ratings.wire("T1 and T2 from tail emitter to tail resistor", "Metal2", branch, amps.tail)
-    ratings.wire("VSS and VCC_SW rails", "Metal2", rail, amps.total)
+        r.via(g12, resistor, emitter_net, "tail resistor upper end", amps.tail)
+        r.hwire(g12, emitter_net, resistor, f"{tail.name}_E")
+        r.via(g12, resistor, "VSS", "tail resistor lower end to VSS rail", amps.tail)
+    r.ratings.wire("T1 and T2 from tail emitter to tail resistor", "Metal2", branch, amps.tail)
+    r.ratings.wire("VSS and VCC_SW rails", "Metal2", plan.vss_rail[1], amps.total)
 
-    # ring corners down to the VSS rail on Metal1
+    # ring corners down through the branch shields on Metal1, then on to the VSS rail on Metal3,
+    # which may pass over tail resistors that reach out beyond the ring
     g12.h("ring_bottom", plan.ring_outer.y0 + NPN_RING / 2, 0.7)
+    plan.g23.h("VSS", *plan.vss_rail)
     for side in ("ring_left", "ring_right"):
-        wire(g12, side, "ring_bottom", "VSS")
-        via(g12, side, "VSS")
+        r.wire(g12, side, "ring_bottom", "shield_tail")
+        plan.g23.v(side, plan.g12.vertical[side][0] / NM, 0.7)
+        r.wire(plan.g23, side, "shield_tail", "VSS")
+        r.via(plan.g23, side, "shield_tail")
+        r.via(plan.g23, side, "VSS")
 
-    # loads: resistor ends on the output buses and the supply rail
-    rl1, rl2 = dev["XRL1"], dev["XRL2"]
-    g12.h("load_upper", rl1.pin("B").y0 + 0.4, 0.8)
-    g12.h("VCC_SW", plan.vcc_rail[0], plan.vcc_rail[1])
-    g23.h("VCC_SW", plan.vcc_rail[0], plan.vcc_rail[1])
+
+def route_degeneration(r):
+    """Degeneration up to its branch bus and down to the cap's top plate; the other bus down to the bottom plate.
+
+    Neither carries DC current. The feed of the bottom plate stands between the first two pair straps
+    right of the axis, and gives up width to keep clear of them."""
+    plan, g12 = r.plan, r.plan.g12
+    rd, cap = r.dev["XRD"], r.dev["XCD"]
+    upper, lower = rd.pin("B"), rd.pin("A")
+    upper_net, inner_net = plan.netlist["XRD"][:2]
+    feed_net = plan.netlist["XCD"][1]
+
+    g12.h("rd_upper", upper.yc, 0.3)
+    g12.v("rd_upper", upper.xc, upper.x1 - upper.x0)
+    r.tap(g12, "rd_upper", "rd_upper", upper_net, "E1")
+
+    # lower end up to TopMetal1, then down onto the top plate
+    if lower.y1 - TOP_LANDING < plan.vtail + BASE_BUS / 2 + WIDE_SPACE:
+        raise ValueError("the landing under the degeneration reaches the VTAIL bus")
+    g12.h("rd_lower", lower.y1 - 0.4, 0.8)
+    g12.v("rd_lower", lower.xc, lower.x1 - lower.x0)
+    r.via(g12, "rd_lower", "rd_lower")
+    r.column(f"{inner_net}_landing", lower.xc, lower.y1 - TOP_LANDING / 2, TAB_WIDTH, TOP_LANDING, "Metal2", "TopMetal1")
+    top = cap.pin("top")
+    r.rect("TopMetal1", Box(lower.xc - TAB_WIDTH / 2, top.y1 - TAB_REACH, lower.xc + TAB_WIDTH / 2, lower.y1))
+    r.cover(top)
+
+    # bottom plate fed on Metal5 from the branch bus
+    y, height = plan.branch[feed_net]
+    width = min(FEED_WIDTH, snap_down(plan.pitch_x / 2 - r.pair_strap - 2 * FEED_CLEARANCE, 0.01))
+    r.column(f"{feed_net}_feed", plan.cap_feed_x, y, width, height, "Metal2", "Metal5")
+    bottom = cap.pin("bottom")
+    r.rect("Metal5", Box(plan.cap_feed_x - width / 2, bottom.y1 - TAB_REACH, plan.cap_feed_x + width / 2, y + height / 2))
+
+
+def route_loads(r):
+    """Load resistors from their load bus to the supply rail."""
+    plan, amps, g12 = r.plan, r.amps, r.plan.g12
+    g12.h("load_upper", r.dev["XRL1"].pin("B").y0 + 0.4, 0.8)
+    g12.h("VCC_SW", *plan.vcc_rail)
+    plan.g23.h("VCC_SW", *plan.vcc_rail)
     for resistor in ("XRL1", "XRL2"):
-        body = dev[resistor]
+        body = r.dev[resistor]
         nodes = plan.netlist[resistor]
         lower_net = nodes[1] if body.pin("A").yc < body.pin("B").yc else nodes[0]
         g12.v(resistor, body.pin("A").xc, body.pin("A").x1 - body.pin("A").x0)
-        via(g12, resistor, f"top_{lower_net}", "load lower end", amps.output)
-        via(g12, resistor, "load_upper", "load upper end", amps.output)
-        reach["VCC_SW"].add(on_grid(body.pin("A").xc))
+        r.via(g12, resistor, f"top_{lower_net}", "load lower end", amps.load)
+        r.via(g12, resistor, "load_upper", "load upper end", amps.load)
+        r.reach["VCC_SW"].add(on_grid(body.pin("A").xc))
 
-    # load capacitors: supply stack under the bottom plate, top plate down to the output bus
-    for cap, net in (("XCL1", plan.netlist["XCL1"][0]), ("XCL2", plan.netlist["XCL2"][0])):
-        body = dev[cap]
+
+def route_load_caps(r):
+    """Load caps: supply stack under the bottom plate, top plate down to the load bus."""
+    plan, g23, g34, g45, g56 = r.plan, r.plan.g23, r.plan.g34, r.plan.g45, r.plan.g56
+    out_y = plan.out_y
+    for cap in ("XCL1", "XCL2"):
+        net = plan.netlist[cap][0]
+        body = r.dev[cap]
         top_plate = body.pin("top")
         plate = body.pin("bottom")
         x = snap_down(top_plate.xc, 0.01)
         name = f"{cap}_stack"
         for tracks in (g23, g34, g45, g56):
-            tracks.v(name, x, 2.1 if tracks is g56 else 1.6)
+            tracks.v(name, x, TAB_WIDTH if tracks is g56 else 1.6)
         g34.h(f"{cap}_out", out_y, 1.0)
         g45.h(f"{cap}_out", out_y, 1.0)
         g56.h(f"{cap}_out", out_y, 1.26)
-        via(g23, name, f"top_{net}")
-        via(g34, name, f"{cap}_out")
-        via(g45, name, f"{cap}_out")
-        via(g56, name, f"{cap}_out")
-        rect("TopMetal1", Box(x - 1.05, out_y - 0.63, x + 1.05, top_plate.y0 + 1.0))
-        g34.h(f"{cap}_supply", plan.vcc_rail[0], plan.vcc_rail[1])
-        g45.h(f"{cap}_supply", plan.vcc_rail[0], plan.vcc_rail[1])
-        g23.v(f"{cap}_supply", x, 1.6)
-        g34.v(f"{cap}_supply", x, 1.6)
-        g45.v(f"{cap}_supply", x, 1.6)
-        via(g23, f"{cap}_supply", "VCC_SW")
-        via(g34, f"{cap}_supply", f"{cap}_supply")
-        via(g45, f"{cap}_supply", f"{cap}_supply")
-        rect("Metal5", Box(plate.x0, plan.vcc_rail[0] - plan.vcc_rail[1] / 2, plate.x1, plate.y0 + 0.1))
+        r.via(g23, name, f"top_{net}")
+        r.via(g34, name, f"{cap}_out")
+        r.via(g45, name, f"{cap}_out")
+        r.via(g56, name, f"{cap}_out")
+        r.rect("TopMetal1", Box(x - TAB_WIDTH / 2, out_y - 0.63, x + TAB_WIDTH / 2, top_plate.y0 + TAB_REACH))
+        r.cover(top_plate)
+        g34.h(f"{cap}_supply", *plan.vcc_rail)
+        g45.h(f"{cap}_supply", *plan.vcc_rail)
+        for tracks in (g23, g34, g45):
+            tracks.v(f"{cap}_supply", x, 1.6)
+        r.via(g23, f"{cap}_supply", "VCC_SW")
+        r.via(g34, f"{cap}_supply", f"{cap}_supply")
+        r.via(g45, f"{cap}_supply", f"{cap}_supply")
+        r.rect("Metal5", Box(plate.x0, plan.vcc_rail[0] - plan.vcc_rail[1] / 2, plate.x1, plate.y0 + 0.1))
 
-    # dummies: every terminal on Metal1, tied to the ring under both LO risers of their side
-    pair_row = [dev[name] for name in plan.pair_row]
-    for device in quad_lower + quad_upper + pair_row:
+
+def route_highpass(r):
+    """High-pass resistors from the supply rail to the output landing, and their caps between output and load."""
+    plan, g12 = r.plan, r.plan.g12
+    g12.h("highpass_lower", r.dev["XRH1"].pin("A").y1 - 0.4, 0.8)
+    for resistor, cap in (("XRH1", "XCH1"), ("XRH2", "XCH2")):
+        lower = r.dev[resistor].pin("A")
+        g12.v(resistor, lower.xc, lower.x1 - lower.x0)
+        r.via(g12, resistor, "highpass_lower")
+        r.reach["VCC_SW"].add(on_grid(lower.xc))
+        route_output(r, resistor, cap)
+        route_highpass_bottom(r, cap)
+
+
+def route_output(r, resistor, cap):
+    """Upper end of a high-pass resistor up to a TopMetal1 landing, tabbed to the cap's top plate."""
+    g12 = r.plan.g12
+    upper = r.dev[resistor].pin("B")
+    net = r.plan.netlist[cap][0]
+    g12.v(f"{resistor}_upper", upper.xc, upper.x1 - upper.x0)
+    g12.h(f"{resistor}_upper", upper.y0 + 0.4, 0.8)
+    r.via(g12, f"{resistor}_upper", f"{resistor}_upper")
+    y = upper.y0 + TOP_LANDING / 2
+    r.column(f"{net}_landing", upper.xc, y, TAB_WIDTH, TOP_LANDING, "Metal2", "TopMetal1")
+    landing = Box(upper.xc - TAB_WIDTH / 2, upper.y0, upper.xc + TAB_WIDTH / 2, upper.y0 + TOP_LANDING)
+    r.tab(landing, r.dev[cap].pin("top"))
+    r.outputs[net] = (upper.xc, y)
+
+
+def route_highpass_bottom(r, cap):
+    """Bottom plate down on Metal5 to its load bus, through the top of the load riser where it lies under the plate."""
+    plan = r.plan
+    net = plan.netlist[cap][1]
+    plate = r.dev[cap].pin("bottom")
+    riser = r.risers[net]
+    if plate.x0 + FEED_WIDTH <= riser <= plate.x1 - FEED_WIDTH:
+        x, lowest = riser, "Metal3"
+    else:
+        x, lowest = plate.xc, "Metal2"
+        if abs(x - riser) < (FEED_WIDTH + rated(r.amps.load, "Metal3")) / 2 + FEED_CLEARANCE:
+            raise ValueError(f"the bottom plate feed of {cap} lands next to the {net} riser")
+        r.reach[f"top_{net}"].add(on_grid(x))
+    r.column(f"{cap}_bottom", x, plan.out_y, FEED_WIDTH, 1.0, lowest, "Metal5")
+    r.rect("Metal5", Box(x - FEED_WIDTH / 2, plan.out_y - 0.5, x + FEED_WIDTH / 2, plate.y0 + TAB_REACH))
+
+
+def route_dummies(r):
+    """Every dummy terminal on Metal1, tied to the ring under both LO risers of its side."""
+    plan = r.plan
+    lower, upper = quad_rows(r)
+    pair_row = [r.dev[name] for name in plan.pair_row]
+    for device in lower + upper + pair_row:
         if device.role != DUMMY:
             continue
         c, b = device.pin("C"), device.pin("B")
-        rect("Metal1", Box(c.x0, min(c.y0, b.y0), c.x1, max(c.y1, b.y1)))
-        reach_inward = c.x1 - device.x if device in pair_row else RISER_STEP + BASE_BUS / 2 + 0.3
-        if device.x < plan.centre:
-            span = (plan.ring_inner.x0 - 0.3, device.x + reach_inward)
+        r.rect("Metal1", Box(c.x0, min(c.y0, b.y0), c.x1, max(c.y1, b.y1)))
+        reach_inward = c.x1 - device.xc if device in pair_row else RISER_STEP + BASE_BUS / 2 + 0.3
+        if device.xc < plan.centre:
+            span = (plan.ring_inner.x0 - 0.3, device.xc + reach_inward)
         else:
-            span = (device.x - reach_inward, plan.ring_inner.x1 + 0.3)
-        rect("Metal1", Box(span[0], device.y - 0.5, span[1], device.y + 0.5))
+            span = (device.xc - reach_inward, plan.ring_inner.x1 + 0.3)
+        r.rect("Metal1", Box(span[0], device.y - 0.5, span[1], device.y + 0.5))
 
-    # taps of each bus, then the grids
-    for step in steps:
-        if step[0] in ("route", "via"):
-            tracks, v = step[1], step[2]
-            for h in step[3:]:
-                reach[h].add(tracks.vertical[v][0])
-    for tracks in (g12, g23, g34, g45, g56):
-        tracks.build(vias)
 
-    # Metal2 buses over their span, or from the first to the last track that lands on them
-    buses = [*plan.middle, *plan.top, *plan.lower, *plan.below_pair, *plan.branch,
-             "VTAIL", "VSS", "VCC_SW", "top_OUTP", "top_OUTN"]
-    for h in buses:
-        if h in spans:
-            xs = [on_grid(spans[h][0]), on_grid(spans[h][1])]
-        else:
-            xs = sorted(reach[h])
-        if len(xs) < 2:
-            raise ValueError(f"the bus {h} has fewer than two taps")
-        y, width = g12.horizontal.get(h) or g23.horizontal[h]
-        dsn.append(Rect(xy=np.array([[xs[0], y], [xs[-1], y]]), layer=["Metal2", "drawing"], vextension=width // 2, netname=h))
+def route_labels(r):
+    plan = r.plan
+    pair = [r.dev[name] for name in plan.pair]
+    _, upper = quad_rows(r)
+    r.label("LOP", "Metal2", upper[1].xc, r.bus_y("top_LOP"))
+    r.label("LON", "Metal2", upper[2].xc, r.bus_y("top_LON"))
+    r.label("IFP", "Metal2", pair[0].xc, r.bus_y("IFP"))
+    r.label("IFN", "Metal2", pair[1].xc, r.bus_y("IFN"))
+    r.label("VTAIL", "Metal2", plan.centre, plan.vtail)
+    r.label("VSS", "Metal2", plan.centre, plan.vss_rail[0])
+    r.label("VCC_SW", "Metal2", plan.centre, plan.vcc_rail[0])
+    for net, (x, y) in r.outputs.items():
+        r.label(net, "Metal2", x, y)
 
-    for step in steps:
-        kind, tracks = step[0], step[1]
-        if kind == "route":
-            dsn.route(grid=tracks.grid, mn=[tracks.mn(step[2], step[3]), tracks.mn(step[2], step[4])])
-        elif kind == "hroute":
-            dsn.route(grid=tracks.grid, mn=[tracks.mn(step[3], step[2]), tracks.mn(step[4], step[2])])
-        else:
-            dsn.via(grid=tracks.grid, mn=tracks.mn(step[2], step[3]))
 
-    # port labels on the buses
-    def g(h):
-        return (g12.horizontal.get(h) or g23.horizontal[h])[0] / NM
-
-    label("LOP", "Metal2", dev[plan.quad["upper"][1]].x, g("top_LOP"))
-    label("LON", "Metal2", dev[plan.quad["upper"][2]].x, g("top_LON"))
-    label("IFP", "Metal2", pair[0].x, g("IFP"))
-    label("IFN", "Metal2", pair[1].x, g("IFN"))
-    label("VTAIL", "Metal2", plan.centre, vtail)
-    label("VSS", "Metal2", plan.centre, rail_y)
-    label("VCC_SW", "Metal2", plan.centre, plan.vcc_rail[0])
-    label("OUTP", "Metal2", rl1.pin("A").xc, out_y)
-    label("OUTN", "Metal2", rl2.pin("A").xc, out_y)
+def route(plan, dsn, vias, ratings):
+    r = Router(plan, dsn, vias, ratings)
+    for step in (route_quad_collectors, route_quad_bases, route_quad_emitters, route_pair, route_risers,
+                 route_shields, route_tails, route_degeneration, route_loads, route_load_caps, route_highpass,
+                 route_dummies):
+        step(r)
+    r.finish([*plan.middle, *plan.top, *plan.lower, *plan.below_pair, *plan.branch,
+              "VTAIL", "VSS", "VCC_SW", *(f"top_{net}" for net in plan.loads)])
+    route_labels(r)
 
 
 def ring(layout, top, plan):

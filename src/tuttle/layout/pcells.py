@@ -30,14 +30,20 @@ def variants(design):
     def rppd(part):
         return "rppd", {"w": um(part["w"]), "l": um(part["l"])}
 
+    def cmim(part):
+        return "cmim", {"w": um(part["w"]), "l": um(part["l"])}
+
     return {
         "npn_quad": npn(quad),
         "npn_pair": npn(pair),
         "npn_tail": npn(tail),
         "rppd_load": rppd(core["load"]),
+        "rppd_highpass": rppd(core["highpass_resistor"]),
         "rppd_degeneration": rppd(core["degeneration"]),
         "rppd_tail": rppd(core["tail_resistor"]),
-        "cmim_load": ("cmim", {"w": um(core["load_cap"]["w"]), "l": um(core["load_cap"]["l"])}),
+        "cmim_load": cmim(core["load_cap"]),
+        "cmim_highpass": cmim(core["highpass_cap"]),
+        "cmim_degeneration": cmim(core["degeneration_cap"]),
         "ptap_unit": ("ptap1", {}),
     }
 
