@@ -15,7 +15,8 @@ def balanced(scale=1.0, extra=()):
     lines = []
     for number, (first, second) in enumerate((("LOP", "VSS"), ("LON", "VSS"), ("IFP", "VSS"), ("IFN", "VSS"),
                                               ("ex1", "VSS"), ("ex2", "VSS"), ("e1", "VSS"), ("e2", "VSS"),
-                                              ("t1", "VSS"), ("t2", "VSS"), ("OUTP", "VSS"), ("OUTN", "VSS"))):
+                                              ("t1", "VSS"), ("t2", "VSS"), ("lp", "VSS"), ("ln", "VSS"),
+                                              ("OUTP", "VSS"), ("OUTN", "VSS"))):
         lines.append(f"Cw{number} {first} {second} {scale * 1e-15:g}")
     return lines + list(extra)
 
@@ -29,6 +30,7 @@ def test_totals_and_imbalance_of_a_known_netlist(tmp_path):
     assert rows["LOP/LON"]["imbalance"] == pytest.approx(0.02 / 1.01)
     assert rows["EX1/EX2"]["positive_ff"] == pytest.approx(1.02)
     assert rows["OUTP/OUTN"]["imbalance"] == 0
+    assert rows["LP/LN"]["imbalance"] == 0
 
 
 @pytest.mark.parametrize("extra, status", [("0.0202f", 0), ("0.0203f", 1)])
@@ -39,6 +41,34 @@ def test_limit_edges(tmp_path, capsys, extra, status):
     assert main([str(path)]) == status
     output = capsys.readouterr().out
     assert "worst pair imbalance" in output
+
+
+@pytest.mark.parametrize("extra, status", [("0.0202f", 0), ("0.0203f", 1)])
+def test_load_pair_limit_edges(tmp_path, extra, status):
+    # the same edges on LN: 1.0202 fF is 1.9998 % over LP, 1.0203 fF is 2.0096 %
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx ln VSS {extra}"]))
+    assert main([str(path)]) == status
+
+
+@pytest.mark.parametrize("first, second", [("lp", "ln"), ("ln", "lp")])
+def test_worst_load_pair_in_either_order(tmp_path, capsys, first, second):
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {first} VSS 0.5f", f"Cy {second} VSS 0.1f"]))
+    assert main([str(path)]) == 1
+    rows = {row["pair"]: row for row in pair_table(read_capacitors(path))}
+    sign = 1 if first == "lp" else -1
+    assert rows["LP/LN"]["imbalance"] == pytest.approx(sign * 0.4 / 1.3)
+    assert capsys.readouterr().out.splitlines()[-1] == "worst pair imbalance 30.77 % against 2 %"
+
+
+def test_load_couplings_are_imaged_under_both_output_swaps(tmp_path):
+    path = netlist(tmp_path / "core.spice", balanced(extra=["Cx lp ex1 0.3f", "Cy ln ex2 0.3f", "Cz lp lop 0.2f"]))
+    rows = {(row["swap"], row["coupling"]): row for row in coupling_table(read_capacitors(path))}
+    assert rows["if", "EX1-LP"]["image"] == "EX2-LN"
+    assert rows["if", "EX1-LP"]["difference_ff"] == pytest.approx(0)
+    assert rows["lo", "EX1-LP"]["image"] == "EX1-LN"
+    assert rows["lo", "EX1-LP"]["difference_ff"] == pytest.approx(0.3)
+    assert rows["lo", "LOP-LP"]["image"] == "LN-LON"
+    assert rows["lo", "LOP-LP"]["difference_ff"] == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("first, second", [("IFP", "IFN"), ("IFN", "IFP")])
@@ -96,6 +126,13 @@ def test_missing_net_is_error(tmp_path):
     lines = [line for line in balanced() if " t2 " not in line]
     path = netlist(tmp_path / "core.spice", lines)
     with pytest.raises(BalanceError, match="T2 of pair T1/T2"):
+        pair_table(read_capacitors(path))
+
+
+def test_missing_load_net_is_error(tmp_path):
+    lines = [line for line in balanced() if " ln " not in line]
+    path = netlist(tmp_path / "core.spice", lines)
+    with pytest.raises(BalanceError, match="LN of pair LP/LN"):
         pair_table(read_capacitors(path))
 
 

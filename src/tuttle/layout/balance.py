@@ -4,13 +4,13 @@ from collections import defaultdict
 from pathlib import Path
 
 # differential pairs of doubler_core, positive side first
-PAIRS = (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("OUTP", "OUTN"))
+PAIRS = (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("LP", "LN"), ("OUTP", "OUTN"))
 
-# the three swaps that map the doubler onto itself: the LO side with the output, the IF side with the
-# output, and both inputs with the output unchanged
+# the three swaps that map the doubler onto itself: the LO side with the load and output, the IF side
+# with the load and output, and both inputs with the load and output unchanged
 SWAPS = {
-    "lo": (("LOP", "LON"), ("OUTP", "OUTN")),
-    "if": (("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("OUTP", "OUTN")),
+    "lo": (("LOP", "LON"), ("LP", "LN"), ("OUTP", "OUTN")),
+    "if": (("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("LP", "LN"), ("OUTP", "OUTN")),
     "both": (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2")),
 }
 
