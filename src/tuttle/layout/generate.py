@@ -924,8 +924,8 @@ def route_tails(r):
 def route_degeneration(r):
     """Degeneration up to its branch bus and down to the cap's top plate; the other bus down to the bottom plate.
 
-    Neither carries DC current. The feed of the bottom plate stands between the first two pair straps
-    right of the axis, and gives up width to keep clear of them."""
+    Neither carries DC current. The feed of the bottom plate and its mirror image stand between the
+    first two pair straps either side of the axis, and give up width to keep clear of them."""
     plan, g12 = r.plan, r.plan.g12
     rd, cap = r.dev["XRD"], r.dev["XCD"]
     upper, lower = rd.pin("B"), rd.pin("A")
@@ -947,12 +947,16 @@ def route_degeneration(r):
     r.rect("TopMetal1", Box(lower.xc - TAB_WIDTH / 2, top.y1 - TAB_REACH, lower.xc + TAB_WIDTH / 2, lower.y1))
     r.cover(top)
 
-    # bottom plate fed on Metal5 from the branch bus
-    y, height = plan.branch[feed_net]
+    # bottom plate fed on Metal5 from its branch bus; the other bus drops a like strap at the mirror
+    # image that stops short of the plate, so that both buses see the same Metal5 beside the tails
     width = min(FEED_WIDTH, snap_down(plan.pitch_x / 2 - r.pair_strap - 2 * FEED_CLEARANCE, 0.01))
-    r.column(f"{feed_net}_feed", plan.cap_feed_x, y, width, height, "Metal2", "Metal5")
-    bottom = cap.pin("bottom")
-    r.rect("Metal5", Box(plan.cap_feed_x - width / 2, bottom.y1 - TAB_REACH, plan.cap_feed_x + width / 2, y + height / 2))
+    top = max(y + height / 2 for y, height in (plan.branch["E1"], plan.branch["E2"]))
+    plate = cap.pin("bottom")
+    mirror = 2 * plan.centre - plan.cap_feed_x
+    other = "E1" if feed_net == "E2" else "E2"
+    for net, x, end in ((feed_net, plan.cap_feed_x, plate.y1 - TAB_REACH), (other, mirror, plate.y1 + CAP_CLEARANCE)):
+        r.column(f"{net}_feed", x, plan.branch[net][0], width, plan.branch[net][1], "Metal2", "Metal5")
+        r.rect("Metal5", Box(x - width / 2, end, x + width / 2, top))
 
 
 def route_loads(r):
