@@ -4,136 +4,136 @@ The layout of `doubler_core` is generated from the kit's SG13_dev PCells at the 
 
 ## Floorplan
 
-The quad and the transconductor pair sit inside one ptap guard ring. The load resistors and load capacitors are placed above the ring, and the tails, the degeneration resistor and the tail resistors below it. The bands are listed from top to bottom.
+The quad and the transconductor pair sit inside one ptap guard ring. The load resistors, the load caps and the fin high-pass are placed above the ring. The tails, the degeneration resistor and the tail resistors are placed below it, and the degeneration cap below the VSS rail. The bands are listed from top to bottom.
 
 | Band | Contents, left to right | Orientation |
 | --- | --- | --- |
-| load | XCL1, XRL1, XRL2, XCL2, with the VCC_SW rail and the two output buses below them | R0 |
+| high-pass | XCH1, XRH1, XCL1, XCL2, XRH2, XCH2, above the VCC_SW rail | R0 |
+| load | XRL1, XRL2, between the VCC_SW rail and the LP and LN buses | R0 |
 | top channel | VSS shield, LOP, LON, VSS shield | |
 | quad, upper row | D Q3 Q4 Q6 Q5 D | MX |
-| middle channel | OUTP and OUTN of the lower row, OUTP and OUTN of the upper row | |
+| middle channel | LP and LN of the lower row, LP and LN of the upper row | |
 | quad, lower row | D Q4 Q3 Q5 Q6 D | R0 |
 | lower channel | VSS shield, LON, LOP, VSS shield, EX1, EX2, VSS shield | |
 | pair | D Q1 Q2 Q2 Q1 D | R0 |
 | IF channel | VSS shield, IFP, IFN, VSS shield | |
 | branch channel (below the ring) | VSS shield, E1, E2, VSS shield | |
-| tail | XRT1, XQ7, XRD, XQ8, XRT2, with VTAIL and the VSS rail below | R0, R0, R90, MY, R0 |
+| tail | XRT1, XQ7, XRD, XQ8, XRT2, with VTAIL and the VSS rail below | R0 |
+| degeneration cap | XCD | R0 |
 
-The quad is a common centroid. XQ3 and XQ5 (base on LOP) carry role `quad_a`, XQ4 and XQ6 (base on LON) carry `quad_b`, and each switching pair (XQ3 with XQ4, XQ5 with XQ6) is centred on its own column pair. The transconductor row is interdigitated, and both rows of the quad and the pair row end in a dummy of the same cell (XQD1 to XQD4, XPD1 and XPD2), tied to VSS. Neighbouring transistors are placed so that the Activ and pSD rings of their PCells overlap and merge. The column pitch is 5.8 um and the quad rows are 6.7 um apart. The pair row is placed so that the outline of its PCells starts below the lower channel, which keeps the emitter buses over plain field.
+The quad is a common centroid. XQ3 and XQ5 (base on LOP) carry role `quad_a`, XQ4 and XQ6 (base on LON) carry `quad_b`, and each switching pair (XQ3 with XQ4, XQ5 with XQ6) is centred on its own column pair. The transconductor row is interdigitated, and both rows of the quad and the pair row end in a dummy of the same cell (XQD1 to XQD4, XPD1 and XPD2), tied to VSS. Every unit is placed by the centre of its PCell outline, which lies off the PCell origin when Nx is above 1. The quad and the pair share one column pitch, set by the wider unit so that the Activ and pSD rings of neighbouring units overlap and merge. A narrower unit on that pitch must stand at least 0.4 um clear of its neighbours, and the generator stops otherwise. With the sized values (Nx = 1 in both rows) the column pitch is 5.8 um and the quad rows are 6.7 um apart. The pair row is placed so that the outline of its PCells starts below the lower channel, which keeps the emitter buses over plain field.
+
+Each load cap is placed over its load resistor, across the VCC_SW rail. Each high-pass resistor stands on the rail outside its load cap, and its high-pass cap is placed outside the resistor with the top plate centred on the resistor's upper end, so that the two high-pass branches mirror each other about the axis. The degeneration resistor XRD stands upright on the axis between the tails, and XCD is centred below the VSS rail, which keeps the cell as wide as the ring.
 
 ## Symmetry
 
-The left-right mirror maps the layout onto itself with the IF side and the output exchanged (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, OUTP with OUTN). The LO nets map onto themselves under this mirror, so LOP and LON are given mirror-equal routes about the middle channel. The top channel holds LOP nearest the quad and the lower channel holds LON nearest the quad. The following rules keep the two sides of every pair alike:
+The left-right mirror maps the layout onto itself with the IF side and the outputs exchanged (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, LP with LN, OUTP with OUTN). The LO nets map onto themselves under this mirror, so LOP and LON are given mirror-equal routes about the middle channel. The top channel holds LOP nearest the quad and the lower channel holds LON nearest the quad. The following rules keep the two sides of every pair alike:
 
 - Each bus pair lies between two VSS shields of the same width and spacing.
 - Each stub crosses both buses of its pair and ends on the far one, with a via on its own bus. A stub that ends without a via gets a metal landing of the via's size, so that the stubs of both nets couple alike.
 - The two buses of a pair share one span. The emitter, IF and branch buses run 2 um past their outermost tap.
-- The output risers lie over the dummy columns, each between an LOP and an LON riser at 1.5 um, with Metal3 VSS shields 3 um out on both sides. Every bus of the middle and LO channels spans all six risers and four shields.
+- The load risers lie over the dummy columns, each between an LOP and an LON riser at 1.5 um, with Metal3 VSS shields 3 um out on both sides. Every bus of the middle and LO channels spans all six risers and four shields.
+- The Metal5 feed from E2 to the bottom plate of XCD and a strap of the same width from E1 stand at mirror images, between the first two pair straps either side of the axis. The E1 strap stops 1 um above the plate.
+
+A device whose mirror image falls between two points of the 0.1 um placement grid is placed on the nearer point, at most 0.05 um from the image. XCD is such a device with the sized values.
 
 ## Routing
 
-Collector and base pins are on Metal1 and emitters on Metal2, as the PCells draw them. Metal1 stubs run from the pins to horizontal Metal2 buses in the channels. Metal3 straps join the emitters of each quad column and bring them to the EX buses, carry the pair emitters across the ring to the branch buses, and carry the output and LO risers. The shields are tied to the ring sides with Via1 arrays, and the ring corners run down to the VSS rail on Metal1. Each load capacitor has its bottom plate (Metal5) tied to the VCC_SW rail through a Via2 to Via4 stack, and its top plate is brought down by a TopMetal1 tab, a TopVia1 pair and a via stack to the output bus. The lower ends of the tail resistors land on the VSS rail.
+Collector and base pins are on Metal1 and emitters on Metal2, as the PCells draw them. Metal1 stubs run from the pins to horizontal Metal2 buses in the channels. Metal3 straps join the emitters of each quad column and bring them to the EX buses, carry the pair emitters across the ring to the branch buses, and carry the load and LO risers. The shields are tied to the ring sides with Via1 arrays. The ring corners run down on Metal1 through the branch shields and then on Metal3 to the VSS rail, because the tail resistors may reach out past the ring. The lower ends of the tail resistors land on the VSS rail.
+
+Each load cap has its bottom plate (Metal5) tied to the VCC_SW rail through a Via2 to Via4 stack, and its top plate is brought down by a TopMetal1 tab, a TopVia1 pair and a via stack onto the LP or LN bus over the lower end of the load resistor. Each high-pass resistor has its lower end on the VCC_SW rail and its upper end under a via stack up to a TopMetal1 landing, which is the OUTP or OUTN port. A level TopMetal1 tab runs from the landing into the top plate of the high-pass cap. The bottom plate of the high-pass cap drops on Metal5 to a Via3 and Via4 stack at the top of the load riser, where the riser meets its load bus. The upper end of XRD reaches E1 with a Metal1 stub. Its lower end is taken up to a TopMetal1 landing, from which a TopMetal1 strap runs down over VTAIL and the VSS rail into the top plate of XCD.
 
 ## Current density
 
-Every wire and via array that carries DC current is rated for the branch currents at the strongest corner, which the design file gives as `tail_current_max_ma` = 4.8 mA (the typical 4 mA plus the 20 % by which the fast corners raise the reference). Each tail carries 2.4 mA, each pair unit 1.2 mA, each quad unit an average of 0.6 mA, and each output 2.4 mA. The densities are those of the kit's technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, and 0.4 mA for each Via1 to Via4 cut. The generator sizes each width for 1.5 times margin, counts the cuts that each landing holds, and stops with an error if any path has less than 1.5 times margin. The degeneration resistor, the bases, the shields, the dummies and the load capacitors carry no DC current and are not listed.
+Every wire and via array that carries DC current is rated for the branch currents at the strongest corner, which the design file gives as `tail_current_max_ma` = 3 mA (the typical 2.5 mA plus the 20 % by which the fast corners raise the reference). Each tail carries 1.5 mA, each pair unit 0.75 mA, each quad unit an average of 0.375 mA, and each load 1.5 mA. The densities are those of the kit's technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, and 0.4 mA for each Via1 to Via4 cut. The generator sizes each width for 1.5 times margin, counts the cuts that each landing holds, and widens a stub, strap or riser until every via array on it also has 1.5 times margin. It stops with an error if any path has less. The degeneration and high-pass devices, the bases, the shields, the dummies and the caps carry no branch current and are not listed.
 
-The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run at commit 1dc8b05.
+The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run of `make layout` at commit f6dfb9a.
 
 | Path | Layer | Size | Current (mA) | Rating (mA) | Current over rating |
 | --- | --- | --- | --- | --- | --- |
-| quad collector to output bus | Via1 | 4 cuts | 0.60 | 1.60 | 0.375 |
-| quad collector stubs | Metal1 | 0.90 um | 0.60 | 0.90 | 0.667 |
-| output buses between the quad rows | Metal2 | 0.90 um | 1.20 | 1.80 | 0.667 |
-| quad emitter to strap | Via2 | 6 cuts | 0.60 | 2.40 | 0.250 |
-| quad emitter strap to EX bus | Via2 | 8 cuts | 1.20 | 3.20 | 0.375 |
-| quad emitter straps | Metal3 | 0.90 um | 1.20 | 1.80 | 0.667 |
-| EX1 and EX2 buses | Metal2 | 1.80 um | 2.40 | 3.60 | 0.667 |
-| pair collector to EX bus | Via1 | 16 cuts | 1.20 | 6.40 | 0.187 |
-| pair collector stubs | Metal1 | 1.80 um | 1.20 | 1.80 | 0.667 |
-| pair emitter to strap | Via2 | 6 cuts | 1.20 | 2.40 | 0.500 |
-| pair emitter strap to E bus | Via2 | 8 cuts | 1.20 | 3.20 | 0.375 |
-| pair emitter straps | Metal3 | 0.90 um | 1.20 | 1.80 | 0.667 |
-| E1 and E2 buses | Metal2 | 1.80 um | 2.40 | 3.60 | 0.667 |
-| output bus to riser | Via2 | 8 cuts | 1.20 | 3.20 | 0.375 |
-| riser to load bus | Via2 | 16 cuts | 2.40 | 6.40 | 0.375 |
-| output risers | Metal3 | 1.80 um | 2.40 | 3.60 | 0.667 |
-| output buses at the loads | Metal2 | 1.80 um | 2.40 | 3.60 | 0.667 |
-| tail collector to E bus | Via1 | 28 cuts | 2.40 | 11.20 | 0.214 |
-| tail collector stubs | Metal1 | 3.60 um | 2.40 | 3.60 | 0.667 |
-| tail resistor upper end | Via1 | 32 cuts | 2.40 | 12.80 | 0.187 |
-| tail resistor lower end to VSS rail | Via1 | 56 cuts | 2.40 | 22.40 | 0.107 |
-| T1 and T2 from tail emitter to tail resistor | Metal2 | 1.80 um | 2.40 | 3.60 | 0.667 |
-| VSS and VCC_SW rails | Metal2 | 3.60 um | 4.80 | 7.20 | 0.667 |
-| load lower end | Via1 | 32 cuts | 2.40 | 12.80 | 0.187 |
-| load upper end | Via1 | 18 cuts | 2.40 | 7.20 | 0.333 |
+| quad collector to load bus | Via1 | 2 cuts | 0.38 | 0.80 | 0.469 |
+| quad collector stubs | Metal1 | 0.70 um | 0.38 | 0.70 | 0.536 |
+| load buses between the quad rows | Metal2 | 0.57 um | 0.75 | 1.14 | 0.658 |
+| quad emitter to strap | Via2 | 3 cuts | 0.38 | 1.20 | 0.312 |
+| quad emitter strap to EX bus | Via2 | 3 cuts | 0.75 | 1.20 | 0.625 |
+| quad emitter straps | Metal3 | 0.57 um | 0.75 | 1.14 | 0.658 |
+| EX1 and EX2 buses | Metal2 | 1.13 um | 1.50 | 2.26 | 0.664 |
+| pair collector to EX bus | Via1 | 4 cuts | 0.75 | 1.60 | 0.469 |
+| pair collector stubs | Metal1 | 1.13 um | 0.75 | 1.13 | 0.664 |
+| pair emitter to strap | Via2 | 3 cuts | 0.75 | 1.20 | 0.625 |
+| pair emitter strap to E bus | Via2 | 3 cuts | 0.75 | 1.20 | 0.625 |
+| pair emitter straps | Metal3 | 0.57 um | 0.75 | 1.14 | 0.658 |
+| E1 and E2 buses | Metal2 | 1.13 um | 1.50 | 2.26 | 0.664 |
+| load bus to riser | Via2 | 3 cuts | 0.75 | 1.20 | 0.625 |
+| riser to load bus | Via2 | 6 cuts | 1.50 | 2.40 | 0.625 |
+| load risers | Metal3 | 1.25 um | 1.50 | 2.50 | 0.600 |
+| load buses at the resistors | Metal2 | 1.13 um | 1.50 | 2.26 | 0.664 |
+| tail collector to E bus | Via1 | 10 cuts | 1.50 | 4.00 | 0.375 |
+| tail collector stubs | Metal1 | 2.25 um | 1.50 | 2.25 | 0.667 |
+| tail resistor upper end | Via1 | 16 cuts | 1.50 | 6.40 | 0.234 |
+| tail resistor lower end to VSS rail | Via1 | 40 cuts | 1.50 | 16.00 | 0.094 |
+| T1 and T2 from tail emitter to tail resistor | Metal2 | 1.13 um | 1.50 | 2.26 | 0.664 |
+| VSS and VCC_SW rails | Metal2 | 2.25 um | 3.00 | 4.50 | 0.667 |
+| load lower end | Via1 | 16 cuts | 1.50 | 6.40 | 0.234 |
+| load upper end | Via1 | 18 cuts | 1.50 | 7.20 | 0.208 |
 
-Every path is at or below 1/1.5 of its rating. The riser to load bus path, worked by hand: the landing is 1.8 um by 1.8 um, and a 0.19 um cut with 0.05 um enclosure and the 0.29 um space of arrays of 3 x 3 or more gives (1.8 − 0.1 + 0.29) / 0.48 = 4.1, so 4 columns and 4 rows. The 16 cuts carry 16 × 0.4 = 6.4 mA, and the 2.4 mA of one output is 0.375 of that, as the table gives. The output riser is 1.8 um of Metal3, rated 3.6 mA, so 2.4 mA is 0.667 of its rating, which is the 1.5 times margin.
+Every path is at or below 1/1.5 of its rating. The riser to load bus path, worked by hand: a riser rated for 1.5 mA is 1.13 um of Metal3, and its landing of 1.13 um by 1.13 um on the load bus holds 2 columns and 2 rows at the 0.29 um space of arrays of 3 x 3 or more, which carry 1.6 mA against the 2.25 mA that 1.5 times margin needs. The generator therefore widens the riser to 1.25 um. A 0.19 um cut with 0.05 um enclosure then gives (1.25 − 0.1 + 0.29) / 0.48 = 3.0, so 3 columns, and (1.13 − 0.1 + 0.29) / 0.48 = 2.75, so 2 rows. The 6 cuts carry 6 × 0.4 = 2.4 mA, and the 1.5 mA of one load is 0.625 of that, as the table gives. The quad collector stubs are widened from 0.57 um to 0.70 um in the same way, so that their landing holds two Via1 cuts.
 
-The ends of an rppd are the PCell's own Metal1, which is as wide as the resistor. The tail resistors were therefore widened from 2 um to 4 um (l = 2.05 um for the same 150 Ω in the typical model), so that each end carries 2.4 mA at 1.5 times margin on Metal1. The reference resistor of the core testbench follows the same change.
+The ends of an rppd are the PCell's own Metal1, which is as wide as the resistor, so the ends of the 4 um tail and load resistors carry their 1.5 mA on 3.96 um of Metal1.
 
 ## Capacitance balance
 
-`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo`: LOP with LON and OUTP with OUTN; `if`: the IF side with the output; `both`: both input sides). The imbalance of a pair is the difference of its two totals over their mean.
+`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side with the load and the output, and `both` exchanges both input sides). The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit f6dfb9a.
 
-| Pair | Before (fF) | Imbalance before | After (fF) | Imbalance after |
-| --- | --- | --- | --- | --- |
-| LOP/LON | 10.820 / 9.275 | +15.38 % | 29.954 / 29.964 | −0.03 % |
-| IFP/IFN | 3.389 / 2.387 | +34.68 % | 8.406 / 8.465 | −0.70 % |
-| EX1/EX2 | 10.773 / 8.499 | +23.60 % | 20.589 / 20.424 | +0.80 % |
-| E1/E2 | 7.798 / 6.510 | +18.01 % | 17.183 / 16.712 | +2.78 % |
-| T1/T2 | 2.084 / 2.119 | −1.69 % | 2.833 / 2.833 | +0.00 % |
-| OUTP/OUTN | 14.625 / 14.532 | +0.64 % | 37.062 / 36.960 | +0.27 % |
+| Pair | Positive (fF) | Negative (fF) | Imbalance |
+| --- | --- | --- | --- |
+| LOP/LON | 28.975 | 29.004 | −0.10 % |
+| IFP/IFN | 8.350 | 8.413 | −0.75 % |
+| EX1/EX2 | 16.954 | 16.846 | +0.63 % |
+| E1/E2 | 17.424 | 30.219 | −53.71 % |
+| T1/T2 | 3.751 | 3.747 | +0.11 % |
+| LP/LN | 32.656 | 32.646 | +0.03 % |
+| OUTP/OUTN | 3.634 | 3.634 | +0.00 % |
 
-"Before" is the layout of commit bf4ad54 and "after" that of commit 1dc8b05. The largest differences between a coupling and its image were 2.14 fF before (LOP to EX1 against LOP to EX2) and are 0.48 fF after (E1 to VSS against E2 to VSS), followed by 0.16 fF (EX1 to VSS against EX2 to VSS). Every other coupling now lies within 0.07 fF of its image. The shields and the wider rated wires raise the totals, and the output nets carry 37 fF of wiring against 14.6 fF before, which costs 0.7 dB of swing.
-
-E1/E2 stays above the aim of 2 %. Exchanging the order of the transconductor row (Q2 Q1 Q1 Q2) moves the excess from E1 to E2 (0.30 fF, E2 the larger), so the residue follows the outer and inner positions of the interdigitated row, which the mirror maps onto themselves. Neither the pair dummies nor the tails account for it. In the second layout of the table under Results, removing the pair dummies moved the E difference from 0.97 to 0.98 fF, and in the present layout moving the tails 2.5 um outwards moved it from 0.48 to 0.40 fF. A row that the mirror maps onto the other device (Q1 Q2 over Q2 Q1) would remove it at the cost of a second pair row. The item is listed as `tuttle:layout:pair_balance`.
+Every pair but E1/E2 is within the 2 % aim. The netlist places the bottom plate of XCD on E2 and its top plate on ED (`XCD ED E2`), and the plates account for the two largest differences between a coupling and its image. E2 to VSS is 20.562 fF against 9.711 fF for E1 to VSS, and E2 to ED is 2.283 fF against 0.390 fF for E1 to ED. Every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). Magic extracts a lone XCD cell (32.5 um) with 11.81 fF from the bottom plate to the substrate, 4.51 fF from the top plate to the substrate and 1.85 fF between the plates outside the device, so the E2 excess is the bottom plate itself. ED, the node between XRD and XCD, has no image, and its 6.42 fF to VSS in the extracted core is mostly the top plate of XCD. No placement of a single cap removes either term. The item is listed as `tuttle:layout:pair_balance`.
 
 ## Results
 
-The results below come from `make test` at commit 1dc8b05 (`signoff run signoff/xband_source.toml`), with `signoff run ... --only drc,lvs,pex -v` for the device and capacitance figures.
+The results below come from the runs at commit f6dfb9a: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
 
 | Check | Result |
 | --- | --- |
-| size | 38.50 um x 62.33 um (38.50 um x 62.13 um with the sized values of commit e760f64) |
-| area | 2400 um2 (1834 um2 before, 2392 um2 with the sized values of commit e760f64) |
+| size | 38.50 um x 90.40 um |
+| area | 3480 um2 (2400 um2 at commit 1dc8b05, before the fin high-pass and the DC block) |
 | drc | pass, no violation in the kit's KLayout decks |
-| lvs | pass, 21 devices and 9 ports match |
-| pex | pass, 183.3 fF of wiring capacitance (77.0 fF before) |
+| lvs | pass, 26 devices and 9 ports match |
+| pex | pass, 201.1 fF of wiring capacitance (183.3 fF at commit 1dc8b05) |
 | project checks | guard_ring, centroid and matched_groups pass |
-| faults | guard_ring_removed, spacing_cut and rd_shorted_lvs are each caught |
+| faults | guard_ring_removed, spacing_cut (pSD.b) and rd_shorted_lvs are each caught |
 
-The core testbench on the extracted netlist gives the following at the five corners (same run).
+`signoff run signoff/xband_source.toml --only spec -v` at the same commit runs the core testbench on the extracted netlist, but the rows core_swing and core_vce cannot be judged. The post step `tuttle.vce` stops on the quad collectors, because `benches/core_tran.sp` writes the nets of the former netlist to `vce.raw` and not LP and LN. The measurement step before it printed the following.
 
-| Corner | swing_mvpp | hd1_dbc before | hd1_dbc after |
-| --- | --- | --- | --- |
-| tt | 252.8 | 59.4 | 72.9 |
-| slow_hot | 222.3 | 60.4 | 71.7 |
-| slow_cold | 235.6 | 58.0 | 70.8 |
-| fast_hot | 262.0 | 62.5 | 76.0 |
-| fast_cold | 279.5 | 60.4 | 74.8 |
-
-The extracted core reaches 72.9 dBc at tt against the aim of 75 dBc. Three layouts were extracted on the way, each at tt:
-
-| Layout | hd1_dbc at tt | Worst pair |
+| Corner | swing_mvpp | hd1_dbc |
 | --- | --- | --- |
-| symmetric channels, shields and equal stubs | 67.0 | E1/E2 +7.7 % |
-| with the riser shields, shared spans, stub landings and buses over plain field | 77.9 | E1/E2 +5.9 % |
-| with the pair buses run past their outer taps (this layout) | 72.9 | E1/E2 +2.8 % |
+| tt | 233.0 | 47.7 |
+| slow_hot | 247.9 | 46.6 |
+| slow_cold | 258.8 | 46.7 |
+| fast_hot | 201.4 | 48.8 |
+| fast_cold | 207.2 | 49.3 |
 
-The second layout read higher only because its E-to-VSS excess (0.96 fF) partly cancelled the EX-to-VSS excess. A study replaced the couplings of one group of mirror images at a time by their mean in the extracted netlist of the present layout and simulated the core testbench at tt (a scratch script, not kept in the repository). Making all groups equal gives 99.5 dBc, which shows that the capacitance asymmetry alone sets the residue. Making EX1 and EX2 to VSS equal raises hd1 to 80.0 dBc, making E1 and E2 to VSS equal lowers it to 69.8 dBc, and each of the other groups tried (LO to EX, LO to the output, EX to the output, E to IF) moves it by less than 0.3 dB. The present layout keeps the smaller excesses rather than the cancellation, and both excesses come from the transconductor row positions described above.
+The same deck at tt reads hd1 = 93.0 dBc and 282.4 mVpp with the schematic in place of the extracted netlist. Edits of the extracted netlist at tt (a scratch study, not kept in the repository) locate the loss. Setting E1 and E2 to the mean of their couplings to VSS and to ED gives 55.5 dBc. Making every coupling equal to its image under the three exchanges gives 55.4 dBc, and doing so with the 6.42 fF from ED to VSS removed gives 82.0 dBc. Removing ED to VSS alone gives 51.7 dBc. The plates of XCD therefore set the hd1 of the extracted core, and the layout of commit 1dc8b05, which had no DC block, read 72.9 dBc at tt.
 
 ## Ports
 
-Every port is labelled in the top cell on Metal2.text (10/25) over its bus.
+Every port is labelled in the top cell on Metal2.text (10/25) over its bus or landing.
 
 | Port | Labelled on |
 | --- | --- |
-| VCC_SW | supply rail above the load resistors |
-| VSS | rail at the bottom edge |
+| VCC_SW | supply rail between the load resistors and the load caps |
+| VSS | rail under the tail resistors |
 | IFP, IFN | IF buses below the pair |
 | LOP, LON | LO buses above the upper quad row |
-| OUTP, OUTN | output buses at the load resistors |
+| OUTP, OUTN | via stacks over the upper ends of the high-pass resistors |
 | VTAIL | bias bus under the tails |
 
 ## Tools
@@ -143,7 +143,7 @@ Every port is labelled in the top cell on Metal2.text (10/25) over its bus.
 | PCells | KLayout (`klayout -zz`) | The SG13_dev PCells only instantiate inside KLayout. The script writes `build/layout/devices.gds` and `build/layout/devices.json` with each cell's bounding box, pins and marker shapes. |
 | templates | laygo2 | `NativeInstanceTemplate` objects are built from the JSON record. |
 | placement | laygo2 | Instances are placed with `Design.place` on a `PlacementGrid` of 0.1 um. |
-| routing | laygo2 | Stubs, straps and vias are made with `Design.route` and `Design.via` on `RoutingGrid` objects whose tracks are named by the floorplan. Buses, shields, stub landings without cuts and the few off-grid shapes (dummy ties, capacitor tabs) are laygo2 `Rect` objects. |
+| routing | laygo2 | Stubs, straps, via stacks and vias are made with `Design.route` and `Design.via` on `RoutingGrid` objects whose tracks are named by the floorplan. Buses, shields, stub landings without cuts and the few off-grid shapes (dummy ties, TopMetal1 tabs, Metal5 feeds) are laygo2 `Rect` objects. |
 | vias | klayout.db | laygo2 via templates carry no geometry, so the cut arrays are drawn flat in the top cell at export. The same cut count is used for the current-density table. |
 | ring | klayout.db | laygo2 has no closed-ring or contact-row primitive. The ring is drawn as regions. |
 | labels | laygo2 | Port labels are laygo2 `Text` objects, exported on the metal's text layer. |
@@ -162,3 +162,7 @@ The generator is run from the project root. It calls the PCell script as a subpr
 ## Notes
 
 Magic's netlist holds one floating node at the body corner of each rppd. These nodes carry only coupling capacitance, do not affect the LVS match, and are lumped as one unnamed net in the balance table.
+
+The cmim PCell draws the top plate of a small cap narrower than the kit's 1.64 um TopMetal1 width (1.26 um at 2.2 um, a TopVia1 landing only), and a 2 um load cap failed TM1.a. The generator covers such a plate with a TopMetal1 square as wide as a tab, and load caps of 2 um and 2.2 um then passed DRC.
+
+The generator of commit f6dfb9a was also run in scratch copies on the provisional values of commit 1639d49 and on two designs at the ends of the range. The first of these has XCD of 15 um, Nx = 2 in the quad and the pair, Nx = 3 in the tails, 4.8 mA tails, 8 um high-pass caps and 2 um load caps. The second has XCD of 40 um, Nx = 3 in the quad, 10 um high-pass caps and XRD of w = 3 um and l = 2 um. All three passed `signoff run signoff/xband_source.toml --only drc,lvs,pex` and the project checks, at 49.85 um x 93.50 um, 49.85 um x 80.40 um and 60.70 um x 105.00 um.
