@@ -73,7 +73,7 @@ BUS_OVERRUN = 2.0
 NPN_APART = 0.4
 
 # spaces around the passive devices, in um
-COLUMN_GAP = 1.3
+COLUMN_GAP = 0.6
 TAIL_CLEARANCE = 0.5
 CAP_CLEARANCE = 1.0
 FEED_CLEARANCE = 0.3
