@@ -47,7 +47,7 @@ Each load cap has its bottom plate (Metal5) tied to the VCC_SW rail through a Vi
 
 Every wire and via array that carries DC current is rated for the branch currents at the strongest corner, which the design file gives as `tail_current_max_ma` = 3 mA (the typical 2.5 mA plus the 20 % by which the fast corners raise the reference). Each tail carries 1.5 mA, each pair unit 0.75 mA, each quad unit an average of 0.375 mA, and each load 1.5 mA. The densities are those of the kit's technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, and 0.4 mA for each Via1 to Via4 cut. The generator sizes each width for 1.5 times margin, counts the cuts that each landing holds, and widens a stub, strap or riser until every via array on it also has 1.5 times margin. It stops with an error if any path has less. The degeneration and high-pass devices, the bases, the shields, the dummies and the caps carry no branch current and are not listed.
 
-The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run of `make layout` at commit 6eb6023 (the generator of commit f6dfb9a with the sized values of commit 6eb6023).
+The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run of `make layout` at commit 3f7e137, which holds the sized values of commit c5a8fc7.
 
 | Path | Layer | Size | Current (mA) | Rating (mA) | Current over rating |
 | --- | --- | --- | --- | --- | --- |
@@ -83,31 +83,31 @@ The ends of an rppd are the PCell's own Metal1, which is as wide as the resistor
 
 ## Capacitance balance
 
-`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side with the load and the output, and `both` exchanges both input sides). The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit 6eb6023.
+`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side with the load and the output, and `both` exchanges both input sides). The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit 3f7e137.
 
 | Pair | Positive (fF) | Negative (fF) | Imbalance |
 | --- | --- | --- | --- |
-| LOP/LON | 28.974 | 29.003 | −0.10 % |
+| LOP/LON | 28.975 | 29.004 | −0.10 % |
 | IFP/IFN | 8.350 | 8.413 | −0.75 % |
-| EX1/EX2 | 16.955 | 16.848 | +0.63 % |
+| EX1/EX2 | 16.954 | 16.847 | +0.63 % |
 | E1/E2 | 17.424 | 30.219 | −53.71 % |
 | T1/T2 | 3.751 | 3.747 | +0.11 % |
-| LP/LN | 32.626 | 32.617 | +0.03 % |
-| OUTP/OUTN | 3.654 | 3.654 | +0.00 % |
+| LP/LN | 33.022 | 33.013 | +0.03 % |
+| OUTP/OUTN | 3.923 | 3.923 | +0.00 % |
 
 Every pair but E1/E2 is within the 2 % aim. The netlist places the bottom plate of XCD on E2 and its top plate on ED (`XCD ED E2`), and the plates account for the two largest differences between a coupling and its image. E2 to VSS is 20.562 fF against 9.711 fF for E1 to VSS, and E2 to ED is 2.283 fF against 0.390 fF for E1 to ED. Every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). Magic extracts a lone XCD cell (32.5 um) with 11.81 fF from the bottom plate to the substrate, 4.51 fF from the top plate to the substrate and 1.85 fF between the plates outside the device, so the E2 excess is the bottom plate itself. ED, the node between XRD and XCD, has no image, and its 6.42 fF to VSS in the extracted core is mostly the top plate of XCD. No placement of a single cap removes either term. The item is listed as `tuttle:layout:pair_balance`.
 
 ## Results
 
-The results below come from the runs at commit 6eb6023: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
+The results below come from the runs at commit 3f7e137: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
 
 | Check | Result |
 | --- | --- |
-| size | 38.50 um x 90.40 um |
-| area | 3480 um2 (2400 um2 at commit 1dc8b05, before the fin high-pass and the DC block) |
+| size | 38.50 um x 91.40 um |
+| area | 3519 um2 (2400 um2 at commit 1dc8b05, before the fin high-pass and the DC block) |
 | drc | pass, no violation in the kit's KLayout decks |
 | lvs | pass, 26 devices and 9 ports match |
-| pex | pass, 201.7 fF of wiring capacitance (183.3 fF at commit 1dc8b05) |
+| pex | pass, 201.9 fF of wiring capacitance (183.3 fF at commit 1dc8b05) |
 | project checks | guard_ring, centroid and matched_groups pass |
 | faults | guard_ring_removed, spacing_cut (pSD.b) and rd_shorted_lvs are each caught |
 
@@ -115,13 +115,13 @@ The results below come from the runs at commit 6eb6023: `make layout`, `python -
 
 | Corner | swing_mvpp | hd1_dbc |
 | --- | --- | --- |
-| tt | 257.8 | 47.5 |
-| slow_hot | 273.9 | 46.4 |
-| slow_cold | 285.7 | 46.5 |
-| fast_hot | 223.5 | 48.7 |
-| fast_cold | 229.6 | 49.1 |
+| tt | 265.3 | 47.1 |
+| slow_hot | 277.5 | 46.0 |
+| slow_cold | 289.9 | 46.1 |
+| fast_hot | 233.5 | 48.2 |
+| fast_cold | 240.2 | 48.7 |
 
-The same deck at tt reads hd1 = 93.0 dBc and 322.7 mVpp with the schematic in place of the extracted netlist. Edits of the extracted netlist at tt (a scratch study, not kept in the repository) locate the loss. Setting E1 and E2 to the mean of their couplings to VSS and to ED gives 55.4 dBc. Making every coupling equal to its image under the three exchanges gives 55.2 dBc, and doing so with the 6.42 fF from ED to VSS removed gives 81.8 dBc. Removing ED to VSS alone gives 51.6 dBc. The plates of XCD therefore set the hd1 of the extracted core, and the layout of commit 1dc8b05, which had no DC block, read 72.9 dBc at tt.
+The same deck at tt reads hd1 = 92.3 dBc and 315.9 mVpp with the schematic in place of the extracted netlist. Edits of the extracted netlist at tt (a scratch study, not kept in the repository) locate the loss. Setting E1 and E2 to the mean of their couplings to VSS and to ED gives 54.9 dBc. Making every coupling equal to its image under the three exchanges gives 54.8 dBc, and doing so with the 6.42 fF from ED to VSS removed gives 81.3 dBc. Removing ED to VSS alone gives 51.1 dBc. The plates of XCD therefore set the hd1 of the extracted core, and the layout of commit 1dc8b05, which had no DC block, read 72.9 dBc at tt.
 
 ## Ports
 
@@ -165,4 +165,4 @@ Magic's netlist holds one floating node at the body corner of each rppd. These n
 
 The cmim PCell draws the top plate of a small cap narrower than the kit's 1.64 um TopMetal1 width (1.26 um at 2.2 um, a TopVia1 landing only), and a 2 um load cap failed TM1.a. The generator covers such a plate with a TopMetal1 square as wide as a tab, and load caps of 2 um and 2.2 um then passed DRC.
 
-The generator of commit f6dfb9a was also run in scratch copies on the provisional values of commit 1639d49 and on two designs at the ends of the range. The first of these has XCD of 15 um, Nx = 2 in the quad and the pair, Nx = 3 in the tails, 4.8 mA tails, 8 um high-pass caps and 2 um load caps. The second has XCD of 40 um, Nx = 3 in the quad, 10 um high-pass caps and XRD of w = 3 um and l = 2 um. All three passed `signoff run signoff/xband_source.toml --only drc,lvs,pex` and the project checks, at 49.85 um x 93.50 um, 49.85 um x 80.40 um and 60.70 um x 105.00 um.
+The generator of commit 3f7e137 was also run in scratch copies on the provisional values of commit 1639d49 and on two designs at the ends of the range. The first of these has XCD of 15 um, Nx = 2 in the quad and the pair, Nx = 3 in the tails, 4.8 mA tails, 8 um high-pass caps and 2 um load caps. The second has XCD of 40 um, Nx = 3 in the quad, 10 um high-pass caps and XRD of w = 3 um and l = 2 um. All three passed `signoff run signoff/xband_source.toml --only drc,lvs,pex` and the project checks, at 49.85 um x 93.50 um, 49.85 um x 80.40 um and 60.70 um x 105.00 um.
