@@ -922,15 +922,11 @@ def route_tails(r):
 
 
 def route_degeneration(r):
-    """Degeneration up to its branch bus and down to the cap's top plate; the other bus down to the bottom plate.
-
-    Neither carries DC current. The feed of the bottom plate and its mirror image stand between the
-    first two pair straps either side of the axis, and give up width to keep clear of them."""
+    """Degeneration up to its branch bus and down to the top plate of its cap, neither with DC current."""
     plan, g12 = r.plan, r.plan.g12
     rd, cap = r.dev["XRD"], r.dev["XCD"]
     upper, lower = rd.pin("B"), rd.pin("A")
     upper_net, inner_net = plan.netlist["XRD"][:2]
-    feed_net = plan.netlist["XCD"][1]
 
     g12.h("rd_upper", upper.yc, 0.3)
     g12.v("rd_upper", upper.xc, upper.x1 - upper.x0)
@@ -947,11 +943,18 @@ def route_degeneration(r):
     r.rect("TopMetal1", Box(lower.xc - TAB_WIDTH / 2, top.y1 - TAB_REACH, lower.xc + TAB_WIDTH / 2, lower.y1))
     r.cover(top)
 
-    # bottom plate fed on Metal5 from its branch bus; the other bus drops a like strap at the mirror
-    # image that stops short of the plate, so that both buses see the same Metal5 beside the tails
+
+def route_degeneration_feed(r):
+    """Bottom plate of the degeneration cap fed on Metal5 from its branch bus.
+
+    The other bus drops a like strap at the mirror image that stops short of the plate, so that both
+    buses see the same Metal5 beside the tails. Both stand between the first two pair straps either
+    side of the axis, and give up width to keep clear of them."""
+    plan = r.plan
+    feed_net = plan.netlist["XCD"][1]
     width = min(FEED_WIDTH, snap_down(plan.pitch_x / 2 - r.pair_strap - 2 * FEED_CLEARANCE, 0.01))
     top = max(y + height / 2 for y, height in (plan.branch["E1"], plan.branch["E2"]))
-    plate = cap.pin("bottom")
+    plate = r.dev["XCD"].pin("bottom")
     mirror = 2 * plan.centre - plan.cap_feed_x
     other = "E1" if feed_net == "E2" else "E2"
     for net, x, end in ((feed_net, plan.cap_feed_x, plate.y1 - TAB_REACH), (other, mirror, plate.y1 + CAP_CLEARANCE)):
@@ -1088,8 +1091,8 @@ def route_labels(r):
 def route(plan, dsn, vias, ratings):
     r = Router(plan, dsn, vias, ratings)
     for step in (route_quad_collectors, route_quad_bases, route_quad_emitters, route_pair, route_risers,
-                 route_shields, route_tails, route_degeneration, route_loads, route_load_caps, route_highpass,
-                 route_dummies):
+                 route_shields, route_tails, route_degeneration, route_degeneration_feed, route_loads,
+                 route_load_caps, route_highpass, route_dummies):
         step(r)
     r.finish([*plan.middle, *plan.top, *plan.lower, *plan.below_pair, *plan.branch,
               "VTAIL", "VSS", "VCC_SW", *(f"top_{net}" for net in plan.loads)])
