@@ -108,8 +108,9 @@ def test_predictions_cover_every_corner_and_fin(design, predicted):
 
 
 def test_predictions_carry_the_sizer_tables(design, predicted):
+    # the schematic lacks the wiring of the load nets that the sizer counts
     currents = {row["corner"]: row["total"] * 1e3 for row in chain.current_table(design)}
-    for row in chain.level_table(design):
+    for row in chain.level_table(chain.schematic(design)):
         values = predicted[(row.corner, row.fin)]
         assert values["pout_dbm"] == row.pout_dbm
         assert values["gain_db"] == row.gain_db

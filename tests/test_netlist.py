@@ -45,3 +45,35 @@ def test_garbled_design_file_is_an_error(tmp_path):
 def test_main_writes_cells(tmp_path):
     assert netlist.main([DESIGN, str(tmp_path)]) == 0
     assert (tmp_path / "doubler_core.spice").read_text() == (ROOT / "cells" / "doubler_core.spice").read_text()
+
+
+def test_committed_core_bench_is_rendered_from_design():
+    design = netlist.load_design(ROOT / DESIGN)
+    text = netlist.render("core_tran", design, DESIGN, "sp")
+    assert text == (ROOT / "benches" / "core_tran.sp").read_text()
+    assert text.splitlines()[0].startswith("core_tran: ")
+
+
+def test_main_writes_the_core_bench_beside_the_cells(tmp_path):
+    assert netlist.main([DESIGN, str(tmp_path)]) == 0
+    assert (tmp_path / "core_tran.sp").read_text() == (ROOT / "benches" / "core_tran.sp").read_text()
+
+
+def test_core_bench_drives_the_bases_at_the_level_chain_of_tt_and_5_ghz(design):
+    # R23: the drive of the core testbench is the chain's at the quad and transconductor bases
+    from tuttle import chain
+
+    row = next(row for row in chain.level_table(design) if row.corner == "tt" and row.fin == 5e9)
+    bench = netlist.load_design(ROOT / DESIGN)["core_bench"]
+    assert bench["lo_v"] == pytest.approx(row.lo, abs=1e-4)
+    assert bench["if_v"] == pytest.approx(row.if_, abs=1e-4)
+    assert bench["if_phase_deg"] == pytest.approx(row.dphi, abs=1e-4)
+    text = (ROOT / "benches" / "core_tran.sp").read_text()
+    assert f".param lo_amp = {bench['lo_v']:g}" in text and f".param if_amp = {bench['if_v']:g}" in text
+
+
+def test_core_bench_without_its_drive_is_an_error():
+    design = netlist.load_design(ROOT / DESIGN)
+    del design["core_bench"]
+    with pytest.raises(jinja2.UndefinedError, match="core_bench"):
+        netlist.render("core_tran", design, DESIGN, "sp")

@@ -351,7 +351,8 @@ def test_lo_target_just_inside_the_ate_is_sized(spec, design):
 
 def test_a_larger_drive_takes_a_smaller_tail_drop(monkeypatch, spec, design):
     assert design.notes["tail_drop"] == size.TAIL_DROPS_V[0]
-    driven = {**spec, "lo.level_dbm": 0.2, "source.pin_dbm": 5.0}
+    # from 0.6 dBm on the LO swings the quad far enough that 0.3 V on the tails is refused
+    driven = {**spec, "lo.level_dbm": 0.6, "source.pin_dbm": 5.0}
     lowered = size.size(driven, margins=False)
     assert lowered.notes["tail_drop"] == 0.25
     tail = lowered.values["doubler_core"]["tail_resistor"]
@@ -403,14 +404,11 @@ IDLE_HOT_END = pytest.mark.xfail(strict=True, reason=(
     "idle at b2e5ae4: supply.temp_c = [0, 95] gives the default design file, because the level resistor, the "
     "VIF window and the ramp bind at the 0 C headroom corners, and the header width that the drop bound needs at "
     "3.465V_95C_wcs (2389 um) stays within the 48 fingers of 85 C (2393 um)"))
-IDLE_SLOW_HOT = pytest.mark.xfail(strict=True, reason=(
-    "idle at b2e5ae4: slow_hot at 50 C gives the default design file, because the weakest pout and LO fall at "
-    "fast_hot, the strongest pout at fast_cold, and the header is set at a headroom corner"))
 ACTING_CASES = [
     *(pytest.param(key, value, id=key, marks=IDLE_HOT_END if key == "supply.temp_c" else ())
       for key, value in ACTING.items()),
     pytest.param("supply.temp_c", [-10.0, 85.0], id="supply.temp_c, cold end"),
-    pytest.param("limits", "slow_hot", id="limits, slow_hot", marks=IDLE_SLOW_HOT),
+    pytest.param("limits", "slow_hot", id="limits, slow_hot"),
     pytest.param("limits", "fast_hot", id="limits, fast_hot"),
 ]
 
@@ -444,15 +442,17 @@ def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     omega = 2 * math.pi * 2 * row.fin
 
     # the 2 fin current I2 = Gm VIF flows into RL beside CL, the quad collectors (two
-    # units of cjc + cjep + cbco + cjcp each side) and the high-pass branch 1/(j w CH) + RH,
-    # so Vc = I2 |RL || 1/(j w (CL + Cq)) || (1/(j w CH) + RH)|, and the follower base
+    # units of cjc + cjep + cbco + cjcp each side), the wiring Cw of the load net that the
+    # sizer counts and the high-pass branch 1/(j w CH) + RH,
+    # so Vc = I2 |RL || 1/(j w (CL + Cq + Cw)) || (1/(j w CH) + RH)|, and the follower base
     # takes Vm = Vc |RH/(RH + 1/(j w CH))|. The follower input, about -j1.5 kohm beside RH,
     # is left out. In the chain it raises Vc by 0.13 dB and takes 0.24 dB more in the
     # high-pass, so the allowance is 0.3 dB
     quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
     load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
     load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
-                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f))
+                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f)
+                + design.notes["load_wiring_f"])
     shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
     block = 1 / (1j * omega * kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0))
     collector = row.gm * row.if_ / abs(1 / load + 1j * omega * load_cap + 1 / (block + shunt))
@@ -761,18 +761,22 @@ def test_a_window_that_reaches_the_row_is_held_by_the_measured_error(tmp_path):
         assert row.pout_dbm >= -22.0 + abs(measured[row.corner]["pout_db"])
 
 
-@pytest.mark.parametrize("order", ["fast_hot first", "fast_cold first"])
+@pytest.mark.parametrize("order", ["weakest first", "strongest first"])
 def test_each_corner_is_held_by_its_own_error(monkeypatch, spec, design, order):
-    weakest = min(chain.level_table(design), key=lambda row: row.pout_dbm)
-    assert weakest.corner == "fast_hot"
+    rows = chain.level_table(design)
+    weakest = min(rows, key=lambda row: row.pout_dbm)
+    strongest = max(rows, key=lambda row: row.pout_dbm)
+    assert weakest.corner != strongest.corner
     large, small = (weakest.pout_dbm + 22.0 + 0.05, 0.1, 0.5), (0.1, 0.1, 0.5)
-    errors = errors_with(spec, fast_hot=large, fast_cold=small) if order == "fast_hot first" else errors_with(
-        spec, fast_cold=large, fast_hot=small)
+    if order == "weakest first":
+        errors = errors_with(spec, **{weakest.corner: large, strongest.corner: small})
+    else:
+        errors = errors_with(spec, **{strongest.corner: large, weakest.corner: small})
     monkeypatch.setattr(chain, "prediction_errors", lambda spec: errors)
-    if order == "fast_hot first":
+    if order == "weakest first":
         with pytest.raises(Refused) as refusal:
             size.size(spec)
-        assert refusal.value.bound == "pout row" and "at fast_hot" in str(refusal.value)
+        assert refusal.value.bound == "pout row" and f"at {weakest.corner}" in str(refusal.value)
     else:
         assert min(item.pout for item in slack_of(size.size(spec), errors)) >= 0
 
@@ -824,9 +828,9 @@ def test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds(mo
     assert "the ion row of 25 mA" in str(refusal.value) and "down to the" in str(refusal.value)
 
 
-def test_the_46_ohm_dut_is_refused_with_both_bounds(tmp_path, capsys):
+def test_a_current_over_the_ion_row_is_refused_with_both_bounds(tmp_path, capsys):
     design_file, tables_file = outputs(tmp_path)
-    assert size.main([str(CASES / "load_46_ohm.toml"), "-o", str(design_file), "-q"]) == 1
+    assert size.main([str(CASES / "load_60_ohm_k_8.toml"), "-o", str(design_file), "-q"]) == 1
     error = capsys.readouterr().err
     assert re.search(r"refused, ion row, (output\.below_db|pout row): \d+\.\d\d mA at \w+ is over \d+\.\d\d mA "
                      r"\(the ion row of 25 mA", error), error
@@ -883,3 +887,49 @@ def test_a_large_load_takes_a_smaller_tail_drop(monkeypatch, spec):
     monkeypatch.setattr(size, "TAIL_DROPS_V", (0.3,))
     with pytest.raises(Refused, match=r"bounds.vbc_max_v: .* with 0.3 V across the tail resistors"):
         size.size({**spec, "output.load_ohm": 250.0})
+
+
+def test_fin_rejection_of_the_load_and_high_pass_by_hand(design, levels):
+    # R21: for equal currents at fin and 2 fin, the follower base takes
+    # I |RL || 1/(j w (CL + Cq + Cw)) || (1/(j w CH) + RH)| |RH/(RH + 1/(j w CH))| at each,
+    # and the rejection is the ratio in dB; the follower input is left out, as in the
+    # hand calculation of the output stage, so the allowance is 0.3 dB
+    row = row_at(levels, "tt", 5e9)
+    core = design.values["doubler_core"]
+    quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
+    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
+    load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
+                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f)
+                + design.notes["load_wiring_f"])
+    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
+    series = kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0)
+
+    def base(freq):
+        omega = 2 * math.pi * freq
+        block = 1 / (1j * omega * series)
+        return abs(shunt / (shunt + block)) / abs(1 / load + 1j * omega * load_cap + 1 / (block + shunt))
+
+    assert row.rejection_db == pytest.approx(20 * math.log10(base(2 * row.fin) / base(row.fin)), abs=0.3)
+    assert row.rejection_db > 1.0
+
+
+def test_level_table_carries_the_high_pass_at_every_corner_and_fin(design):
+    lines = report.levels_section(design)
+    table = [line for line in lines[-1].splitlines() if line.startswith("| ") and "corner" not in line]
+    header = lines[-1].splitlines()[0]
+    assert "high-pass dB" in header and "fin rejection dB" in header
+    assert len(table) == len(chain.level_table(design)) == 15
+
+
+def test_a_core_without_the_block_and_the_high_pass_renders_the_thesis_core(spec, design):
+    # the variants of the mismatch study; the chosen core keeps both
+    plain = size.size(spec, margins=False, variant={"highpass": False, "block": False})
+    core = plain.values["doubler_core"]
+    assert not {"highpass_cap", "highpass_resistor", "degeneration_cap", "degeneration_bias"} & set(core)
+    text = netlist.render("doubler_core", plain.values, "design")
+    assert "XRD E1 E2 VSS rppd" in text and "XCH1" not in text and "XQ3 OUTP LOP EX1" in text
+    assert kit.rppd_ohm(core["degeneration"]["w"], core["degeneration"]["l"]) == pytest.approx(
+        2 * kit.rppd_ohm(design.values["doubler_core"]["degeneration"]["w"],
+                         design.values["doubler_core"]["degeneration"]["l"]), rel=0.05)
+    chosen = netlist.render("doubler_core", design.values, "design")
+    assert "XRD1 E1 DP" in chosen and "XCD1 DP DM" in chosen and "XRDM DM VSS" in chosen and "XQ3 LP LOP EX1" in chosen

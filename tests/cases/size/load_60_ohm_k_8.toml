@@ -1,6 +1,6 @@
-# The default specification with a 46 ohm differential DUT, whose supply current stays over
-# the ion row less its margin with the output at the low edge of its aim window (design
-# review R28 and R33).
+# The default specification with a 60 ohm differential DUT and output followers sized with
+# K = 8, whose supply current stays over the ion row less its margin with the output at the
+# low edge of its aim window (design review R28 and R33).
 
 limits = "signoff/xband_source.limits.toml"
 
@@ -13,7 +13,7 @@ source_ohm = 100.0
 # DUT and the output targets
 [output]
 pout_dbm = -20.0
-load_ohm = 46.0
+load_ohm = 60.0
 matching_loss_db = 6.0
 below_db = 1.0
 above_db = 4.0
@@ -38,11 +38,16 @@ vbc_max_v = 0.3
 startup_ns = 150.0
 header_drop_v = 0.05
 
-# choices of the default
+# starting choices of the thesis, changed for fundamental rejection under mismatch: 2.5 mA
+# of tail current in place of 4 mA and a linear span of 0.125 V in place of 0.35 V give the
+# same RD with the signal current a larger share of the tail current, the load pole moves
+# from 20 to 60 GHz so that the load favours 2 fin less against fin, and the fin high-pass
+# has its corner at 15 GHz, where its loss still leaves the collectors their headroom
+# (Mismatch study, section Design)
 [choices]
 tail_current_ma = 2.5
 degeneration_span_v = 0.125
 load_pole_ghz = 60.0
-highpass_ghz = 20.0
+highpass_ghz = 15.0
 ring_c_ff = 100.0
-follower_k = 7.0
+follower_k = 8.0
