@@ -498,7 +498,7 @@ class Floorplan:
                               self.ring_inner.x1 + NPN_RING, self.ring_inner.y1 + NPN_RING)
 
         self.place_tails()
-        self.place_degeneration_cap()
+        self.place_block()
         self.place_loads()
         self.place_highpass()
 
@@ -530,17 +530,16 @@ class Floorplan:
         self.branch, edge = stack(self.ring_outer.y0 - GAP, [("shield_ring", SHIELD), ("E1", branch), ("E2", branch),
                                                               ("shield_tail", SHIELD)], -1)
 
-        # degeneration upright on the axis; the cap's feed leaves the branch bus between the first two pair
-        # straps right of the axis, where it keeps clear of the degeneration's TopMetal1 landing
+        # degeneration halves either side of the axis, mirror images of each other
         degeneration = self.records["rppd_degeneration"]
-        self.cap_feed_x = centre + 3 * self.pitch_x / 4
-        x = snap_nearest(centre - centre_offset(degeneration))
-        self.add("XRD", "rppd_degeneration", x, snap_down(edge - GAP - degeneration["bbox"][3]), "R0", RESISTOR)
+        x = snap_down(centre - COLUMN_GAP / 2 - degeneration["bbox"][2])
+        y = snap_down(edge - GAP - degeneration["bbox"][3])
+        self.add_mirrored(("XRD1", "XRD2"), "rppd_degeneration", x, y, RESISTOR)
 
         # tails either side, clear of the degeneration
         tail = self.records["npn_tail"]
         self.y_tail = snap_down(edge - GAP - tail["bbox"][3])
-        x = snap_down(self.devices["XRD"].bbox.x0 - TAIL_CLEARANCE - tail["bbox"][2])
+        x = snap_down(self.devices["XRD1"].bbox.x0 - TAIL_CLEARANCE - tail["bbox"][2])
         self.add_mirrored(("XQ7", "XQ8"), "npn_tail", x, self.y_tail, TAIL)
         self.vtail = self.devices["XQ7"].pin("B").y0 - GAP - BASE_BUS / 2
 
@@ -559,11 +558,22 @@ class Floorplan:
             raise ValueError("the tail resistors end above the VTAIL bus, so the VSS rail cannot take their lower ends")
         self.vss_rail = (rail_top - rail / 2, rail)
 
-    def place_degeneration_cap(self):
+    def place_block(self):
+        """DC block below the VSS rail: the caps side by side with their bottom plates meeting on the axis,
+        and the bias resistor of the middle node hanging from the rail on the axis, under the seam."""
         cap = self.records["cmim_degeneration"]
         plate = cap["pins"]["bottom"]["box"]
-        y = snap_down(self.vss_rail[0] - self.vss_rail[1] / 2 - CAP_CLEARANCE - plate[3])
-        self.add("XCD", "cmim_degeneration", snap_nearest(self.centre - centre_offset(cap)), y, "R0", CAPACITOR)
+        rail_bottom = self.vss_rail[0] - self.vss_rail[1] / 2
+        y = snap_down(rail_bottom - CAP_CLEARANCE - plate[3])
+
+        # the plates overlap on the axis by at least half a grid step, which the snap of the mirror image
+        # cannot open into a Metal5 notch
+        x = snap_up(self.centre + PLACE_GRID_UM / 2 - plate[2])
+        self.add_mirrored(("XCD1", "XCD2"), "cmim_degeneration", x, y, CAPACITOR)
+
+        bias = self.records["rppd_block_bias"]
+        x = snap_nearest(self.centre - centre_offset(bias))
+        self.add("XRDM", "rppd_block_bias", x, snap_up(rail_bottom - bias["pins"]["B"]["box"][1]), "R0", RESISTOR)
 
     def place_loads(self):
         centre = self.centre
@@ -922,44 +932,53 @@ def route_tails(r):
 
 
 def route_degeneration(r):
-    """Degeneration up to its branch bus and down to the top plate of its cap, neither with DC current."""
-    plan, g12 = r.plan, r.plan.g12
-    rd, cap = r.dev["XRD"], r.dev["XCD"]
-    upper, lower = rd.pin("B"), rd.pin("A")
-    upper_net, inner_net = plan.netlist["XRD"][:2]
+    """Each half of the degeneration up to its branch bus and down to the top plate of its cap."""
+    g12 = r.plan.g12
+    g12.h("rd_upper", r.dev["XRD1"].pin("B").yc, 0.3)
+    g12.h("rd_lower", r.dev["XRD1"].pin("A").y1 - 0.4, 0.8)
+    for resistor, cap in (("XRD1", "XCD1"), ("XRD2", "XCD2")):
+        route_degeneration_half(r, resistor, cap)
 
-    g12.h("rd_upper", upper.yc, 0.3)
-    g12.v("rd_upper", upper.xc, upper.x1 - upper.x0)
-    r.tap(g12, "rd_upper", "rd_upper", upper_net, "E1")
+
+def route_degeneration_half(r, resistor, cap):
+    """Upper end on a stub that crosses both branch buses, lower end up to TopMetal1 and down onto the
+    top plate. Neither end carries DC current."""
+    plan, g12 = r.plan, r.plan.g12
+    rd = r.dev[resistor]
+    upper, lower = rd.pin("B"), rd.pin("A")
+    branch_net, inner_net = plan.netlist[resistor][:2]
+
+    g12.v(f"{resistor}_upper", upper.xc, upper.x1 - upper.x0)
+    r.tap(g12, f"{resistor}_upper", "rd_upper", branch_net, "E1")
 
     # lower end up to TopMetal1, then down onto the top plate
     if lower.y1 - TOP_LANDING < plan.vtail + BASE_BUS / 2 + WIDE_SPACE:
-        raise ValueError("the landing under the degeneration reaches the VTAIL bus")
-    g12.h("rd_lower", lower.y1 - 0.4, 0.8)
-    g12.v("rd_lower", lower.xc, lower.x1 - lower.x0)
-    r.via(g12, "rd_lower", "rd_lower")
+        raise ValueError(f"the landing under {resistor} reaches the VTAIL bus")
+    g12.v(f"{resistor}_lower", lower.xc, lower.x1 - lower.x0)
+    r.via(g12, f"{resistor}_lower", "rd_lower")
     r.column(f"{inner_net}_landing", lower.xc, lower.y1 - TOP_LANDING / 2, TAB_WIDTH, TOP_LANDING, "Metal2", "TopMetal1")
-    top = cap.pin("top")
+    top = r.dev[cap].pin("top")
+    if not top.x0 <= lower.xc - TAB_WIDTH / 2 <= lower.xc + TAB_WIDTH / 2 <= top.x1:
+        raise ValueError(f"the strap from {resistor} misses the top plate of {cap}")
     r.rect("TopMetal1", Box(lower.xc - TAB_WIDTH / 2, top.y1 - TAB_REACH, lower.xc + TAB_WIDTH / 2, lower.y1))
     r.cover(top)
 
 
-def route_degeneration_feed(r):
-    """Bottom plate of the degeneration cap fed on Metal5 from its branch bus.
+def route_block_bias(r):
+    """Bias resistor of the middle node: upper end on the VSS rail, lower end up to the bottom plates,
+    which meet over it on the axis."""
+    plan, g12 = r.plan, r.plan.g12
+    bias = r.dev["XRDM"]
+    upper, lower = bias.pin("B"), bias.pin("A")
+    middle_net = plan.netlist["XRDM"][0]
+    plates = [r.dev[cap].pin("bottom") for cap in ("XCD1", "XCD2")]
+    if not (plates[0].x1 >= plates[1].x0 and plates[0].y0 <= lower.y0 and lower.y1 <= plates[0].y1):
+        raise ValueError("the bottom plates of the DC block do not meet over its bias resistor")
 
-    The other bus drops a like strap at the mirror image that stops short of the plate, so that both
-    buses see the same Metal5 beside the tails. Both stand between the first two pair straps either
-    side of the axis, and give up width to keep clear of them."""
-    plan = r.plan
-    feed_net = plan.netlist["XCD"][1]
-    width = min(FEED_WIDTH, snap_down(plan.pitch_x / 2 - r.pair_strap - 2 * FEED_CLEARANCE, 0.01))
-    top = max(y + height / 2 for y, height in (plan.branch["E1"], plan.branch["E2"]))
-    plate = r.dev["XCD"].pin("bottom")
-    mirror = 2 * plan.centre - plan.cap_feed_x
-    other = "E1" if feed_net == "E2" else "E2"
-    for net, x, end in ((feed_net, plan.cap_feed_x, plate.y1 - TAB_REACH), (other, mirror, plate.y1 + CAP_CLEARANCE)):
-        r.column(f"{net}_feed", x, plan.branch[net][0], width, plan.branch[net][1], "Metal2", "Metal5")
-        r.rect("Metal5", Box(x - width / 2, end, x + width / 2, top))
+    g12.v("XRDM", upper.xc, upper.x1 - upper.x0)
+    g12.h("XRDM_upper", upper.yc, upper.y1 - upper.y0)
+    r.via(g12, "XRDM", "XRDM_upper")
+    r.column(f"{middle_net}_stack", lower.xc, lower.y1 - 0.4, lower.x1 - lower.x0, 0.8, "Metal1", "Metal5")
 
 
 def route_loads(r):
@@ -1091,7 +1110,7 @@ def route_labels(r):
 def route(plan, dsn, vias, ratings):
     r = Router(plan, dsn, vias, ratings)
     for step in (route_quad_collectors, route_quad_bases, route_quad_emitters, route_pair, route_risers,
-                 route_shields, route_tails, route_degeneration, route_degeneration_feed, route_loads,
+                 route_shields, route_tails, route_degeneration, route_block_bias, route_loads,
                  route_load_caps, route_highpass, route_dummies):
         step(r)
     r.finish([*plan.middle, *plan.top, *plan.lower, *plan.below_pair, *plan.branch,

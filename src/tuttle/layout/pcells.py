@@ -40,6 +40,7 @@ def variants(design):
         "rppd_load": rppd(core["load"]),
         "rppd_highpass": rppd(core["highpass_resistor"]),
         "rppd_degeneration": rppd(core["degeneration"]),
+        "rppd_block_bias": rppd(core["degeneration_bias"]),
         "rppd_tail": rppd(core["tail_resistor"]),
         "cmim_load": cmim(core["load_cap"]),
         "cmim_highpass": cmim(core["highpass_cap"]),
