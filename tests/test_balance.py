@@ -15,8 +15,8 @@ def balanced(scale=1.0, extra=()):
     lines = []
     for number, (first, second) in enumerate((("LOP", "VSS"), ("LON", "VSS"), ("IFP", "VSS"), ("IFN", "VSS"),
                                               ("ex1", "VSS"), ("ex2", "VSS"), ("e1", "VSS"), ("e2", "VSS"),
-                                              ("t1", "VSS"), ("t2", "VSS"), ("lp", "VSS"), ("ln", "VSS"),
-                                              ("OUTP", "VSS"), ("OUTN", "VSS"))):
+                                              ("dp", "VSS"), ("dn", "VSS"), ("t1", "VSS"), ("t2", "VSS"),
+                                              ("lp", "VSS"), ("ln", "VSS"), ("OUTP", "VSS"), ("OUTN", "VSS"))):
         lines.append(f"Cw{number} {first} {second} {scale * 1e-15:g}")
     return lines + list(extra)
 
@@ -69,6 +69,33 @@ def test_load_couplings_are_imaged_under_both_output_swaps(tmp_path):
     assert rows["lo", "EX1-LP"]["difference_ff"] == pytest.approx(0.3)
     assert rows["lo", "LOP-LP"]["image"] == "LN-LON"
     assert rows["lo", "LOP-LP"]["difference_ff"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("extra, status", [("0.0202f", 0), ("0.0203f", 1)])
+def test_block_pair_limit_edges(tmp_path, extra, status):
+    # the same edges on DN: 1.0202 fF is 1.9998 % over DP, 1.0203 fF is 2.0096 %
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx dn VSS {extra}"]))
+    assert main([str(path)]) == status
+
+
+@pytest.mark.parametrize("first, second", [("dp", "dn"), ("dn", "dp")])
+def test_worst_block_pair_in_either_order(tmp_path, capsys, first, second):
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {first} dm 0.5f", f"Cy {second} dm 0.1f"]))
+    assert main([str(path)]) == 1
+    rows = {row["pair"]: row for row in pair_table(read_capacitors(path))}
+    sign = 1 if first == "dp" else -1
+    assert rows["DP/DN"]["imbalance"] == pytest.approx(sign * 0.4 / 1.3)
+    assert capsys.readouterr().out.splitlines()[-1] == "worst pair imbalance 30.77 % against 2 %"
+
+
+def test_block_couplings_are_imaged_under_the_if_swaps(tmp_path):
+    path = netlist(tmp_path / "core.spice", balanced(extra=["Cx dp dm 0.3f", "Cy dn dm 0.1f", "Cz dp e1 0.2f"]))
+    rows = {(row["swap"], row["coupling"]): row for row in coupling_table(read_capacitors(path))}
+    for swap in ("if", "both"):
+        assert rows[swap, "DM-DN"]["image"] == "DM-DP"
+        assert rows[swap, "DM-DN"]["difference_ff"] == pytest.approx(-0.2)
+        assert rows[swap, "DP-E1"]["image"] == "DN-E2"
+    assert ("lo", "DM-DN") not in rows and ("lo", "DM-DP") not in rows
 
 
 @pytest.mark.parametrize("first, second", [("IFP", "IFN"), ("IFN", "IFP")])
@@ -133,6 +160,13 @@ def test_missing_load_net_is_error(tmp_path):
     lines = [line for line in balanced() if " ln " not in line]
     path = netlist(tmp_path / "core.spice", lines)
     with pytest.raises(BalanceError, match="LN of pair LP/LN"):
+        pair_table(read_capacitors(path))
+
+
+def test_missing_block_net_is_error(tmp_path):
+    lines = [line for line in balanced() if " dn " not in line]
+    path = netlist(tmp_path / "core.spice", lines)
+    with pytest.raises(BalanceError, match="DN of pair DP/DN"):
         pair_table(read_capacitors(path))
 
 

@@ -4,14 +4,16 @@ from collections import defaultdict
 from pathlib import Path
 
 # differential pairs of doubler_core, positive side first
-PAIRS = (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("LP", "LN"), ("OUTP", "OUTN"))
+PAIRS = (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("DP", "DN"), ("T1", "T2"), ("LP", "LN"),
+         ("OUTP", "OUTN"))
 
 # the three swaps that map the doubler onto itself: the LO side with the load and output, the IF side
-# with the load and output, and both inputs with the load and output unchanged
+# with the load and output, and both inputs with the load and output unchanged; DM, the middle node of
+# the DC block, maps onto itself in each
 SWAPS = {
     "lo": (("LOP", "LON"), ("LP", "LN"), ("OUTP", "OUTN")),
-    "if": (("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2"), ("LP", "LN"), ("OUTP", "OUTN")),
-    "both": (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("T1", "T2")),
+    "if": (("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("DP", "DN"), ("T1", "T2"), ("LP", "LN"), ("OUTP", "OUTN")),
+    "both": (("LOP", "LON"), ("IFP", "IFN"), ("EX1", "EX2"), ("E1", "E2"), ("DP", "DN"), ("T1", "T2")),
 }
 
 # Magic names a floating resistor body after its position; these nets are lumped as one
