@@ -382,8 +382,8 @@ class Floorplan:
     """Device places and routing channels of doubler_core, in um, with the quad's lower emitter row at y = 0.
 
     The left-right mirror maps the layout onto itself with the IF side and the outputs swapped
-    (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, LP with LN,
-    OUTP with OUTN). The LO nets map onto themselves, so LOP and LON are given the same buses, stubs
+    (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, DP with DN, T1 with T2,
+    LP with LN, OUTP with OUTN). The LO nets map onto themselves, so LOP and LON are given the same buses, stubs
     and shields in mirror order about the middle channel. A device whose mirror image falls between
     two placement grid points is placed on the nearer one, at most 0.05 um from the image.
     """
