@@ -4,7 +4,7 @@ The layout of `doubler_core` is generated from the kit's SG13_dev PCells at the 
 
 ## Floorplan
 
-The quad and the transconductor pair sit inside one ptap guard ring. The load resistors, the load caps and the fin high-pass are placed above the ring. The tails, the degeneration resistor and the tail resistors are placed below it, and the degeneration cap below the VSS rail. The bands are listed from top to bottom.
+The quad and the transconductor pair sit inside one ptap guard ring. The load resistors, the load caps and the fin high-pass are placed above the ring. The tails, the two halves of the degeneration resistor and the tail resistors are placed below it, and the DC block of the degeneration below the VSS rail. The bands are listed from top to bottom.
 
 | Band | Contents, left to right | Orientation |
 | --- | --- | --- |
@@ -18,36 +18,38 @@ The quad and the transconductor pair sit inside one ptap guard ring. The load re
 | pair | D Q1 Q2 Q2 Q1 D | R0 |
 | IF channel | VSS shield, IFP, IFN, VSS shield | |
 | branch channel (below the ring) | VSS shield, E1, E2, VSS shield | |
-| tail | XRT1, XQ7, XRD, XQ8, XRT2, with VTAIL and the VSS rail below | R0 |
-| degeneration cap | XCD | R0 |
+| tail | XRT1, XQ7, XRD1, XRD2, XQ8, XRT2, with VTAIL and the VSS rail below | R0 |
+| DC block | XCD1, XRDM, XCD2 | R0 |
 
 The quad is a common centroid. XQ3 and XQ5 (base on LOP) carry role `quad_a`, XQ4 and XQ6 (base on LON) carry `quad_b`, and each switching pair (XQ3 with XQ4, XQ5 with XQ6) is centred on its own column pair. The transconductor row is interdigitated, and both rows of the quad and the pair row end in a dummy of the same cell (XQD1 to XQD4, XPD1 and XPD2), tied to VSS. Every unit is placed by the centre of its PCell outline, which lies off the PCell origin when Nx is above 1. The quad and the pair share one column pitch, set by the wider unit so that the Activ and pSD rings of neighbouring units overlap and merge. A narrower unit on that pitch must stand at least 0.4 um clear of its neighbours, and the generator stops otherwise. With the sized values (Nx = 1 in both rows) the column pitch is 5.8 um and the quad rows are 6.7 um apart. The pair row is placed so that the outline of its PCells starts below the lower channel, which keeps the emitter buses over plain field.
 
-Each load cap is placed over its load resistor, across the VCC_SW rail. Each high-pass resistor stands on the rail outside its load cap, and its high-pass cap is placed outside the resistor with the top plate centred on the resistor's upper end, so that the two high-pass branches mirror each other about the axis. The degeneration resistor XRD stands upright on the axis between the tails, and XCD is centred below the VSS rail, which keeps the cell as wide as the ring.
+Each load cap is placed over its load resistor, across the VCC_SW rail. Each high-pass resistor stands on the rail outside its load cap, and its high-pass cap is placed outside the resistor with the top plate centred on the resistor's upper end, so that the two high-pass branches mirror each other about the axis. The halves of the degeneration resistor (XRD1 and XRD2) stand upright either side of the axis, 0.6 um apart, and the tails stand 0.5 um outside them. The tail resistors reach 3.15 um past the ring.
+
+The DC block is placed below the VSS rail. XCD1 and XCD2 stand side by side 1 um below the rail, and their bottom plates overlap by 0.2 um on the axis, so that the two plates form one Metal5 piece, which is the node DM. XRDM hangs from the VSS rail on the axis, under the seam between the MIM layers of the two caps. The caps set the width of the cell (67.2 um against 38.5 um for the ring). One cap on each side of the ring would give a cell about 108 um wide and 57 um high, of about the same area, with DM split across the core, so the caps are placed below the tails.
 
 ## Symmetry
 
-The left-right mirror maps the layout onto itself with the IF side and the outputs exchanged (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, T1 with T2, LP with LN, OUTP with OUTN). The LO nets map onto themselves under this mirror, so LOP and LON are given mirror-equal routes about the middle channel. The top channel holds LOP nearest the quad and the lower channel holds LON nearest the quad. The following rules keep the two sides of every pair alike:
+The left-right mirror maps the layout onto itself with the IF side and the outputs exchanged (XQ3 with XQ5, XQ4 with XQ6, IFP with IFN, EX1 with EX2, E1 with E2, DP with DN, T1 with T2, LP with LN, OUTP with OUTN). The LO nets map onto themselves under this mirror, so LOP and LON are given mirror-equal routes about the middle channel. The top channel holds LOP nearest the quad and the lower channel holds LON nearest the quad. The following rules keep the two sides of every pair alike:
 
 - Each bus pair lies between two VSS shields of the same width and spacing.
 - Each stub crosses both buses of its pair and ends on the far one, with a via on its own bus. A stub that ends without a via gets a metal landing of the via's size, so that the stubs of both nets couple alike.
 - The two buses of a pair share one span. The emitter, IF and branch buses run 2 um past their outermost tap.
 - The load risers lie over the dummy columns, each between an LOP and an LON riser at 1.5 um, with Metal3 VSS shields 3 um out on both sides. Every bus of the middle and LO channels spans all six risers and four shields.
-- The Metal5 feed from E2 to the bottom plate of XCD and a strap of the same width from E1 stand at mirror images, between the first two pair straps either side of the axis. The E1 strap stops 1 um above the plate.
+- The upper ends of XRD1 and XRD2 reach the branch buses on Metal1 stubs that end on E1, as the tail collector stubs do. The TopMetal1 straps from DP and DN into the top plates of XCD1 and XCD2 stand at mirror images, and DM with XRDM lies on the axis.
 
-A device whose mirror image falls between two points of the 0.1 um placement grid is placed on the nearer point, at most 0.05 um from the image. XCD is such a device with the sized values.
+A device whose mirror image falls between two points of the 0.1 um placement grid is placed on the nearer point, at most 0.05 um from the image. XQ8 is such a device with the sized values.
 
 ## Routing
 
 Collector and base pins are on Metal1 and emitters on Metal2, as the PCells draw them. Metal1 stubs run from the pins to horizontal Metal2 buses in the channels. Metal3 straps join the emitters of each quad column and bring them to the EX buses, carry the pair emitters across the ring to the branch buses, and carry the load and LO risers. The shields are tied to the ring sides with Via1 arrays. The ring corners run down on Metal1 through the branch shields and then on Metal3 to the VSS rail, because the tail resistors may reach out past the ring. The lower ends of the tail resistors land on the VSS rail.
 
-Each load cap has its bottom plate (Metal5) tied to the VCC_SW rail through a Via2 to Via4 stack, and its top plate is brought down by a TopMetal1 tab, a TopVia1 pair and a via stack onto the LP or LN bus over the lower end of the load resistor. Each high-pass resistor has its lower end on the VCC_SW rail and its upper end under a via stack up to a TopMetal1 landing, which is the OUTP or OUTN port. A level TopMetal1 tab runs from the landing into the top plate of the high-pass cap. The bottom plate of the high-pass cap drops on Metal5 to a Via3 and Via4 stack at the top of the load riser, where the riser meets its load bus. The upper end of XRD reaches E1 with a Metal1 stub. Its lower end is taken up to a TopMetal1 landing, from which a TopMetal1 strap runs down over VTAIL and the VSS rail into the top plate of XCD.
+Each load cap has its bottom plate (Metal5) tied to the VCC_SW rail through a Via2 to Via4 stack, and its top plate is brought down by a TopMetal1 tab, a TopVia1 pair and a via stack onto the LP or LN bus over the lower end of the load resistor. Each high-pass resistor has its lower end on the VCC_SW rail and its upper end under a via stack up to a TopMetal1 landing, which is the OUTP or OUTN port. A level TopMetal1 tab runs from the landing into the top plate of the high-pass cap. The bottom plate of the high-pass cap drops on Metal5 to a Via3 and Via4 stack at the top of the load riser, where the riser meets its load bus. The upper end of each degeneration half reaches its branch bus with a Metal1 stub. Its lower end (DP or DN) is taken up to a TopMetal1 landing, from which a TopMetal1 strap runs down over VTAIL and the VSS rail into the top plate of its cap. The upper end of XRDM is tied to the VSS rail by a Via1 pair, and its lower end is taken up a Via1 to Via4 stack into the Metal5 where the bottom plates meet.
 
 ## Current density
 
-Every wire and via array that carries DC current is rated for the branch currents at the strongest corner, which the design file gives as `tail_current_max_ma` = 3 mA (the typical 2.5 mA plus the 20 % by which the fast corners raise the reference). Each tail carries 1.5 mA, each pair unit 0.75 mA, each quad unit an average of 0.375 mA, and each load 1.5 mA. The densities are those of the kit's technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, and 0.4 mA for each Via1 to Via4 cut. The generator sizes each width for 1.5 times margin, counts the cuts that each landing holds, and widens a stub, strap or riser until every via array on it also has 1.5 times margin. It stops with an error if any path has less. The degeneration and high-pass devices, the bases, the shields, the dummies and the caps carry no branch current and are not listed.
+Every wire and via array that carries DC current is rated for the branch currents at the strongest corner, which the design file gives as `tail_current_max_ma` = 3 mA (the typical 2.5 mA plus the 20 % by which the fast corners raise the reference). Each tail carries 1.5 mA, each pair unit 0.75 mA, each quad unit an average of 0.375 mA, and each load 1.5 mA. The densities are those of the kit's technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, and 0.4 mA for each Via1 to Via4 cut. The generator sizes each width for 1.5 times margin, counts the cuts that each landing holds, and widens a stub, strap or riser until every via array on it also has 1.5 times margin. It stops with an error if any path has less. The degeneration, DC block and high-pass devices, the bases, the shields, the dummies and the caps carry no branch current and are not listed.
 
-The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run of `make layout` at commit 3f7e137, which holds the sized values of commit c5a8fc7.
+The table below is written by `python -m tuttle.layout.generate` to `build/layout/current_density.md`, and was copied here from the run of `make layout` at commit 3f7e137, which holds the sized values of commit c5a8fc7. The run at commit e9c840c, on the sized values of commit 0a1d082, writes the same table.
 
 | Path | Layer | Size | Current (mA) | Rating (mA) | Current over rating |
 | --- | --- | --- | --- | --- | --- |
@@ -83,45 +85,48 @@ The ends of an rppd are the PCell's own Metal1, which is as wide as the resistor
 
 ## Capacitance balance
 
-`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side with the load and the output, and `both` exchanges both input sides). The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit 3f7e137.
+`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side, with E1 and E2 and DP and DN, together with the load and the output, and `both` exchanges both input sides). DM maps onto itself under every exchange. The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit e9c840c.
 
 | Pair | Positive (fF) | Negative (fF) | Imbalance |
 | --- | --- | --- | --- |
 | LOP/LON | 28.975 | 29.004 | −0.10 % |
-| IFP/IFN | 8.350 | 8.413 | −0.75 % |
-| EX1/EX2 | 16.954 | 16.847 | +0.63 % |
-| E1/E2 | 17.424 | 30.219 | −53.71 % |
-| T1/T2 | 3.751 | 3.747 | +0.11 % |
-| LP/LN | 33.022 | 33.013 | +0.03 % |
-| OUTP/OUTN | 3.923 | 3.923 | +0.00 % |
+| IFP/IFN | 8.342 | 8.405 | −0.74 % |
+| EX1/EX2 | 16.954 | 16.846 | +0.64 % |
+| E1/E2 | 19.266 | 18.911 | +1.86 % |
+| DP/DN | 11.200 | 11.200 | +0.00 % |
+| T1/T2 | 3.798 | 3.792 | +0.15 % |
+| LP/LN | 33.015 | 33.005 | +0.03 % |
+| OUTP/OUTN | 3.933 | 3.933 | +0.00 % |
 
-Every pair but E1/E2 is within the 2 % aim. The netlist places the bottom plate of XCD on E2 and its top plate on ED (`XCD ED E2`), and the plates account for the two largest differences between a coupling and its image. E2 to VSS is 20.562 fF against 9.711 fF for E1 to VSS, and E2 to ED is 2.283 fF against 0.390 fF for E1 to ED. Every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). Magic extracts a lone XCD cell (32.5 um) with 11.81 fF from the bottom plate to the substrate, 4.51 fF from the top plate to the substrate and 1.85 fF between the plates outside the device, so the E2 excess is the bottom plate itself. ED, the node between XRD and XCD, has no image, and its 6.42 fF to VSS in the extracted core is mostly the top plate of XCD. No placement of a single cap removes either term. The item is listed as `tuttle:layout:pair_balance`.
+Every pair is within the 2 % aim. The largest difference between a coupling and its image is E1 to VSS against E2 to VSS (10.519 fF and 10.071 fF), and every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). DM carries 22.77 fF to VSS, most of it the two bottom plates, and 2.221 fF to each of DP and DN. The E1 excess follows partly from the order of the branch buses. In a scratch copy of commit e9c840c with E2 above E1 in the branch channel, and the far bus of every stub exchanged to match, E1/E2 read +1.10 % (E1 to VSS 10.428 fF against 10.162 fF), and that copy passed drc and lvs.
 
 ## Results
 
-The results below come from the runs at commit 3f7e137: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
+The results below come from the runs at commit e9c840c: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
 
 | Check | Result |
 | --- | --- |
-| size | 38.50 um x 91.40 um |
-| area | 3519 um2 (2400 um2 at commit 1dc8b05, before the fin high-pass and the DC block) |
+| size | 67.20 um x 91.30 um |
+| area | 6135 um2 (3519 um2 at commit 3f7e137, with the single DC block cap XCD) |
 | drc | pass, no violation in the kit's KLayout decks |
-| lvs | pass, 26 devices and 9 ports match |
-| pex | pass, 201.9 fF of wiring capacitance (183.3 fF at commit 1dc8b05) |
+| lvs | pass, 29 devices and 9 ports match |
+| pex | pass, 228.5 fF of wiring capacitance (201.9 fF at commit 3f7e137) |
 | project checks | guard_ring, centroid and matched_groups pass |
 | faults | guard_ring_removed, spacing_cut (pSD.b) and rd_shorted_lvs are each caught |
 
-`signoff run signoff/xband_source.toml --only spec -v` at the same commit runs the core testbench on the extracted netlist, but the rows core_swing and core_vce cannot be judged. The post step `tuttle.vce` stops on the quad collectors, because `benches/core_tran.sp` writes the nets of the former netlist to `vce.raw` and not LP and LN. The measurement step before it printed the following.
+The fault rd_shorted_lvs shorts XRD1 with a Metal1 strap across its two ends, and lvs finds one rppd fewer in the layout, with E1 merged into DP.
 
-| Corner | swing_mvpp | hd1_dbc |
-| --- | --- | --- |
-| tt | 265.3 | 47.1 |
-| slow_hot | 277.5 | 46.0 |
-| slow_cold | 289.9 | 46.1 |
-| fast_hot | 233.5 | 48.2 |
-| fast_cold | 240.2 | 48.7 |
+`signoff sim signoff/xband_source.toml core_tran` at the same commit runs the core testbench on the extracted netlist at the five corners, and 40 mismatch samples at tt for the row out_hd1_mc. The same command with `--schematic --samples 0` gives the schematic figures.
 
-The same deck at tt reads hd1 = 92.3 dBc and 315.9 mVpp with the schematic in place of the extracted netlist. Edits of the extracted netlist at tt (a scratch study, not kept in the repository) locate the loss. Setting E1 and E2 to the mean of their couplings to VSS and to ED gives 54.9 dBc. Making every coupling equal to its image under the three exchanges gives 54.8 dBc, and doing so with the 6.42 fF from ED to VSS removed gives 81.3 dBc. Removing ED to VSS alone gives 51.1 dBc. The plates of XCD therefore set the hd1 of the extracted core, and the layout of commit 1dc8b05, which had no DC block, read 72.9 dBc at tt.
+| Corner | swing_mvpp | hd1_dbc | vce_max_v | swing_mvpp, schematic | hd1_dbc, schematic |
+| --- | --- | --- | --- | --- | --- |
+| tt | 210.4 | 78.7 | 1.154 | 250.9 | 104.7 |
+| slow_hot | 210.4 | 77.9 | 1.080 | 254.6 | 106.1 |
+| slow_cold | 228.4 | 78.5 | 1.081 | 275.7 | 106.1 |
+| fast_hot | 182.6 | 78.7 | 1.406 | 214.7 | 104.4 |
+| fast_cold | 195.7 | 79.4 | 1.342 | 230.0 | 103.9 |
+
+The rows core_swing (182.6 mVpp at fast_hot against at least 180 mVpp), core_vce (1.406 V at fast_hot against at most 1.5 V) and out_hd1_mc (30.5 dBc at tt, sample 34, against at least 26 dBc) are met. The 40 samples read hd1 from 30.5 to 53.6 dBc. The nominal hd1 of the extracted core is at least 77.9 dBc at every corner, above the 75 dBc aim, where the layout of commit 3f7e137 read 46.0 to 48.7 dBc. The scratch copy with the branch buses exchanged (see Capacitance balance) read 79.2 dBc at tt with `--corner tt --samples 0`.
 
 ## Ports
 
@@ -166,3 +171,5 @@ Magic's netlist holds one floating node at the body corner of each rppd. These n
 The cmim PCell draws the top plate of a small cap narrower than the kit's 1.64 um TopMetal1 width (1.26 um at 2.2 um, a TopVia1 landing only), and a 2 um load cap failed TM1.a. The generator covers such a plate with a TopMetal1 square as wide as a tab, and load caps of 2 um and 2.2 um then passed DRC.
 
 The generator of commit 3f7e137 was also run in scratch copies on the provisional values of commit 1639d49 and on two designs at the ends of the range. The first of these has XCD of 15 um, Nx = 2 in the quad and the pair, Nx = 3 in the tails, 4.8 mA tails, 8 um high-pass caps and 2 um load caps. The second has XCD of 40 um, Nx = 3 in the quad, 10 um high-pass caps and XRD of w = 3 um and l = 2 um. All three passed `signoff run signoff/xband_source.toml --only drc,lvs,pex` and the project checks, at 49.85 um x 93.50 um, 49.85 um x 80.40 um and 60.70 um x 105.00 um.
+
+The generator of commit e9c840c was run in two scratch copies with the DC block at the ends of its range, the design file and the netlist edited alike. The first has XCD1 and XCD2 of 25 um and XRDM of l = 5.84 um, and the second has caps of 35.05 um, off the placement grid, and XRDM of l = 9 um. Both passed `signoff run signoff/xband_source.toml --only drc,lvs,pex` and the project checks, at 52.20 um x 83.80 um and 72.45 um x 93.90 um.
