@@ -869,6 +869,8 @@ VARIANTS = (
             THESIS, {"highpass": False, "block": False, "tail_nx": 2}),
     Variant("thesis_highpass", "thesis choices with the fin high-pass", THESIS, {"block": False, "tail_nx": 2}),
     Variant("chosen", "the chosen core", {}, {}),
+    Variant("highpass_20ghz", "the chosen core with the corner of the fin high-pass at 20 GHz",
+            {"choices.highpass_ghz": 20.0}, {}),
     Variant("no_highpass", "the chosen core without the fin high-pass", {}, {"highpass": False}),
     Variant("no_block", "the chosen core without the DC block", {}, {"block": False}),
     Variant("common_tail", "the chosen core without the block, one tail of twice the size for both halves and "
