@@ -84,7 +84,7 @@ Findings
      - high
      - With ideal quadrature drive, the extracted core alone reads hd1 from 20.6 to 45.3 dBc over 40 mismatch samples at tt. The kit draws one area factor for each npn13G2 instance whatever its size, and the extracted netlist merges the parallel units of a device.
      - The sizer budgets the fin residue of every device from the mismatch figures of the kit and predicts the worst of 40 samples. The design holds that sample at 26 dBc or more at the core by topology (a fin high-pass inside the core, drive levels, device size, split tails).
-     - Not covered yet. The core mismatch bench and the mismatch budget of the sizer will cover it. The row is listed as ``xband_source:spec:hd1_mc``.
+     - Covered. ``tuttle mismatch`` budgets the fin residue of every doubler_core device from the mismatch figures of the kit and gives the median of the worst of 40 samples, 30.0 dBc at commit 80eebb9 (Fundamental rejection under mismatch, section Budget). It is compared with one run for each device at +1 sigma (28.6 dBc) and with 40 drawn samples of the schematic (27.7 dBc), and the tests of tests/test_mismatch.py compare the budget with a hand calculation of a tail resistor and with runs of XRT1 and XQ3 at +1 sigma. The core is resized by topology (a DC block in the degeneration, a fin high-pass into the output followers, 2.5 mA tails of Nx 4), and the project row ``out_hd1_mc`` holds every one of 40 samples of the extracted core at 26 dBc or more: it reads 30.51 to 53.60 dBc at commit 80eebb9 (``signoff sim signoff/xband_source.toml core_tran``). The row hd1_mc of xband_source waits for the tran bench (``xband_source:spec:hd1_mc``).
    * - R15
      - high
      - The transconductor base level follows VDD while VTAIL is referred to VSS, so the tails take the supply span and two VBE drifts. Tail VBC reaches 0.44 V at slow_cold.
@@ -94,7 +94,7 @@ Findings
      - medium
      - The OUTP and OUTN riser Via2 arrays carried 2 mA on 4 cuts (125 % of the kit rating), and several wires sat at 100 % while the fast corners draw 4.01 mA. The widths were constants that did not follow the design values.
      - Every width and cut count is computed from the branch currents of the design file at the strongest corner, with at least 1.5 times margin on the DC current densities of the technology LEF of the kit.
-     - Covered. The generator derives every rated width from ``tail_current_max_ma`` (4.8 mA), refuses a layout with less margin, and writes the table of every path. The table of commit 1dc8b05 is in the layout report with one path worked by hand. The tail resistors were widened to 4 um so that their ends carry 2.4 mA at that margin.
+     - Covered. The generator derives every rated width from ``tail_current_max_ma`` (3 mA with the 2.5 mA tails), refuses a layout with less margin, and writes the table of every path, which the layout report gives with one path worked by hand. The tail resistors were widened to 4 um so that their ends carry 2.4 mA at that margin.
    * - R17
      - medium
      - The ring check counted a corner contact for both adjacent sides and did not require a closed Metal1 loop. The centroid check took the dummy reach from the largest step, limited only the averaged centroid and let through a unit turned 180°, a unit with a smaller emitter in the same outline and a dummy of another cell.
@@ -104,7 +104,7 @@ Findings
      - medium
      - The extracted capacitances of the differential nets were unbalanced (LOP/LON 15 %, IFP/IFN 35 %, EX1/EX2 24 %, E1/E2 18 %), and the extracted hd1 of 59 dBc at tt rested on two asymmetries that partly cancel.
      - The layout mirrors the IF side and the output about its centre line, gives LOP and LON mirror-equal buses, shields every differential bus pair with VSS tracks, runs every stub across both buses of its pair, keeps the emitter buses over plain field and runs the pair buses past their outer taps.
-     - Partly covered. At commit 1dc8b05 five of the six pairs are within 2 %, E1/E2 is at 2.78 %, and the extracted core reads hd1 = 72.9 dBc at tt against the aim of 75 dBc. The residue comes from the outer and inner positions of the ABBA transconductor row and is listed as ``tuttle:layout:pair_balance``. The core testbench on the extracted netlist and the balance table of the layout report cover it.
+     - Covered. With the DC block split about a middle node, every differential pair of the extracted core is within 2 % (E1/E2 +1.86 %, the others 0.74 % or less), and the core testbench on the extracted netlist reads hd1 of 77.9 to 79.4 dBc over the five corners, above the aim of 75 dBc (Layout report, section Capacitance balance, and Core testbench, commit 80eebb9).
    * - R19
      - medium
      - RL = 70 Ω gives 1.3 to 1.7 times the 180 mVpp intent, and a sketched output stage reaches -15.1 dBm at fast_cold and 4 GHz against the gain row.
@@ -114,12 +114,12 @@ Findings
      - low
      - The fin residue after a crest start recovers with a time constant near 11.5 ns, not the 5 ns of the npn13G2 self-heating quoted earlier, and after 40 ns of settling it still reads 63.9 dBc instead of about 100 dBc.
      - Every testbench starts its drive from the balanced operating point, and the window comparison also covers the fin bin.
-     - Partly covered. The core testbench starts its drive from the balanced operating point. The window comparison of the fin bin is not built, and the case is kept as a failing test in the measurement tests and listed as ``tuttle:measure:fin_settling``.
+     - Covered. The core testbench starts its drive from the balanced operating point, and the window comparison fails a run whose fin tone moves between the two windows by more than 50 dBc below the 2·fin tone (test_a_decaying_fin_tone_fails_the_window_check and test_the_fin_tone_may_move_up_to_its_limit, which take the limit from either side).
    * - R21
      - high
      - A high-pass after the output followers costs 2·fin level or about 30 mA of follower current, and the output coupling capacitors as the high-pass put S22 near -5.6 dB.
      - Any high-pass sits inside doubler_core between the load and the output follower bases, and its loss is recovered in RL.
-     - Not covered yet. The mismatch study and the level-table test of the sizer will cover it.
+     - Covered. The fin high-pass sits in doubler_core between the load and the output follower bases, RL takes its loss, and the level table gives the load swing, the loss of the high-pass and the fin rejection at every corner and fin (test_level_table_carries_the_high_pass_at_every_corner_and_fin, and test_fin_rejection_of_the_load_and_high_pass_by_hand at tt and 5 GHz). The mismatch study compares the cores with and without it (Fundamental rejection under mismatch, section Study, STUDYRUN).
    * - R22
      - high
      - With only the transconductor base level derived from the tail reference, the transconductor collectors take the supply span and the quad VBE drift, and their VCE reaches about 1.59 V at the peak at fast_hot.
@@ -129,12 +129,12 @@ Findings
      - medium
      - The core bench drives doubler_core ideally, so its drive may be stronger than that of the chain, and the ratio of 2·fin to the fin residue falls one dB for each dB of drive lost.
      - The core bench is driven at the amplitude that the sizer computes at the bases for tt and 5 GHz.
-     - Not covered yet. The core testbench still drives -1 dBm. The core mismatch bench will cover it.
+     - Covered. ``tuttle render`` writes the core testbench from the design file, which carries the amplitudes, phase and DC levels that the sizer gives at the quad and transconductor bases at tt and 5 GHz, and loads the outputs with the output followers (test_core_bench_drives_the_bases_at_the_level_chain_of_tt_and_5_ghz, test_committed_core_bench_is_rendered_from_design). The high-pass sits inside the core.
    * - R24
      - medium
      - Unit averaging depends on the extraction engine, because Magic merges parallel units, and end dummies of the transconductor pair that appear only in the layout would fail LVS.
      - The mismatch budget assumes one draw for each device, and the extraction report names the engine. The pair dummies are in the doubler_core schematic.
-     - Partly covered. The dummies XPD1 and XPD2 are in the schematic and the layout, and LVS matches them in every sign-off run. The budget and the engine naming are not built (mismatch budget, and ``tuttle:pex:kpex``).
+     - Covered. The budget takes one draw for each instance, and the extracted netlist of signoff keeps that count (Magic merges the units of a device). The split DC block and the pair dummies XPD1 and XPD2 are in the doubler_core schematic and the layout, and LVS matches them in every sign-off run. Naming the extraction engine in an extraction report waits for ``tuttle:pex:kpex``.
    * - S1
      - high
      - When EN falls from the enabled state, the bias lines go to VSS and the follower sinks turn off before VCC_SW falls. Each output follower emitter then keeps about 2.3 V on its coupling capacitor with no discharge path, so VCE and VBE reach about -2.3 V after every burst. If VCC_SW falls later than the AC-coupled bases, the buffer follower emitters are dragged down and forward VCE can pass 1.5 V. No bench covers it, because startup only raises EN and ioff is a DC operating point.
@@ -174,7 +174,7 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - The sizer predicts the supply current 4 to 5 % low and holds only the 25 mA bound. A specification with a 75 Ω DUT is accepted at 24.69 mA and simulates 26.04 mA at fast_cold.
      - The current prediction includes the output conductance of the mirrors and holds 2 %, and the sizer holds the ion row by its measured error at each corner.
-     - Covered. The HV MOS copies are taken at their own drain voltage from the characterisation table and the tails by the VBE law of the card with self-heating, and tuttle check at commit 891fa01 reads the supply current within 0.08 % of the prediction at the five corners (Sizer and schematic check, section Branch currents). test_the_46_ohm_dut_is_refused_with_both_bounds holds the refusal of ``tests/cases/size/load_46_ohm.toml`` with the ion row, the window edge and the pout floor named (the 75 Ω DUT is accepted from commit b2e5ae4 on, whose tails take 2.5 mA), and tests/test_mirrors.py checks the table read-outs by hand.
+     - Covered. The HV MOS copies are taken at their own drain voltage from the characterisation table and the tails by the VBE law of the card with self-heating, and tuttle check at commit 891fa01 reads the supply current within 0.08 % of the prediction at the five corners (Sizer and schematic check, section Branch currents). test_a_current_over_the_ion_row_is_refused_with_both_bounds holds the refusal of ``tests/cases/size/load_60_ohm_k_8.toml`` (a 60 Ω DUT with the output followers sized at K = 8) with the ion row, the window edge and the pout floor named. The default specification with a 75 Ω DUT is accepted from commit b2e5ae4 on, whose tails take 2.5 mA, and tests/test_mirrors.py checks the table read-outs by hand.
    * - R29
      - medium
      - ``lo.level_dbm`` is accepted and does nothing. +2 and -6 dBm give design files identical to the default.
@@ -194,12 +194,12 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - Through the input network alone the LO cannot exceed about 0 dBm at an S11 of -12 dB, so the study points that ask for more would be refused.
      - The LO target is realised by the ATE level that the sizer states, and the study drives each point at that level.
-     - Covered. The study allows its ATE up to 10 dBm and meets the bar on 30 of 30 points at commit 01086aa. A larger drive closes the VIF window, so the tail drop steps down to 0.15 V (test_a_larger_drive_takes_a_smaller_tail_drop). The predicted Sdd11 of the unchanged network is compared with an ac run of the schematic (test_input_match_against_an_ac_run_of_the_schematic, -13.60 dB at fast_hot and 6 GHz).
+     - Covered. The study allows its ATE up to 10 dBm and meets the bar on 28 of 30 points at commit 80eebb9, where the sizer refuses points 7 and 22 of the resized core (Accuracy study, section Results). A larger drive closes the VIF window, so the tail drop steps down to 0.15 V (test_a_larger_drive_takes_a_smaller_tail_drop). The predicted Sdd11 of the unchanged network is compared with an ac run of the schematic (test_input_match_against_an_ac_run_of_the_schematic, -13.60 dB at fast_hot and 6 GHz).
    * - R33
      - high
      - With the default tail current only the output followers can give up current, so a 24 mA aim and the pout floor hold together only for DUT loads of about 98 Ω and more.
      - The current margin is the measured prediction error. A specification that cannot hold both margins is refused with both bounds, and the accepted load range is stated.
-     - Covered. A current over its margin lowers the output aim and the output followers by bisection (test_a_current_over_its_margin_lowers_the_output_until_it_holds), and a current that the output cannot give up is refused with both bounds (test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds). The default specification accepts DUT loads from 92 to 540 Ω (``tuttle size --loads`` at commit eb034ec, Sizer and schematic check, section Margins on the specification rows).
+     - Covered. A current over its margin lowers the output aim and the output followers by bisection (test_a_current_over_its_margin_lowers_the_output_until_it_holds), and a current that the output cannot give up is refused with both bounds (test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds). The default specification accepts DUT loads from 60 to 260 Ω of those tried between 40 and 700 Ω at a 20 Ω step (``tuttle size --loads 40 700 20`` at commit 80eebb9). 40 Ω needs a series resistor shorter than the kit allows, and from 280 Ω on the swing leaves no VIF within the VBC bound.
    * - R34
      - high
      - Row margins applied whatever the window leave little of the study's output axis usable, so many points would be refused or sized alike.

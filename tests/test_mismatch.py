@@ -340,12 +340,14 @@ def test_tail_resistor_by_hand(design, budget):
     # A hard-switched quad turns a DC difference of the halves' currents into 4/pi
     # of it at fin. The hand figure leaves out the 2 fin part that the unequal halves
     # give the exchange current through RD, which the quad also turns into fin; at
-    # b2e5ae4 the budget read 0.516 mVpp against 0.393 mVpp by hand and 0.505 mVpp
-    # from a run at +1 sigma, so the bounds catch a factor of 2.
+    # 80eebb9 the budget read 0.622 mVpp against 0.481 mVpp by hand and 0.607 mVpp
+    # from a run at +1 sigma, so the bounds catch a factor of 2. The load is the
+    # schematic's, as in the budget.
     from tuttle import chain
     from tuttle.devices import hbt, rppd
     from tuttle.spec import spec_corners
 
+    design = chain.schematic(design)
     core = design.values["doubler_core"]
     corner = spec_corners(design.spec)[0]
     point = chain.operating(design, corner)
@@ -360,8 +362,8 @@ def test_tail_resistor_by_hand(design, budget):
 
 
 def test_budget_against_one_run_at_plus_one_sigma(design, budget, tmp_path):
-    # tuttle mismatch --simulate at commit b2e5ae4 gave 0.505 mVpp for XRT1 and 1.484 for XQ3
-    # against 0.516 and 1.209 of the budget, whose quad contribution is 20 % low
+    # tuttle mismatch --simulate at commit 80eebb9 gave 0.607 mVpp for XRT1 and 1.807 for XQ3
+    # against 0.622 and 1.477 of the budget, whose quad contribution is 18 to 24 % low
     from tuttle import netlist
 
     core_text = netlist.render("doubler_core", design.values, "design")

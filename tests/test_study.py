@@ -14,7 +14,7 @@ from tuttle.spec import Refused, load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-SAVED = ROOT / "tests" / "fixtures" / "study_two_points_b2e5ae4.csv"
+SAVED = ROOT / "tests" / "fixtures" / "study_two_points_80eebb9.csv"
 UNPATCHED_SIZE = size.size
 HEADER = "point,pout_dbm,lo_dbm,rload_ohm,fcenter_ghz,vdd_v"
 POINT_7 = "7,-16.49,0.05,109.5,5.103,3.180"
