@@ -4,7 +4,7 @@ The accuracy study compares the sizer's predictions with schematic simulation ov
 
 | Figure | Definition | Error |
 |---|---|---|
-| conversion gain | 2·fin amplitude at the mixer load (MOUTP − MOUTN) over the fin amplitude at the IF port (IFP − IFN), in dB | simulated minus predicted, in dB |
+| conversion gain | 2·fin amplitude at the output follower bases behind the fin high-pass (MOUTP − MOUTN) over the fin amplitude at the transconductor bases (IFP − IFN), in dB | simulated minus predicted, in dB |
 | DUT swing | differential peak-to-peak voltage of the 2·fin tone at the DUT (OUTP − OUTN) | 20·log10 of simulated over predicted |
 
 The bar of the architecture holds both figures within 1.5 dB on at least 24 of the 30 points. A point that the sizer refuses, and a point whose simulation fails, is kept in the table and counts as a miss. For a study file of another length the bar is 80 % of its points, rounded up.
@@ -31,11 +31,11 @@ The points are written by `tests/cases/sweep30.py`, a Latin hypercube with the f
 | fcenter_ghz | 4.6 to 5.2 GHz | source.band_ghz, set to the centre ± 1 GHz |
 | vdd_v | 3.135 to 3.465 V | supply of the typical corner in both the prediction and the simulation |
 
-The other keys come from `specs/xband_source.toml`. The supply of a point is the supply that the typical corner runs at, and each design is still sized for the supply range and corners of the specification, as every design is. Taking the point supply as the nominal supply instead made the sizer refuse 4 of the 30 points on the VBC bound at the headroom corners 5 % below a 3.14 to 3.21 V nominal, which lie outside the supply range of the specification.
+The other keys come from `specs/xband_source.toml`. The supply of a point is the supply that the typical corner runs at, and each design is still sized for the supply range and corners of the specification, as every design is.
 
 ## Prediction and simulation
 
-The prediction is the level chain of `tuttle.chain` (see the sizer report, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. The ATE of a point may deliver up to 10 dBm, and the point is driven at the level that the sizer states for its LO target. The simulation uses the testbench of `tuttle check`: the ATE at that drive from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
+The prediction is the level chain of `tuttle.chain` (Sizer and schematic check, section Predictions) at the typical corner (tt, typ, 27 °C) with the point supply, at fin equal to the band centre. It leaves out the wiring of the load nets that the sizer counts (`tuttle.chain.schematic`), because the schematic has none. The ATE of a point may deliver up to 10 dBm, and the point is driven at the level that the sizer states for its LO target. The simulation uses the testbench of `tuttle check`: the ATE at that drive from two 50 Ω halves, the DUT as two resistors of half the point load, 150 periods of settling and two coherent windows of 16 periods at 64 points a period. The 2·fin power of the two windows must agree within 0.05 dB, and the fin tone may move between them by no more than 50 dB below the 2·fin tone, or the point fails. One run is bounded by 182 periods of fin at a step of 1/64 of a period and a time-out of 600 s.
 
 ## Results
 
@@ -92,19 +92,24 @@ Misses:
 
 <!-- end of study table -->
 
-The LO target of each point now sets its ATE drive, which spans 0.68 to 3.85 dBm over the 30 points of this run (the drive_dbm column of its CSV file). The simulated LO at the quad bases follows the LO axis with an offset of +0.43 to +0.48 dB, the difference between the weakest corner and fin, where the target holds, and tt at the band centre. The run before the LO target acted (commit 7bd7885) drove every point at 0 dBm and held the IF drive of all 30 points between -2.95 and -2.75 dBm.
+Points 7 and 22 are refused by the sizer and count as misses. Point 7, the highest output target of the study (-16.49 dBm) with an LO target of 0.05 dBm, finds no VIF that keeps the pair and the tails within the VBC bound at every headroom corner, even with the smallest tail drop of 0.15 V (the offset needs at least 6 mV and at most -3 mV). Point 22 is refused on the first RL that equation (3.20) gives for its small output target and high LO target, 12.2 Ω, which is shorter than 0.5 µm at 16 µm of width. The sizer draws that first estimate for the drive search before it centres RL, so the refusal comes from the starting value of RL and not from a centred load.
+
+The LO target of each point sets its ATE drive, which spans 0.59 to 4.41 dBm over the 28 sized points of this run (the drive_dbm column of `build/study/sweep30.csv`, which the run wrote).
 
 ## What limits the prediction
 
-The first run of the study (commit 49d9403, `tuttle study tests/cases/sweep30.csv -j 6`, 67 s on 6 workers) met the bar on all 30 points, but every error had the same sign. That run used the points as first generated, six of which (points 8, 12, 13, 19, 20 and 28) the rounding of commit 19f97c2 later moved by one unit of their last digit. The conversion gain was predicted 0.25 to 0.52 dB high and the DUT swing 0.52 to 0.88 dB high. The figures of that run split the error into three parts:
+The columns of `build/study/sweep30.csv` from the run above split the errors of the 28 sized points into the parts below (simulated against predicted).
 
-| Part | Error (simulated against predicted) | Trend |
-|---|---|---|
-| fin at the IF port | -0.21 to -0.22 dB | the same at every point |
-| 2·fin at the mixer load | -0.46 to -0.75 dB | grows with the load resistance (about -1.3 dB per volt of mixer swing, because the doubler current is nearly the same at every point) |
-| output follower and match | -0.06 to -0.13 dB | grows with the mixer swing |
+| Part | Error |
+|---|---|
+| LO at the quad bases | -0.04 to 0.00 dB |
+| fin at the transconductor bases (IF) | -0.15 to -0.14 dB |
+| 2·fin at the output follower bases (mixer) | -0.10 to +0.05 dB |
+| output follower and match, DUT swing over mixer swing | -0.17 to -0.12 dB |
 
-An error that grows with RL points at the admittance across the load. Two schematic runs of point 7 were compared: lowering VLO by about 150 mV did not change the mixer swing (339.1 mVpp both), so the quad was not near saturation, and replacing the output followers by ideal voltage followers with 6 Ω in series raised it from 339.1 to 353.9 mVpp (0.37 dB). An AC run of the Nx = 8 output follower alone (`tests/cases/equations/npn13g2_follower_zin_typ_27c.sp`, 10.206 GHz) gave a base admittance of -0.30 + j1.33 mS, while the level chain counted only j0.50 mS (cjc and cbco). The operating point of that run lists the missing part, 6.5 fF on the parasitic junction (cbep) beside 2.8 fF on the intrinsic one (cbc). The VBIC card of npn13G2 has an extrinsic base-collector junction, cjep = 3.56 fF·Nx/4, which is larger than cjc (1.53 fF·Nx/4), and a collector-substrate junction, cjcp.
+The conversion gain is the mixer swing over the IF, so its error of +0.05 to +0.20 dB is that of an IF predicted 0.14 to 0.15 dB high with a mixer swing predicted within 0.1 dB. The transconductor of the resized core clips at the current of one tail, so the 2·fin current changes much less than the IF (section Hand calculation at point 23). The DUT swing error of -0.11 to -0.26 dB is the mixer error plus the output stage error. Neither the IF error nor the output stage error has been split further.
+
+The level chain counts the extrinsic junctions of npn13G2 and the input of the output follower since commit d3ac4ff. The first run of the study (commit 49d9403, `tuttle study tests/cases/sweep30.csv -j 6`, 67 s on 6 workers), before that change and with the earlier core, met the bar on all 30 points, but every error had the same sign. The conversion gain was predicted 0.25 to 0.52 dB high and the DUT swing 0.52 to 0.88 dB high, and the error of the 2·fin swing at the mixer load grew with the load resistance, which pointed at the admittance across the load. An AC run of the Nx = 8 output follower alone (`tests/cases/equations/npn13g2_follower_zin_typ_27c.sp`, 10.206 GHz) gave a base admittance of -0.30 + j1.33 mS, while the level chain counted only j0.50 mS (cjc and cbco). The operating point of that run lists the missing part, 6.5 fF on the parasitic junction (cbep) beside 2.8 fF on the intrinsic one (cbc). The VBIC card of npn13G2 has an extrinsic base-collector junction, cjep = 3.56 fF·Nx/4, which is larger than cjc (1.53 fF·Nx/4), and a collector-substrate junction, cjcp.
 
 The level chain was changed in three places (commit d3ac4ff):
 
@@ -112,29 +117,27 @@ The level chain was changed in three places (commit d3ac4ff):
 - The quad collectors add their cjcp to the load capacitance.
 - The output follower loads the mixer load with the base impedance of equation (3.2), with rb, re and its emitter network, beside its base-collector capacitance. The same function serves the buffer followers of the ring. The test against the AC run reads -0.31 + j1.23 mS.
 
-After the change the conversion gain error is -0.06 to -0.11 dB and the DUT swing error -0.26 to -0.33 dB (the run of commit 1b14dbd, before the LO target acted). The mixer swing is predicted 0.17 to 0.22 dB high, of which 0.10 to 0.12 dB comes from the IF drive, and the output stage adds 0.06 to 0.14 dB. The output stage error grows with swing. A likely cause, not simulated on its own, is the drain capacitance of the output follower sink (0.29 pF at the 49 units of point 7), whose reactance at 10 GHz is near the DUT half. The follower then swings about 40 % of its bias current into it at the largest points, while the chain treats the follower as linear.
-
-Until commit 3de28a1 the LO level of a point did not change the sized circuit, because every point was driven at 0 dBm (design review P3 and R29). The sizer now states the drive that puts the LO at its target at the weakest corner, and a larger drive swings the IF bases further, so the tail resistors of 9 of the 30 points take a drop of 0.25 or 0.2 V instead of 0.3 V to keep a VIF within the VBC bounds (points 2, 7, 10, 12, 13, 15, 21, 24 and 29 at commit 01086aa, sized as in the study).
+A larger drive swings the IF bases further, so the tail resistors of some points take a lower drop to keep a VIF within the VBC bounds (Sizer and schematic check, section LO drive). In the run above, 9 of the 28 sized points take a lower drop than 0.3 V: 0.25 V (points 6, 12, 25 and 27), 0.2 V (point 15) and 0.15 V (points 2, 21, 24 and 29), from the design files that the run wrote.
 
 ## Hand calculation at point 23
 
-Point 23 (pout -22.08 dBm, LO -2.96 dBm, load 117.2 Ω, band centre 5.176 GHz, 3.213 V) has the smallest drive of the run of commit 01086aa (0.68 dBm), so its IF drive stays nearest the linear span of the pair. It is sized with RL = 58.33 Ω, RD = 200.4 Ω, a 136.9 fF load shunt and 1.924 mA in each tail at tt. With nVT = 1.018 · 25.86 mV and R'D = RD/2 + re/2 = 100.2 + 14.26 = 114.5 Ω, equation (3.17) gives the conversion gain of a hard-switched quad at quadrature and small IF drive:
+Point 23 (pout -22.08 dBm, LO -2.96 dBm, load 117.2 Ω, band centre 5.176 GHz, 3.213 V) has the smallest drive of the run of commit 80eebb9 (0.59 dBm). It is sized with RL and XRH of 117.3 Ω, a load cap of 22.3 fF, an XCH of 90.2 fF, RD/2 of 49.9 Ω, a DC block of two 1521.9 fF caps in series (761.0 fF) and 1.205 mA in each tail at tt and 3.213 V (level chain). The simulated IF at the transconductor bases is 679.75 mVpp, or 339.9 mV of differential peak amplitude.
 
-G = 8·RL·IT / (3π·(2nVT + IT·R'D)) = 8 · 58.33 Ω · 3.848 mA / (3π · (52.7 mV + 440.5 mV)) = 0.386, or -8.26 dB.
+The calculation follows that of the core testbench (doubler_core testbench, section Hand calculation at tt). Each half has 1/gm = 21.9 Ω and re = 14.3 Ω, and the block has a reactance of 40.4 Ω at fin, so the loop impedance is 176.7 Ω and the linear signal current 1.923 mA. The current of one tail clips it at 0.626 of that peak, and a hard-switched quad at 90.4° gives 2.666 mA of 2·fin current (3.265 mA without clipping). At 2·fin = 10.35 GHz the load cap and the quad collectors (35.7 fF, 430.2 Ω), RL and the high-pass branch (207.0 Ω) give a load of 77.5 Ω, and the high-pass passes 0.567 of the collector swing (-4.93 dB). The mixer swing is then 234.1 mVpp and the conversion gain -9.26 dB.
 
-The load pole at 2·fin = 10.35 GHz, with the shunt and 13.5 fF of quad collector capacitance, has ωRC = 0.570 and costs 1.22 dB, which gives -9.48 dB. The level chain predicts -10.83 dB and the schematic gives -10.93 dB. The hand figure is an upper bound by 1.4 dB, because the IF drive of 347 mV differential amplitude is 99 % of the 350 mV linear span of the pair, where the pair compresses, and the hand figure leaves out the transconductor poles and the output follower load.
+The schematic gives 203.63 mVpp and -10.47 dB, and the level chain 205.29 mVpp and -10.55 dB. The hand figure is an upper bound by 1.21 dB, for the reasons given for the core testbench. At the predicted IF of 691.24 mVpp, 0.15 dB more, the hand figure rises by 0.04 dB to 235.3 mVpp, which is why an IF predicted high gives a conversion gain predicted low.
 
-The DUT swing follows from the mixer swing by the match. The series resistor is sized so that it and the follower output resistance 1/gm + re make the DUT half (58.6 Ω), so half of the open-circuit swing reaches the DUT (-6.02 dB). The schematic gives 94.06 mVpp at the DUT for 194.97 mVpp at the mixer load (-6.33 dB), and the level chain 97.88 for 199.60 mVpp (-6.19 dB).
+The DUT swing follows from the mixer swing by the match. The series resistor is sized so that it and the follower output resistance 1/gm + re make the DUT half (58.6 Ω), so half of the open-circuit swing reaches the DUT (-6.02 dB). The schematic gives 98.28 mVpp at the DUT for 203.63 mVpp at the output follower bases (-6.33 dB), and the level chain 100.72 for 205.29 mVpp (-6.19 dB).
 
 ## Run times
 
-Both runs below are of commit 1b14dbd on this machine (8 cores), with other jobs running beside them.
+The run of the table above, `tuttle study tests/cases/sweep30.csv -j 3 --doc doc/accuracy.md` at commit 80eebb9, took 131 s on 3 workers. Sizing one point took 1.1 to 4.7 s and its ngspice run 9.6 to 12.2 s of one thread (its progress lines). The two runs below are of commit 1b14dbd, with the earlier core, on this machine (8 cores) with other jobs running beside them.
 
 | Command | Workers | Wall time |
 |---|---|---|
 | `tuttle study tests/cases/sweep30.csv -j 8` | 8 | 55 s (57.6 s with the start of Python) |
 | `tuttle study tests/cases/sweep30.csv -j 1` | 1 | 411 s (6 min 53 s with the start of Python) |
 
-Sizing one point takes 0.42 to 1.18 s and its ngspice run 9.6 to 16.6 s of one thread (the size_s and sim_s columns of the -j 1 run). Over the 30 points the sizing is 0.064 of the ngspice time, and at point 22 it is 0.65 s against 12.32 s (0.053). Eight workers are 7.5 times faster than one, because the points are independent and each ngspice run holds one thread.
+Eight workers were 7.5 times faster than one, because the points are independent and each ngspice run holds one thread.
 
-`make test` runs the study through `make study` with one worker a core. On two cores (`taskset -c 0,1 make test` at the working tree of commit 49d9403 with the changes of commit d3ac4ff) the study took 197 s and the whole of `make test` 4 min 38 s. In `.ci/run` on a clean clone of commit 42035d7, held to two cores with an empty HOME, the study took 208 s and the whole run 327 s, well inside the 60-minute budget of CI.
+`make test` runs the study through `make study` with one worker a core. In `.ci/run` on a clean clone of commit 42035d7, held to two cores with an empty HOME, the study took 208 s and the whole run 327 s, well inside the 60-minute budget of CI.
