@@ -933,3 +933,13 @@ def test_a_core_without_the_block_and_the_high_pass_renders_the_thesis_core(spec
                          design.values["doubler_core"]["degeneration"]["l"]), rel=0.05)
     chosen = netlist.render("doubler_core", design.values, "design")
     assert "XRD1 E1 DP" in chosen and "XCD1 DP DM" in chosen and "XRDM DM VSS" in chosen and "XQ3 LP LOP EX1" in chosen
+
+
+def test_the_first_load_estimate_counts_the_high_pass(spec):
+    # study point 22 (-23.26 dBm into 86.1 ohm at 3.437 V) was refused on an RL of 12.2 ohm,
+    # the estimate of equation (3.20) without the loss of the fin high-pass, before the centring
+    from tuttle import study
+
+    rows = {row.point: row for row in study.read_rows(ROOT / study.SWEEP, spec)}
+    design = size.size(study.point_spec(spec, rows[22]), margins=False)
+    assert kit.rppd_ohm(design.values["doubler_core"]["load"]["w"], design.values["doubler_core"]["load"]["l"]) > 50

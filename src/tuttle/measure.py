@@ -14,7 +14,7 @@ POINTS_PER_PERIOD = 64
 LOAD_OHMS = 100.0
 WINDOW_LIMIT_DB = 0.05
 # the fin tone may move between the two windows by at most this far below the 2*fin tone,
-# which moves an hd1 of 26 dBc by under 0.5 dB
+# which moves an hd1 of 26 dBc by 0.6 dB at most
 FIN_SETTLING_DBC = 50.0
 
 POUT_FLOOR_DBM = -22.0

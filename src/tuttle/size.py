@@ -18,12 +18,13 @@ LOAD_WIRING_F = 33e-15
 
 # device choices that the layout is drawn for
 PAIR = {"nx": 1, "le": 0.9, "units": 2, "dummies": 2}
-# the quad and the tails at half the current density of the thesis, where the kit's area
-# mismatch moves VBE least (Mismatch budget, section Devices)
 QUAD = {"nx": 1, "le": 0.9, "units": 2, "dummies": 4}
+# tails of twice the thesis size, at a current density where the kit's area mismatch moves
+# VBE less (Fundamental rejection under mismatch, section Design)
 TAIL_NX = 4
 
-# the chosen core; the mismatch study sizes others for comparison (Mismatch study)
+# the chosen core; the mismatch study sizes others for comparison (Fundamental rejection
+# under mismatch, section Study)
 VARIANT = {"highpass": True, "block": True, "tail_nx": TAIL_NX, "quad": QUAD}
 LE = 0.9
 FOLLOWER_NX = (1, 2, 4, 8)
@@ -222,7 +223,7 @@ def hold_rows(design, notes):
     if not deepest_idd.idd >= 0:
         floor = (f"the pout floor of {pout.pout_floor:.2f} dBm at {pout.corner} (the pout row of "
                  f"{limits[0].bound:g} dBm plus the measured error there)")
-        edge = f"the low edge of the aim window, {low:g} dBm, above {floor}" if window else floor
+        edge = f"the low edge of the aim window, {low:g} dBm, which it reaches before {floor}" if window else floor
         raise Refused("ion row, output.below_db" if window else "ion row, pout row",
                       f"{deepest_idd.idd_ma:.2f} mA at {deepest_idd.corner} is over {deepest_idd.idd_ceiling:.2f} mA "
                       f"(the ion row of {limits[2].bound:g} mA less the measured error there), with the output "
@@ -275,9 +276,16 @@ def degeneration_half(spec):
 
 
 def first_load(spec, notes):
-    """RL from the closed form of the doubler gain, equation (3.20), before the centring."""
+    """RL from the closed form of the doubler gain, equation (3.20), before the centring.
+
+    The fin high-pass passes |H| = x/sqrt(1 + x^2) of 2 fin at the band centre, x = 2 f/fc,
+    which the load must make up; the centring takes care of the rest.
+    """
     corner = typical(spec)
     gain = notes["mixer_vpp"] / (2 * notes["lo_amplitude"])
+    if notes.get("variant", VARIANT)["highpass"]:
+        ratio = 2 * notes["f_centre"] / (spec["choices.highpass_ghz"] * 1e9)
+        gain /= ratio / math.sqrt(1 + ratio ** 2)
     pair = hbt(PAIR["nx"], corner)
     return float(eq.load_for_gain(gain, spec["choices.tail_current_ma"] * 1e-3, pair.nf, degeneration_half(spec),
                                   corner.temp, pair.re_ohm / PAIR["units"]))

@@ -40,10 +40,11 @@ header_drop_v = 0.05
 
 # starting choices of the thesis, changed for fundamental rejection under mismatch: 2.5 mA
 # of tail current in place of 4 mA and a linear span of 0.125 V in place of 0.35 V give the
-# same RD with the signal current a larger share of the tail current, the load pole moves
-# from 20 to 60 GHz so that the load favours 2 fin less against fin, and the fin high-pass
-# has its corner at 15 GHz, where its loss still leaves the collectors their headroom
-# (Mismatch study, section Design)
+# same RD with the signal current a larger share of the tail current, the drawn load cap
+# is sized for a 60 GHz pole with RL in place of 20 GHz, so that the load favours fin less
+# against 2 fin (with the quad collectors and the layout wiring the load pole is near 16 GHz),
+# and the fin high-pass has its corner at 15 GHz, where its loss still leaves the collectors
+# their headroom (Fundamental rejection under mismatch, section Design)
 [choices]
 tail_current_ma = 2.5
 degeneration_span_v = 0.125
