@@ -194,7 +194,7 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - Through the input network alone the LO cannot exceed about 0 dBm at an S11 of -12 dB, so the study points that ask for more would be refused.
      - The LO target is realised by the ATE level that the sizer states, and the study drives each point at that level.
-     - Covered. The study allows its ATE up to 10 dBm and meets the bar on 28 of 30 points at commit 80eebb9, where the sizer refuses points 7 and 22 of the resized core (Accuracy study, section Results). A larger drive closes the VIF window, so the tail drop steps down to 0.15 V (test_a_larger_drive_takes_a_smaller_tail_drop). The predicted Sdd11 of the unchanged network is compared with an ac run of the schematic (test_input_match_against_an_ac_run_of_the_schematic, -13.60 dB at fast_hot and 6 GHz).
+     - Covered. The study allows its ATE up to 10 dBm and meets the bar on 29 of 30 points at commit 08e3f13, where the sizer refuses point 7 of the resized core on the VBC bound (Accuracy study, section Results). A larger drive closes the VIF window, so the tail drop steps down to 0.15 V (test_a_larger_drive_takes_a_smaller_tail_drop). The predicted Sdd11 of the unchanged network is compared with an ac run of the schematic (test_input_match_against_an_ac_run_of_the_schematic, -13.60 dB at fast_hot and 6 GHz).
    * - R33
      - high
      - With the default tail current only the output followers can give up current, so a 24 mA aim and the pout floor hold together only for DUT loads of about 98 Ω and more.

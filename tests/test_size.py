@@ -308,8 +308,9 @@ def test_gain_is_pout_over_the_ate_drive(spec, design, levels):
     for row in levels:
         assert row.gain_db == pytest.approx(row.pout_dbm - design.notes["drive_dbm"], abs=1e-12)
 
-    # a second LO target moves the drive, so pout - drive is told from pout - pin_dbm
-    other = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 1.0})
+    # a second LO target moves the drive, so pout - drive is told from pout - pin_dbm; with
+    # its margins the sizer refuses it on the gain row, which the lower drive raises
+    other = size.size({**spec, "lo.level_dbm": spec["lo.level_dbm"] - 1.0}, margins=False)
     assert other.notes["drive_dbm"] < spec["source.pin_dbm"] - 0.5
     for row in chain.level_table(other):
         assert row.gain_db == pytest.approx(row.pout_dbm - other.notes["drive_dbm"], abs=1e-12)

@@ -41,13 +41,13 @@ The prediction is the level chain of `tuttle.chain` (Sizer and schematic check, 
 
 <!-- study table: written by tuttle study --doc, do not edit by hand -->
 
-Run: `tuttle study tests/cases/sweep30.csv -j 3 --doc doc/accuracy.md` at commit 80eebb9, 131 s on 3 workers, points from tests/cases/sweep30.csv.
+Run: `tuttle study tests/cases/sweep30.csv -j 3 --doc doc/accuracy.md` at commit 08e3f13, 177 s on 3 workers, points from tests/cases/sweep30.csv.
 
 Each point is sized against its own output target and aim window, with its ATE allowed up to 10 dBm, and without the margins on the pout, gain and ion rows of the limits file, because the targets of the study run past those rows on purpose. Each point is driven at the level that the sizer states for its LO target.
 
 | point | pout dBm | LO dBm | load Ω | fc GHz | VDD V | conversion pred dB | sim dB | error dB | swing pred mVpp | sim mVpp | error dB | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | -21.10 | -0.68 | 97.6 | 4.741 | 3.349 | -12.54 | -12.41 | +0.13 | 105.0 | 103.3 | -0.14 | pass |
+| 1 | -21.10 | -0.68 | 97.6 | 4.741 | 3.349 | -12.53 | -12.40 | +0.13 | 105.0 | 103.4 | -0.14 | pass |
 | 2 | -17.26 | -0.19 | 114.5 | 5.037 | 3.206 | -7.86 | -7.69 | +0.17 | 189.5 | 186.3 | -0.15 | pass |
 | 3 | -23.67 | -2.46 | 84.7 | 4.974 | 3.324 | -14.25 | -14.18 | +0.07 | 70.5 | 68.9 | -0.19 | pass |
 | 4 | -17.99 | -2.22 | 88.0 | 4.661 | 3.459 | -7.44 | -7.38 | +0.07 | 159.1 | 155.7 | -0.19 | pass |
@@ -68,7 +68,7 @@ Each point is sized against its own output target and aim window, with its ATE a
 | 19 | -22.28 | -1.38 | 96.6 | 4.739 | 3.316 | -13.25 | -13.14 | +0.11 | 89.2 | 87.6 | -0.15 | pass |
 | 20 | -21.79 | -1.57 | 89.4 | 4.943 | 3.430 | -12.57 | -12.47 | +0.10 | 94.6 | 92.7 | -0.18 | pass |
 | 21 | -18.44 | 0.65 | 107.0 | 5.157 | 3.246 | -10.53 | -10.33 | +0.20 | 153.6 | 151.6 | -0.11 | pass |
-| 22 | -23.26 | 0.38 | 86.1 | 4.644 | 3.437 |  |  |  |  |  |  | refused (miss) |
+| 22 | -23.26 | 0.38 | 86.1 | 4.644 | 3.437 | -16.26 | -16.12 | +0.14 | 77.7 | 76.7 | -0.11 | pass |
 | 23 | -22.08 | -2.96 | 117.2 | 5.176 | 3.213 | -10.55 | -10.47 | +0.08 | 100.7 | 98.3 | -0.21 | pass |
 | 24 | -16.96 | -0.96 | 118.7 | 4.838 | 3.307 | -6.10 | -5.97 | +0.13 | 213.2 | 209.3 | -0.16 | pass |
 | 25 | -18.89 | -0.32 | 105.2 | 5.010 | 3.156 | -10.45 | -10.29 | +0.16 | 138.1 | 136.0 | -0.14 | pass |
@@ -78,27 +78,26 @@ Each point is sized against its own output target and aim window, with its ATE a
 | 29 | -16.62 | 0.30 | 87.1 | 4.932 | 3.451 | -8.37 | -8.21 | +0.16 | 190.1 | 187.4 | -0.13 | pass |
 | 30 | -20.02 | -2.62 | 100.9 | 4.637 | 3.411 | -8.96 | -8.90 | +0.07 | 126.8 | 124.0 | -0.20 | pass |
 
-Conversion gain within 1.5 dB: 28 of 30 points.
-DUT swing within 1.5 dB: 28 of 30 points.
-Both within 1.5 dB: 28 of 30 points; the bar is 24, so it is met.
+Conversion gain within 1.5 dB: 29 of 30 points.
+DUT swing within 1.5 dB: 29 of 30 points.
+Both within 1.5 dB: 29 of 30 points; the bar is 24, so it is met.
 Largest conversion gain error: +0.20 dB at point 21.
 Largest DUT swing error: -0.26 dB at point 27.
-The simulated LO at the quad bases spans -2.56 to 1.39 dBm over 28 points whose LO targets span -2.96 to 0.95 dBm. It sits +0.40 to +0.45 dB from the target of its point, because the target holds at the weakest corner and fin and the study runs at tt and the band centre.
+The simulated LO at the quad bases spans -2.56 to 1.39 dBm over 29 points whose LO targets span -2.96 to 0.95 dBm. It sits +0.40 to +0.45 dB from the target of its point, because the target holds at the weakest corner and fin and the study runs at tt and the band centre.
 
 Misses:
 
-- point 7: refused, refused on bounds.vbc_max_v: no VIF keeps the pair and the tails at VBC <= 0.3 V at every headroom corner with 0.15 V across the tail resistors (offset needs 6 mV and at most -3 mV)
-- point 22: refused, refused on rppd size: 12.2 ohm is shorter than 0.5 um at 16.0 um of width
+- point 7: refused, refused on bounds.vbc_max_v: no VIF keeps the pair and the tails at VBC <= 0.3 V at every headroom corner with 0.15 V across the tail resistors (offset needs 6 mV and at most -8 mV)
 
 <!-- end of study table -->
 
-Points 7 and 22 are refused by the sizer and count as misses. Point 7, the highest output target of the study (-16.49 dBm) with an LO target of 0.05 dBm, finds no VIF that keeps the pair and the tails within the VBC bound at every headroom corner, even with the smallest tail drop of 0.15 V (the offset needs at least 6 mV and at most -3 mV). Point 22 is refused on the first RL that equation (3.20) gives for its small output target and high LO target, 12.2 Ω, which is shorter than 0.5 µm at 16 µm of width. The sizer draws that first estimate for the drive search before it centres RL, so the refusal comes from the starting value of RL and not from a centred load.
+Point 7 is refused by the sizer and counts as a miss. It has the highest output target of the study (-16.49 dBm) with an LO target of 0.05 dBm, and it finds no VIF that keeps the pair and the tails within the VBC bound at every headroom corner, even with the smallest tail drop of 0.15 V (the offset needs at least 6 mV and at most -8 mV). The loss of the fin high-pass raises the swing at the quad collectors, which takes that room (Fundamental rejection under mismatch, section Design).
 
-The LO target of each point sets its ATE drive, which spans 0.59 to 4.41 dBm over the 28 sized points of this run (the drive_dbm column of `build/study/sweep30.csv`, which the run wrote).
+The LO target of each point sets its ATE drive, which spans 0.59 to 4.41 dBm over the 29 sized points of this run (the drive_dbm column of `build/study/sweep30.csv`, which the run wrote).
 
 ## What limits the prediction
 
-The columns of `build/study/sweep30.csv` from the run above split the errors of the 28 sized points into the parts below (simulated against predicted).
+The columns of `build/study/sweep30.csv` from the run above split the errors of the 29 sized points into the parts below (simulated against predicted).
 
 | Part | Error |
 |---|---|
@@ -117,11 +116,11 @@ The level chain was changed in three places (commit d3ac4ff):
 - The quad collectors add their cjcp to the load capacitance.
 - The output follower loads the mixer load with the base impedance of equation (3.2), with rb, re and its emitter network, beside its base-collector capacitance. The same function serves the buffer followers of the ring. The test against the AC run reads -0.31 + j1.23 mS.
 
-A larger drive swings the IF bases further, so the tail resistors of some points take a lower drop to keep a VIF within the VBC bounds (Sizer and schematic check, section LO drive). In the run above, 9 of the 28 sized points take a lower drop than 0.3 V: 0.25 V (points 6, 12, 25 and 27), 0.2 V (point 15) and 0.15 V (points 2, 21, 24 and 29), from the design files that the run wrote.
+A larger drive swings the IF bases further, so the tail resistors of some points take a lower drop to keep a VIF within the VBC bounds (Sizer and schematic check, section LO drive). In the run above, 9 of the 29 sized points take a lower drop than 0.3 V: 0.25 V (points 6, 12, 25 and 27), 0.2 V (point 15) and 0.15 V (points 2, 21, 24 and 29), from the design files that the run wrote.
 
 ## Hand calculation at point 23
 
-Point 23 (pout -22.08 dBm, LO -2.96 dBm, load 117.2 Ω, band centre 5.176 GHz, 3.213 V) has the smallest drive of the run of commit 80eebb9 (0.59 dBm). It is sized with RL and XRH of 117.3 Ω, a load cap of 22.3 fF, an XCH of 90.2 fF, RD/2 of 49.9 Ω, a DC block of two 1521.9 fF caps in series (761.0 fF) and 1.205 mA in each tail at tt and 3.213 V (level chain). The simulated IF at the transconductor bases is 679.75 mVpp, or 339.9 mV of differential peak amplitude.
+Point 23 (pout -22.08 dBm, LO -2.96 dBm, load 117.2 Ω, band centre 5.176 GHz, 3.213 V) has the smallest drive of the run of commit 08e3f13 (0.59 dBm). It is sized with RL and XRH of 117.3 Ω, a load cap of 22.3 fF, an XCH of 90.2 fF, RD/2 of 49.9 Ω, a DC block of two 1521.9 fF caps in series (761.0 fF) and 1.205 mA in each tail at tt and 3.213 V (level chain). The simulated IF at the transconductor bases is 679.75 mVpp, or 339.9 mV of differential peak amplitude.
 
 The calculation follows that of the core testbench (doubler_core testbench, section Hand calculation at tt). Each half has 1/gm = 21.9 Ω and re = 14.3 Ω, and the block has a reactance of 40.4 Ω at fin, so the loop impedance is 176.7 Ω and the linear signal current 1.923 mA. The current of one tail clips it at 0.626 of that peak, and a hard-switched quad at 90.4° gives 2.666 mA of 2·fin current (3.265 mA without clipping). At 2·fin = 10.35 GHz the load cap and the quad collectors (35.7 fF, 430.2 Ω), RL and the high-pass branch (207.0 Ω) give a load of 77.5 Ω, and the high-pass passes 0.567 of the collector swing (-4.93 dB). The mixer swing is then 234.1 mVpp and the conversion gain -9.26 dB.
 
@@ -131,7 +130,7 @@ The DUT swing follows from the mixer swing by the match. The series resistor is 
 
 ## Run times
 
-The run of the table above, `tuttle study tests/cases/sweep30.csv -j 3 --doc doc/accuracy.md` at commit 80eebb9, took 131 s on 3 workers. Sizing one point took 1.1 to 4.7 s and its ngspice run 9.6 to 12.2 s of one thread (its progress lines). The two runs below are of commit 1b14dbd, with the earlier core, on this machine (8 cores) with other jobs running beside them.
+The run of the table above, `tuttle study tests/cases/sweep30.csv -j 3 --doc doc/accuracy.md` at commit 08e3f13, took 177 s on 3 workers, beside another study of 3 workers. Sizing one point took 1.3 to 8.0 s and its ngspice run 10.4 to 18.9 s of one thread (its progress lines). The two runs below are of commit 1b14dbd, with the earlier core, on this machine (8 cores) with other jobs running beside them.
 
 | Command | Workers | Wall time |
 |---|---|---|
