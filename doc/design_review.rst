@@ -199,7 +199,7 @@ The tests named below were run on the code of the commits given, and each case h
      - high
      - With the default tail current only the output followers can give up current, so a 24 mA aim and the pout floor hold together only for DUT loads of about 98 Ω and more.
      - The current margin is the measured prediction error. A specification that cannot hold both margins is refused with both bounds, and the accepted load range is stated.
-     - Covered. A current over its margin lowers the output aim and the output followers by bisection (test_a_current_over_its_margin_lowers_the_output_until_it_holds), and a current that the output cannot give up is refused with both bounds (test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds). The default specification accepts DUT loads from 60 to 260 Ω of those tried between 40 and 700 Ω at a 20 Ω step (``tuttle size --loads 40 700 20`` at commit 80eebb9). 40 Ω needs a series resistor shorter than the kit allows, and from 280 Ω on the swing leaves no VIF within the VBC bound.
+     - Covered. A current over its margin lowers the output aim and the output followers by bisection (test_a_current_over_its_margin_lowers_the_output_until_it_holds), and a current that the output cannot give up is refused with both bounds (test_a_current_that_the_output_cannot_give_up_is_refused_with_both_bounds). The default specification accepts DUT loads from 52 to 270 Ω of those tried (``tuttle size --loads 30 100 2`` and ``tuttle size --loads 100 320 10`` at commit d72ec10, Sizer and schematic check, section Margins on the specification rows).
    * - R34
      - high
      - Row margins applied whatever the window leave little of the study's output axis usable, so many points would be refused or sized alike.

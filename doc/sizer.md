@@ -137,7 +137,7 @@ For a specification sized against the limits file, `tuttle.size.hold_rows` takes
 
 The default design holds every margin without a lowered aim. Its least slack is 1.22 dB on the pout row at fast_hot and 4 GHz (-19.76 dBm predicted against a floor of -20.98 dBm), 0.85 dB on the gain row at fast_cold and 6 GHz (-16.99 dB against a ceiling of -16.14 dB), and 3.92 mA on the ion row at fast_cold (21.07 mA against 24.98 mA), from the design tables at commit 80eebb9 and the error table above.
 
-The DUT loads that the default specification accepts were found by `tuttle size --loads` at commit 80eebb9, from 40 to 200 Ω in 5 Ω steps, from 200 to 1000 Ω in 20 Ω steps, from 51 to 54 Ω in 1 Ω steps and from 262 to 278 Ω in 2 Ω steps. Every load from 54 to 278 Ω of those tried is accepted, and so is 52 Ω. At 45, 50, 51 and 53 Ω the weakest pout, at fast_hot, lies up to 0.04 dB under its floor of -20.98 dBm, and at 40 Ω a resistor of 11.2 Ω is shorter than 0.5 µm at 16 µm of width. At 280 and 300 Ω the tail XCORE.XQ7 passes the VBC bound at 3.135 V and 0 °C with 0.15 V across the tail resistors (0.301 and 0.311 V), and from 320 Ω no VIF keeps the pair and the tails within it.
+The DUT loads that the default specification accepts were found by `tuttle size --loads 30 100 2` and `tuttle size --loads 100 320 10` at commit d72ec10. Every load from 52 to 270 Ω of those tried is accepted. From 46 to 50 Ω the weakest pout, at fast_hot, lies up to 0.02 dB under its floor of -20.98 dBm. From 34 to 44 Ω the series resistor of the output match (8.7 to 12.4 Ω) is shorter than 0.5 µm at 16 µm of width, and at 30 and 32 Ω the output followers need more than Nx = 8. From 280 to 300 Ω the tail XCORE.XQ7 passes the VBC bound at 3.135 V and 0 °C with 0.15 V across the tail resistors (0.301 to 0.315 V), and from 310 Ω no VIF keeps the pair and the tails within it.
 
 The refusal with the ion row and the window edge is held by the default specification with a 60 Ω DUT and output followers sized with K = 8 (`tests/cases/size/load_60_ohm_k_8.toml`). It is refused with 25.20 mA at fast_cold against 24.98 mA, with the output lowered by 1.01 dB to the low edge of the aim window, -21 dBm (`tuttle size` at commit 80eebb9). The specification with a window that reaches the pout row (`tests/cases/size/window_at_row.toml`, a -21 dBm target with 1 dB below it and a 3.5 mA tail) is accepted, with its weakest pout at -20.93 dBm at fast_hot and 4 GHz against the floor of -20.98 dBm there (the tables that `tuttle size` writes for it at commit 80eebb9).
 
