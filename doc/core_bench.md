@@ -85,3 +85,5 @@ Each run is bounded by its stop time of 52 fin periods (10.4 ns) and its fixed s
 | `signoff sim signoff/xband_source.toml core_tran` | five corners and 40 samples, extracted | 3 | 30.3 s |
 | `signoff sim signoff/xband_source.toml core_tran --corner tt --samples 40` | tt and 40 samples, extracted | 2 | 44.5 s, the extraction included |
 | `signoff sim signoff/xband_source.toml core_tran --schematic` | five corners and 40 samples, schematic | 2 | 76.0 s |
+
+The whole of `.ci/run` on a clean clone of commit 260b5c2, with an empty HOME and held to two cores with `taskset -c 0,1`, took 626 s, installs, tests, accuracy study, sign-off and faults included. Its sign-off spec group, which runs the five corners and the 40 samples on the extracted core, took 55 s.

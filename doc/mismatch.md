@@ -93,4 +93,4 @@ The core testbench (Core testbench) drives doubler_core at the amplitudes, phase
 
 The extracted and the schematic netlists order their instances differently, so each seed draws other devices in the two, and the worst of 40 moves by a few dB between them as a single draw does. The nominal extracted core reads hd1 of 77.9 to 79.4 dBc over the five corners, so the layout adds no fin residue of its own that counts against the row.
 
-The 40 samples and the nominal run at tt took 44.5 s when held to two cores with `taskset -c 4,5`, the extraction included (`signoff sim signoff/xband_source.toml core_tran --corner tt --samples 40` at commit 80eebb9). The sign-off runs them in every CI run.
+The 40 samples and the nominal run at tt took 44.5 s when held to two cores with `taskset -c 4,5`, the extraction included (`signoff sim signoff/xband_source.toml core_tran --corner tt --samples 40` at commit 80eebb9). The sign-off runs them in every CI run, and its spec group took 55 s of the 626 s of `.ci/run` on two cores at commit 260b5c2 (Core testbench, section Run times).
