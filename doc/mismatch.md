@@ -48,7 +48,7 @@ The table comes from `tuttle mismatch --simulate -j 2` at commit 80eebb9 (47 s).
 | fin residue, median of the worst of 40 | 8.06 mVpp | 9.33 mVpp | 10.44 mVpp (worst sample) |
 | hd1 | 30.0 dBc | 28.6 dBc | 27.7 dBc |
 
-The drawn samples are 40 schematic runs with the kit's mismatch libraries at seeds 1 to 40 (`tuttle mismatch --simulate`). The budget reads the quad 18 to 24 % low and the tails 18 % high against the runs at +1 sigma. The quasi-static cell leaves out the finite switching time of the quad and the self-heating of the tails, which are the likeliest causes; neither has been split out by a run. The tail resistors agree within 3 %, and tests/test_mismatch.py compares them with a hand calculation of a DC difference switched by the quad. The worst of 40 drawn samples is a single draw of the statistic whose median the other two columns give, and it lies 0.9 dB under the median from the runs at +1 sigma.
+The drawn samples are 40 schematic runs with the kit's mismatch libraries at seeds 1 to 40 (`tuttle mismatch --simulate`). The budget reads the quad 18 to 24 % low and the tails 18 % high against the runs at +1 sigma. The quasi-static cell leaves out the finite switching time of the quad and the self-heating of the tails, which are the likeliest causes. Neither has been split out by a run. The tail resistors agree within 3 %, and tests/test_mismatch.py compares them with a hand calculation of a DC difference switched by the quad. The worst of 40 drawn samples is a single draw of the statistic whose median the other two columns give, and it lies 0.9 dB under the median from the runs at +1 sigma.
 
 ## Study
 
