@@ -43,20 +43,22 @@ def test_limit_edges(tmp_path, capsys, extra, status):
     assert "worst pair imbalance" in output
 
 
+@pytest.mark.parametrize("net", ["ln", "dn"])
 @pytest.mark.parametrize("extra, status", [("0.0202f", 0), ("0.0203f", 1)])
-def test_load_pair_limit_edges(tmp_path, extra, status):
-    # the same edges on LN: 1.0202 fF is 1.9998 % over LP, 1.0203 fF is 2.0096 %
-    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx ln VSS {extra}"]))
+def test_load_and_block_pair_limit_edges(tmp_path, net, extra, status):
+    # the same edges on LN and DN: 1.0202 fF is 1.9998 % over LP or DP, 1.0203 fF is 2.0096 %
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {net} VSS {extra}"]))
     assert main([str(path)]) == status
 
 
-@pytest.mark.parametrize("first, second", [("lp", "ln"), ("ln", "lp")])
-def test_worst_load_pair_in_either_order(tmp_path, capsys, first, second):
-    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {first} VSS 0.5f", f"Cy {second} VSS 0.1f"]))
+@pytest.mark.parametrize("positive, negative, other", [("lp", "ln", "VSS"), ("dp", "dn", "dm")])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_load_and_block_pair_in_either_order(tmp_path, capsys, positive, negative, other, order):
+    first, second = (positive, negative)[::order]
+    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {first} {other} 0.5f", f"Cy {second} {other} 0.1f"]))
     assert main([str(path)]) == 1
     rows = {row["pair"]: row for row in pair_table(read_capacitors(path))}
-    sign = 1 if first == "lp" else -1
-    assert rows["LP/LN"]["imbalance"] == pytest.approx(sign * 0.4 / 1.3)
+    assert rows[f"{positive.upper()}/{negative.upper()}"]["imbalance"] == pytest.approx(order * 0.4 / 1.3)
     assert capsys.readouterr().out.splitlines()[-1] == "worst pair imbalance 30.77 % against 2 %"
 
 
@@ -69,23 +71,6 @@ def test_load_couplings_are_imaged_under_both_output_swaps(tmp_path):
     assert rows["lo", "EX1-LP"]["difference_ff"] == pytest.approx(0.3)
     assert rows["lo", "LOP-LP"]["image"] == "LN-LON"
     assert rows["lo", "LOP-LP"]["difference_ff"] == pytest.approx(0.2)
-
-
-@pytest.mark.parametrize("extra, status", [("0.0202f", 0), ("0.0203f", 1)])
-def test_block_pair_limit_edges(tmp_path, extra, status):
-    # the same edges on DN: 1.0202 fF is 1.9998 % over DP, 1.0203 fF is 2.0096 %
-    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx dn VSS {extra}"]))
-    assert main([str(path)]) == status
-
-
-@pytest.mark.parametrize("first, second", [("dp", "dn"), ("dn", "dp")])
-def test_worst_block_pair_in_either_order(tmp_path, capsys, first, second):
-    path = netlist(tmp_path / "core.spice", balanced(extra=[f"Cx {first} dm 0.5f", f"Cy {second} dm 0.1f"]))
-    assert main([str(path)]) == 1
-    rows = {row["pair"]: row for row in pair_table(read_capacitors(path))}
-    sign = 1 if first == "dp" else -1
-    assert rows["DP/DN"]["imbalance"] == pytest.approx(sign * 0.4 / 1.3)
-    assert capsys.readouterr().out.splitlines()[-1] == "worst pair imbalance 30.77 % against 2 %"
 
 
 def test_block_couplings_are_imaged_under_the_if_swaps(tmp_path):

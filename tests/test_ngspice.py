@@ -231,6 +231,8 @@ def test_run_over_max_points_is_refused():
         ({"body": body("rc_lowpass") + ".end\n"}, "body line 4 holds .end"),
         ({"params": {"fin": "5e9"}}, "fin = '5e9' is not a number"),
         ({"control": ["quit"]}, "not one plain command"),
+        ({"setup": ["alter r1 1k\ntran 1n 2n"]}, "setup line"),
+        ({"setup": [" "]}, "setup line"),
     ],
 )
 def test_run_without_a_valid_setting_is_refused(changes, message):
@@ -539,3 +541,13 @@ def test_fake_op_with_a_garbled_print_fails(tmp_path, monkeypatch, printed, mess
     fake_ngspice(tmp_path, monkeypatch, f"cp {stage}/* .\n")
     with pytest.raises(SimulationError, match=re.escape(message)):
         ngspice.op("divider", tmp_path / "op", "R1 in 0 1k\n", tt(), {"mid": "v(mid)", "drop": "v(in)"})
+
+
+def test_setup_lines_run_before_tran_and_mismatch_takes_the_drawn_libraries():
+    run = rc_run("unused", setup=["alter @r1[resistance] = 2k"], mismatch=True)
+    lines = ngspice.deck(run).splitlines()
+    assert lines[lines.index("set numdgt = 10") + 1:][:2] == ["alter @r1[resistance] = 2k", "tran 1e-12 2e-09 0 1e-12"]
+    libraries = [line.split()[-1] for line in lines if line.startswith(".lib ")]
+    assert libraries == ["mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"]
+    plain = [line.split()[-1] for line in ngspice.deck(rc_run("unused")).splitlines() if line.startswith(".lib ")]
+    assert plain == ["mos_tt", "res_typ", "cap_typ", "hbt_typ"]

@@ -398,11 +398,11 @@ ACTING = {
 # the corner of the limits file that is moved from 85 C to 50 C, by its place among those at 85 C
 LIMITS_AT_50_C = {"slow_hot": 1, "fast_hot": 2}
 
-# The hot end of the temperature range and the slow_hot corner set no sized value at
-# b2e5ae4. These cases stay in as listed misses, and a case beside each shows that its key
-# still acts through another value.
+# The hot end of the temperature range sets no sized value. The case stays in as a listed
+# miss (tuttle:sizer:idle_hot_end), and a case beside it shows that the key still acts
+# through another value.
 IDLE_HOT_END = pytest.mark.xfail(strict=True, reason=(
-    "idle at b2e5ae4: supply.temp_c = [0, 95] gives the default design file, because the level resistor, the "
+    "idle since b2e5ae4: supply.temp_c = [0, 95] gives the default design file, because the level resistor, the "
     "VIF window and the ramp bind at the 0 C headroom corners, and the header width that the drop bound needs at "
     "3.465V_95C_wcs (2389 um) stays within the 48 fingers of 85 C (2393 um)"))
 ACTING_CASES = [
@@ -434,6 +434,26 @@ def test_every_key_of_the_specification_acts(tmp_path, spec, design, key, value)
     assert report.design_text(changed, SPEC) != report.design_text(design, SPEC)
 
 
+def hand_load(design, freq):
+    """Collector impedance and high-pass gain of the core at tt and 27 C by hand, at `freq`.
+
+    RL beside CL, the quad collectors (two units of cjc + cjep + cbco + cjcp each side), the
+    wiring Cw of the load net that the sizer counts and the high-pass branch 1/(j w CH) + RH,
+    so Z = RL || 1/(j w (CL + Cq + Cw)) || (1/(j w CH) + RH), and the follower base takes
+    RH/(RH + 1/(j w CH)) of the collector swing.
+    """
+    core = design.values["doubler_core"]
+    omega = 2 * math.pi * freq
+    quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
+    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
+    load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
+                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f)
+                + design.notes["load_wiring_f"])
+    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
+    block = 1 / (1j * omega * kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0))
+    return 1 / (1 / load + 1j * omega * load_cap + 1 / (block + shunt)), shunt / (shunt + block)
+
+
 def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     row = row_at(levels, "tt", 5e9)
     corner = spec_corners(design.spec)[0]
@@ -442,22 +462,13 @@ def test_output_stage_at_tt_and_5_ghz_by_hand(design, levels):
     current = chain.operating(design, corner).output
     omega = 2 * math.pi * 2 * row.fin
 
-    # the 2 fin current I2 = Gm VIF flows into RL beside CL, the quad collectors (two
-    # units of cjc + cjep + cbco + cjcp each side), the wiring Cw of the load net that the
-    # sizer counts and the high-pass branch 1/(j w CH) + RH,
-    # so Vc = I2 |RL || 1/(j w (CL + Cq + Cw)) || (1/(j w CH) + RH)|, and the follower base
-    # takes Vm = Vc |RH/(RH + 1/(j w CH))|. The follower input, about -j1.5 kohm beside RH,
-    # is left out. In the chain it raises Vc by 0.13 dB and takes 0.24 dB more in the
-    # high-pass, so the allowance is 0.3 dB
-    quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
-    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
-    load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
-                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f)
-                + design.notes["load_wiring_f"])
-    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
-    block = 1 / (1j * omega * kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0))
-    collector = row.gm * row.if_ / abs(1 / load + 1j * omega * load_cap + 1 / (block + shunt))
-    base = collector * abs(shunt / (shunt + block))
+    # the 2 fin current I2 = Gm VIF gives Vc = I2 |Z| at the collectors and Vm = Vc |H| at the
+    # follower base (hand_load). The follower input, about -j1.5 kohm beside RH, is left out.
+    # In the chain it raises Vc by 0.13 dB and takes 0.24 dB more in the high-pass, so the
+    # allowance is 0.3 dB
+    load, highpass = hand_load(design, 2 * row.fin)
+    collector = row.gm * row.if_ * abs(load)
+    base = collector * abs(highpass)
     assert 20 * math.log10(row.collector / collector) == pytest.approx(0.0, abs=0.3)
     assert 20 * math.log10(row.mixer / base) == pytest.approx(0.0, abs=0.3)
     assert row.highpass_db == pytest.approx(20 * math.log10(row.mixer / row.collector), abs=1e-9)
@@ -896,19 +907,10 @@ def test_fin_rejection_of_the_load_and_high_pass_by_hand(design, levels):
     # and the rejection is the ratio in dB; the follower input is left out, as in the
     # hand calculation of the output stage, so the allowance is 0.3 dB
     row = row_at(levels, "tt", 5e9)
-    core = design.values["doubler_core"]
-    quad = kit.hbt("typ", core["quad"]["nx"], 27.0)
-    load = kit.rppd_ohm(core["load"]["w"], core["load"]["l"], "typ", 27.0)
-    load_cap = (kit.cmim_f(core["load_cap"]["w"], core["load_cap"]["l"], "typ", 27.0)
-                + 2 * core["quad"]["units"] * (quad.cjc_f + quad.cjep_f + quad.cbco_f + quad.cjcp_f)
-                + design.notes["load_wiring_f"])
-    shunt = kit.rppd_ohm(core["highpass_resistor"]["w"], core["highpass_resistor"]["l"], "typ", 27.0)
-    series = kit.cmim_f(core["highpass_cap"]["w"], core["highpass_cap"]["l"], "typ", 27.0)
 
     def base(freq):
-        omega = 2 * math.pi * freq
-        block = 1 / (1j * omega * series)
-        return abs(shunt / (shunt + block)) / abs(1 / load + 1j * omega * load_cap + 1 / (block + shunt))
+        load, highpass = hand_load(design, freq)
+        return abs(load * highpass)
 
     assert row.rejection_db == pytest.approx(20 * math.log10(base(2 * row.fin) / base(row.fin)), abs=0.3)
     assert row.rejection_db > 1.0

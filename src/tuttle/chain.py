@@ -433,7 +433,7 @@ def output_stage(design, point, fin, second, harmonic=2):
     load = rppd(core["load"], corner)
     out_nx = buf["follower"]["nx"]
     collector_c = 2 * core["quad"]["units"] * (base_collector_capacitance(quad_device) + quad_device.cjcp_f)
-    c_load = cmim(core["load_cap"], corner) + collector_c + design.notes.get("load_wiring_f", 0.0)
+    c_load = cmim(core["load_cap"], corner) + collector_c + design.notes["load_wiring_f"]
 
     # output follower and match into the DUT half
     half = spec["output.load_ohm"] / 2

@@ -220,9 +220,9 @@ def settled_tones(times, values, fin, periods, harmonics, limit_db=WINDOW_LIMIT_
     `tones` maps each harmonic asked for to its complex amplitude in the later
     window. The earlier window is measured only to check that the 2*fin power
     has settled to within `limit_db`, and that the fin tone has moved by no more than
-    FIN_SETTLING_DBC below the 2*fin tone, so that hd1 is read settled. A 2*fin amplitude under DEAD_AMPLITUDE in
-    the later window is a dead output, and in the earlier one a run that has not
-    settled. The points a period are taken from the time grid.
+    FIN_SETTLING_DBC below the 2*fin tone, so that hd1 is read settled. A 2*fin
+    amplitude under DEAD_AMPLITUDE in the later window is a dead output, and in the
+    earlier one a run that has not settled. The points a period are taken from the time grid.
     """
     check_limit("window limit", limit_db, least=0)
     times = np.asarray(times, dtype=float)

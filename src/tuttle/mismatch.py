@@ -1,13 +1,20 @@
+import argparse
 import contextlib
 import dataclasses
 import math
 import re
+import sys
+import time
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from tuttle import kit
+from tuttle import chain, check, kit, measure, netlist, ngspice, size
+from tuttle import equations as eq
+from tuttle.chain import ModelError
+from tuttle.devices import MEDIUM, NARROW, cmim, hbt, resistor, rppd
+from tuttle.spec import SPEC, Refused, SpecError, load_spec, project_path, spec_corners
 
 # corner library, section, subcircuit and device letter of each device kind, in the
 # typical sections with mismatch modelling
@@ -661,8 +668,6 @@ def scaled_card(card, area):
 
 def vbe_offset(card, current, temp_c, area):
     """Lower VBE in V of a device at `area` times its area, at equal collector current, unheated."""
-    from tuttle import equations as eq
-
     return float(eq.vbe(current, card, temp_c) - eq.vbe(current, scaled_card(card, area), temp_c))
 
 
@@ -675,10 +680,6 @@ def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
     carries it to the follower bases. The cell is driven at the level chain's drive, and
     the load is taken as the schematic has it, without the wiring of the layout.
     """
-    from tuttle import chain
-    from tuttle.devices import hbt, rppd
-    from tuttle.spec import spec_corners
-
     design = chain.schematic(design)
     core = design.values["doubler_core"]
     corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
@@ -690,7 +691,7 @@ def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
     transconductor = bases.transconductor
     pole = abs(transconductor.gm_at_freq / transconductor.gm_dc)
     drive = (abs(if_) * pole, abs(lo), float(np.angle(if_ / lo)))
-    pair, quad, tail = (hbt(core[key]["nx"], corner) for key in NPN_KEYS[1::-1] + ("tail",))
+    pair, quad, tail = (hbt(core[key]["nx"], corner) for key in ("pair", "quad", "tail"))
     pair_units, quad_units = core["pair"]["units"], core["quad"]["units"]
     cell = (drive[0], drive[1], drive[2], point.tail, chain.degeneration(core, corner, fin), pair, quad,
             pair_units, quad_units, corner.temp)
@@ -700,7 +701,7 @@ def core_budget(design, samples=BUDGET_SAMPLES, folder=None):
 
     # tail current per volt of tail VBE offset and per relative change of its resistor
     resistor = rppd(core["tail_resistor"], corner)
-    vt = float(chain.eq.thermal_voltage(corner.temp))
+    vt = float(eq.thermal_voltage(corner.temp))
     tail_loop = resistor + tail.re_ohm + tail.nf * vt / point.tail
 
     currents = {"quad": point.tail / 2 / quad_units, "pair": point.tail / pair_units, "tail": point.tail}
@@ -746,10 +747,6 @@ CORE_INCLUDE = ".include ../cells/doubler_core.spice"
 
 def bench_body(design, core_text):
     """The core testbench rendered for `design`, with `core_text` in place of the cell and no control block."""
-    from tuttle import netlist
-
-    from tuttle import chain
-
     text = netlist.render("core_tran", chain.bench_values(design), "design", "sp")
     if CORE_INCLUDE not in text or ".control" not in text:
         raise MismatchError("the core testbench template has no cell include or no control block")
@@ -775,79 +772,60 @@ def perturbed(core_text, name, kind, change):
     return core_text[:found.start()] + lines + core_text[found.end():]
 
 
+def bench_run(name, folder, body, seed=1, setup=(), mismatch=False):
+    """One run of the core testbench at tt, bounded by its stop time and step."""
+    period = 1 / chain.CORE_BENCH_FIN
+    return ngspice.Run(name, Path(folder) / name, body, ngspice.corners()["tt"], BENCH_STOP_PERIODS * period,
+                       period / BENCH_POINTS, list(BENCH_VECTORS), seed=seed, setup=list(setup), mismatch=mismatch)
+
+
+def bench_tones(runs, workers):
+    """The fin and 2 fin phasors of the outputs of each run, by name; a failed or unsettled run is an error."""
+    tones = {}
+    for run, result in zip(runs, ngspice.simulate_all(runs, workers)):
+        if isinstance(result, Exception):
+            raise MismatchError(f"the run of {run.name} failed: {result}")
+        try:
+            settled = measure.settled_tones(result.times, result["v(outp)"] - result["v(outn)"],
+                                            chain.CORE_BENCH_FIN, measure.WINDOW_PERIODS, (1, 2))
+        except measure.MeasureError as error:
+            raise MismatchError(f"the run of {run.name} cannot be read: {error}") from None
+        tones[run.name] = settled.tones
+    return tones
+
+
 def device_runs(design, folder, core_text, budget, workers=None):
     """Fin residue phasor of one simulation for each device at +1 sigma, less the nominal run's, at tt.
 
-    Returns {device: phasor} in V at the core outputs. A run that fails raises MismatchError.
+    Returns {device: phasor} in V at the core outputs and the nominal 2 fin amplitude.
+    A run that fails raises MismatchError.
     """
-    from tuttle import measure, ngspice
-    from tuttle.devices import cmim, rppd
-    from tuttle.spec import spec_corners
-
     core = design.values["doubler_core"]
     corner = next(corner for corner in spec_corners(design.spec) if corner.name == "tt")
-    limits = ngspice.corners()["tt"]
-    fin = chain_fin()
-    period = 1 / fin
-    runs = {"nominal": ngspice.Run("nominal", Path(folder) / "nominal", bench_body(design, core_text), limits,
-                                   BENCH_STOP_PERIODS * period, period / BENCH_POINTS, list(BENCH_VECTORS))}
+    runs = [bench_run("nominal", folder, bench_body(design, core_text))]
     keys = {name: key for key, names in core_devices(core).items() for name in names}
     for item in budget.contributions:
-        key = keys[item.device]
-        values = core[key]
+        values = core[keys[item.device]]
         if item.kind == "npn13G2":
             text, setup = core_text, [f"alter @q.xdut.{item.device.lower()}.qnpn13g2[area] = {1 + item.sigma:.6g}"]
         elif item.kind == "rppd":
             text, setup = perturbed(core_text, item.device, "rppd", item.sigma * rppd(values, corner)), []
         else:
             text, setup = perturbed(core_text, item.device, "cmim", item.sigma * cmim(values, corner)), []
-        runs[item.device] = ngspice.Run(item.device, Path(folder) / item.device, bench_body(design, text), limits,
-                                        BENCH_STOP_PERIODS * period, period / BENCH_POINTS, list(BENCH_VECTORS),
-                                        setup=setup)
-    results = dict(zip(runs, ngspice.simulate_all(list(runs.values()), workers)))
-    tones = {}
-    for name, result in results.items():
-        if isinstance(result, Exception):
-            raise MismatchError(f"the run of {name} failed: {result}")
-        try:
-            settled = measure.settled_tones(result.times, result["v(outp)"] - result["v(outn)"], fin,
-                                            measure.WINDOW_PERIODS, (1, 2))
-        except measure.MeasureError as error:
-            raise MismatchError(f"the run of {name} cannot be read: {error}") from None
-        tones[name] = settled.tones
+        runs.append(bench_run(item.device, folder, bench_body(design, text), setup=setup))
+    tones = bench_tones(runs, workers)
     nominal = tones.pop("nominal")
     return {name: complex(tone[1] - nominal[1]) for name, tone in tones.items()}, abs(nominal[2])
 
 
 def sample_runs(design, folder, core_text, samples=BUDGET_SAMPLES, workers=None, first_seed=1):
     """hd1 in dBc, 2 fin and fin amplitudes of `samples` runs with every device drawn, seeds from `first_seed`."""
-    from tuttle import measure, ngspice
-
-    limits = ngspice.corners()["tt"]
-    fin = chain_fin()
-    period = 1 / fin
     body = bench_body(design, core_text)
-    runs = [ngspice.Run(f"sample_{seed}", Path(folder) / f"sample_{seed}", body, limits, BENCH_STOP_PERIODS * period,
-                        period / BENCH_POINTS, list(BENCH_VECTORS), seed=seed, mismatch=True)
+    runs = [bench_run(f"sample_{seed}", folder, body, seed=seed, mismatch=True)
             for seed in range(first_seed, first_seed + samples)]
-    figures = []
-    for run, result in zip(runs, ngspice.simulate_all(runs, workers)):
-        if isinstance(result, Exception):
-            raise MismatchError(f"the run of {run.name} failed: {result}")
-        try:
-            settled = measure.settled_tones(result.times, result["v(outp)"] - result["v(outn)"], fin,
-                                            measure.WINDOW_PERIODS, (1, 2))
-        except measure.MeasureError as error:
-            raise MismatchError(f"the run of {run.name} cannot be read: {error}") from None
-        second, first = abs(settled.tones[2]), abs(settled.tones[1])
-        figures.append((hd1_dbc(second, first), second, first))
-    return figures
-
-
-def chain_fin():
-    from tuttle import chain
-
-    return chain.CORE_BENCH_FIN
+    tones = bench_tones(runs, workers)
+    return [(hd1_dbc(abs(tones[run.name][2]), abs(tones[run.name][1])), abs(tones[run.name][2]),
+             abs(tones[run.name][1])) for run in runs]
 
 
 # study of the levers
@@ -885,8 +863,6 @@ VARIANTS = (
 
 def common_tail(core_text, core, corner):
     """The core netlist with one tail, of both tails' size and half their resistor, and RD split around it."""
-    from tuttle.devices import MEDIUM, NARROW, resistor, rppd
-
     half_rd = resistor(rppd(core["degeneration"], corner) / 2, NARROW)
     half_rt = resistor(rppd(core["tail_resistor"], corner) / 2, MEDIUM)
     tail = core["tail"]
@@ -923,9 +899,6 @@ class StudyRow:
 
 def size_variant(spec, item):
     """The sized design of a variant, with margins where the sizer accepts it and without them otherwise."""
-    from tuttle import size
-    from tuttle.spec import Refused
-
     changed = {**spec, **item.changes}
     try:
         return size.size(changed, variant=item.variant), ""
@@ -938,9 +911,6 @@ def size_variant(spec, item):
 
 
 def study_variant(spec, item, folder, workers=None, samples=BUDGET_SAMPLES):
-    from tuttle import chain, check, netlist
-    from tuttle.spec import spec_corners
-
     design, note = size_variant(spec, item)
     if design is None:
         return StudyRow(item, note, *([math.nan] * 3), "", *([math.nan] * 8))
@@ -1014,14 +984,6 @@ def budget_lines(budget, simulated=None):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-    import time
-
-    from tuttle import netlist, ngspice, size
-    from tuttle.chain import ModelError
-    from tuttle.spec import SPEC, Refused, SpecError, load_spec, project_path
-
     parser = argparse.ArgumentParser(prog="tuttle mismatch",
                                      description="fin residue budget of doubler_core under the kit's mismatch")
     parser.add_argument("spec", nargs="?", default=SPEC)

@@ -281,6 +281,9 @@ def check_run(run):
     for line in run.control:
         if not isinstance(line, str) or "\n" in line or line.split()[:1] in (["quit"], [".endc"]):
             raise SetupError(f"{label}: control line {line!r} is not one plain command")
+    for line in run.setup:
+        if not isinstance(line, str) or "\n" in line or not line.strip():
+            raise SetupError(f"{label}: setup line {line!r} is not one plain command")
 
 
 def data_name(run):
@@ -292,9 +295,6 @@ def deck(run):
     check_run(run)
     vectors = " ".join(run.vectors)
     step = spice_number(run.step)
-    for line in run.setup:
-        if not isinstance(line, str) or "\n" in line or not line.strip():
-            raise SetupError(f"run {run.name!r}: setup line {line!r} is not one plain command")
     commands = [*run.setup, f"tran {step} {spice_number(run.stop)} {spice_number(run.start)} {step}", *run.control]
     if run.linearize:
         commands.append(f"linearize {vectors}")

@@ -283,7 +283,7 @@ def first_load(spec, notes):
     """
     corner = typical(spec)
     gain = notes["mixer_vpp"] / (2 * notes["lo_amplitude"])
-    if notes.get("variant", VARIANT)["highpass"]:
+    if notes["variant"]["highpass"]:
         ratio = 2 * notes["f_centre"] / (spec["choices.highpass_ghz"] * 1e9)
         gain /= ratio / math.sqrt(1 + ratio ** 2)
     pair = hbt(PAIR["nx"], corner)
