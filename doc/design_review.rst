@@ -157,7 +157,7 @@ The tests named below were run on the code of the commits given, and each case h
      - Covered by
    * - R25
      - high
-     - On EN falling at fast_hot, the tail pull-down cuts VTAIL within 2 ns while the header gate takes 12 ns to rise, so VCC_SW stays near 3.4 V with the tails off. XQ7 and XQ8 reach 2.48 V of VCE, above 1.5 V from 10.8 to 27.8 ns.
+     - On EN falling, VTAIL is cut before VCC_SW falls, and the untailed pair charges E1 and E2 behind the DC block. XQ7 and XQ8 then hold more than 1.5 V of VCE through the disabled period and into the next enable.
      - The tails and the sinks keep conducting until VCC_SW has fallen below about 0.3 V, with the order taken from VCC_SW rather than from a delay.
      - Not covered yet. The enable order of bias_enable and the startup bench through EN falling are not built (``tuttle:review:en_fall``, ``tuttle:cell:bias_enable``).
    * - R26

@@ -22,7 +22,7 @@ The degeneration of the transconductor is blocked at DC, so each half carries it
 
 The reference current is (VDD − VGS)/R_REF through the NMOS diode. The NMOS mirrors set the follower sinks and the level current. A PMOS mirror side, fed by one NMOS copy, drives the tail mirror, which feeds the npn13G2 tail reference. The tails copy that reference, with the tail reference resistor set by equation (3.36). Every branch current is therefore a ratio of the reference current. The reference, the PMOS feed, the tail reference and the level generator together take 1.04 mA of the 17.29 mA at tt, and the output followers (7.82 mA) and the buffer followers (5.92 mA) take most of the supply. The fast corners draw 20.57 and 21.07 mA, 19 and 22 % more than tt (branch current table of the design tables at commit 80eebb9).
 
-When EN is low the header is off, VCC_SW is held at VSS, VBN and VTAIL are pulled down and the PMOS mirror gates are pulled up. The order of the pull-downs on EN falling (S1) is not designed yet and is listed as `tuttle:review:en_fall`.
+When EN is low the header is off, VCC_SW is held at VSS, VBN and VTAIL are pulled down and the PMOS mirror gates are pulled up. The order of the pull-downs on EN falling (S1) is not designed yet and is listed as `tuttle:review:en_fall`, so the present design fails the vce_off and vce_start rows after an enabled period. EN is a CMOS input on VDD. It is driven to VDD to enable the source and to VSS to disable it, and a 1.2 V or 1.8 V logic level does not enable it at every corner.
 
 ## Sizing procedure
 
