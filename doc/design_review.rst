@@ -59,7 +59,7 @@ Findings
      - medium
      - Halving the tail mirror W costs only about 1.2 dB with RD/2 = 100 Ω, so pout at tt stays above -22 dBm.
      - The sizer predicts the faulted pout at every corner and names the corner that catches it. If no corner does, the fault is listed as not caught with the analysis.
-     - Partly covered. The sizer predicts the faulted pout at every corner and names slow_hot at 6 GHz as the only corner that catches a halved tail mirror (-22.13 dBm predicted, -23.37 dBm in a schematic run, doc/sizer.md). The fault itself is not planted until the tran bench exists (tuttle:fault:tail_w_halved).
+     - Partly covered. The sizer predicts the faulted pout at every corner, and in the design tables at commit 80eebb9 a halved tail mirror takes pout under -22 dBm at every corner (Sizer and schematic check, section Headroom and refusals). The fault itself is not planted until the tran bench exists (tuttle:fault:tail_w_halved).
    * - R10
      - low
      - op1db taken against the gain at -20 dBm reads about 5 dB into compression, because the gain of the doubler rises with input while its LO grows.
