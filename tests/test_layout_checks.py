@@ -11,6 +11,7 @@ from tuttle.layout.checks import (
     LayoutCheckError,
     check_centroid,
     check_matched_groups,
+    check_wide_space,
     collect_devices,
     main,
     run_checks,
@@ -240,7 +241,7 @@ def verdict(path, name, **options):
 
 def test_complete_ring_passes(tmp_path):
     checks = results(build(tmp_path / "core.gds", core()))
-    assert list(checks) == ["guard_ring", "centroid", "matched_groups"]
+    assert list(checks) == ["guard_ring", "centroid", "matched_groups", "wide_space"]
     for check in checks.values():
         assert check.passed, check.line()
 
@@ -575,6 +576,98 @@ def test_unit_roles_follow_the_device(tmp_path, name, index, code, message):
     assert message in check.reason
 
 
+# space beside wide lines
+
+METAL2 = (10, 0)
+WIDE_ORIGIN = (20.0, 20.0)
+
+
+def with_lines(path, layer, lines):
+    """Adds horizontal lines (bottom edge, width, length in um) left-aligned at WIDE_ORIGIN to the top cell."""
+    layout = db.Layout()
+    layout.read(str(path))
+    shapes = layout.cell("doubler_core").shapes(layout.layer(*layer))
+    x, y = WIDE_ORIGIN
+    for bottom, width, length in lines:
+        shapes.insert(db.DBox(x, y + bottom, x + length, y + bottom + width))
+    layout.write(str(path))
+    return path
+
+
+def wide_space(tmp_path, layer, lines):
+    path = with_lines(build(tmp_path / "core.gds", core()), layer, lines)
+    layout = db.Layout()
+    layout.read(str(path))
+    return check_wide_space(layout, layout.cell("doubler_core"))
+
+
+@pytest.mark.parametrize("space, passes", [(0.24, True), (0.239, False)])
+def test_space_beside_wide_line(tmp_path, space, passes):
+    check = wide_space(tmp_path, METAL2, [(0.0, 0.4, 4.0), (0.4 + space, 0.2, 2.0)])
+    assert check.passed is passes
+    if not passes:
+        assert "M2.e 1 under 0.24 um" in check.reason
+        assert "least 0.239 um" in check.reason
+
+
+@pytest.mark.parametrize("width, passes", [(0.39, True), (0.391, False)])
+def test_width_of_a_wide_line(tmp_path, width, passes):
+    check = wide_space(tmp_path, METAL2, [(0.0, width, 4.0), (width + 0.23, 0.2, 2.0)])
+    assert check.passed is passes
+
+
+@pytest.mark.parametrize("run, passes", [(1.0, True), (1.001, False)])
+def test_parallel_run_beside_wide_line(tmp_path, run, passes):
+    check = wide_space(tmp_path, METAL2, [(0.0, 0.4, 4.0), (0.63, 0.2, run)])
+    assert check.passed is passes
+
+
+@pytest.mark.parametrize(
+    "layer, rule, width, space",
+    [((8, 0), "M1.e", 0.3, 0.22), ((30, 0), "M3.e", 0.39, 0.24), ((50, 0), "M4.e", 0.39, 0.24),
+     ((67, 0), "M5.e", 0.39, 0.24)],
+)
+@pytest.mark.parametrize("step, passes", [(0.0, True), (-0.001, False)])
+def test_wide_line_rule_of_each_metal(tmp_path, layer, rule, width, space, step, passes):
+    bottom = width + 0.001 + space + step
+    check = wide_space(tmp_path, layer, [(0.0, width + 0.001, 4.0), (bottom, 0.2, 2.0)])
+    assert check.passed is passes
+    if not passes:
+        assert check.reason.startswith(f"{rule} 1 under {space:g} um")
+
+
+@pytest.mark.parametrize("space, run, passes", [(0.6, 10.5, True), (0.599, 10.5, False), (0.5, 10.0, True)])
+def test_space_beside_very_wide_line(tmp_path, space, run, passes):
+    check = wide_space(tmp_path, METAL2, [(0.0, 10.01, 12.0), (10.01 + space, 0.2, run)])
+    assert check.passed is passes
+    if not passes:
+        assert check.reason.startswith("M2.f 1 under 0.6 um")
+
+
+@pytest.mark.parametrize("spaces", [(0.23, 0.22), (0.22, 0.23)])
+def test_least_wide_space_is_reported(tmp_path, spaces):
+    below, above = spaces
+    check = wide_space(tmp_path, METAL2, [(-below - 0.2, 0.2, 2.0), (0.0, 0.4, 4.0), (0.4 + above, 0.2, 2.0)])
+    assert not check.passed
+    assert "M2.e 2 under 0.24 um" in check.reason
+    assert "least 0.22 um" in check.reason
+
+
+def test_wide_space_lists_three_places(tmp_path):
+    lines = [(k * 2.0, 0.4, 4.0) for k in range(5)] + [(k * 2.0 + 0.63, 0.2, 2.0) for k in range(5)]
+    check = wide_space(tmp_path, METAL2, lines)
+    assert "M2.e 5 under 0.24 um" in check.reason
+    assert check.reason.endswith("and 2 more")
+    assert check.reason.count("(") == 3
+
+
+def test_notch_between_wide_arms_fails(tmp_path):
+    # the arms of one U-shaped polygon face each other as two lines do
+    check = wide_space(tmp_path, METAL2, [(0.0, 0.5, 4.0), (0.7, 0.5, 4.0), (0.0, 1.2, 0.5)])
+    assert not check.passed
+    assert "least 0.2 um" in check.reason
+
+
 # errors
 
 def test_missing_gds_is_error(tmp_path):
@@ -664,19 +757,28 @@ def test_cli_error_exits_2(tmp_path, name):
 def test_cli_pass_and_fail(tmp_path, capsys):
     good = build(tmp_path / "good.gds", core())
     assert main([str(good), "--cell", "doubler_core", "--grid", "0.1"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["guard_ring: pass", "centroid: pass", "matched_groups: pass"]
+    assert capsys.readouterr().out.splitlines() == [
+        "guard_ring: pass", "centroid: pass", "matched_groups: pass", "wide_space: pass",
+    ]
 
     bad = build(tmp_path / "bad.gds", core(), ring="gap")
     assert main([str(bad)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("guard_ring: FAIL ")
-    assert lines[1:] == ["centroid: pass", "matched_groups: pass"]
+    assert lines[1:] == ["centroid: pass", "matched_groups: pass", "wide_space: pass"]
 
     unbalanced = build(tmp_path / "unbalanced.gds", changed(core(), "XQ1", orientation="r180"))
     assert main([str(unbalanced)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["guard_ring: pass", "centroid: pass"]
     assert lines[2].startswith("matched_groups: FAIL ")
+    assert lines[3] == "wide_space: pass"
+
+    crowded = with_lines(build(tmp_path / "crowded.gds", core()), METAL2, [(0.0, 0.4, 4.0), (0.639, 0.2, 2.0)])
+    assert main([str(crowded)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["guard_ring: pass", "centroid: pass", "matched_groups: pass"]
+    assert lines[3].startswith("wide_space: FAIL M2.e 1 under 0.24 um")
 
 
 def test_grid_option_sets_position_limit(tmp_path, capsys):

@@ -36,6 +36,24 @@ QUAD = "quad"
 TRANSCONDUCTOR = "transconductor pair"
 GROUPS = {QUAD: ({QUAD_A, QUAD_B}, QUAD_DEVICES), TRANSCONDUCTOR: ({PAIR}, TRANSCONDUCTOR_PAIR)}
 
+# space rules of the kit beside wide lines: rule, layer, width above which a line is wide,
+# parallel run above which the space applies and least space, in um
+WIDE_LINE_RULES = (
+    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
+    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
+    ("M2.e", (10, 0), 0.39, 1.0, 0.24),
+    ("M2.f", (10, 0), 10.0, 10.0, 0.6),
+    ("M3.e", (30, 0), 0.39, 1.0, 0.24),
+    ("M3.f", (30, 0), 10.0, 10.0, 0.6),
+    ("M4.e", (50, 0), 0.39, 1.0, 0.24),
+    ("M4.f", (50, 0), 10.0, 10.0, 0.6),
+    ("M5.e", (67, 0), 0.39, 1.0, 0.24),
+    ("M5.f", (67, 0), 10.0, 10.0, 0.6),
+)
+
+# places listed in a failing wide_space line
+PLACES_SHOWN = 3
+
 
 class LayoutCheckError(Exception):
     """A check could not run on the given layout."""
@@ -426,6 +444,41 @@ def check_matched_groups(devices, grid_dbu, dbu):
     return CheckResult("matched_groups", not faults, "; ".join(faults))
 
 
+def wide_space_faults(layout, cell, rule, layer, width, run, space):
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    half = round(width / 2 / layout.dbu)
+    wide = metal.sized(-half).sized(half)
+
+    # unshielded, because a wide line is also a polygon of the metal and would shield its own neighbour
+    pairs = metal.separation_check(
+        wide, round(space / layout.dbu), False, db.Metrics.Euclidian, None, round(run / layout.dbu) + 1, None, False
+    )
+
+    # each place is found once from either line
+    places = {}
+    for pair in pairs.each():
+        key = tuple(sorted((str(pair.first), str(pair.second))))
+        places[key] = pair
+    if not places:
+        return None
+    ordered = sorted(places.values(), key=lambda pair: (pair.distance(), pair.bbox().center().y, pair.bbox().center().x))
+    shown = ", ".join(
+        f"({pair.bbox().center().x * layout.dbu:g}, {pair.bbox().center().y * layout.dbu:g})"
+        for pair in ordered[:PLACES_SHOWN]
+    )
+    more = f" and {len(ordered) - PLACES_SHOWN} more" if len(ordered) > PLACES_SHOWN else ""
+    return (
+        f"{rule} {len(ordered)} under {space:g} um beside a line wider than {width:g} um over a run of more than "
+        f"{run:g} um, least {ordered[0].distance() * layout.dbu:g} um, at {shown}{more}"
+    )
+
+
+def check_wide_space(layout, cell):
+    faults = [wide_space_faults(layout, cell, *rule) for rule in WIDE_LINE_RULES]
+    faults = [fault for fault in faults if fault]
+    return CheckResult("wide_space", not faults, "; ".join(faults))
+
+
 def run_checks(path, cell_name="doubler_core", grid_um=PLACE_GRID_UM):
     layout, cell = load_top(path, cell_name)
     devices = collect_devices(layout, cell)
@@ -436,13 +489,14 @@ def run_checks(path, cell_name="doubler_core", grid_um=PLACE_GRID_UM):
         check_guard_ring(layout, cell, devices),
         check_centroid(devices, grid_dbu, layout.dbu),
         check_matched_groups(devices, grid_dbu, layout.dbu),
+        check_wide_space(layout, cell),
     ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m tuttle.layout.checks",
-        description="Guard ring, common-centroid and matched-group checks of a doubler_core layout.",
+        description="Guard ring, common-centroid, matched-group and wide-line space checks of a doubler_core layout.",
     )
     parser.add_argument("gds", help="GDS file to check")
     parser.add_argument("--cell", default="doubler_core", help="top cell (default doubler_core)")

@@ -56,9 +56,6 @@ SHIELD = 0.4
 GAP = 0.3
 RING_CLEARANCE = 0.5
 
-# Metal2 to Metal2 space of the kit, kept between a bus and a device's emitter pin
-METAL2_SPACE = 0.21
-
 # LO risers either side of an output riser, and Metal3 shields outside them
 RISER_STEP = 1.5
 RISER_SHIELD = 3.0
@@ -78,7 +75,8 @@ TAIL_CLEARANCE = 0.5
 CAP_CLEARANCE = 1.0
 FEED_CLEARANCE = 0.3
 
-# Metal2 to Metal2 space next to a wire wider than 0.39 um
+# Metal2 to Metal2 space next to a wire wider than 0.39 um (M2.e), kept between a bus and a device's
+# emitter pin, which is itself that wide
 WIDE_SPACE = 0.24
 
 # TopMetal1 tabs: the kit's least TopMetal1 width for a landing, the tab width and its reach into a plate
@@ -463,8 +461,8 @@ class Floorplan:
         # middle channel: each row's two load buses, the far one of each row in the middle
         positive, negative = self.loads
         width = rated(self.currents.load / 2, "Metal2")
-        low = emitter[3] + METAL2_SPACE
-        high = self.pitch_mid + emitter[1] - METAL2_SPACE
+        low = emitter[3] + WIDE_SPACE
+        high = self.pitch_mid + emitter[1] - WIDE_SPACE
         height = 4 * width + 3 * GAP
         if height > high - low + 1e-9:
             raise ValueError(f"the middle channel holds {high - low:.2f} um, the load buses need {height:.2f} um")
@@ -474,11 +472,11 @@ class Floorplan:
         self.middle_far = {"lower": f"mid_lower_{negative}", "upper": f"mid_upper_{positive}"}
 
         # LO channels: shield, near bus, far bus, shield; the near bus is LOP above the quad and LON below it
-        start = snap_up(self.pitch_mid - emitter[1] + METAL2_SPACE, 0.01)
+        start = snap_up(self.pitch_mid - emitter[1] + WIDE_SPACE, 0.01)
         self.top, _ = stack(start, [("shield_top_inner", SHIELD), ("top_LOP", BASE_BUS), ("top_LON", BASE_BUS),
                                     ("shield_top_outer", SHIELD)], 1)
         ex = rated(self.currents.tail, "Metal2")
-        start = snap_down(emitter[1] - METAL2_SPACE, 0.01)
+        start = snap_down(emitter[1] - WIDE_SPACE, 0.01)
         self.lower, edge = stack(start, [("shield_quad", SHIELD), ("low_LON", BASE_BUS), ("low_LOP", BASE_BUS),
                                          ("shield_lo", SHIELD), ("low_EX1", ex), ("low_EX2", ex), ("shield_ex", SHIELD)], -1)
 
@@ -486,7 +484,7 @@ class Floorplan:
 
         # IF channel below the pair
         pair_emitter = self.records["npn_pair"]["pins"]["E"]["box"]
-        start = snap_down(self.y_pair + pair_emitter[1] - METAL2_SPACE, 0.01)
+        start = snap_down(self.y_pair + pair_emitter[1] - WIDE_SPACE, 0.01)
         self.below_pair, _ = stack(start, [("shield_pair", SHIELD), ("IFP", BASE_BUS), ("IFN", BASE_BUS),
                                            ("shield_if", SHIELD)], -1)
 

@@ -52,6 +52,9 @@ The layout checks of the project (`python -m tuttle.layout.checks`) print one li
 | `guard_ring` | a closed ptap ring surrounds every quad and transconductor device, each side holds contacts under Metal1 between its inner corners with no gap above 1 um, and the Metal1 over the ring forms a closed loop |
 | `centroid` | the LOP and LON halves of the quad share their centroid, and XQ3 with XQ4, XQ5 with XQ6 and XQ1 with XQ2 are each centred on their own, within one placement grid step |
 | `matched_groups` | the units of the quad and of the transconductor pair are instances of one cell on the array pitch, with the same orientations in every device, and a dummy of the same cell one pitch beyond each row end |
+| `wide_space` | no Metal1 to Metal5 line lies closer to a wide line than the kit's rules M1.e, M1.f, Mn.e and Mn.f allow where their parallel run is longer than the rule's |
+
+The kit's KLayout deck that the sign-off runs lets a wide line shield its own neighbour, and passes such a space (a 0.215 um Metal2 space beside an emitter pin was passed), so `wide_space` measures these spaces without shielding.
 
 `python -m tuttle.layout.balance NETLIST` prints the capacitance of each side of every differential pair of an extracted `doubler_core` and the couplings that differ from their mirror image.
 
