@@ -54,7 +54,7 @@ The layout checks of the project (`python -m tuttle.layout.checks`) print one li
 | `matched_groups` | the units of the quad and of the transconductor pair are instances of one cell on the array pitch, with the same orientations in every device, and a dummy of the same cell one pitch beyond each row end |
 | `wide_space` | no Metal1 to Metal5 line lies closer to a wide line than the kit's rules M1.e, M1.f, Mn.e and Mn.f allow where their parallel run is longer than the rule's |
 
-The kit's KLayout deck that the sign-off runs lets a wide line shield its own neighbour, and passes such a space (a 0.215 um Metal2 space beside an emitter pin was passed), so `wide_space` measures these spaces without shielding.
+The kit's KLayout deck, as the sign-off runs it, lets a wide line shield its own neighbour in these rules and passes a 0.215 um Metal2 space beside an emitter pin, so `wide_space` measures the spaces without shielding.
 
 `python -m tuttle.layout.balance NETLIST` prints the capacitance of each side of every differential pair of an extracted `doubler_core` and the couplings that differ from their mirror image.
 

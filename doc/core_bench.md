@@ -34,25 +34,25 @@ The deck asks for a 3.125 ps step, but ngspice does not place its own time point
 
 ## Results
 
-The figures below come from `signoff sim signoff/xband_source.toml core_tran` on the extracted netlist at commit 80eebb9, five corners and 40 mismatch samples at tt. The schematic columns come from `signoff sim signoff/xband_source.toml core_tran --schematic` at the same commit.
+The figures below come from `signoff sim signoff/xband_source.toml core_tran` on the extracted netlist at commit 53f4965, five corners and 40 mismatch samples at tt. The schematic columns come from `signoff sim signoff/xband_source.toml core_tran --schematic` at the same commit.
 
 | Corner | swing_mvpp | hd1_dbc | idd_ma | window_db | vce_max_v | swing_mvpp, schematic | hd1_dbc, schematic |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 210.36 | 78.728 | 2.5101 | -0.0049616 | 1.1541 | 250.85 | 104.69 |
-| slow_hot | 210.43 | 77.933 | 2.4994 | -0.0032415 | 1.0795 | 254.56 | 106.05 |
-| slow_cold | 228.41 | 78.47 | 2.5012 | -0.0034339 | 1.081 | 275.66 | 106.12 |
-| fast_hot | 182.63 | 78.683 | 2.5223 | -0.0061884 | 1.4064 | 214.66 | 104.44 |
-| fast_cold | 195.72 | 79.366 | 2.5187 | -0.0069475 | 1.3423 | 229.97 | 103.91 |
+| tt | 210.34 | 78.718 | 2.5101 | -0.0049593 | 1.1541 | 250.85 | 104.69 |
+| slow_hot | 210.41 | 77.925 | 2.4994 | -0.0032408 | 1.0795 | 254.56 | 106.05 |
+| slow_cold | 228.39 | 78.461 | 2.5012 | -0.0034329 | 1.0809 | 275.66 | 106.12 |
+| fast_hot | 182.61 | 78.671 | 2.5223 | -0.0061872 | 1.4064 | 214.66 | 104.44 |
+| fast_cold | 195.7 | 79.35 | 2.5187 | -0.0069454 | 1.3423 | 229.97 | 103.91 |
 
 | Row | Bound | Extracted | Schematic |
 | --- | --- | --- | --- |
-| `core_swing` | at least 180 mVpp | 182.632 mVpp at fast_hot, met | 214.657 mVpp at fast_hot, met |
-| `core_vce` | at most 1.5 V | 1.406368 V at fast_hot, met | 1.406863 V at fast_hot, met |
-| `out_hd1_mc` | at least 26 dBc, every one of 40 samples at tt | 30.5131 dBc at sample 34, 40 values from 30.513 to 53.599 dBc, met | 27.7106 dBc at sample 35, 40 values from 27.711 to 52.597 dBc, met |
+| `core_swing` | at least 180 mVpp | 182.614 mVpp at fast_hot, met | 214.657 mVpp at fast_hot, met |
+| `core_vce` | at most 1.5 V | 1.406369 V at fast_hot, met | 1.406863 V at fast_hot, met |
+| `out_hd1_mc` | at least 26 dBc, every one of 40 samples at tt | 30.5143 dBc at sample 34, 40 values from 30.514 to 53.602 dBc, met | 27.7106 dBc at sample 35, 40 values from 27.711 to 52.597 dBc, met |
 
-The margin of `core_swing` is thin. At fast_hot the extracted core gives 182.63 mVpp against the bound of 180 mVpp, 2.63 mVpp or 0.13 dB above it, so a further loss of 0.13 dB in the layout or the drive at that corner fails the row. The extracted core loses 1.40 to 1.65 dB of swing against the schematic. At tt the level chain puts 1.01 dB of that loss on the 33 fF of wiring of each load net (228.0 mVpp with the wiring in the design tables, 256.2 mVpp without it in `tuttle check -j 3`, both at commit 80eebb9). The rest comes from the other wiring of the extracted netlist, for example 17 fF on each quad emitter node EX1 and EX2 and 19 fF on E1 and E2 (doubler_core layout, section Capacitance balance, at commit e9c840c).
+The margin of `core_swing` is thin. At fast_hot the extracted core gives 182.61 mVpp against the bound of 180 mVpp, 2.61 mVpp or 0.13 dB above it, so a further loss of 0.13 dB in the layout or the drive at that corner fails the row. The extracted core loses 1.40 to 1.65 dB of swing against the schematic. At tt the level chain puts 1.01 dB of that loss on the 33 fF of wiring of each load net (228.0 mVpp with the wiring in the design tables, 256.2 mVpp without it in `tuttle check -j 3`, both at commit 80eebb9). The rest comes from the other wiring of the extracted netlist, for example 17 fF on each quad emitter node EX1 and EX2 and 19 fF on E1 and E2 (doubler_core layout, section Capacitance balance, at commit 53f4965).
 
-The 40 mismatch samples of the extracted core read the swing from 207.15 to 214.84 mVpp (sigma 1.84 mVpp) and hd1 with a sigma of 4.96 dB. Without mismatch, the extracted core reads hd1 of 77.933 to 79.366 dBc, where the schematic reads 103.91 to 106.12 dBc, because the remaining imbalance of the routing sets the fin residue (doubler_core layout, section Capacitance balance). The budget that the sizer makes for this row is given in Fundamental rejection under mismatch, sections Budget and Core mismatch row.
+The 40 mismatch samples of the extracted core read the swing from 207.12 to 214.82 mVpp (sigma 1.84 mVpp) and hd1 with a sigma of 4.97 dB. Without mismatch, the extracted core reads hd1 of 77.925 to 79.35 dBc, where the schematic reads 103.91 to 106.12 dBc, because the remaining imbalance of the routing sets the fin residue (doubler_core layout, section Capacitance balance). The budget that the sizer makes for this row is given in Fundamental rejection under mismatch, sections Budget and Core mismatch row.
 
 ## Hand calculation at tt
 

@@ -41,7 +41,7 @@ A device whose mirror image falls between two points of the 0.1 um placement gri
 
 ## Routing
 
-Collector and base pins are on Metal1 and emitters on Metal2, as the PCells draw them. Metal1 stubs run from the pins to horizontal Metal2 buses in the channels. Metal3 straps join the emitters of each quad column and bring them to the EX buses, carry the pair emitters across the ring to the branch buses, and carry the load and LO risers. The shields are tied to the ring sides with Via1 arrays. The ring corners run down on Metal1 through the branch shields and then on Metal3 to the VSS rail, because the tail resistors may reach out past the ring. The lower ends of the tail resistors land on the VSS rail.
+Collector and base pins are on Metal1 and emitters on Metal2, as the PCells draw them. Metal1 stubs run from the pins to horizontal Metal2 buses in the channels. The emitter pins are wider than 0.39 um, so the shield or bus next to each row of pins is placed 0.24 um from it (rule M2.e) rather than at the 0.21 um of plain Metal2 spacing. Metal3 straps join the emitters of each quad column and bring them to the EX buses, carry the pair emitters across the ring to the branch buses, and carry the load and LO risers. The shields are tied to the ring sides with Via1 arrays. The ring corners run down on Metal1 through the branch shields and then on Metal3 to the VSS rail, because the tail resistors may reach out past the ring. The lower ends of the tail resistors land on the VSS rail.
 
 Each load cap has its bottom plate (Metal5) tied to the VCC_SW rail through a Via2 to Via4 stack, and its top plate is brought down by a TopMetal1 tab, a TopVia1 pair and a via stack onto the LP or LN bus over the lower end of the load resistor. Each high-pass resistor has its lower end on the VCC_SW rail and its upper end under a via stack up to a TopMetal1 landing, which is the OUTP or OUTN port. A level TopMetal1 tab runs from the landing into the top plate of the high-pass cap. The bottom plate of the high-pass cap drops on Metal5 to a Via3 and Via4 stack at the top of the load riser, where the riser meets its load bus. The upper end of each degeneration half reaches its branch bus with a Metal1 stub. Its lower end (DP or DN) is taken up to a TopMetal1 landing, from which a TopMetal1 strap runs down over VTAIL and the VSS rail into the top plate of its cap. The upper end of XRDM is tied to the VSS rail by a Via1 pair, and its lower end is taken up a Via1 to Via4 stack into the Metal5 where the bottom plates meet.
 
@@ -85,34 +85,36 @@ The ends of an rppd are the PCell's own Metal1, which is as wide as the resistor
 
 ## Capacitance balance
 
-`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side, with E1 and E2 and DP and DN, together with the load and the output, and `both` exchanges both input sides). DM maps onto itself under every exchange. The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit e9c840c.
+`python -m tuttle.layout.balance build/extracted/doubler_core.spice` sums the wiring capacitance of each net of the netlist that `signoff extract` writes, and compares each coupling with its image under the three exchanges that map the doubler onto itself (`lo` exchanges LOP with LON, LP with LN and OUTP with OUTN, `if` exchanges the IF side, with E1 and E2 and DP and DN, together with the load and the output, and `both` exchanges both input sides). DM maps onto itself under every exchange. The imbalance of a pair is the difference of its two totals over their mean. The table below comes from `signoff extract signoff/xband_source.toml doubler_core` and that command at commit 53f4965.
 
 | Pair | Positive (fF) | Negative (fF) | Imbalance |
 | --- | --- | --- | --- |
-| LOP/LON | 28.975 | 29.004 | −0.10 % |
-| IFP/IFN | 8.342 | 8.405 | −0.74 % |
-| EX1/EX2 | 16.954 | 16.846 | +0.64 % |
-| E1/E2 | 19.266 | 18.911 | +1.86 % |
+| LOP/LON | 29.015 | 29.046 | −0.11 % |
+| IFP/IFN | 8.355 | 8.422 | −0.81 % |
+| EX1/EX2 | 16.724 | 16.616 | +0.64 % |
+| E1/E2 | 19.154 | 18.799 | +1.87 % |
 | DP/DN | 11.200 | 11.200 | +0.00 % |
 | T1/T2 | 3.798 | 3.792 | +0.15 % |
-| LP/LN | 33.015 | 33.005 | +0.03 % |
+| LP/LN | 33.024 | 33.014 | +0.03 % |
 | OUTP/OUTN | 3.933 | 3.933 | +0.00 % |
 
-Every pair is within the 2 % aim. The largest difference between a coupling and its image is E1 to VSS against E2 to VSS (10.519 fF and 10.071 fF), and every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). DM carries 22.77 fF to VSS, most of it the two bottom plates, and 2.221 fF to each of DP and DN. The E1 excess follows partly from the order of the branch buses. In a scratch copy of commit e9c840c with E2 above E1 in the branch channel, and the far bus of every stub exchanged to match, E1/E2 read +1.10 % (E1 to VSS 10.428 fF against 10.162 fF), and that copy passed drc and lvs.
+Every pair is within the 2 % aim. The largest difference between a coupling and its image is E1 to VSS against E2 to VSS (10.405 fF and 9.957 fF), and every other coupling lies within 0.11 fF of its image (EX1 to VSS against EX2 to VSS). DM carries 22.77 fF to VSS, most of it the two bottom plates, and 2.221 fF to each of DP and DN. The E1 excess follows partly from the order of the branch buses. In a scratch copy of commit e9c840c with E2 above E1 in the branch channel, and the far bus of every stub exchanged to match, E1/E2 read +1.10 % (E1 to VSS 10.428 fF against 10.162 fF), and that copy passed drc and lvs.
 
 ## Results
 
-The results below come from the runs at commit e9c840c: `make layout`, `python -m tuttle.layout.checks build/gds/doubler_core.gds`, `signoff run signoff/xband_source.toml --only drc,lvs,pex -v` and `signoff run signoff/xband_source.toml --only faults -v`.
+The results below come from the runs at commit 53f4965: `make check-layout`, which generates the layout and runs the project checks, and `signoff run signoff/xband_source.toml`.
 
 | Check | Result |
 | --- | --- |
 | size | 67.20 um x 91.30 um |
 | area | 6135 um2 (3519 um2 at commit 3f7e137, with the single DC block cap XCD) |
-| drc | pass, no violation in the kit's KLayout decks |
+| drc | pass, no violation in the kit's KLayout decks as the sign-off runs them |
 | lvs | pass, 29 devices and 9 ports match |
-| pex | pass, 228.5 fF of wiring capacitance (201.9 fF at commit 3f7e137) |
-| project checks | guard_ring, centroid and matched_groups pass |
+| pex | pass, 227.9 fF of wiring capacitance (201.9 fF at commit 3f7e137) |
+| project checks | guard_ring, centroid, matched_groups and wide_space pass |
 | faults | guard_ring_removed, spacing_cut (pSD.b) and rd_shorted_lvs are each caught |
+
+The kit's `run_drc.py` with every table, run on the same GDS, reports only the global density rules (AFil.g, GFil.g, M1.j to M4.j and TM2.c), which a block without fill cannot meet and which the sign-off runs only on a cell marked as a finished tile. Its M2.e, like the sign-off's run of the deck, lets a wide line shield its neighbour, so the wide-line spaces are held by the project check wide_space.
 
 The fault rd_shorted_lvs shorts XRD1 with a Metal1 strap across its two ends, and lvs finds one rppd fewer in the layout, with E1 merged into DP.
 
@@ -120,7 +122,7 @@ The fault rd_shorted_lvs shorts XRD1 with a Metal1 strap across its two ends, an
 
 | Corner | swing_mvpp | hd1_dbc | vce_max_v | swing_mvpp, schematic | hd1_dbc, schematic |
 | --- | --- | --- | --- | --- | --- |
-| tt | 210.4 | 78.7 | 1.154 | 250.9 | 104.7 |
+| tt | 210.3 | 78.7 | 1.154 | 250.9 | 104.7 |
 | slow_hot | 210.4 | 77.9 | 1.080 | 254.6 | 106.1 |
 | slow_cold | 228.4 | 78.5 | 1.081 | 275.7 | 106.1 |
 | fast_hot | 182.6 | 78.7 | 1.406 | 214.7 | 104.4 |
