@@ -6,13 +6,14 @@ from dataclasses import dataclass, replace
 import klayout.db as db
 import pytest
 
-from tuttle.layout import ACTIV, CONT, METAL1, NAME_PROPERTY, PSD, ROLE_PROPERTY
+from tuttle.layout import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NAME_PROPERTY, PSD, ROLE_PROPERTY
 from tuttle.layout.checks import (
     LayoutCheckError,
     check_centroid,
     check_matched_groups,
     check_wide_space,
     collect_devices,
+    load_top,
     main,
     run_checks,
 )
@@ -578,7 +579,6 @@ def test_unit_roles_follow_the_device(tmp_path, name, index, code, message):
 
 # space beside wide lines
 
-METAL2 = (10, 0)
 WIDE_ORIGIN = (20.0, 20.0)
 
 
@@ -595,10 +595,8 @@ def with_lines(path, layer, lines):
 
 
 def wide_space(tmp_path, layer, lines):
-    path = with_lines(build(tmp_path / "core.gds", core()), layer, lines)
-    layout = db.Layout()
-    layout.read(str(path))
-    return check_wide_space(layout, layout.cell("doubler_core"))
+    layout, cell = load_top(with_lines(build(tmp_path / "core.gds", core()), layer, lines), "doubler_core")
+    return check_wide_space(layout, cell)
 
 
 @pytest.mark.parametrize("space, passes", [(0.24, True), (0.239, False)])
@@ -624,8 +622,8 @@ def test_parallel_run_beside_wide_line(tmp_path, run, passes):
 
 @pytest.mark.parametrize(
     "layer, rule, width, space",
-    [((8, 0), "M1.e", 0.3, 0.22), ((30, 0), "M3.e", 0.39, 0.24), ((50, 0), "M4.e", 0.39, 0.24),
-     ((67, 0), "M5.e", 0.39, 0.24)],
+    [(METAL1, "M1.e", 0.3, 0.22), (METAL3, "M3.e", 0.39, 0.24), (METAL4, "M4.e", 0.39, 0.24),
+     (METAL5, "M5.e", 0.39, 0.24)],
 )
 @pytest.mark.parametrize("step, passes", [(0.0, True), (-0.001, False)])
 def test_wide_line_rule_of_each_metal(tmp_path, layer, rule, width, space, step, passes):

@@ -21,6 +21,12 @@ PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 
+# metal layers above Metal1
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+
 # matched groups of doubler_core by schematic name, each device listed with the one it must match
 QUAD_DEVICES = ("XQ3", "XQ4", "XQ5", "XQ6")
 SWITCHING_PAIRS = (("XQ3", "XQ4"), ("XQ5", "XQ6"))

@@ -10,6 +10,10 @@ from tuttle.layout import (
     CONT,
     DUMMY,
     METAL1,
+    METAL2,
+    METAL3,
+    METAL4,
+    METAL5,
     NAME_PROPERTY,
     PAIR,
     PLACE_GRID_UM,
@@ -39,16 +43,16 @@ GROUPS = {QUAD: ({QUAD_A, QUAD_B}, QUAD_DEVICES), TRANSCONDUCTOR: ({PAIR}, TRANS
 # space rules of the kit beside wide lines: rule, layer, width above which a line is wide,
 # parallel run above which the space applies and least space, in um
 WIDE_LINE_RULES = (
-    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
-    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
-    ("M2.e", (10, 0), 0.39, 1.0, 0.24),
-    ("M2.f", (10, 0), 10.0, 10.0, 0.6),
-    ("M3.e", (30, 0), 0.39, 1.0, 0.24),
-    ("M3.f", (30, 0), 10.0, 10.0, 0.6),
-    ("M4.e", (50, 0), 0.39, 1.0, 0.24),
-    ("M4.f", (50, 0), 10.0, 10.0, 0.6),
-    ("M5.e", (67, 0), 0.39, 1.0, 0.24),
-    ("M5.f", (67, 0), 10.0, 10.0, 0.6),
+    ("M1.e", METAL1, 0.3, 1.0, 0.22),
+    ("M1.f", METAL1, 10.0, 10.0, 0.6),
+    ("M2.e", METAL2, 0.39, 1.0, 0.24),
+    ("M2.f", METAL2, 10.0, 10.0, 0.6),
+    ("M3.e", METAL3, 0.39, 1.0, 0.24),
+    ("M3.f", METAL3, 10.0, 10.0, 0.6),
+    ("M4.e", METAL4, 0.39, 1.0, 0.24),
+    ("M4.f", METAL4, 10.0, 10.0, 0.6),
+    ("M5.e", METAL5, 0.39, 1.0, 0.24),
+    ("M5.f", METAL5, 10.0, 10.0, 0.6),
 )
 
 # places listed in a failing wide_space line

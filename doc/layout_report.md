@@ -114,7 +114,7 @@ The results below come from the runs at commit 53f4965: `make check-layout`, whi
 | project checks | guard_ring, centroid, matched_groups and wide_space pass |
 | faults | guard_ring_removed, spacing_cut (pSD.b) and rd_shorted_lvs are each caught |
 
-The kit's `run_drc.py` with every table, run on the same GDS, reports only the global density rules (AFil.g, GFil.g, M1.j to M4.j and TM2.c), which a block without fill cannot meet and which the sign-off runs only on a cell marked as a finished tile. Its M2.e, like the sign-off's run of the deck, lets a wide line shield its neighbour, so the wide-line spaces are held by the project check wide_space.
+The kit's `run_drc.py` with every table, run on the same GDS, reports only the global density rules (AFil.g, GFil.g, M1.j to M4.j and TM2.c), which a block without fill cannot meet and which the sign-off runs only on a cell marked as a finished tile. The spaces beside wide lines, which the deck does not report here (tuttle-sizer, section Layout), are held by the project check wide_space.
 
 The fault rd_shorted_lvs shorts XRD1 with a Metal1 strap across its two ends, and lvs finds one rppd fewer in the layout, with E1 merged into DP.
 
